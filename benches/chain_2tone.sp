@@ -1,0 +1,31 @@
+chain_2tone: two-tone intermodulation at 187 and 189 MHz
+* ==============================================================================
+*  chain_2tone.sp  --  two-tone IIP3 of the whole chain
+* ==============================================================================
+
+.param vdd   = 1.8
+.param vt1   = 14.142m   ft1 = 187meg
+.param vt2   = 14.142m   ft2 = 189meg
+.param on_ip = 0  on_qp = 0  on_in = 1  on_qn = 1
+.param qdeg  = 91  start = 0
+
+.include fixture.spice
+
+* IM3 lands at 7 and 13 MHz, about 55 dB under the tones, so the
+* tolerances are tightened to keep the solver's error below it.
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7
+
+.control
+set num_threads=1
+save v(if1_p) v(if1_n) v(if2_p) v(if2_n) v(sp) v(sn)
+tran 0.1n 3u 0 0.1n
+linearize
+let vin  = v(if1_p) - v(if1_n)
+let vout = v(if2_p) - v(if2_n)
+let vemf = v(sp) - v(sn)
+set wr_singlescale
+set wr_vecnames
+wrdata chain_2tone.dat vin vout vemf
+.endc
+
+.end

@@ -1,0 +1,35 @@
+chain_tone: wanted 188 MHz and image 169 MHz through the whole chain
+* ==============================================================================
+*  chain_tone.sp  --  image rejection, gain and supply current
+* ==============================================================================
+
+.param vdd   = 1.8
+.param vt1   = 14.142m   ft1 = 188meg
+.param vt2   = 14.142m   ft2 = 169meg
+.param on_ip = 0  on_qp = 0  on_in = 1  on_qn = 1
+.param qdeg  = 91  start = 0
+
+.include fixture.spice
+
+* -30 dBm per tone: 28.28 mV peak EMF across 100 ohm, half on each side.
+* Both tones and the LO are on a 1 MHz grid, so the 1 us to 3 us window holds
+* whole cycles of all of them.
+
+.control
+set num_threads=1
+save v(if1_p) v(if1_n) v(if2_p) v(if2_n) i(vdda) i(vddlo)
++ v(xdut.xif2.gate_p) v(xdut.xif2.gate_n) v(xdut.xterm.gate_p) v(xdut.xterm.gate_n)
+tran 0.1n 3u 0 0.1n
+linearize
+let vin  = v(if1_p) - v(if1_n)
+let vout = v(if2_p) - v(if2_n)
+let idd  = -(i(vdda) + i(vddlo))
+let gi   = v(xdut.xif2.gate_p) - v(xdut.xif2.gate_n)
+let gq   = v(xdut.xterm.gate_p) - v(xdut.xterm.gate_n)
+let gcm  = (v(xdut.xif2.gate_p) + v(xdut.xif2.gate_n)) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata chain_tone.dat vin vout idd gi gq gcm
+.endc
+
+.end

@@ -1,0 +1,244 @@
+# ==============================================================================
+#  measure.py  --  tone, gain, noise and drift figures from waveforms
+# ==============================================================================
+
+import cmath
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """Raised for input that cannot give a trustworthy figure."""
+
+
+WHOLE_CYCLE_TOLERANCE = 1e-6
+EDGE_SLACK_STEPS      = 1e-3
+
+
+# ---- wrdata files ------------------------------------------------------------
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into columns."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    lines = text.splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    # header
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != "time":
+        found = lines[0].strip()[:40]
+        raise MeasureError(f"{path}: header must start with time, found {found!r}")
+    if len(names) < 2:
+        raise MeasureError(f"{path}: header names no vector after time")
+    for name in names:
+        if names.count(name) > 1:
+            raise MeasureError(f"{path}: vector {name!r} named twice in the header")
+
+    # rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: non-numeric field in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: non-finite value in {line.strip()!r}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least 2 are needed")
+
+    # time axis
+    table = np.array(rows)
+    steps = np.diff(table[:, 0])
+    if np.any(steps <= 0):
+        number = int(np.argmax(steps <= 0)) + 3
+        raise MeasureError(f"{path}:{number}: time is not strictly increasing")
+
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+# ---- windows -----------------------------------------------------------------
+
+def window(t, x, t0, t1):
+    """Samples of x on a uniform grid t0 + k (t1 - t0) / n, k = 0 .. n-1."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.ndim != 1 or t.shape != x.shape or t.size < 2:
+        raise MeasureError(f"time and signal must be 1-D of equal length >= 2, "
+                           f"got shapes {t.shape} and {x.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise MeasureError("time or signal holds a non-finite value")
+    steps = np.diff(t)
+    if np.any(steps <= 0):
+        raise MeasureError("time is not strictly increasing")
+    if not (math.isfinite(t0) and math.isfinite(t1) and t1 > t0):
+        raise MeasureError(f"window [{t0:g}, {t1:g}] s is empty or not finite")
+
+    # bounds
+    step  = float(np.median(steps))
+    slack = EDGE_SLACK_STEPS * step
+    if t0 < t[0] - slack or t1 > t[-1] + slack:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] s is not inside the data "
+                           f"[{t[0]:g}, {t[-1]:g}] s")
+
+    # grid
+    inside = steps[(t[:-1] >= t0 - slack) & (t[1:] <= t1 + slack)]
+    if inside.size:
+        step = float(np.median(inside))
+    count = int(round((t1 - t0) / step))
+    if count < 2:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] s is shorter than two time steps")
+    grid = t0 + (t1 - t0) * np.arange(count) / count
+
+    # Interpolate even when the data is already uniform. On linearized data the
+    # grid falls on the samples, and this only absorbs rounding in the printed time.
+    return grid, np.interp(grid, t, x)
+
+
+def window_mean(t, x, t0, t1):
+    """Mean of x over [t0, t1)."""
+    grid, samples = window(t, x, t0, t1)
+    return float(np.mean(samples))
+
+
+def drift(t, x, t0, t1):
+    """Mean of x over the last tenth of the window less that over the first tenth."""
+    grid, samples = window(t, x, t0, t1)
+    tenth = grid.size // 10
+    if tenth < 1:
+        raise MeasureError("window holds fewer than 10 samples for a drift figure")
+    return float(np.mean(samples[-tenth:]) - np.mean(samples[:tenth]))
+
+
+# ---- tones -------------------------------------------------------------------
+
+def phasor(t, x, f, t0, t1):
+    """Complex peak amplitude A of x = Re(A exp(j 2 pi f t)) over [t0, t1)."""
+    if not (math.isfinite(f) and f > 0):
+        raise MeasureError(f"tone frequency {f!r} Hz must be finite and positive")
+    grid, samples = window(t, x, t0, t1)
+
+    # whole cycles only
+    cycles = f * (t1 - t0)
+    whole  = round(cycles)
+    if whole < 1 or abs(cycles - whole) > WHOLE_CYCLE_TOLERANCE * cycles:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] s holds {cycles:.6f} cycles of "
+                           f"{f:g} Hz, not a whole number")
+    if cycles >= grid.size / 2:
+        raise MeasureError(f"tone {f:g} Hz is not below half the sample rate "
+                           f"{grid.size / (t1 - t0):g} Hz")
+
+    # single-bin DFT
+    return complex(2 / grid.size * np.sum(samples * np.exp(-2j * np.pi * f * grid)))
+
+
+def amplitude(t, x, f, t0, t1):
+    """Peak amplitude of the tone at f over [t0, t1)."""
+    return abs(phasor(t, x, f, t0, t1))
+
+
+def phase_lag_deg(ref, other):
+    """Degrees by which phasor other lags phasor ref, in (-180, 180]."""
+    try:
+        ref, other = complex(ref), complex(other)
+    except (TypeError, ValueError):
+        raise MeasureError(f"phasors {ref!r} and {other!r} are not numbers") from None
+    for value in (ref, other):
+        if not cmath.isfinite(value) or value == 0:
+            raise MeasureError(f"phasor {value!r} has no defined phase")
+    lag = math.degrees(cmath.phase(ref * other.conjugate()))
+    if lag <= -180:
+        lag += 360
+    return lag
+
+
+# ---- levels and ratios -------------------------------------------------------
+
+def db(x):
+    """20 log10(x) of a positive real magnitude."""
+    if np.iscomplexobj(x):
+        raise MeasureError(f"db of {x!r}: take the magnitude first")
+    try:
+        value = float(x)
+    except (TypeError, ValueError):
+        raise MeasureError(f"db of {x!r}: not a number") from None
+    if not value > 0 or math.isinf(value):
+        raise MeasureError(f"db of {value!r}: needs a finite positive value")
+    return 20 * math.log10(value)
+
+
+def gain_db(out, inp):
+    """Voltage gain |out| / |inp| in dB."""
+    return db(abs(out)) - db(abs(inp))
+
+
+def image_rejection_db(out_wanted, in_wanted, out_image, in_image):
+    """Wanted gain over image gain in dB, each normalised to its own input."""
+    return gain_db(out_wanted, in_wanted) - gain_db(out_image, in_image)
+
+
+def available_power_dbm(v_peak_emf, r_source):
+    """Available power v^2 / (8 r) of a source of peak EMF v and resistance r."""
+    v_peak_emf = _positive(v_peak_emf, "source EMF")
+    r_source   = _positive(r_source, "source resistance")
+    watts = v_peak_emf ** 2 / (8 * r_source)
+    return 10 * math.log10(watts / 1e-3)
+
+
+def iip3_dbm(p_in_dbm, fund_low, fund_high, im3_low, im3_high):
+    """Worse side of the two-tone input intercept from output amplitudes."""
+    if not math.isfinite(p_in_dbm):
+        raise MeasureError(f"input power {p_in_dbm!r} dBm is not finite")
+
+    # IM3 at 2 f1 - f2 pairs with f1, IM3 at 2 f2 - f1 with f2
+    low_side  = p_in_dbm + (db(abs(fund_low)) - db(abs(im3_low))) / 2
+    high_side = p_in_dbm + (db(abs(fund_high)) - db(abs(im3_high))) / 2
+    return min(low_side, high_side)
+
+
+# ---- noise -------------------------------------------------------------------
+
+def input_referred_noise(onoise_per_state, gain):
+    """RMS over the static states of the output noise density, over the gain."""
+    try:
+        densities = np.asarray(onoise_per_state, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"noise densities {onoise_per_state!r} are not numbers") from None
+    if densities.ndim != 1 or densities.size == 0:
+        raise MeasureError("noise needs a list of one density per state")
+    if not np.all(np.isfinite(densities)) or np.any(densities < 0):
+        raise MeasureError(f"noise densities {densities.tolist()} must be finite and >= 0")
+    gain = _positive(gain, "gain")
+    return float(np.sqrt(np.mean(densities ** 2))) / gain
+
+
+# ---- checks ------------------------------------------------------------------
+
+def _positive(value, what):
+    if np.iscomplexobj(value):
+        raise MeasureError(f"{what} {value!r} must be real")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} {value!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise MeasureError(f"{what} {value!r} must be finite and positive")
+    return value

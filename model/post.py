@@ -1,0 +1,264 @@
+# ==============================================================================
+#  post.py  --  figures of the chain benches for sign-off
+# ==============================================================================
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from model.measure import (MeasureError, amplitude, available_power_dbm, db, drift,
+                           gain_db, image_rejection_db, iip3_dbm, input_referred_noise,
+                           phase_lag_deg, phasor, read_wrdata, window_mean)
+
+
+# ---- frequency plan ----------------------------------------------------------
+
+LO_HZ            = 178e6
+WINDOW_START_S   = 1e-6
+WINDOW_STOP_S    = 3e-6
+
+WANTED_IN_HZ     = 188e6
+IMAGE_IN_HZ      = 169e6
+TONE_LOW_IN_HZ   = 187e6
+TONE_HIGH_IN_HZ  = 189e6
+
+WANTED_OUT_HZ    = WANTED_IN_HZ - LO_HZ
+IMAGE_OUT_HZ     = LO_HZ - IMAGE_IN_HZ
+TONE_LOW_OUT_HZ  = TONE_LOW_IN_HZ - LO_HZ
+TONE_HIGH_OUT_HZ = TONE_HIGH_IN_HZ - LO_HZ
+IM3_LOW_OUT_HZ   = 2 * TONE_LOW_OUT_HZ - TONE_HIGH_OUT_HZ
+IM3_HIGH_OUT_HZ  = 2 * TONE_HIGH_OUT_HZ - TONE_LOW_OUT_HZ
+
+
+# ---- bench constants ---------------------------------------------------------
+
+SOURCE_OHM       = 100.0
+IM3_FLOOR_DBC    = -120.0
+
+NOISE_STATES     = ("ip_qp", "qp_in", "in_qn", "qn_ip")
+NOISE_TOTAL      = "onoise_spectrum"
+NOISE_SUM_REL    = 0.01
+
+# Noise is listed by the block that makes it: the instance under xdut, or
+# the bench's own resistors (IF1 source, LO sources, IF2 load).
+NOISE_BLOCKS     = ("if1", "ppf1", "mix", "ppf2", "if2", "term", "bias", "lo", "source", "load")
+BLOCK_PATH       = re.compile(r"onoise[._]\w\.xdut\.x([a-z]+\d?)")
+BENCH_BLOCKS     = {"onoise_rsp": "source", "onoise_rsn": "source", "onoise_rload": "load",
+                    "onoise_rlo_ip": "lo", "onoise_rlo_qp": "lo", "onoise_rlo_in": "lo",
+                    "onoise_rlo_qn": "lo"}
+PRINT_LINE       = re.compile(r"\s*(\S+)\s*=\s*(\S+)\s*")
+
+
+# ---- input files -------------------------------------------------------------
+
+def load(path, names):
+    data = read_wrdata(path)
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} "
+                           f"(header has {', '.join(data)})")
+    return data
+
+
+def tone(data, name, f):
+    return phasor(data["time"], data[name], f, WINDOW_START_S, WINDOW_STOP_S)
+
+
+def read_lines(path):
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    return lines
+
+
+def to_number(text, path, number):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{path}:{number}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}:{number}: {text!r} is not finite")
+    return value
+
+
+def read_printout(path):
+    """The lines 'name = value' that ngspice's 'print all > FILE' writes."""
+    values = {}
+    for number, line in enumerate(read_lines(path), start=1):
+        match = PRINT_LINE.fullmatch(line)
+        if not match:
+            raise MeasureError(f"{path}:{number}: expected 'name = value', found {line.strip()!r}")
+        name = match.group(1).lower()
+        if name in values:
+            raise MeasureError(f"{path}:{number}: {name!r} given twice")
+        values[name] = to_number(match.group(2), path, number)
+    return values
+
+
+def device_noise(values):
+    """Output noise of each device. ngspice names a resistor onoise_r.x1.r1 and
+    a MOSFET onoise.m.x1.m1, and a part of either (thermal, 1overf, id, ...)
+    adds '_part' or '.part' to its device's name, so parts are left out."""
+    names = [name for name in values if re.match(r"onoise[._]", name) and name != NOISE_TOTAL]
+    return {name: values[name] for name in names
+            if not any(name.startswith(other) and name[len(other)] in "._"
+                       for other in names if other != name)}
+
+
+def block_of(name):
+    if name in BENCH_BLOCKS:
+        return BENCH_BLOCKS[name]
+    match = BLOCK_PATH.match(name)
+    block = match.group(1) if match else ""
+    return "lo" if block.startswith("lo") else block
+
+
+def read_noise_state(path):
+    """Total output noise of one static LO state and its power by block."""
+    values = read_printout(path)
+    if NOISE_TOTAL not in values:
+        raise MeasureError(f"{path}: no {NOISE_TOTAL}")
+    total = values[NOISE_TOTAL]
+    devices = device_noise(values)
+    if not devices:
+        raise MeasureError(f"{path}: no noise of any device (was .noise run with a summary?)")
+
+    # The device list must account for the whole total, or a name was misread.
+    power = sum(value ** 2 for value in devices.values())
+    if not math.isclose(math.sqrt(power), total, rel_tol=NOISE_SUM_REL):
+        raise MeasureError(f"{path}: the devices add up to {math.sqrt(power):g}, "
+                           f"not the total {total:g}")
+
+    blocks = dict.fromkeys(NOISE_BLOCKS, 0.0)
+    for name, value in devices.items():
+        block = block_of(name)
+        if block not in blocks:
+            raise MeasureError(f"{path}: {name} belongs to no known block")
+        blocks[block] += value ** 2
+    return total, blocks
+
+
+# ---- benches -----------------------------------------------------------------
+
+def chain_tone(folder):
+    path = folder / "chain_tone.dat"
+    data = load(path, ("vin", "vout", "idd", "gi", "gq", "gcm"))
+    t    = data["time"]
+
+    # wanted and image paths
+    vin_wanted  = tone(data, "vin", WANTED_IN_HZ)
+    vin_image   = tone(data, "vin", IMAGE_IN_HZ)
+    vout_wanted = tone(data, "vout", WANTED_OUT_HZ)
+    vout_image  = tone(data, "vout", IMAGE_OUT_HZ)
+    rejection   = image_rejection_db(vout_wanted, vin_wanted, vout_image, vin_image)
+
+    # supply current
+    idd_ma = 1e3 * window_mean(t, data["idd"], WINDOW_START_S, WINDOW_STOP_S)
+    if not idd_ma > 0:
+        raise MeasureError(f"{path}: mean idd {idd_ma:g} mA is not positive "
+                           "(supply current is written as drawn, positive)")
+
+    # IF2 gates
+    q_lag    = phase_lag_deg(tone(data, "gi", WANTED_OUT_HZ), tone(data, "gq", WANTED_OUT_HZ))
+    drift_mv = 1e3 * drift(t, data["gcm"], WINDOW_START_S, WINDOW_STOP_S)
+
+    return [("ir_db",          rejection),
+            ("gain_db",        gain_db(vout_wanted, vin_wanted)),
+            ("wanted_gain_db", gain_db(vout_wanted, vin_wanted)),
+            ("image_gain_db",  gain_db(vout_image, vin_image)),
+            ("idd_ma",         idd_ma),
+            ("q_lag_deg",      q_lag),
+            ("gcm_drift_mv",   drift_mv)]
+
+
+def chain_2tone(folder):
+    data   = load(folder / "chain_2tone.dat", ("vin", "vout", "vemf"))
+    t      = data["time"]
+    vout   = data["vout"]
+    span   = (WINDOW_START_S, WINDOW_STOP_S)
+
+    # available power of one tone, the mean of the two in dB
+    pin = (available_power_dbm(amplitude(t, data["vemf"], TONE_LOW_IN_HZ, *span), SOURCE_OHM)
+           + available_power_dbm(amplitude(t, data["vemf"], TONE_HIGH_IN_HZ, *span), SOURCE_OHM)) / 2
+
+    # output tones
+    fund_low  = amplitude(t, vout, TONE_LOW_OUT_HZ, *span)
+    fund_high = amplitude(t, vout, TONE_HIGH_OUT_HZ, *span)
+    im3_low   = amplitude(t, vout, IM3_LOW_OUT_HZ, *span)
+    im3_high  = amplitude(t, vout, IM3_HIGH_OUT_HZ, *span)
+
+    # Refuse products under -120 dBc. That is below the rounding of the printed
+    # waveform, and such a product would report a large IIP3 that was never measured.
+    im3_low_dbc  = db(im3_low) - db(fund_low)
+    im3_high_dbc = db(im3_high) - db(fund_high)
+    for f, dbc in ((IM3_LOW_OUT_HZ, im3_low_dbc), (IM3_HIGH_OUT_HZ, im3_high_dbc)):
+        if dbc < IM3_FLOOR_DBC:
+            raise MeasureError(f"IM3 at {f / 1e6:g} MHz is {dbc:.1f} dBc, under the "
+                               f"{IM3_FLOOR_DBC:g} dBc floor of the printed waveform")
+
+    return [("pin_dbm",      pin),
+            ("iip3_dbm",     iip3_dbm(pin, fund_low, fund_high, im3_low, im3_high)),
+            ("im3_low_dbc",  im3_low_dbc),
+            ("im3_high_dbc", im3_high_dbc)]
+
+
+def chain_noise(folder):
+    data = load(folder / "chain_noise.dat", ("vin", "vout"))
+    states = [read_noise_state(folder / f"noise_{state}") for state in NOISE_STATES]
+
+    # conversion gain
+    vout = tone(data, "vout", WANTED_OUT_HZ)
+    vin  = tone(data, "vin", WANTED_IN_HZ)
+    gain = abs(vout) / abs(vin)
+
+    figures = [("vn_in_nv",     1e9 * input_referred_noise([total for total, _ in states], gain)),
+               ("conv_gain_db", gain_db(vout, vin))]
+    for block in NOISE_BLOCKS:
+        parts = [math.sqrt(blocks[block]) for _, blocks in states]
+        figures.append((f"{block}_share_nv", 1e9 * input_referred_noise(parts, gain)))
+    return figures
+
+
+BENCHES = {"chain_tone": chain_tone, "chain_2tone": chain_2tone, "chain_noise": chain_noise}
+
+
+# ---- command line ------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.post",
+                                     description="Print the figures of one bench run.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+
+    # Collect every figure before printing any, so a failed run leaves stdout empty.
+    try:
+        folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("no run folder: give FOLDER or set SIGNOFF_DIR")
+        folder = Path(folder)
+        if not folder.is_dir():
+            raise MeasureError(f"{folder}: no such run folder")
+        figures = BENCHES[arguments.bench](folder)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is {value}")
+    except MeasureError as error:
+        print(f"post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

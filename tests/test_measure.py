@@ -1,0 +1,427 @@
+# ==============================================================================
+#  test_measure.py  --  known answers and bad input for model.measure
+# ==============================================================================
+
+import cmath
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.measure import (MeasureError, amplitude, available_power_dbm, db, drift,
+                           gain_db, image_rejection_db, iip3_dbm, input_referred_noise,
+                           phase_lag_deg, phasor, read_wrdata, window, window_mean)
+
+
+CASES   = Path(__file__).parent / "cases"
+
+STEP_S  = 0.1e-9
+STOP_S  = 3e-6
+START_S = 1e-6
+
+
+def uniform_time(step=STEP_S, stop=STOP_S):
+    return np.arange(int(round(stop / step)) + 1) * step
+
+
+def cosine(t, peak, f, phase=0.0):
+    return peak * np.cos(2 * np.pi * f * t + phase)
+
+
+# ---- read_wrdata -------------------------------------------------------------
+
+def test_read_ngspice_file():
+    data = read_wrdata(CASES / "wrdata_probe.dat")
+
+    assert list(data) == ["time", "v(if2_p)", "vout", "i(vsource)"]
+    assert np.allclose(data["time"], np.arange(11) * 0.5e-9, rtol=0, atol=1e-18)
+    assert data["v(if2_p)"][5] == pytest.approx(0.998852883, abs=1e-12)
+    assert np.allclose(data["vout"], 2 * data["v(if2_p)"], rtol=1e-7, atol=1e-15)
+    assert np.allclose(data["i(vsource)"], -data["v(if2_p)"] / 1e3, rtol=1e-7, atol=1e-18)
+
+
+def test_read_lowers_names_and_keeps_column_order():
+    data = read_wrdata(CASES / "upper_case.dat")
+
+    assert list(data) == ["time", "v(if2_p)", "idd"]
+    assert data["time"].tolist()     == [0.0, 1e-9, 2e-9]
+    assert data["v(if2_p)"].tolist() == [0.1, -0.25, 0.3]
+    assert data["idd"].tolist()      == [4.5e-3, 4.6e-3, 4.4e-3]
+
+
+def test_read_round_trip(tmp_path):
+    t    = uniform_time(1e-9, 20e-9)
+    vout = cosine(t, 0.3, 50e6, 0.4)
+    path = tmp_path / "round_trip.dat"
+    rows = "".join(f" {a: .8e} {b: .8e} \n" for a, b in zip(t, vout))
+    path.write_text(" time            vout           \n" + rows)
+
+    data = read_wrdata(path)
+
+    assert np.allclose(data["time"], t, rtol=1e-8, atol=0)
+    assert np.allclose(data["vout"], vout, rtol=1e-8, atol=1e-17)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("empty.dat",          "empty file"),
+    ("header_only.dat",    "0 data rows"),
+    ("one_row.dat",        "1 data rows"),
+    ("time_only.dat",      "no vector after time"),
+    ("time_not_first.dat", "must start with time"),
+    ("no_header.dat",      "must start with time"),
+    ("duplicate_name.dat", "'vin' named twice"),
+    ("ragged.dat",         ":3: 4 fields where the header has 3"),
+    ("truncated.dat",      ":4: 2 fields where the header has 3"),
+    ("garbled.dat",        ":3: non-numeric field"),
+    ("not_finite.dat",     ":3: non-finite value"),
+    ("blank_row.dat",      ":3: 0 fields"),
+    ("time_backwards.dat", ":4: time is not strictly increasing"),
+    ("time_repeated.dat",  ":4: time is not strictly increasing"),
+])
+def test_read_refuses_bad_file(name, message):
+    with pytest.raises(MeasureError) as caught:
+        read_wrdata(CASES / name)
+    assert name in str(caught.value)
+    assert message in str(caught.value)
+
+
+def test_read_refuses_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="absent.dat: no such file"):
+        read_wrdata(tmp_path / "absent.dat")
+
+
+def test_read_refuses_binary_file(tmp_path):
+    path = tmp_path / "binary.raw"
+    path.write_bytes(b"\xff\xfe\x00\x81" * 16)
+    with pytest.raises(MeasureError, match="not a text file"):
+        read_wrdata(path)
+
+
+# ---- window, window_mean, drift ----------------------------------------------
+
+def test_window_grid_excludes_stop():
+    t = uniform_time()
+    grid, samples = window(t, 5 * t, START_S, STOP_S)
+
+    assert grid.size == 20000
+    assert grid[0]  == START_S
+    assert grid[-1] == pytest.approx(STOP_S - STEP_S, rel=1e-12)
+    assert np.allclose(samples, 5 * grid, rtol=1e-9, atol=0)
+
+
+def test_window_mean_of_dc_with_ripple():
+    t   = uniform_time()
+    idd = 4.5e-3 + cosine(t, 1e-3, 178e6) + cosine(t, 2e-4, 10e6, 0.3)
+    assert window_mean(t, idd, START_S, STOP_S) == pytest.approx(4.5e-3, rel=1e-9)
+
+
+def test_drift_of_rising_ramp():
+    t     = uniform_time()
+    slope = 1e3
+    gcm   = 0.8 + slope * t + cosine(t, 5e-3, 10e6)
+
+    # The two tenths are centred 0.9 of the window apart.
+    expected = slope * 0.9 * (STOP_S - START_S)
+    assert drift(t, gcm, START_S, STOP_S) == pytest.approx(expected, rel=1e-6)
+
+
+def test_drift_of_falling_ramp_is_negative():
+    t = uniform_time()
+    assert drift(t, 0.8 - 1e3 * t, START_S, STOP_S) == pytest.approx(-1.8e-3, rel=1e-6)
+
+
+def test_drift_of_step_inside_window():
+    t   = uniform_time()
+    gcm = np.where(t < 2e-6, 0.80, 0.85)
+    assert drift(t, gcm, START_S, STOP_S) == pytest.approx(0.05, abs=1e-12)
+
+
+def test_drift_refuses_short_window():
+    t = uniform_time(1e-9, 10e-9)
+    with pytest.raises(MeasureError, match="fewer than 10 samples"):
+        drift(t, t, 1e-9, 6e-9)
+
+
+@pytest.mark.parametrize("t0, t1, message", [
+    (0.5e-6, 3.5e-6, "not inside the data"),
+    (-1e-6,  2e-6,   "not inside the data"),
+    (2e-6,   2e-6,   "empty"),
+    (2e-6,   1e-6,   "empty"),
+    (1e-6,   1.05e-10 + 1e-6, "shorter than two time steps"),
+])
+def test_window_refuses_bad_span(t0, t1, message):
+    t = uniform_time()
+    with pytest.raises(MeasureError, match=message):
+        window(t, t, t0, t1)
+
+
+def test_window_refuses_bad_arrays():
+    t = uniform_time(1e-9, 10e-9)
+    with pytest.raises(MeasureError, match="equal length"):
+        window(t, t[:-1], 0, 5e-9)
+    with pytest.raises(MeasureError, match="non-finite"):
+        window(t, np.where(t > 3e-9, np.nan, 0.0), 0, 5e-9)
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        window(t[::-1], t, 0, 5e-9)
+
+
+# ---- phasor, amplitude -------------------------------------------------------
+
+def chain_like_input(t):
+    return (0.5 + cosine(t, 0.3, 188e6, 0.7) + cosine(t, 0.002, 169e6, -1.1)
+            + cosine(t, 0.05, 178e6, 2.0))
+
+
+def test_phasor_known_tone():
+    t = uniform_time()
+    x = chain_like_input(t)
+
+    wanted = phasor(t, x, 188e6, START_S, STOP_S)
+    image  = phasor(t, x, 169e6, START_S, STOP_S)
+
+    assert abs(wanted - 0.3 * cmath.exp(0.7j))   < 1e-9
+    assert abs(image - 0.002 * cmath.exp(-1.1j)) < 1e-9
+
+
+def test_phasor_phase_is_referred_to_time_zero():
+    # Use 10.5 MHz, which runs a fractional number of cycles before the window
+    # opens. A phase referred to the window start would read pi off.
+    t = uniform_time()
+    x = cosine(t, 0.1, 10.5e6, 0.25)
+    assert abs(phasor(t, x, 10.5e6, START_S, STOP_S) - 0.1 * cmath.exp(0.25j)) < 1e-9
+
+
+def test_phasor_sine_lags_cosine():
+    t = uniform_time()
+    x = 0.2 * np.sin(2 * np.pi * 10e6 * t)
+    assert abs(phasor(t, x, 10e6, START_S, STOP_S) - (-0.2j)) < 1e-9
+
+
+def test_phasor_on_nonuniform_step():
+    # Alternate 5 ps and 15 ps steps, so the data must be resampled.
+    steps = np.tile([5e-12, 15e-12], 160000)
+    t     = np.concatenate(([0.0], np.cumsum(steps)))
+    x     = chain_like_input(t)
+
+    wanted = phasor(t, x, 188e6, START_S, STOP_S)
+
+    assert abs(wanted) == pytest.approx(0.3, rel=1e-3)
+    assert cmath.phase(wanted) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_phasor_on_printed_time():
+    # time rounded as printed
+    t = np.array([float(f"{value:.8e}") for value in uniform_time(10e-12)])
+    x = chain_like_input(t)
+    assert abs(phasor(t, x, 188e6, START_S, STOP_S) - 0.3 * cmath.exp(0.7j)) < 1e-6
+
+
+def test_amplitude_known_tone():
+    t = uniform_time()
+    x = chain_like_input(t)
+    assert amplitude(t, x, 188e6, START_S, STOP_S) == pytest.approx(0.3, rel=1e-9)
+    assert amplitude(t, x, 169e6, START_S, STOP_S) == pytest.approx(0.002, rel=1e-6)
+    assert amplitude(t, x, 10e6, START_S, STOP_S)  < 1e-12
+
+
+def test_phasor_refuses_fractional_cycles():
+    t = uniform_time()
+    x = chain_like_input(t)
+    with pytest.raises(MeasureError, match="not a whole number"):
+        phasor(t, x, 188.1e6, START_S, STOP_S)
+    with pytest.raises(MeasureError, match="not a whole number"):
+        phasor(t, x, 188e6, START_S, STOP_S - 1e-9)
+    with pytest.raises(MeasureError, match="not a whole number"):
+        phasor(t, x, 188e6 * (1 + 5e-6), START_S, STOP_S)
+
+
+def test_phasor_accepts_cycles_within_tolerance():
+    t = uniform_time()
+    x = chain_like_input(t)
+    near = phasor(t, x, 188e6 * (1 + 2e-7), START_S, STOP_S)
+    assert abs(near) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_phasor_refuses_tone_above_half_sample_rate():
+    t = uniform_time(1e-9)
+    with pytest.raises(MeasureError, match="half the sample rate"):
+        phasor(t, cosine(t, 1, 500e6), 500e6, START_S, STOP_S)
+
+
+@pytest.mark.parametrize("f", [0.0, -10e6, math.nan, math.inf])
+def test_phasor_refuses_bad_frequency(f):
+    t = uniform_time(1e-9)
+    with pytest.raises(MeasureError, match="frequency"):
+        phasor(t, t, f, START_S, STOP_S)
+
+
+def test_phasor_refuses_window_outside_data():
+    t = uniform_time(stop=2.5e-6)
+    with pytest.raises(MeasureError, match="not inside the data"):
+        phasor(t, cosine(t, 1, 10e6), 10e6, START_S, STOP_S)
+
+
+# ---- phase_lag_deg -----------------------------------------------------------
+
+@pytest.mark.parametrize("ref, other, lag", [
+    (1,                        cmath.exp(-0.5j * math.pi), 90.0),
+    (1,                        cmath.exp(0.5j * math.pi),  -90.0),
+    (cmath.exp(0.3j),          cmath.exp(0.3j - 0.5j * math.pi), 90.0),
+    (cmath.rect(2, math.radians(170)),  cmath.rect(0.1, math.radians(-170)), -20.0),
+    (cmath.rect(2, math.radians(-170)), cmath.rect(0.1, math.radians(170)),  20.0),
+    (1,                        -1,                  180.0),
+    (1,                        complex(-1, -0.0),   180.0),
+    (complex(-1, -0.0),        1,                   180.0),
+    (3j,                       3j,                  0.0),
+])
+def test_phase_lag(ref, other, lag):
+    assert phase_lag_deg(ref, other) == pytest.approx(lag, abs=1e-9)
+
+
+def test_phase_lag_of_measured_quadrature():
+    t  = uniform_time()
+    gi = cosine(t, 0.1, 10e6, 0.3)
+    gq = cosine(t, 0.1, 10e6, 0.3 - math.pi / 2)
+
+    lag = phase_lag_deg(phasor(t, gi, 10e6, START_S, STOP_S),
+                        phasor(t, gq, 10e6, START_S, STOP_S))
+
+    assert lag == pytest.approx(90.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("ref, other", [(0, 1), (1, 0), (complex(math.nan, 0), 1), ("x", 1)])
+def test_phase_lag_refuses_undefined_phase(ref, other):
+    with pytest.raises(MeasureError):
+        phase_lag_deg(ref, other)
+
+
+# ---- db, gain_db, image_rejection_db -----------------------------------------
+
+def test_db_known_values():
+    assert db(10)      == pytest.approx(20.0, abs=1e-12)
+    assert db(0.5)     == pytest.approx(-6.0205999, abs=1e-6)
+    assert db(np.float64(1e-3)) == pytest.approx(-60.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("x", [0, -1.0, math.nan, math.inf, 1 + 1j, "abc", None])
+def test_db_refuses_bad_value(x):
+    with pytest.raises(MeasureError, match="db of"):
+        db(x)
+
+
+def test_gain_db_is_out_over_in():
+    assert gain_db(2.0, 1.0) == pytest.approx(6.0206, abs=1e-4)
+    assert gain_db(1.0, 2.0) == pytest.approx(-6.0206, abs=1e-4)
+    assert gain_db(-3j, 1.5 * cmath.exp(0.4j)) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_gain_db_refuses_zero_input():
+    with pytest.raises(MeasureError):
+        gain_db(1.0, 0.0)
+
+
+def test_image_rejection_is_input_normalised():
+    in_wanted, in_image = 0.01, 0.02
+    out_wanted = 2.0 * in_wanted
+    out_image  = 2.0 * 10 ** (-55.0 / 20) * in_image
+
+    rejection = image_rejection_db(out_wanted, in_wanted, out_image, in_image)
+    swapped   = image_rejection_db(out_image, in_image, out_wanted, in_wanted)
+
+    assert rejection == pytest.approx(55.0, abs=1e-9)
+    assert swapped   == pytest.approx(-55.0, abs=1e-9)
+
+
+def test_image_rejection_of_complex_phasors():
+    rejection = image_rejection_db(0.02 * cmath.exp(1j), 0.01j,
+                                   3e-5 * cmath.exp(-2j), -0.03)
+    assert rejection == pytest.approx(20 * math.log10((0.02 / 0.01) / (3e-5 / 0.03)), abs=1e-9)
+
+
+def test_image_rejection_refuses_zero_image():
+    with pytest.raises(MeasureError):
+        image_rejection_db(1.0, 1.0, 0.0, 1.0)
+
+
+# ---- available_power_dbm -----------------------------------------------------
+
+def test_available_power_known_values():
+    # A 1 V peak EMF behind 100 ohm delivers 1.25 mW into a matched load.
+    assert available_power_dbm(1.0, 100.0) == pytest.approx(10 * math.log10(1.25), abs=1e-9)
+    assert available_power_dbm(math.sqrt(8e-4), 100.0) == pytest.approx(-30.0, abs=1e-9)
+    assert available_power_dbm(0.02, 50.0) == pytest.approx(-30.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("v, r", [(0, 100), (-1, 100), (1, 0), (1, -100), (math.nan, 100),
+                                  (1, math.inf), (1j, 100)])
+def test_available_power_refuses_bad_value(v, r):
+    with pytest.raises(MeasureError):
+        available_power_dbm(v, r)
+
+
+# ---- iip3_dbm ----------------------------------------------------------------
+
+def im3_amplitude(fund, dbc):
+    return fund * 10 ** (dbc / 20)
+
+
+@pytest.mark.parametrize("low_dbc, high_dbc, expected", [
+    (-50.0, -44.0, -8.0),
+    (-44.0, -50.0, -8.0),
+    (-60.0, -40.0, -10.0),
+    (-40.0, -60.0, -10.0),
+])
+def test_iip3_picks_worse_side(low_dbc, high_dbc, expected):
+    fund_low, fund_high = 0.05, 0.04
+    im3_low  = im3_amplitude(fund_low, low_dbc)
+    im3_high = im3_amplitude(fund_high, high_dbc)
+    assert iip3_dbm(-30.0, fund_low, fund_high, im3_low, im3_high) == \
+        pytest.approx(expected, abs=1e-9)
+
+
+def test_iip3_pairs_each_product_with_its_neighbour():
+    # Pairing each product with the far fundamental would read -16.5 dBm here.
+    fund_low, fund_high, im3_low, im3_high = 1.0, 0.5, 1e-3, 1e-4
+
+    low_side  = -30.0 + 20 * math.log10(fund_low / im3_low) / 2
+    high_side = -30.0 + 20 * math.log10(fund_high / im3_high) / 2
+
+    assert iip3_dbm(-30.0, fund_low, fund_high, im3_low, im3_high) == \
+        pytest.approx(min(low_side, high_side), abs=1e-9)
+    assert min(low_side, high_side) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_iip3_refuses_missing_product():
+    with pytest.raises(MeasureError):
+        iip3_dbm(-30.0, 0.05, 0.04, 0.0, 1e-4)
+    with pytest.raises(MeasureError):
+        iip3_dbm(math.nan, 0.05, 0.04, 1e-4, 1e-4)
+
+
+# ---- input_referred_noise ----------------------------------------------------
+
+def test_noise_rms_over_unequal_states():
+    states   = [30e-9, 36e-9, 42e-9, 45e-9]
+    expected = math.sqrt((30**2 + 36**2 + 42**2 + 45**2) / 4) * 1e-9 / 3.0
+    assert input_referred_noise(states, 3.0) == pytest.approx(expected, rel=1e-12)
+
+
+def test_noise_state_order_does_not_matter():
+    assert input_referred_noise([45e-9, 30e-9, 42e-9, 36e-9], 3.0) == \
+        pytest.approx(input_referred_noise([30e-9, 36e-9, 42e-9, 45e-9], 3.0), rel=1e-12)
+
+
+@pytest.mark.parametrize("states, gain", [
+    ([],                         3.0),
+    ([30e-9, -36e-9],            3.0),
+    ([30e-9, math.nan],          3.0),
+    ([30e-9, 36e-9],             0.0),
+    ([30e-9, 36e-9],             -3.0),
+    ([30e-9, 36e-9],             math.inf),
+    ([[30e-9, 36e-9]],           3.0),
+    (["a", "b"],                 3.0),
+])
+def test_noise_refuses_bad_input(states, gain):
+    with pytest.raises(MeasureError):
+        input_referred_noise(states, gain)

@@ -1,0 +1,391 @@
+# ==============================================================================
+#  test_post.py  --  chain bench figures and failures of model.post
+# ==============================================================================
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import post
+
+
+ROOT    = Path(__file__).resolve().parents[1]
+CASES   = Path(__file__).parent / "cases"
+
+STEP_S  = 0.25e-9
+STOP_S  = 3e-6
+TIME    = np.arange(int(round(STOP_S / STEP_S)) + 1) * STEP_S
+
+CHAIN_TONE_FIGURES  = ["ir_db", "gain_db", "wanted_gain_db", "image_gain_db",
+                       "idd_ma", "q_lag_deg", "gcm_drift_mv"]
+CHAIN_2TONE_FIGURES = ["pin_dbm", "iip3_dbm", "im3_low_dbc", "im3_high_dbc"]
+CHAIN_NOISE_FIGURES = ["vn_in_nv", "conv_gain_db"] + [f"{block}_share_nv" for block in
+                       ("if1", "ppf1", "mix", "ppf2", "if2", "term", "bias", "lo", "source", "load")]
+
+
+# ---- synthetic runs ----------------------------------------------------------
+
+def cosine(peak, f, phase=0.0):
+    return peak * np.cos(2 * np.pi * f * TIME + phase)
+
+
+def write_wrdata(path, columns):
+    names = ["time"] + list(columns)
+    table = np.column_stack([TIME] + list(columns.values()))
+    with open(path, "w") as handle:
+        handle.write(" " + "".join(f"{name:<16}" for name in names) + "\n")
+        np.savetxt(handle, table, fmt="% .8e", delimiter=" ")
+
+
+def chain_tone_columns(image_rejection_db=55.0, q_lag_deg=90.0, idd_a=4.5e-3,
+                       gcm_slope=1e3):
+    wanted_in, image_in = 0.01, 0.02
+    wanted_gain = 2.0
+    image_gain  = wanted_gain * 10 ** (-image_rejection_db / 20)
+    gate_phase  = 0.3
+    return {
+        "vin":  cosine(wanted_in, 188e6, 0.4) + cosine(image_in, 169e6, -1.0),
+        "vout": (cosine(wanted_gain * wanted_in, 10e6, 1.1)
+                 + cosine(image_gain * image_in, 9e6, 2.5)
+                 + cosine(0.05, 178e6) + cosine(0.01, 188e6)),
+        "idd":  idd_a + cosine(1e-3, 178e6) + cosine(2e-4, 10e6),
+        "gi":   cosine(0.1, 10e6, gate_phase) + cosine(1e-3, 9e6),
+        "gq":   cosine(0.1, 10e6, gate_phase - math.radians(q_lag_deg)) + cosine(1e-3, 9e6, 1.0),
+        "gcm":  0.8 + gcm_slope * TIME + cosine(2e-3, 10e6),
+    }
+
+
+def write_chain_tone(folder, **options):
+    write_wrdata(folder / "chain_tone.dat", chain_tone_columns(**options))
+
+
+def write_chain_2tone(folder, low_dbc, high_dbc, vpk=math.sqrt(8e-4)):
+    fund_low, fund_high = 0.05, 0.04
+    vout = (cosine(fund_low, 9e6, 0.2) + cosine(fund_high, 11e6, -0.7)
+            + cosine(fund_low * 10 ** (low_dbc / 20), 7e6, 1.3)
+            + cosine(fund_high * 10 ** (high_dbc / 20), 13e6, -2.1))
+    vin  = cosine(0.014, 187e6) + cosine(0.014, 189e6, 0.5)
+    vemf = cosine(vpk, 187e6, 0.1) + cosine(vpk, 189e6, 0.6)
+    write_wrdata(folder / "chain_2tone.dat", {"vin": vin, "vout": vout, "vemf": vemf})
+
+
+NOISE_STATE_NAMES = ("ip_qp", "qp_in", "in_qn", "qn_ip")
+NOISE_TOTAL_NV    = [30.0, 36.0, 42.0, 45.0]
+NOISE_IF1_NV      = [20.0, 24.0, 28.0, 30.0]
+
+
+def noise_printout(total_nv, if1_nv):
+    """What 'print all > FILE' writes after .noise with a summary, named as
+    ngspice names them: the IF1 part split over a MOSFET and a resistor, the
+    rest on an IF2 filter resistor, each device followed by its parts."""
+    first, second = if1_nv * 0.6, if1_nv * 0.8
+    rest = math.sqrt(total_nv ** 2 - if1_nv ** 2)
+    devices = {"onoise.m.xdut.xif1.xm1.msky130_fd_pr__nfet_01v8": (first, "."),
+               "onoise_r.xdut.xif1.xr2.rbody":                    (second, "_"),
+               "onoise_r.xdut.xppf2.x5.xr1.rbody":                (rest, "_")}
+    lines = ["frequency = 1.000000e+07", f"inoise_spectrum = {total_nv * 3e-9:.6e}"]
+    for name, (value, joint) in devices.items():
+        lines += [f"{name} = {value * 1e-9:.6e}",
+                  f"{name}{joint}thermal = {value * 1e-9:.6e}",
+                  f"{name}{joint}1overf = {0.0:.6e}"]
+    lines.append(f"onoise_spectrum = {total_nv * 1e-9:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def write_chain_noise(folder, totals=NOISE_TOTAL_NV, if1_parts=NOISE_IF1_NV):
+    columns = {"vin":  cosine(0.01, 188e6, 0.4),
+               "vout": cosine(0.03, 10e6, -0.9) + cosine(0.02, 178e6)}
+    write_wrdata(folder / "chain_noise.dat", columns)
+    for name, total, if1 in zip(NOISE_STATE_NAMES, totals, if1_parts):
+        (folder / f"noise_{name}").write_text(noise_printout(total, if1))
+
+
+@pytest.fixture(scope="module")
+def tone_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("chain_tone")
+    write_chain_tone(folder)
+    return folder
+
+
+def run_post(capsys, bench, folder):
+    code = post.main([bench, str(folder)])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def parse_figures(out):
+    figures = {}
+    for line in out.splitlines():
+        name, equals, value = line.split(" ")
+        assert equals == "="
+        assert value == f"{float(value):.6g}"
+        figures[name] = float(value)
+    return figures
+
+
+def assert_refused(capsys, bench, folder, message):
+    code, out, err = run_post(capsys, bench, folder)
+    assert code != 0
+    assert out == ""
+    assert message in err
+
+
+# ---- frequency plan ----------------------------------------------------------
+
+def test_frequency_plan():
+    assert post.WANTED_OUT_HZ    == 10e6
+    assert post.IMAGE_OUT_HZ     == 9e6
+    assert post.TONE_LOW_OUT_HZ  == 9e6
+    assert post.TONE_HIGH_OUT_HZ == 11e6
+    assert post.IM3_LOW_OUT_HZ   == 7e6
+    assert post.IM3_HIGH_OUT_HZ  == 13e6
+
+
+# ---- chain_tone --------------------------------------------------------------
+
+def test_chain_tone_known_figures(capsys, tone_run):
+    code, out, err = run_post(capsys, "chain_tone", tone_run)
+    assert code == 0, err
+
+    figures = parse_figures(out)
+
+    assert list(figures) == CHAIN_TONE_FIGURES
+    assert figures["ir_db"]          == pytest.approx(55.0, abs=0.01)
+    assert figures["gain_db"]        == pytest.approx(20 * math.log10(2.0), abs=0.01)
+    assert figures["wanted_gain_db"] == figures["gain_db"]
+    assert figures["image_gain_db"]  == pytest.approx(20 * math.log10(2.0) - 55.0, abs=0.01)
+    assert figures["idd_ma"]         == pytest.approx(4.5, abs=1e-3)
+    assert figures["q_lag_deg"]      == pytest.approx(90.0, abs=0.01)
+    assert figures["gcm_drift_mv"]   == pytest.approx(1.8, abs=1e-3)
+
+
+@pytest.mark.parametrize("rejection", [40.0, 62.5])
+def test_chain_tone_other_rejection(capsys, tmp_path, rejection):
+    write_chain_tone(tmp_path, image_rejection_db=rejection)
+    code, out, err = run_post(capsys, "chain_tone", tmp_path)
+    assert code == 0, err
+    assert parse_figures(out)["ir_db"] == pytest.approx(rejection, abs=0.01)
+
+
+def test_chain_tone_q_leading_reads_negative(capsys, tmp_path):
+    write_chain_tone(tmp_path, q_lag_deg=-90.0, gcm_slope=-2e3)
+    code, out, err = run_post(capsys, "chain_tone", tmp_path)
+    assert code == 0, err
+
+    figures = parse_figures(out)
+
+    assert figures["q_lag_deg"]    == pytest.approx(-90.0, abs=0.01)
+    assert figures["gcm_drift_mv"] == pytest.approx(-3.6, abs=1e-3)
+
+
+def test_chain_tone_refuses_negative_supply_current(capsys, tmp_path):
+    write_chain_tone(tmp_path, idd_a=-4.5e-3)
+    assert_refused(capsys, "chain_tone", tmp_path, "is not positive")
+
+
+def test_chain_tone_refuses_missing_column(capsys, tmp_path):
+    columns = chain_tone_columns()
+    del columns["gq"]
+    write_wrdata(tmp_path / "chain_tone.dat", columns)
+    assert_refused(capsys, "chain_tone", tmp_path, "no column gq")
+
+
+def test_chain_tone_refuses_short_run(capsys, tmp_path):
+    columns = chain_tone_columns()
+    keep    = TIME <= 2.5e-6
+    path    = tmp_path / "chain_tone.dat"
+    names   = ["time"] + list(columns)
+    table   = np.column_stack([TIME[keep]] + [values[keep] for values in columns.values()])
+    with open(path, "w") as handle:
+        handle.write(" " + "  ".join(names) + "\n")
+        np.savetxt(handle, table, fmt="% .8e")
+    assert_refused(capsys, "chain_tone", tmp_path, "not inside the data")
+
+
+@pytest.mark.parametrize("case", ["empty.dat", "garbled.dat", "truncated.dat", "ragged.dat",
+                                  "time_backwards.dat", "no_header.dat"])
+def test_chain_tone_refuses_bad_file(capsys, tmp_path, case):
+    shutil.copy(CASES / case, tmp_path / "chain_tone.dat")
+    assert_refused(capsys, "chain_tone", tmp_path, "chain_tone.dat")
+
+
+def test_chain_tone_refuses_missing_file(capsys, tmp_path):
+    assert_refused(capsys, "chain_tone", tmp_path, "chain_tone.dat: no such file")
+
+
+# ---- chain_2tone -------------------------------------------------------------
+
+@pytest.mark.parametrize("low_dbc, high_dbc", [(-50.0, -44.0), (-44.0, -50.0)])
+def test_chain_2tone_picks_worse_side(capsys, tmp_path, low_dbc, high_dbc):
+    write_chain_2tone(tmp_path, low_dbc, high_dbc)
+    code, out, err = run_post(capsys, "chain_2tone", tmp_path)
+    assert code == 0, err
+
+    figures = parse_figures(out)
+
+    # At -30 dBm per tone the worse product, 44 dB down, puts IIP3 at -8 dBm.
+    assert list(figures) == CHAIN_2TONE_FIGURES
+    assert figures["pin_dbm"]      == pytest.approx(-30.0, abs=1e-4)
+    assert figures["iip3_dbm"]     == pytest.approx(-8.0, abs=0.01)
+    assert figures["im3_low_dbc"]  == pytest.approx(low_dbc, abs=0.01)
+    assert figures["im3_high_dbc"] == pytest.approx(high_dbc, abs=0.01)
+
+
+def test_chain_2tone_follows_source_level(capsys, tmp_path):
+    write_chain_2tone(tmp_path, -50.0, -44.0, vpk=2 * math.sqrt(8e-4))
+    code, out, err = run_post(capsys, "chain_2tone", tmp_path)
+    assert code == 0, err
+
+    figures = parse_figures(out)
+
+    assert figures["pin_dbm"]  == pytest.approx(-30.0 + 20 * math.log10(2), abs=1e-4)
+    assert figures["iip3_dbm"] == pytest.approx(-8.0 + 20 * math.log10(2), abs=0.01)
+
+
+def test_chain_2tone_refuses_missing_source(capsys, tmp_path):
+    write_chain_2tone(tmp_path, -50.0, -44.0)
+    columns = {"vin": cosine(0.014, 187e6), "vout": cosine(0.05, 9e6)}
+    write_wrdata(tmp_path / "chain_2tone.dat", columns)
+    assert_refused(capsys, "chain_2tone", tmp_path, "no column vemf")
+
+
+def test_chain_2tone_refuses_silent_source(capsys, tmp_path):
+    write_chain_2tone(tmp_path, -50.0, -44.0, vpk=0.0)
+    assert_refused(capsys, "chain_2tone", tmp_path, "must be finite and positive")
+
+
+def test_chain_2tone_refuses_missing_product(capsys, tmp_path):
+    write_chain_2tone(tmp_path, -50.0, -44.0)
+    columns = {"vin":  cosine(0.014, 187e6),
+               "vout": cosine(0.05, 9e6) + cosine(0.04, 11e6),
+               "vemf": cosine(0.028, 187e6) + cosine(0.028, 189e6)}
+    write_wrdata(tmp_path / "chain_2tone.dat", columns)
+    assert_refused(capsys, "chain_2tone", tmp_path, "IM3 at 7 MHz")
+
+
+def test_chain_2tone_accepts_low_product(capsys, tmp_path):
+    write_chain_2tone(tmp_path, -100.0, -110.0)
+    code, out, err = run_post(capsys, "chain_2tone", tmp_path)
+    assert code == 0, err
+    assert parse_figures(out)["iip3_dbm"] == pytest.approx(20.0, abs=0.01)
+
+
+# ---- chain_noise -------------------------------------------------------------
+
+def test_chain_noise_known_figures(capsys, tmp_path):
+    write_chain_noise(tmp_path)
+    code, out, err = run_post(capsys, "chain_noise", tmp_path)
+    assert code == 0, err
+
+    figures = parse_figures(out)
+
+    total_rms = math.sqrt(sum(value ** 2 for value in NOISE_TOTAL_NV) / 4)
+    if1_rms   = math.sqrt(sum(value ** 2 for value in NOISE_IF1_NV) / 4)
+    rest_rms  = math.sqrt(total_rms ** 2 - if1_rms ** 2)
+    assert list(figures) == CHAIN_NOISE_FIGURES
+    assert figures["conv_gain_db"]  == pytest.approx(20 * math.log10(3.0), abs=1e-4)
+    assert figures["vn_in_nv"]      == pytest.approx(total_rms / 3.0, rel=1e-5)
+    assert figures["if1_share_nv"]  == pytest.approx(if1_rms / 3.0, rel=1e-5)
+    assert figures["ppf2_share_nv"] == pytest.approx(rest_rms / 3.0, rel=1e-5)
+    assert figures["if2_share_nv"]  == 0.0
+
+
+def test_chain_noise_counts_only_whole_devices(capsys, tmp_path):
+    write_chain_noise(tmp_path, [30.0] * 4, [20.0] * 4)
+    code, out, err = run_post(capsys, "chain_noise", tmp_path)
+    assert code == 0, err
+    assert parse_figures(out)["if1_share_nv"] == pytest.approx(20.0 / 3.0, rel=1e-5)
+
+
+def test_chain_noise_lists_bench_resistors(capsys, tmp_path):
+    write_chain_noise(tmp_path)
+    state = tmp_path / "noise_ip_qp"
+    text = state.read_text().replace("onoise_r.xdut.xppf2.x5.xr1.rbody", "onoise_rsp")
+    state.write_text(text)
+    code, out, err = run_post(capsys, "chain_noise", tmp_path)
+    assert code == 0, err
+    assert parse_figures(out)["source_share_nv"] > 0
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: "",                                            "empty file"),
+    (lambda text: text.replace("onoise_spectrum", "onoise_sum"), "no onoise_spectrum"),
+    (lambda text: "\n".join(line for line in text.splitlines()
+                            if "xdut" not in line),              "no noise of any device"),
+    (lambda text: text + "onoise_spectrum = 1e-9\n",             "given twice"),
+    (lambda text: text.replace(" = ", " ", 1),                   "expected 'name = value'"),
+    (lambda text: text.replace("e-08", "eO8", 1),                "is not a number"),
+    (lambda text: text.replace("frequency = 1.000000e+07",
+                               "frequency = inf"),               "is not finite"),
+    (lambda text: text.replace("onoise_spectrum = 3.600000e-08",
+                               "onoise_spectrum = 1.000000e-08"), "add up to"),
+    (lambda text: text.replace("onoise_r.xdut.xppf2", "onoise_r.xdut.xnew"), "no known block"),
+])
+def test_chain_noise_refuses_bad_state(capsys, tmp_path, edit, message):
+    write_chain_noise(tmp_path)
+    state = tmp_path / "noise_qp_in"
+    state.write_text(edit(state.read_text()))
+    assert_refused(capsys, "chain_noise", tmp_path, message)
+
+
+def test_chain_noise_refuses_missing_state(capsys, tmp_path):
+    write_chain_noise(tmp_path)
+    (tmp_path / "noise_qn_ip").unlink()
+    assert_refused(capsys, "chain_noise", tmp_path, "noise_qn_ip: no such file")
+
+
+# ---- command line ------------------------------------------------------------
+
+def run_module(arguments, environment):
+    return subprocess.run([sys.executable, "-m", "model.post"] + arguments, cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def plain_environment():
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    return environment
+
+
+def test_module_reads_signoff_dir(tone_run):
+    environment = plain_environment()
+    environment["SIGNOFF_DIR"] = str(tone_run)
+
+    result = run_module(["chain_tone"], environment)
+
+    assert result.returncode == 0, result.stderr
+    assert list(parse_figures(result.stdout)) == CHAIN_TONE_FIGURES
+
+
+def test_module_fails_without_folder():
+    result = run_module(["chain_tone"], plain_environment())
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "give FOLDER or set SIGNOFF_DIR" in result.stderr
+
+
+def test_module_fails_on_garbled_file(tmp_path):
+    shutil.copy(CASES / "garbled.dat", tmp_path / "chain_tone.dat")
+    result = run_module(["chain_tone", str(tmp_path)], plain_environment())
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "non-numeric field" in result.stderr
+
+
+def test_main_refuses_missing_folder(capsys, tmp_path):
+    assert_refused(capsys, "chain_noise", tmp_path / "absent", "no such run folder")
+
+
+def test_main_refuses_unknown_bench(capsys, tmp_path):
+    with pytest.raises(SystemExit) as caught:
+        post.main(["chain_tones", str(tmp_path)])
+    captured = capsys.readouterr()
+    assert caught.value.code != 0
+    assert captured.out == ""
+    assert "invalid choice" in captured.err
