@@ -59,3 +59,9 @@ signoff: setup netlists
 
 clean:
 	rm -rf build spec
+
+# ---- review runs: LO start state and swapped LO_Q at tt ------------------------
+
+review: setup netlists
+	signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 --at start=1
+	signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 --at qdeg=271

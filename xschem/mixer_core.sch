@@ -96,9 +96,9 @@ N -360 -370 -360 -350 {lab=mixer_ip}
 C {devices/lab_pin.sym} -360 -350 0 1 {name=l39 lab=mixer_ip}
 C {devices/lab_pin.sym} -400 -400 0 0 {name=l40 lab=lo_ip}
 C {devices/lab_pin.sym} -360 -400 0 1 {name=l41 lab=vss}
-T {W 150: Ron 2 to 3%
-of the 500 ohm
-padding} -230 -430 0 0 0.22 0.22 {}
+T {W 150: Ron 10 to 17 ohm,
+2 to 3.4% of the
+500 ohm padding} -230 -430 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 -400 0 0 {name=M2 L=0.15 W=150 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 80 -430 80 -450 {lab=i1n_iquad}
 C {devices/lab_pin.sym} 80 -450 0 1 {name=l42 lab=i1n_iquad}
@@ -106,9 +106,9 @@ N 80 -370 80 -350 {lab=mixer_ip}
 C {devices/lab_pin.sym} 80 -350 0 1 {name=l43 lab=mixer_ip}
 C {devices/lab_pin.sym} 40 -400 0 0 {name=l44 lab=lo_in}
 C {devices/lab_pin.sym} 80 -400 0 1 {name=l45 lab=vss}
-T {W 150: Ron 2 to 3%
-of the 500 ohm
-padding} 210 -430 0 0 0.22 0.22 {}
+T {W 150: Ron 10 to 17 ohm,
+2 to 3.4% of the
+500 ohm padding} 210 -430 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=M3 L=0.15 W=150 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 520 -430 520 -450 {lab=q1p_iquad}
 C {devices/lab_pin.sym} 520 -450 0 1 {name=l46 lab=q1p_iquad}
@@ -116,9 +116,9 @@ N 520 -370 520 -350 {lab=mixer_ip}
 C {devices/lab_pin.sym} 520 -350 0 1 {name=l47 lab=mixer_ip}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l48 lab=lo_qp}
 C {devices/lab_pin.sym} 520 -400 0 1 {name=l49 lab=vss}
-T {W 150: Ron 2 to 3%
-of the 500 ohm
-padding} 650 -430 0 0 0.22 0.22 {}
+T {W 150: Ron 10 to 17 ohm,
+2 to 3.4% of the
+500 ohm padding} 650 -430 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 -400 0 0 {name=M4 L=0.15 W=150 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 960 -430 960 -450 {lab=q1n_iquad}
 C {devices/lab_pin.sym} 960 -450 0 1 {name=l50 lab=q1n_iquad}
@@ -126,9 +126,9 @@ N 960 -370 960 -350 {lab=mixer_ip}
 C {devices/lab_pin.sym} 960 -350 0 1 {name=l51 lab=mixer_ip}
 C {devices/lab_pin.sym} 920 -400 0 0 {name=l52 lab=lo_qn}
 C {devices/lab_pin.sym} 960 -400 0 1 {name=l53 lab=vss}
-T {W 150: Ron 2 to 3%
-of the 500 ohm
-padding} 1090 -430 0 0 0.22 0.22 {}
+T {W 150: Ron 10 to 17 ohm,
+2 to 3.4% of the
+500 ohm padding} 1090 -430 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} -380 -200 0 0 {name=M5 L=0.15 W=150 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -360 -230 -360 -250 {lab=i1n_iquad}
 C {devices/lab_pin.sym} -360 -250 0 1 {name=l54 lab=i1n_iquad}
@@ -136,9 +136,9 @@ N -360 -170 -360 -150 {lab=mixer_in}
 C {devices/lab_pin.sym} -360 -150 0 1 {name=l55 lab=mixer_in}
 C {devices/lab_pin.sym} -400 -200 0 0 {name=l56 lab=lo_ip}
 C {devices/lab_pin.sym} -360 -200 0 1 {name=l57 lab=vss}
-T {W 150: Ron 2 to 3%
-of the 500 ohm
-padding} -230 -230 0 0 0.22 0.22 {}
+T {W 150: Ron 10 to 17 ohm,
+2 to 3.4% of the
+500 ohm padding} -230 -230 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 -200 0 0 {name=M6 L=0.15 W=150 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 80 -230 80 -250 {lab=i1p_iquad}
 C {devices/lab_pin.sym} 80 -250 0 1 {name=l58 lab=i1p_iquad}
@@ -146,9 +146,9 @@ N 80 -170 80 -150 {lab=mixer_in}
 C {devices/lab_pin.sym} 80 -150 0 1 {name=l59 lab=mixer_in}
 C {devices/lab_pin.sym} 40 -200 0 0 {name=l60 lab=lo_in}
 C {devices/lab_pin.sym} 80 -200 0 1 {name=l61 lab=vss}
-T {W 150: Ron 2 to 3%
-of the 500 ohm
-padding} 210 -230 0 0 0.22 0.22 {}
+T {W 150: Ron 10 to 17 ohm,
+2 to 3.4% of the
+500 ohm padding} 210 -230 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=M7 L=0.15 W=150 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 520 -230 520 -250 {lab=q1n_iquad}
 C {devices/lab_pin.sym} 520 -250 0 1 {name=l62 lab=q1n_iquad}
@@ -156,9 +156,9 @@ N 520 -170 520 -150 {lab=mixer_in}
 C {devices/lab_pin.sym} 520 -150 0 1 {name=l63 lab=mixer_in}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l64 lab=lo_qp}
 C {devices/lab_pin.sym} 520 -200 0 1 {name=l65 lab=vss}
-T {W 150: Ron 2 to 3%
-of the 500 ohm
-padding} 650 -230 0 0 0.22 0.22 {}
+T {W 150: Ron 10 to 17 ohm,
+2 to 3.4% of the
+500 ohm padding} 650 -230 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 -200 0 0 {name=M8 L=0.15 W=150 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 960 -230 960 -250 {lab=q1p_iquad}
 C {devices/lab_pin.sym} 960 -250 0 1 {name=l66 lab=q1p_iquad}
@@ -166,9 +166,9 @@ N 960 -170 960 -150 {lab=mixer_in}
 C {devices/lab_pin.sym} 960 -150 0 1 {name=l67 lab=mixer_in}
 C {devices/lab_pin.sym} 920 -200 0 0 {name=l68 lab=lo_qn}
 C {devices/lab_pin.sym} 960 -200 0 1 {name=l69 lab=vss}
-T {W 150: Ron 2 to 3%
-of the 500 ohm
-padding} 1090 -230 0 0 0.22 0.22 {}
+T {W 150: Ron 10 to 17 ohm,
+2 to 3.4% of the
+500 ohm padding} 1090 -230 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} -380 0 0 0 {name=M9 L=0.15 W=150 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -360 -30 -360 -50 {lab=q1p_qquad}
 C {devices/lab_pin.sym} -360 -50 0 1 {name=l70 lab=q1p_qquad}
@@ -176,9 +176,9 @@ N -360 30 -360 50 {lab=mixer_qp}
 C {devices/lab_pin.sym} -360 50 0 1 {name=l71 lab=mixer_qp}
 C {devices/lab_pin.sym} -400 0 0 0 {name=l72 lab=lo_ip}
 C {devices/lab_pin.sym} -360 0 0 1 {name=l73 lab=vss}
-T {W 150: Ron 2 to 3%
-of the 500 ohm
-padding} -230 -30 0 0 0.22 0.22 {}
+T {W 150: Ron 10 to 17 ohm,
+2 to 3.4% of the
+500 ohm padding} -230 -30 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 0 0 0 {name=M10 L=0.15 W=150 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 80 -30 80 -50 {lab=q1n_qquad}
 C {devices/lab_pin.sym} 80 -50 0 1 {name=l74 lab=q1n_qquad}
@@ -186,9 +186,9 @@ N 80 30 80 50 {lab=mixer_qp}
 C {devices/lab_pin.sym} 80 50 0 1 {name=l75 lab=mixer_qp}
 C {devices/lab_pin.sym} 40 0 0 0 {name=l76 lab=lo_in}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l77 lab=vss}
-T {W 150: Ron 2 to 3%
-of the 500 ohm
-padding} 210 -30 0 0 0.22 0.22 {}
+T {W 150: Ron 10 to 17 ohm,
+2 to 3.4% of the
+500 ohm padding} 210 -30 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M11 L=0.15 W=150 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 520 -30 520 -50 {lab=i1n_qquad}
 C {devices/lab_pin.sym} 520 -50 0 1 {name=l78 lab=i1n_qquad}
@@ -196,9 +196,9 @@ N 520 30 520 50 {lab=mixer_qp}
 C {devices/lab_pin.sym} 520 50 0 1 {name=l79 lab=mixer_qp}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l80 lab=lo_qp}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l81 lab=vss}
-T {W 150: Ron 2 to 3%
-of the 500 ohm
-padding} 650 -30 0 0 0.22 0.22 {}
+T {W 150: Ron 10 to 17 ohm,
+2 to 3.4% of the
+500 ohm padding} 650 -30 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 0 0 0 {name=M12 L=0.15 W=150 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 960 -30 960 -50 {lab=i1p_qquad}
 C {devices/lab_pin.sym} 960 -50 0 1 {name=l82 lab=i1p_qquad}
@@ -206,9 +206,9 @@ N 960 30 960 50 {lab=mixer_qp}
 C {devices/lab_pin.sym} 960 50 0 1 {name=l83 lab=mixer_qp}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l84 lab=lo_qn}
 C {devices/lab_pin.sym} 960 0 0 1 {name=l85 lab=vss}
-T {W 150: Ron 2 to 3%
-of the 500 ohm
-padding} 1090 -30 0 0 0.22 0.22 {}
+T {W 150: Ron 10 to 17 ohm,
+2 to 3.4% of the
+500 ohm padding} 1090 -30 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} -380 200 0 0 {name=M13 L=0.15 W=150 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -360 170 -360 150 {lab=q1n_qquad}
 C {devices/lab_pin.sym} -360 150 0 1 {name=l86 lab=q1n_qquad}
@@ -216,9 +216,9 @@ N -360 230 -360 250 {lab=mixer_qn}
 C {devices/lab_pin.sym} -360 250 0 1 {name=l87 lab=mixer_qn}
 C {devices/lab_pin.sym} -400 200 0 0 {name=l88 lab=lo_ip}
 C {devices/lab_pin.sym} -360 200 0 1 {name=l89 lab=vss}
-T {W 150: Ron 2 to 3%
-of the 500 ohm
-padding} -230 170 0 0 0.22 0.22 {}
+T {W 150: Ron 10 to 17 ohm,
+2 to 3.4% of the
+500 ohm padding} -230 170 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 200 0 0 {name=M14 L=0.15 W=150 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 80 170 80 150 {lab=q1p_qquad}
 C {devices/lab_pin.sym} 80 150 0 1 {name=l90 lab=q1p_qquad}
@@ -226,9 +226,9 @@ N 80 230 80 250 {lab=mixer_qn}
 C {devices/lab_pin.sym} 80 250 0 1 {name=l91 lab=mixer_qn}
 C {devices/lab_pin.sym} 40 200 0 0 {name=l92 lab=lo_in}
 C {devices/lab_pin.sym} 80 200 0 1 {name=l93 lab=vss}
-T {W 150: Ron 2 to 3%
-of the 500 ohm
-padding} 210 170 0 0 0.22 0.22 {}
+T {W 150: Ron 10 to 17 ohm,
+2 to 3.4% of the
+500 ohm padding} 210 170 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M15 L=0.15 W=150 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 520 170 520 150 {lab=i1p_qquad}
 C {devices/lab_pin.sym} 520 150 0 1 {name=l94 lab=i1p_qquad}
@@ -236,9 +236,9 @@ N 520 230 520 250 {lab=mixer_qn}
 C {devices/lab_pin.sym} 520 250 0 1 {name=l95 lab=mixer_qn}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l96 lab=lo_qp}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l97 lab=vss}
-T {W 150: Ron 2 to 3%
-of the 500 ohm
-padding} 650 170 0 0 0.22 0.22 {}
+T {W 150: Ron 10 to 17 ohm,
+2 to 3.4% of the
+500 ohm padding} 650 170 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 200 0 0 {name=M16 L=0.15 W=150 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 960 170 960 150 {lab=i1n_qquad}
 C {devices/lab_pin.sym} 960 150 0 1 {name=l98 lab=i1n_qquad}
@@ -246,9 +246,9 @@ N 960 230 960 250 {lab=mixer_qn}
 C {devices/lab_pin.sym} 960 250 0 1 {name=l99 lab=mixer_qn}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l100 lab=lo_qn}
 C {devices/lab_pin.sym} 960 200 0 1 {name=l101 lab=vss}
-T {W 150: Ron 2 to 3%
-of the 500 ohm
-padding} 1090 170 0 0 0.22 0.22 {}
+T {W 150: Ron 10 to 17 ohm,
+2 to 3.4% of the
+500 ohm padding} 1090 170 0 0 0.22 0.22 {}
 T {---- IF2 polyphase stage 1 ---------------------------------------} -440 380 0 0 0.3 0.3 {font=monospace}
 T {Pole 1/(2 pi 500 ohm 16.3 pF) = 19.5 MHz, the highest of the IF2 filter.} -440 420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} -360 540 0 0 {name=R9 W=5.73 L=34.025 model=res_high_po spiceprefix=X mult=4}
