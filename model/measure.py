@@ -174,14 +174,7 @@ def phase_lag_deg(ref, other):
 
 def db(x):
     """20 log10(x) of a positive real magnitude."""
-    if np.iscomplexobj(x):
-        raise MeasureError(f"db of {x!r}: take the magnitude first")
-    try:
-        value = float(x)
-    except (TypeError, ValueError):
-        raise MeasureError(f"db of {x!r}: not a number") from None
-    if not value > 0 or math.isinf(value):
-        raise MeasureError(f"db of {value!r}: needs a finite positive value")
+    value = _positive(x, "db of")
     return 20 * math.log10(value)
 
 
