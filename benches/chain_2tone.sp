@@ -17,15 +17,16 @@ chain_2tone: two-tone intermodulation at 187 and 189 MHz
 
 .control
 set num_threads=1
-save v(if1_p) v(if1_n) v(if2_p) v(if2_n) v(sp) v(sn)
+save v(if1_p) v(if1_n) v(if2_p) v(if2_n) v(sp) v(sn) v(xdut.a_p) v(xdut.a_n)
 tran 0.1n 3u 0 0.1n
 linearize
 let vin  = v(if1_p) - v(if1_n)
 let vout = v(if2_p) - v(if2_n)
 let vemf = v(sp) - v(sn)
+let vif1 = v(xdut.a_p) - v(xdut.a_n)
 set wr_singlescale
 set wr_vecnames
-wrdata chain_2tone.dat vin vout vemf
+wrdata chain_2tone.dat vin vout vemf vif1
 .endc
 
 .end

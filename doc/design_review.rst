@@ -60,8 +60,10 @@ been done yet, the table says so.
      - medium
      - Followers at 2 mA each.
      - chain_2tone at tt. Run: -7.57 dBm (IM3 at -44.9 and -45.2 dBc at
-       -30 dBm per tone). A two-tone run of if1_amp alone into its filter load was
-       not run.
+       -30 dBm per tone). The same run measures the IF1 amplifier at its outputs,
+       loaded by the filter and the chain, and prints ``if1_iip3_dbm``: -7.28 dBm,
+       so the IF1 amplifier sets the chain's intercept. The followers alone were
+       not separated from the input stage.
    * - 5
      - The model compared +10 MHz against -10 MHz while the bench measures the
        image at -9 MHz. The ideal filter alone differs by 7.5 dB between the two.

@@ -31,6 +31,8 @@ TONE_LOW_OUT_HZ  = TONE_LOW_IN_HZ - LO_HZ
 TONE_HIGH_OUT_HZ = TONE_HIGH_IN_HZ - LO_HZ
 IM3_LOW_OUT_HZ   = 2 * TONE_LOW_OUT_HZ - TONE_HIGH_OUT_HZ
 IM3_HIGH_OUT_HZ  = 2 * TONE_HIGH_OUT_HZ - TONE_LOW_OUT_HZ
+IM3_LOW_IN_HZ    = 2 * TONE_LOW_IN_HZ - TONE_HIGH_IN_HZ
+IM3_HIGH_IN_HZ   = 2 * TONE_HIGH_IN_HZ - TONE_LOW_IN_HZ
 
 
 # ---- bench constants ---------------------------------------------------------
@@ -179,35 +181,43 @@ def chain_tone(folder):
             ("gcm_drift_mv",   drift_mv)]
 
 
+def two_tone(t, x, tones):
+    """Fundamentals and IM3 products of x at (low, high, im3 low, im3 high),
+    with the IM3 levels in dBc."""
+    span = (WINDOW_START_S, WINDOW_STOP_S)
+    fund_low, fund_high, im3_low, im3_high = (amplitude(t, x, f, *span) for f in tones)
+
+    # Refuse products under -120 dBc. That is below the rounding of the printed
+    # waveform, and such a product would report a large IIP3 that was never measured.
+    im3_low_dbc  = db(im3_low) - db(fund_low)
+    im3_high_dbc = db(im3_high) - db(fund_high)
+    for f, dbc in ((tones[2], im3_low_dbc), (tones[3], im3_high_dbc)):
+        if dbc < IM3_FLOOR_DBC:
+            raise MeasureError(f"IM3 at {f / 1e6:g} MHz is {dbc:.1f} dBc, under the "
+                               f"{IM3_FLOOR_DBC:g} dBc floor of the printed waveform")
+    return (fund_low, fund_high, im3_low, im3_high), im3_low_dbc, im3_high_dbc
+
+
 def chain_2tone(folder):
-    data   = load(folder / "chain_2tone.dat", ("vin", "vout", "vemf"))
+    data   = load(folder / "chain_2tone.dat", ("vin", "vout", "vemf", "vif1"))
     t      = data["time"]
-    vout   = data["vout"]
     span   = (WINDOW_START_S, WINDOW_STOP_S)
 
     # available power of one tone, the mean of the two in dB
     pin = (available_power_dbm(amplitude(t, data["vemf"], TONE_LOW_IN_HZ, *span), SOURCE_OHM)
            + available_power_dbm(amplitude(t, data["vemf"], TONE_HIGH_IN_HZ, *span), SOURCE_OHM)) / 2
 
-    # output tones
-    fund_low  = amplitude(t, vout, TONE_LOW_OUT_HZ, *span)
-    fund_high = amplitude(t, vout, TONE_HIGH_OUT_HZ, *span)
-    im3_low   = amplitude(t, vout, IM3_LOW_OUT_HZ, *span)
-    im3_high  = amplitude(t, vout, IM3_HIGH_OUT_HZ, *span)
-
-    # Refuse products under -120 dBc. That is below the rounding of the printed
-    # waveform, and such a product would report a large IIP3 that was never measured.
-    im3_low_dbc  = db(im3_low) - db(fund_low)
-    im3_high_dbc = db(im3_high) - db(fund_high)
-    for f, dbc in ((IM3_LOW_OUT_HZ, im3_low_dbc), (IM3_HIGH_OUT_HZ, im3_high_dbc)):
-        if dbc < IM3_FLOOR_DBC:
-            raise MeasureError(f"IM3 at {f / 1e6:g} MHz is {dbc:.1f} dBc, under the "
-                               f"{IM3_FLOOR_DBC:g} dBc floor of the printed waveform")
+    # chain output, and the IF1 amplifier output in its loaded chain
+    chain, im3_low_dbc, im3_high_dbc = two_tone(
+        t, data["vout"], (TONE_LOW_OUT_HZ, TONE_HIGH_OUT_HZ, IM3_LOW_OUT_HZ, IM3_HIGH_OUT_HZ))
+    if1, _, _ = two_tone(
+        t, data["vif1"], (TONE_LOW_IN_HZ, TONE_HIGH_IN_HZ, IM3_LOW_IN_HZ, IM3_HIGH_IN_HZ))
 
     return [("pin_dbm",      pin),
-            ("iip3_dbm",     iip3_dbm(pin, fund_low, fund_high, im3_low, im3_high)),
+            ("iip3_dbm",     iip3_dbm(pin, *chain)),
             ("im3_low_dbc",  im3_low_dbc),
-            ("im3_high_dbc", im3_high_dbc)]
+            ("im3_high_dbc", im3_high_dbc),
+            ("if1_iip3_dbm", iip3_dbm(pin, *if1))]
 
 
 def chain_noise(folder):

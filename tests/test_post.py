@@ -24,7 +24,7 @@ TIME    = np.arange(int(round(STOP_S / STEP_S)) + 1) * STEP_S
 
 CHAIN_TONE_FIGURES  = ["ir_db", "gain_db", "wanted_gain_db", "image_gain_db",
                        "idd_ma", "q_lag_deg", "gcm_drift_mv"]
-CHAIN_2TONE_FIGURES = ["pin_dbm", "iip3_dbm", "im3_low_dbc", "im3_high_dbc"]
+CHAIN_2TONE_FIGURES = ["pin_dbm", "iip3_dbm", "im3_low_dbc", "im3_high_dbc", "if1_iip3_dbm"]
 CHAIN_NOISE_FIGURES = ["vn_in_nv", "conv_gain_db"] + [f"{block}_share_nv" for block in
                        ("if1", "ppf1", "mix", "ppf2", "if2", "term", "bias", "lo", "source", "load")]
 
@@ -72,7 +72,11 @@ def write_chain_2tone(folder, low_dbc, high_dbc, vpk=math.sqrt(8e-4)):
             + cosine(fund_high * 10 ** (high_dbc / 20), 13e6, -2.1))
     vin  = cosine(0.014, 187e6) + cosine(0.014, 189e6, 0.5)
     vemf = cosine(vpk, 187e6, 0.1) + cosine(vpk, 189e6, 0.6)
-    write_wrdata(folder / "chain_2tone.dat", {"vin": vin, "vout": vout, "vemf": vemf})
+
+    # IF1 amplifier output: 30 dB under the tones on the high side, 36 on the low
+    vif1 = (cosine(0.08, 187e6, 0.3) + cosine(0.08, 189e6, -0.2)
+            + cosine(0.08 * 10 ** (-36 / 20), 185e6, 0.9) + cosine(0.08 * 10 ** (-30 / 20), 191e6))
+    write_wrdata(folder / "chain_2tone.dat", {"vin": vin, "vout": vout, "vemf": vemf, "vif1": vif1})
 
 
 NOISE_STATE_NAMES = ("ip_qp", "qp_in", "in_qn", "qn_ip")
@@ -235,6 +239,7 @@ def test_chain_2tone_picks_worse_side(capsys, tmp_path, low_dbc, high_dbc):
     assert figures["iip3_dbm"]     == pytest.approx(-8.0, abs=0.01)
     assert figures["im3_low_dbc"]  == pytest.approx(low_dbc, abs=0.01)
     assert figures["im3_high_dbc"] == pytest.approx(high_dbc, abs=0.01)
+    assert figures["if1_iip3_dbm"] == pytest.approx(-15.0, abs=0.01)
 
 
 def test_chain_2tone_follows_source_level(capsys, tmp_path):
@@ -264,7 +269,9 @@ def test_chain_2tone_refuses_missing_product(capsys, tmp_path):
     write_chain_2tone(tmp_path, -50.0, -44.0)
     columns = {"vin":  cosine(0.014, 187e6),
                "vout": cosine(0.05, 9e6) + cosine(0.04, 11e6),
-               "vemf": cosine(0.028, 187e6) + cosine(0.028, 189e6)}
+               "vemf": cosine(0.028, 187e6) + cosine(0.028, 189e6),
+               "vif1": cosine(0.08, 187e6) + cosine(0.08, 189e6)
+                       + cosine(1e-4, 185e6) + cosine(1e-4, 191e6)}
     write_wrdata(tmp_path / "chain_2tone.dat", columns)
     assert_refused(capsys, "chain_2tone", tmp_path, "IM3 at 7 MHz")
 
