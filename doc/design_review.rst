@@ -33,9 +33,10 @@ been done yet, the table says so.
      - chain_noise at all corners, with its listing by block. Run: the row is not
        met, 30.9 nV/rtHz at tt and 32.9 at ff_hot. The IF2 filter resistors give
        16.1 (16.7 at ff_hot) and the IF2 amplifier 25.9, both input-referred.
-       The passive network alone (IF1 filter, mixer core, IF2 filter) gives
-       17.1 nV/rtHz at ff_hot, taken from the same listing. A standalone .noise of
-       the passive network was not run.
+       chain_noise also runs .noise at the I output of the IF2 filter in each
+       state and prints ``passive_vn_nv``, the noise of the IF1 filter, mixer
+       core and IF2 filter there, referred through the transient gain to that
+       point: 17.1 nV/rtHz at ff_hot (16.4 at tt, 15.9 at ss_cold).
    * - 2
      - The static-switch estimate passes the IF1 side's 10 MHz noise at its static
        gain and counts the IF1 pair's 10 MHz flicker noise, which switching moves

@@ -41,6 +41,7 @@ SOURCE_OHM       = 100.0
 IM3_FLOOR_DBC    = -120.0
 
 NOISE_STATES     = ("ip_qp", "qp_in", "in_qn", "qn_ip")
+PASSIVE_BLOCKS   = ("ppf1", "mix", "ppf2")
 NOISE_TOTAL      = "onoise_spectrum"
 NOISE_SUM_REL    = 0.01
 
@@ -221,19 +222,25 @@ def chain_2tone(folder):
 
 
 def chain_noise(folder):
-    data = load(folder / "chain_noise.dat", ("vin", "vout"))
+    data = load(folder / "chain_noise.dat", ("vin", "vout", "vfilter"))
     states = [read_noise_state(folder / f"noise_{state}") for state in NOISE_STATES]
+    filter_states = [read_noise_state(folder / f"filter_{state}") for state in NOISE_STATES]
 
-    # conversion gain
-    vout = tone(data, "vout", WANTED_OUT_HZ)
-    vin  = tone(data, "vin", WANTED_IN_HZ)
-    gain = abs(vout) / abs(vin)
+    # conversion gains to the output and to the IF2 filter output
+    vin     = tone(data, "vin", WANTED_IN_HZ)
+    vout    = tone(data, "vout", WANTED_OUT_HZ)
+    vfilter = tone(data, "vfilter", WANTED_OUT_HZ)
+    gain    = abs(vout) / abs(vin)
 
     figures = [("vn_in_nv",     1e9 * input_referred_noise([total for total, _ in states], gain)),
                ("conv_gain_db", gain_db(vout, vin))]
     for block in NOISE_BLOCKS:
         parts = [math.sqrt(blocks[block]) for _, blocks in states]
         figures.append((f"{block}_share_nv", 1e9 * input_referred_noise(parts, gain)))
+
+    # the passive network's own noise at its output, before the IF2 amplifier
+    passive = [math.sqrt(sum(blocks[block] for block in PASSIVE_BLOCKS)) for _, blocks in filter_states]
+    figures.append(("passive_vn_nv", 1e9 * input_referred_noise(passive, abs(vfilter) / abs(vin))))
     return figures
 
 

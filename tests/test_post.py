@@ -26,7 +26,8 @@ CHAIN_TONE_FIGURES  = ["ir_db", "gain_db", "wanted_gain_db", "image_gain_db",
                        "idd_ma", "q_lag_deg", "gcm_drift_mv"]
 CHAIN_2TONE_FIGURES = ["pin_dbm", "iip3_dbm", "im3_low_dbc", "im3_high_dbc", "if1_iip3_dbm"]
 CHAIN_NOISE_FIGURES = ["vn_in_nv", "conv_gain_db"] + [f"{block}_share_nv" for block in
-                       ("if1", "ppf1", "mix", "ppf2", "if2", "term", "bias", "lo", "source", "load")]
+                       ("if1", "ppf1", "mix", "ppf2", "if2", "term", "bias", "lo", "source", "load")] + [
+                       "passive_vn_nv"]
 
 
 # ---- synthetic runs ----------------------------------------------------------
@@ -103,11 +104,15 @@ def noise_printout(total_nv, if1_nv):
 
 
 def write_chain_noise(folder, totals=NOISE_TOTAL_NV, if1_parts=NOISE_IF1_NV):
-    columns = {"vin":  cosine(0.01, 188e6, 0.4),
-               "vout": cosine(0.03, 10e6, -0.9) + cosine(0.02, 178e6)}
+    """The IF2 filter output carries half the output's signal and a quarter of
+    its noise, all of it made in the filter."""
+    columns = {"vin":     cosine(0.01, 188e6, 0.4),
+               "vout":    cosine(0.03, 10e6, -0.9) + cosine(0.02, 178e6),
+               "vfilter": cosine(0.015, 10e6, -0.2)}
     write_wrdata(folder / "chain_noise.dat", columns)
     for name, total, if1 in zip(NOISE_STATE_NAMES, totals, if1_parts):
         (folder / f"noise_{name}").write_text(noise_printout(total, if1))
+        (folder / f"filter_{name}").write_text(noise_printout(total / 4, 0.0))
 
 
 @pytest.fixture(scope="module")
@@ -301,6 +306,7 @@ def test_chain_noise_known_figures(capsys, tmp_path):
     assert figures["if1_share_nv"]  == pytest.approx(if1_rms / 3.0, rel=1e-5)
     assert figures["ppf2_share_nv"] == pytest.approx(rest_rms / 3.0, rel=1e-5)
     assert figures["if2_share_nv"]  == 0.0
+    assert figures["passive_vn_nv"] == pytest.approx(total_rms / 4 / 1.5, rel=1e-5)
 
 
 def test_chain_noise_counts_only_whole_devices(capsys, tmp_path):
@@ -341,10 +347,11 @@ def test_chain_noise_refuses_bad_state(capsys, tmp_path, edit, message):
     assert_refused(capsys, "chain_noise", tmp_path, message)
 
 
-def test_chain_noise_refuses_missing_state(capsys, tmp_path):
+@pytest.mark.parametrize("name", ["noise_qn_ip", "filter_in_qn"])
+def test_chain_noise_refuses_missing_state(capsys, tmp_path, name):
     write_chain_noise(tmp_path)
-    (tmp_path / "noise_qn_ip").unlink()
-    assert_refused(capsys, "chain_noise", tmp_path, "noise_qn_ip: no such file")
+    (tmp_path / name).unlink()
+    assert_refused(capsys, "chain_noise", tmp_path, f"{name}: no such file")
 
 
 # ---- command line ------------------------------------------------------------
