@@ -35,7 +35,7 @@ transient conversion gain. The listing at tt is given below.
      - 1.0
 
 Read at the IF2 filter output, the passive network alone gives 16.4 nV/rtHz at tt
-(``passive_vn_nv``), so it misses the row even before the IF2 amplifier adds its
+(``passive_vn_nv``), most of the 20 nV/rtHz budget before the IF2 amplifier adds its
 share. The passive network loses about 21 dB from the IF1 follower outputs to the IF2
 amplifier gates, against 8.5 dB of IF1 gain in front of it. So the IF2
 amplifier's own input noise of about 6 nV/rtHz and the 4kT Re(Z) of the last filter
