@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from model.measure import (MeasureError, amplitude, available_power_dbm, db, drift,
+from model.measure import (MeasureError, available_power_dbm, db, drift,
                            gain_db, image_rejection_db, iip3_dbm, input_referred_noise,
                            phase_lag_deg, phasor, read_wrdata, window_mean)
 
@@ -182,11 +182,10 @@ def chain_tone(folder):
             ("gcm_drift_mv",   drift_mv)]
 
 
-def two_tone(t, x, tones):
-    """Fundamentals and IM3 products of x at (low, high, im3 low, im3 high),
-    with the IM3 levels in dBc."""
-    span = (WINDOW_START_S, WINDOW_STOP_S)
-    fund_low, fund_high, im3_low, im3_high = (amplitude(t, x, f, *span) for f in tones)
+def two_tone(data, name, tones):
+    """Fundamentals and IM3 products of one column at (low, high, im3 low,
+    im3 high), with the IM3 levels in dBc."""
+    fund_low, fund_high, im3_low, im3_high = (abs(tone(data, name, f)) for f in tones)
 
     # Refuse products under -120 dBc. That is below the rounding of the printed
     # waveform, and such a product would report a large IIP3 that was never measured.
@@ -200,19 +199,17 @@ def two_tone(t, x, tones):
 
 
 def chain_2tone(folder):
-    data   = load(folder / "chain_2tone.dat", ("vin", "vout", "vemf", "vif1"))
-    t      = data["time"]
-    span   = (WINDOW_START_S, WINDOW_STOP_S)
+    data = load(folder / "chain_2tone.dat", ("vin", "vout", "vemf", "vif1"))
 
     # available power of one tone, the mean of the two in dB
-    pin = (available_power_dbm(amplitude(t, data["vemf"], TONE_LOW_IN_HZ, *span), SOURCE_OHM)
-           + available_power_dbm(amplitude(t, data["vemf"], TONE_HIGH_IN_HZ, *span), SOURCE_OHM)) / 2
+    pin = (available_power_dbm(abs(tone(data, "vemf", TONE_LOW_IN_HZ)), SOURCE_OHM)
+           + available_power_dbm(abs(tone(data, "vemf", TONE_HIGH_IN_HZ)), SOURCE_OHM)) / 2
 
     # chain output, and the IF1 amplifier output in its loaded chain
     chain, im3_low_dbc, im3_high_dbc = two_tone(
-        t, data["vout"], (TONE_LOW_OUT_HZ, TONE_HIGH_OUT_HZ, IM3_LOW_OUT_HZ, IM3_HIGH_OUT_HZ))
+        data, "vout", (TONE_LOW_OUT_HZ, TONE_HIGH_OUT_HZ, IM3_LOW_OUT_HZ, IM3_HIGH_OUT_HZ))
     if1, _, _ = two_tone(
-        t, data["vif1"], (TONE_LOW_IN_HZ, TONE_HIGH_IN_HZ, IM3_LOW_IN_HZ, IM3_HIGH_IN_HZ))
+        data, "vif1", (TONE_LOW_IN_HZ, TONE_HIGH_IN_HZ, IM3_LOW_IN_HZ, IM3_HIGH_IN_HZ))
 
     return [("pin_dbm",      pin),
             ("iip3_dbm",     iip3_dbm(pin, *chain)),
