@@ -130,8 +130,10 @@ def drift(t, x, t0, t1):
 
 # ---- tones -------------------------------------------------------------------
 
-def phasor(t, x, f, t0, t1):
-    """Complex peak amplitude A of x = Re(A exp(j 2 pi f t)) over [t0, t1)."""
+def phasor(t, x, f, t0, t1, taper=False):
+    """Complex peak amplitude A of x = Re(A exp(j 2 pi f t)) over [t0, t1).
+    With taper, the samples are weighted by a periodic Hann window, so that a
+    slowly changing amplitude reads as its value at the centre of the window."""
     if not (math.isfinite(f) and f > 0):
         raise MeasureError(f"tone frequency {f!r} Hz must be finite and positive")
     grid, samples = window(t, x, t0, t1)
@@ -147,7 +149,10 @@ def phasor(t, x, f, t0, t1):
                            f"{grid.size / (t1 - t0):g} Hz")
 
     # single-bin DFT
-    return complex(2 / grid.size * np.sum(samples * np.exp(-2j * np.pi * f * grid)))
+    weights = np.ones(grid.size)
+    if taper:
+        weights = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(grid.size) / grid.size)
+    return complex(2 / np.sum(weights) * np.sum(weights * samples * np.exp(-2j * np.pi * f * grid)))
 
 
 def amplitude(t, x, f, t0, t1):
@@ -168,6 +173,46 @@ def phase_lag_deg(ref, other):
     if lag <= -180:
         lag += 360
     return lag
+
+
+# ---- settling ----------------------------------------------------------------
+
+def sliding_amplitude(t, x, f, width, step, t0, t1):
+    """Peak amplitude of the tone at f in Hann-tapered windows of the given
+    width whose starts advance by step from t0 until a window would pass t1.
+    Returns the window centres and the amplitudes."""
+    starts = _window_starts(width, step, t0, t1)
+    amplitudes = [abs(phasor(t, x, f, start, start + width, taper=True)) for start in starts]
+    return starts + width / 2, np.array(amplitudes)
+
+
+def sliding_mean(t, x, width, step, t0, t1):
+    """Mean of x in the same windows as sliding_amplitude."""
+    starts = _window_starts(width, step, t0, t1)
+    means = [window_mean(t, x, start, start + width) for start in starts]
+    return starts + width / 2, np.array(means)
+
+
+def settle_time(times, values, final, tolerance, latest):
+    """First time after which every value lies within tolerance of final.
+    Values still outside after latest mean the signal never settled."""
+    times  = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
+        raise MeasureError("settling needs times and values of equal length >= 2")
+    if not (np.all(np.isfinite(values)) and math.isfinite(final)):
+        raise MeasureError("settling values hold a non-finite value")
+    if not (math.isfinite(tolerance) and tolerance > 0):
+        raise MeasureError(f"settling tolerance {tolerance!r} must be finite and positive")
+
+    outside = np.flatnonzero(np.abs(values - final) > tolerance)
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] + 1 >= times.size or times[outside[-1] + 1] > latest:
+        last = outside[-1]
+        raise MeasureError(f"never settles: {values[last] - final:+.3g} from the final value "
+                           f"at {times[last]:g} s, later than {latest:g} s")
+    return float(times[outside[-1] + 1])
 
 
 # ---- levels and ratios -------------------------------------------------------
@@ -224,6 +269,15 @@ def input_referred_noise(onoise_per_state, gain):
 
 
 # ---- checks ------------------------------------------------------------------
+
+def _window_starts(width, step, t0, t1):
+    if not (math.isfinite(width) and math.isfinite(step) and width > 0 and step > 0):
+        raise MeasureError(f"window width {width!r} s and step {step!r} s must be finite and positive")
+    count = int(math.floor((t1 - t0 - width) / step + 1e-9)) + 1
+    if count < 2:
+        raise MeasureError(f"[{t0:g}, {t1:g}] s holds fewer than two windows of {width:g} s")
+    return t0 + step * np.arange(count)
+
 
 def _positive(value, what):
     if np.iscomplexobj(value):

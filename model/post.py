@@ -9,9 +9,12 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from model.measure import (MeasureError, available_power_dbm, db, drift,
                            gain_db, image_rejection_db, iip3_dbm, input_referred_noise,
-                           phase_lag_deg, phasor, read_wrdata, window_mean)
+                           phase_lag_deg, phasor, read_wrdata, settle_time, sliding_amplitude,
+                           sliding_mean, window, window_mean)
 
 
 # ---- frequency plan ----------------------------------------------------------
@@ -33,6 +36,20 @@ IM3_LOW_OUT_HZ   = 2 * TONE_LOW_OUT_HZ - TONE_HIGH_OUT_HZ
 IM3_HIGH_OUT_HZ  = 2 * TONE_HIGH_OUT_HZ - TONE_LOW_OUT_HZ
 IM3_LOW_IN_HZ    = 2 * TONE_LOW_IN_HZ - TONE_HIGH_IN_HZ
 IM3_HIGH_IN_HZ   = 2 * TONE_HIGH_IN_HZ - TONE_LOW_IN_HZ
+
+
+# ---- LO restart --------------------------------------------------------------
+
+# A 0.5 us window holds whole cycles of every product of the 188 MHz tone and
+# the 178 MHz LO, which all lie on a 2 MHz grid.
+RESTART_STOP_S      = 8e-6
+RESTART_FINAL_S     = 2e-6
+RESTART_WINDOW_S    = 0.5e-6
+RESTART_STEP_S      = 10e-9
+RESTART_SETTLE_DB   = 1.0
+RESTART_GCM_V       = 10e-3
+RESTART_START_SHARE = 0.1
+RESTART_FLOOR_DB    = -100.0
 
 
 # ---- bench constants ---------------------------------------------------------
@@ -66,8 +83,8 @@ def load(path, names):
     return data
 
 
-def tone(data, name, f):
-    return phasor(data["time"], data[name], f, WINDOW_START_S, WINDOW_STOP_S)
+def tone(data, name, f, t0=WINDOW_START_S, t1=WINDOW_STOP_S):
+    return phasor(data["time"], data[name], f, t0, t1)
 
 
 def read_lines(path):
@@ -182,6 +199,45 @@ def chain_tone(folder):
             ("gcm_drift_mv",   drift_mv)]
 
 
+def lo_restart(folder):
+    path = folder / "lo_restart.dat"
+    data = load(path, ("vout", "gcm", "mixcm"))
+    t    = data["time"]
+    final_start = RESTART_STOP_S - RESTART_FINAL_S
+
+    # The record means nothing unless the mixer side really started discharged.
+    mix_start = float(data["mixcm"][0])
+    mix_final = window_mean(t, data["mixcm"], final_start, RESTART_STOP_S)
+    if not abs(mix_start) < RESTART_START_SHARE * abs(mix_final):
+        raise MeasureError(f"{path}: the mixer side starts at {mix_start:g} V against "
+                           f"{mix_final:g} V settled, so it was not discharged")
+
+    # 10 MHz output amplitude, window by window, in dB from its final value
+    final = abs(tone(data, "vout", WANTED_OUT_HZ, final_start, RESTART_STOP_S))
+    if not final > 10 ** (RESTART_FLOOR_DB / 20) * np.max(np.abs(data["vout"])):
+        raise MeasureError(f"{path}: no 10 MHz output in the last {RESTART_FINAL_S:g} s")
+    centres, amplitudes = sliding_amplitude(t, data["vout"], WANTED_OUT_HZ, RESTART_WINDOW_S,
+                                            RESTART_STEP_S, 0.0, RESTART_STOP_S)
+    levels = 20 * np.log10(np.maximum(amplitudes / final, 10 ** (RESTART_FLOOR_DB / 20)))
+    settle = settle_time(centres, levels, 0.0, RESTART_SETTLE_DB, final_start)
+
+    # IF2 gate common mode
+    gcm_final = window_mean(t, data["gcm"], final_start, RESTART_STOP_S)
+    grid, gcm = window(t, data["gcm"], 0.0, RESTART_STOP_S)
+    largest   = int(np.argmax(np.abs(gcm - gcm_final)))
+    centres, gcm_means = sliding_mean(t, data["gcm"], RESTART_WINDOW_S, RESTART_STEP_S,
+                                      0.0, RESTART_STOP_S)
+    gcm_settle = settle_time(centres, gcm_means, gcm_final, RESTART_GCM_V, final_start)
+
+    return [("settle_us",     1e6 * settle),
+            ("final_mv",      1e3 * final),
+            ("gcm_step_mv",   1e3 * (gcm[largest] - gcm_final)),
+            ("gcm_settle_us", 1e6 * gcm_settle),
+            ("gcm_drift_mv",  1e3 * drift(t, data["gcm"], final_start, RESTART_STOP_S)),
+            ("mix_start_mv",  1e3 * mix_start),
+            ("mix_final_mv",  1e3 * mix_final)]
+
+
 def two_tone(data, name, tones):
     """Fundamentals and IM3 products of one column at (low, high, im3 low,
     im3 high), with the IM3 levels in dBc."""
@@ -241,7 +297,8 @@ def chain_noise(folder):
     return figures
 
 
-BENCHES = {"chain_tone": chain_tone, "chain_2tone": chain_2tone, "chain_noise": chain_noise}
+BENCHES = {"chain_tone": chain_tone, "chain_2tone": chain_2tone, "chain_noise": chain_noise,
+           "lo_restart": lo_restart}
 
 
 # ---- command line ------------------------------------------------------------

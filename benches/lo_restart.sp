@@ -1,0 +1,40 @@
+lo_restart: 10 MHz output settling after the LO restarts on a discharged mixer side
+* ==============================================================================
+*  lo_restart.sp  --  LO restart from a discharged mixer side
+* ==============================================================================
+
+.param vdd   = 1.8
+.param vt1   = 14.142m   ft1 = 188meg
+.param vt2   = 0         ft2 = 169meg
+.param on_ip = 0  on_qp = 0  on_in = 1  on_qn = 1
+.param qdeg  = 91  start = 0
+
+.include fixture.spice
+
+* ---- mixer side discharged -----------------------------------------------------
+* After a long LO stop the mixer side has leaked to 0 V, so the switch outputs
+* and the stage-1 outputs start there. The operating point is solved with these
+* nodes held, which also brings the IF2 filter stages behind them to 0 V. The
+* IF1 side is left to the followers. Without uic, so that every other node
+* starts from its operating point.
+.ic v(xdut.xmix.mixer_ip)=0  v(xdut.xmix.mixer_qp)=0
++   v(xdut.xmix.mixer_in)=0  v(xdut.xmix.mixer_qn)=0
++   v(xdut.m_ip)=0  v(xdut.m_qp)=0  v(xdut.m_in)=0  v(xdut.m_qn)=0
+
+* ---- transient with the LO running from t = 0 ----------------------------------
+* 8 us leaves 6 us to settle ahead of the 2 us that sets the final amplitude.
+.control
+set num_threads=1
+save v(if2_p) v(if2_n) v(xdut.xif2.gate_p) v(xdut.xif2.gate_n)
++ v(xdut.xmix.mixer_ip) v(xdut.m_ip)
+tran 0.1n 8u 0 0.1n
+linearize
+let vout  = v(if2_p) - v(if2_n)
+let gcm   = (v(xdut.xif2.gate_p) + v(xdut.xif2.gate_n)) / 2
+let mixcm = v(xdut.m_ip)
+set wr_singlescale
+set wr_vecnames
+wrdata lo_restart.dat vout gcm mixcm
+.endc
+
+.end
