@@ -1,0 +1,193 @@
+# ==============================================================================
+#  records.py  --  crossed-corner and mismatch tables from signoff values
+# ==============================================================================
+
+import argparse
+import csv
+import math
+import re
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+from model.measure import MeasureError
+
+
+# ---- figures of the crossed corners -------------------------------------------
+
+# values.csv is written by row, so each figure is found under a row of the
+# limits file that judges it at every corner.
+CROSSING_FIGURES = (
+    # bench          figure        row           unit       format
+    ("if1_gain",     "gain_db",    "if1_gain",   "dB",      "{:.2f}"),
+    ("bias_startup", "iref_ratio", "startup",    "",        "{:.3f}"),
+    ("chain_tone",   "ir_db",      "ir_corners", "dB",      "{:.1f}"),
+    ("chain_tone",   "gain_db",    "gain",       "dB",      "{:.2f}"),
+    ("chain_tone",   "idd_ma",     "idd",        "mA",      "{:.2f}"),
+    ("chain_noise",  "vn_in_nv",   "noise",      "nV/rtHz", "{:.1f}"),
+)
+
+MISMATCH_ROW  = "ir_mc"
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+SAMPLE_WHERE  = re.compile(r"(\S+) sample (\d+)")
+
+
+# ---- values.csv ----------------------------------------------------------------
+
+def read_values(path):
+    """The rows of a signoff values.csv as {(row, where): value}."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+
+    lines = list(csv.reader(text.splitlines()))
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    if lines[0] != VALUES_HEADER:
+        raise MeasureError(f"{path}: header must be {','.join(VALUES_HEADER)}, found {','.join(lines[0])!r}")
+
+    values = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(VALUES_HEADER):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header has {len(VALUES_HEADER)}")
+        row, where, text = fields[:3]
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: {text!r} is not finite")
+        if (row, where) in values:
+            raise MeasureError(f"{path}:{number}: {row} at {where} given twice")
+        values[(row, where)] = value
+    if not values:
+        raise MeasureError(f"{path}: no values")
+    return values
+
+
+def value_at(values, path, row, where):
+    if (row, where) not in values:
+        raise MeasureError(f"{path}: no value of row {row} at {where}")
+    return values[(row, where)]
+
+
+# ---- crossed corners ---------------------------------------------------------
+
+def read_corners(path):
+    """Corner entries of a configuration file, by name."""
+    try:
+        entries = tomllib.loads(Path(path).read_text()).get("corner", [])
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return {entry["name"]: entry for entry in entries}
+
+
+def describe(corner):
+    if not {"process", "vdd", "temp"} <= corner.keys():
+        raise MeasureError(f"corner {corner.get('name')} needs process, vdd and temp")
+    words = [corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
+    if corner.get("res") or corner.get("cap"):
+        words.append(f"R {corner.get('res', 'typ')}, C {corner.get('cap', 'typ')}")
+    return ", ".join(words)
+
+
+def crossing_table(folder, corners, benches, definitions):
+    """Markdown table, one line a corner, of the figures of the given benches.
+    Each run is read from FOLDER/CORNER/BENCH/spec/values.csv."""
+    columns = [figure for figure in CROSSING_FIGURES if figure[0] in benches]
+    unknown = [name for name in benches if name not in {figure[0] for figure in CROSSING_FIGURES}]
+    if unknown or not columns:
+        raise MeasureError(f"no crossing figure of bench {', '.join(unknown or benches) or '(none)'}")
+    if not corners:
+        raise MeasureError("no corner given")
+
+    heads = ["corner", "conditions"] + [f"{bench}.{figure}" + f" ({unit})" * bool(unit)
+                                        for bench, figure, _, unit, _ in columns]
+    lines = ["| " + " | ".join(heads) + " |", "|---" * len(heads) + "|"]
+    for corner in corners:
+        if corner not in definitions:
+            raise MeasureError(f"corner {corner} is not defined")
+        cells = [corner, describe(definitions[corner])]
+        runs = {}
+        for bench, figure, row, unit, style in columns:
+            path = Path(folder) / corner / bench / "spec" / "values.csv"
+            if bench not in runs:
+                runs[bench] = read_values(path)
+            cells.append(style.format(value_at(runs[bench], path, row, corner)))
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+# ---- mismatch samples --------------------------------------------------------
+
+def mismatch_summary(path, corner, samples):
+    """Count, least, mean and sample sigma of the mismatch row at one corner."""
+    values = read_values(path)
+    found = {}
+    for (row, where), value in values.items():
+        match = SAMPLE_WHERE.fullmatch(where)
+        if row == MISMATCH_ROW and match and match.group(1) == corner:
+            found[int(match.group(2))] = value
+    if len(found) != samples:
+        raise MeasureError(f"{path}: {len(found)} samples of {MISMATCH_ROW} at {corner}, not {samples}")
+    if samples < 2:
+        raise MeasureError(f"a sigma needs 2 samples or more, not {samples}")
+    numbers = list(found.values())
+    return len(numbers), min(numbers), statistics.fmean(numbers), statistics.stdev(numbers)
+
+
+def mismatch_table(folders, samples):
+    """Markdown table of the mismatch row, one line a run folder named after its corner."""
+    lines = ["| corner | samples | least (dB) | mean (dB) | sigma (dB) |", "|---" * 5 + "|"]
+    for folder in folders:
+        corner = Path(folder).name
+        count, least, mean, sigma = mismatch_summary(Path(folder) / "spec" / "values.csv", corner, samples)
+        lines.append(f"| {corner} | {count} | {least:.1f} | {mean:.1f} | {sigma:.2f} |")
+    return "\n".join(lines) + "\n"
+
+
+# ---- command line ------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.records",
+                                     description="Tables of the records kept outside CI.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    crossings = commands.add_parser("crossings", help="crossed-corner table")
+    crossings.add_argument("folder", help="folder of CORNER/BENCH run folders")
+    crossings.add_argument("--corners", required=True, help="corner names, with commas between them")
+    crossings.add_argument("--benches", required=True, help="bench names, with commas between them")
+    crossings.add_argument("--definitions", required=True, help="file with the [[corner]] entries")
+    crossings.add_argument("--out", help="write the table here as well")
+
+    mismatch = commands.add_parser("mismatch", help="least, mean and sigma of the mismatch row")
+    mismatch.add_argument("folders", nargs="+", help="run folders, each named after its corner")
+    mismatch.add_argument("--samples", type=int, required=True)
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "crossings":
+            table = crossing_table(arguments.folder, [name for name in arguments.corners.split(",") if name],
+                                   [name for name in arguments.benches.split(",") if name],
+                                   read_corners(arguments.definitions))
+            if arguments.out:
+                Path(arguments.out).write_text(table)
+        else:
+            table = mismatch_table(arguments.folders, arguments.samples)
+    except MeasureError as error:
+        print(f"records {arguments.command}: {error}", file=sys.stderr)
+        return 1
+
+    print(table, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,234 @@
+# ==============================================================================
+#  test_records.py  --  crossed-corner and mismatch tables of model.records
+# ==============================================================================
+
+import statistics
+
+import pytest
+
+from model import records
+from model.measure import MeasureError
+
+
+HEADER      = "row,where,value,unit,netlist\n"
+DEFINITIONS = """
+[[corner]]
+name    = "ss_1v62_105c_high"
+process = "ss"
+vdd     = 1.62
+temp    = 105
+res     = "high"
+cap     = "high"
+
+[[corner]]
+name    = "ff_1v98_m40c_low"
+process = "ff"
+vdd     = 1.98
+temp    = -40
+res     = "low"
+cap     = "low"
+"""
+
+# Per corner: if1_gain, iref_ratio, ir_db, gain_db, idd_ma, vn_in_nv
+FIGURES = {"ss_1v62_105c_high": (7.85, 1.0, 61.234, 2.691, 8.2, 19.71),
+           "ff_1v98_m40c_low":  (9.61, 0.998, 55.06, 5.126, 14.96, 14.93)}
+
+
+# ---- synthetic runs ----------------------------------------------------------
+
+def write_run(folder, corner, bench, text):
+    path = folder / corner / bench / "spec" / "values.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def write_crossings(folder, corners=FIGURES):
+    for corner, (if1, ratio, ir, gain, idd, noise) in corners.items():
+        write_run(folder, corner, "if1_gain", HEADER + f"if1_gain,{corner},{if1},dB,schematic\n")
+        write_run(folder, corner, "bias_startup", HEADER + f"startup,{corner},{ratio},,schematic\n")
+        write_run(folder, corner, "chain_tone", HEADER
+                  + f"ir_tt,{corner},{ir},dB,schematic\n"
+                  + f"ir_corners,{corner},{ir},dB,schematic\n"
+                  + f"gain,{corner},{gain},dB,schematic\n"
+                  + f"idd,{corner},{idd},mA,schematic\n")
+        write_run(folder, corner, "chain_noise", HEADER + f"noise,{corner},{noise},nV/rtHz,schematic\n")
+
+
+@pytest.fixture
+def definitions(tmp_path):
+    path = tmp_path / "corners.toml"
+    path.write_text(DEFINITIONS)
+    return records.read_corners(path)
+
+
+ALL_BENCHES = ["if1_gain", "bias_startup", "chain_tone", "chain_noise"]
+CORNERS     = list(FIGURES)
+
+
+# ---- crossed corners ---------------------------------------------------------
+
+def test_crossing_table_known_answer(tmp_path, definitions):
+    write_crossings(tmp_path)
+    table = records.crossing_table(tmp_path, CORNERS, ALL_BENCHES, definitions)
+    assert table.splitlines() == [
+        "| corner | conditions | if1_gain.gain_db (dB) | bias_startup.iref_ratio | chain_tone.ir_db (dB) "
+        "| chain_tone.gain_db (dB) | chain_tone.idd_ma (mA) | chain_noise.vn_in_nv (nV/rtHz) |",
+        "|---|---|---|---|---|---|---|---|",
+        "| ss_1v62_105c_high | ss, 1.62 V, 105 C, R high, C high | 7.85 | 1.000 | 61.2 | 2.69 | 8.20 | 19.7 |",
+        "| ff_1v98_m40c_low | ff, 1.98 V, -40 C, R low, C low | 9.61 | 0.998 | 55.1 | 5.13 | 14.96 | 14.9 |",
+    ]
+
+
+def test_crossing_table_some_benches(tmp_path, definitions):
+    write_crossings(tmp_path)
+    table = records.crossing_table(tmp_path, CORNERS[::-1], ["bias_startup", "if1_gain"], definitions)
+    assert table.splitlines()[0] == "| corner | conditions | if1_gain.gain_db (dB) | bias_startup.iref_ratio |"
+    assert table.splitlines()[2] == "| ff_1v98_m40c_low | ff, 1.98 V, -40 C, R low, C low | 9.61 | 0.998 |"
+
+
+def test_crossing_table_refuses_missing_corner(tmp_path, definitions):
+    write_crossings(tmp_path, {CORNERS[0]: FIGURES[CORNERS[0]]})
+    with pytest.raises(MeasureError, match="values.csv: no such file"):
+        records.crossing_table(tmp_path, CORNERS, ALL_BENCHES, definitions)
+
+
+def test_crossing_table_refuses_corner_missing_from_run(tmp_path, definitions):
+    write_crossings(tmp_path)
+    write_run(tmp_path, CORNERS[1], "chain_noise", HEADER + f"noise,{CORNERS[0]},14.9,nV/rtHz,schematic\n")
+    with pytest.raises(MeasureError, match=f"no value of row noise at {CORNERS[1]}"):
+        records.crossing_table(tmp_path, CORNERS, ALL_BENCHES, definitions)
+
+
+def test_crossing_table_refuses_missing_row(tmp_path, definitions):
+    write_crossings(tmp_path)
+    write_run(tmp_path, CORNERS[0], "chain_tone", HEADER + f"ir_tt,{CORNERS[0]},61.2,dB,schematic\n")
+    with pytest.raises(MeasureError, match="no value of row ir_corners"):
+        records.crossing_table(tmp_path, CORNERS, ["chain_tone"], definitions)
+
+
+def test_crossing_table_refuses_undefined_corner(tmp_path, definitions):
+    write_crossings(tmp_path)
+    with pytest.raises(MeasureError, match="corner tt is not defined"):
+        records.crossing_table(tmp_path, ["tt"], ["if1_gain"], definitions)
+
+
+def test_crossing_table_refuses_unknown_bench(tmp_path, definitions):
+    write_crossings(tmp_path)
+    with pytest.raises(MeasureError, match="chain_2tone"):
+        records.crossing_table(tmp_path, CORNERS, ["if1_gain", "chain_2tone"], definitions)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("",                                                           "empty file"),
+    (HEADER,                                                       "no values"),
+    ("row;where;value;unit;netlist\n",                             "header must be"),
+    (HEADER + "if1_gain,ss_1v62_105c_high,7.85,dB\n",              "4 fields"),
+    (HEADER + "if1_gain,ss_1v62_105c_high,7.8O,dB,schematic\n",    "is not a number"),
+    (HEADER + "if1_gain,ss_1v62_105c_high,nan,dB,schematic\n",     "is not finite"),
+    (HEADER + "if1_gain,ss_1v62_105c_high,7.85,dB,schematic\n" * 2, "given twice"),
+])
+def test_read_values_refuses_bad_file(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        records.read_values(path)
+
+
+def test_read_values_refuses_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        records.read_values(tmp_path / "values.csv")
+
+
+# ---- mismatch samples --------------------------------------------------------
+
+def write_samples(folder, numbers, corner="tt", plain=70.0):
+    lines = [f"ir_tt,{corner},{plain},dB,schematic", f"ir_corners,{corner},{plain},dB,schematic"]
+    lines += [f"ir_mc,{corner} sample {index},{value},dB,schematic" for index, value in enumerate(numbers, start=1)]
+    path = folder / corner / "spec" / "values.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(HEADER + "\n".join(lines) + "\n")
+    return folder / corner
+
+
+@pytest.mark.parametrize("numbers", [[64.0, 58.5, 71.0], [71.0, 64.0, 58.5]])
+def test_mismatch_summary_known_answer(tmp_path, numbers):
+    folder = write_samples(tmp_path, numbers)
+    count, least, mean, sigma = records.mismatch_summary(folder / "spec" / "values.csv", "tt", 3)
+    assert count == 3
+    assert least == 58.5
+    assert mean  == pytest.approx(64.5)
+    assert sigma == pytest.approx(statistics.stdev([64.0, 58.5, 71.0]))
+    assert sigma == pytest.approx(6.2650, abs=1e-4)
+
+
+def test_mismatch_table(tmp_path):
+    tt     = write_samples(tmp_path, [64.0, 58.5, 71.0])
+    ff_hot = write_samples(tmp_path, [55.0, 57.0], corner="ff_hot")
+    assert records.mismatch_table([tt], 3).splitlines()[2] == "| tt | 3 | 58.5 | 64.5 | 6.26 |"
+    assert records.mismatch_table([ff_hot], 2).splitlines()[2] == "| ff_hot | 2 | 55.0 | 56.0 | 1.41 |"
+
+
+def test_mismatch_ignores_plain_run_and_other_corner(tmp_path):
+    folder = write_samples(tmp_path, [64.0, 58.5, 71.0], plain=10.0)
+    path = folder / "spec" / "values.csv"
+    path.write_text(path.read_text() + "ir_mc,ff_hot sample 1,1.0,dB,schematic\n")
+    assert records.mismatch_summary(path, "tt", 3)[1] == 58.5
+
+
+@pytest.mark.parametrize("samples", [2, 4])
+def test_mismatch_refuses_wrong_count(tmp_path, samples):
+    folder = write_samples(tmp_path, [64.0, 58.5, 71.0])
+    with pytest.raises(MeasureError, match=f"3 samples of ir_mc at tt, not {samples}"):
+        records.mismatch_summary(folder / "spec" / "values.csv", "tt", samples)
+
+
+def test_mismatch_refuses_missing_run(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        records.mismatch_table([tmp_path / "tt"], 3)
+
+
+# ---- command line ------------------------------------------------------------
+
+def test_main_writes_crossing_table(tmp_path, capsys):
+    write_crossings(tmp_path)
+    (tmp_path / "corners.toml").write_text(DEFINITIONS)
+    out = tmp_path / "crossings.md"
+    code = records.main(["crossings", str(tmp_path), "--corners", ",".join(CORNERS),
+                         "--benches", "if1_gain", "--definitions", str(tmp_path / "corners.toml"),
+                         "--out", str(out)])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    assert captured.out == out.read_text()
+    assert len(out.read_text().splitlines()) == 4
+
+
+def test_main_fails_on_missing_corner(tmp_path, capsys):
+    write_crossings(tmp_path)
+    (tmp_path / "corners.toml").write_text(DEFINITIONS)
+    out = tmp_path / "crossings.md"
+    code = records.main(["crossings", str(tmp_path), "--corners", ",".join(CORNERS) + ",ss_1v62_m40c_low",
+                         "--benches", "if1_gain", "--definitions", str(tmp_path / "corners.toml"),
+                         "--out", str(out)])
+    captured = capsys.readouterr()
+    assert code != 0
+    assert captured.out == ""
+    assert "corner ss_1v62_m40c_low is not defined" in captured.err
+    assert not out.exists()
+
+
+def test_main_prints_mismatch_table(tmp_path, capsys):
+    folder = write_samples(tmp_path, [64.0, 58.5, 71.0])
+    code = records.main(["mismatch", "--samples", "3", str(folder)])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    assert "| tt | 3 | 58.5 | 64.5 | 6.26 |" in captured.out
+
+
+def test_main_fails_on_short_mismatch_run(tmp_path, capsys):
+    folder = write_samples(tmp_path, [64.0, 58.5])
+    code = records.main(["mismatch", "--samples", "3", str(folder)])
+    captured = capsys.readouterr()
+    assert code != 0
+    assert captured.out == ""
+    assert "2 samples of ir_mc at tt, not 3" in captured.err
