@@ -65,3 +65,53 @@ clean:
 review: setup netlists
 	signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 --at start=1
 	signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 --at qdeg=271
+
+# ---- records outside CI: LO restart, crossed corners, 100 seeds ----------------
+# CI runs every signoff/*.toml, so the extra corners and the restart bench live in
+# a scratch configuration under build/. signoff sim exits 1 when a row is missed,
+# which is a result here, so each record checks its runs through its table reader.
+
+RECORDS_CONFIG  := build/crossings.toml
+RECORD_JOBS     ?= 6
+RESTART_CORNERS ?= tt,ss_1v62_105c_high
+CROSS_CORNERS   ?= $(shell awk '/^\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' benches/records.toml)
+CROSS_BENCHES   ?= if1_gain bias_startup chain_tone chain_noise
+MC_CORNERS      ?= tt ff_hot
+SAMPLES         ?= 100
+
+comma := ,
+space := $(subst ,, )
+
+.PHONY: restart crossings mc100
+
+$(RECORDS_CONFIG): signoff/wurquadmix.toml benches/records.toml
+	@mkdir -p $(@D)
+	{ echo 'include = "signoff/wurquadmix.limits.toml"'; \
+	  awk '/^\[/ { fault = ($$0 == "[[fault]]") } /^include[ \t]*=/ { next } !fault' signoff/wurquadmix.toml; \
+	  cat benches/records.toml; } > $@
+	signoff validate $@ || { rm -f $@; exit 1; }
+
+restart: setup netlists $(RECORDS_CONFIG)
+	signoff sim $(RECORDS_CONFIG) lo_restart --corner $(RESTART_CORNERS) -j 2 --out build/restart
+
+crossings: setup netlists $(RECORDS_CONFIG)
+	rm -rf build/crossings build/crossings.md
+	@mkdir -p build/crossings
+	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do echo $$corner $$bench; done; done | \
+	  xargs -P $(RECORD_JOBS) -L 1 sh -c 'mkdir -p build/crossings/$$0 && \
+	    signoff sim $(RECORDS_CONFIG) $$1 --corner $$0 --samples 0 -j 1 \
+	    --out build/crossings/$$0/$$1 > build/crossings/$$0/$$1.log 2>&1 || true'
+	@cat build/crossings/*/*.log | grep '^row ' || true
+	$(PYTHON) -m model.records crossings build/crossings --definitions benches/records.toml \
+	  --corners $(subst $(space),$(comma),$(strip $(CROSS_CORNERS))) \
+	  --benches $(subst $(space),$(comma),$(strip $(CROSS_BENCHES))) --out build/crossings.md
+
+mc100: setup netlists
+	rm -rf build/mc100
+	@mkdir -p build/mc100
+	for corner in $(MC_CORNERS); do \
+	  signoff sim signoff/wurquadmix.toml chain_tone --corner $$corner --samples $(SAMPLES) \
+	    -j $(RECORD_JOBS) --out build/mc100/$$corner > build/mc100/$$corner.log 2>&1; \
+	  grep '^row ' build/mc100/$$corner.log; done; true
+	$(PYTHON) -m model.records mismatch --samples $(SAMPLES) $(addprefix build/mc100/,$(MC_CORNERS)) \
+	  --out build/mc100.md

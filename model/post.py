@@ -220,6 +220,7 @@ def lo_restart(folder):
                                             RESTART_STEP_S, 0.0, RESTART_STOP_S)
     levels = 20 * np.log10(np.maximum(amplitudes / final, 10 ** (RESTART_FLOOR_DB / 20)))
     settle = settle_time(centres, levels, 0.0, RESTART_SETTLE_DB, final_start)
+    peak   = levels[np.argmax(np.abs(levels))]
 
     # IF2 gate common mode
     gcm_final = window_mean(t, data["gcm"], final_start, RESTART_STOP_S)
@@ -230,6 +231,7 @@ def lo_restart(folder):
     gcm_settle = settle_time(centres, gcm_means, gcm_final, RESTART_GCM_V, final_start)
 
     return [("settle_us",     1e6 * settle),
+            ("level_peak_db", peak),
             ("final_mv",      1e3 * final),
             ("gcm_step_mv",   1e3 * (gcm[largest] - gcm_final)),
             ("gcm_settle_us", 1e6 * gcm_settle),

@@ -170,6 +170,7 @@ def main(argv=None):
     mismatch = commands.add_parser("mismatch", help="least, mean and sigma of the mismatch row")
     mismatch.add_argument("folders", nargs="+", help="run folders, each named after its corner")
     mismatch.add_argument("--samples", type=int, required=True)
+    mismatch.add_argument("--out", help="write the table here as well")
     arguments = parser.parse_args(argv)
 
     try:
@@ -177,14 +178,14 @@ def main(argv=None):
             table = crossing_table(arguments.folder, [name for name in arguments.corners.split(",") if name],
                                    [name for name in arguments.benches.split(",") if name],
                                    read_corners(arguments.definitions))
-            if arguments.out:
-                Path(arguments.out).write_text(table)
         else:
             table = mismatch_table(arguments.folders, arguments.samples)
     except MeasureError as error:
         print(f"records {arguments.command}: {error}", file=sys.stderr)
         return 1
 
+    if arguments.out:
+        Path(arguments.out).write_text(table)
     print(table, end="")
     return 0
 

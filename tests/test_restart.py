@@ -19,7 +19,7 @@ STEP_S   = 0.5e-9
 STOP_S   = 8e-6
 TIME     = np.arange(int(round(STOP_S / STEP_S)) + 1) * STEP_S
 
-FIGURES  = ["settle_us", "final_mv", "gcm_step_mv", "gcm_settle_us", "gcm_drift_mv",
+FIGURES  = ["settle_us", "level_peak_db", "final_mv", "gcm_step_mv", "gcm_settle_us", "gcm_drift_mv",
             "mix_start_mv", "mix_final_mv"]
 
 FINAL_V  = 0.02
@@ -137,8 +137,9 @@ def test_lo_restart_known_figures(capsys, ramp_run):
     assert list(figures) == FIGURES
 
     # 1 dB under the final amplitude on a linear ramp to 4 us
-    assert figures["settle_us"] == pytest.approx(4.0 * 10 ** (-1 / 20), abs=0.01)
-    assert figures["final_mv"]  == pytest.approx(1e3 * FINAL_V, rel=1e-4)
+    assert figures["settle_us"]     == pytest.approx(4.0 * 10 ** (-1 / 20), abs=0.01)
+    assert figures["level_peak_db"] == pytest.approx(20 * math.log10(0.25 / 4.0), abs=0.02)
+    assert figures["final_mv"]      == pytest.approx(1e3 * FINAL_V, rel=1e-4)
 
     # The 0.5 us mean of the exponential is sinh(x)/x larger than its centre value.
     half = 0.25e-6 / GCM_TAU
@@ -166,7 +167,16 @@ def test_lo_restart_overshoot_from_above(capsys, tmp_path):
     envelope = FINAL_V * (1 + 1.5 * np.exp(-TIME / 0.5e-6))
     write_run(tmp_path, restart_columns(envelope))
     expected = 0.5e-6 * math.log(1.5 / (10 ** (1 / 20) - 1))
-    assert figures_of(capsys, tmp_path)["settle_us"] == pytest.approx(1e6 * expected, abs=0.03)
+    figures = figures_of(capsys, tmp_path)
+    assert figures["settle_us"]     == pytest.approx(1e6 * expected, abs=0.03)
+    assert figures["level_peak_db"] == pytest.approx(20 * math.log10(1 + 1.5 * math.exp(-0.5)), abs=0.3)
+
+
+def test_lo_restart_settled_from_the_first_window(capsys, tmp_path):
+    write_run(tmp_path, restart_columns(FINAL_V * (1 + 0.05 * np.exp(-TIME / 1e-6))))
+    figures = figures_of(capsys, tmp_path)
+    assert figures["settle_us"]     == pytest.approx(0.25, abs=1e-6)
+    assert 0.3 < figures["level_peak_db"] < 20 * math.log10(1.05)
 
 
 def test_lo_restart_step_and_drift_signs(capsys, tmp_path):
