@@ -224,7 +224,7 @@ def lo_restart(folder):
 
     # IF2 gate common mode
     gcm_final = window_mean(t, data["gcm"], final_start, RESTART_STOP_S)
-    grid, gcm = window(t, data["gcm"], 0.0, RESTART_STOP_S)
+    _, gcm    = window(t, data["gcm"], 0.0, RESTART_STOP_S)
     largest   = int(np.argmax(np.abs(gcm - gcm_final)))
     centres, gcm_means = sliding_mean(t, data["gcm"], RESTART_WINDOW_S, RESTART_STEP_S,
                                       0.0, RESTART_STOP_S)
