@@ -15,8 +15,8 @@ lo_restart: 10 MHz output settling after the LO restarts on a discharged mixer s
 * After a long LO stop the mixer side has leaked to 0 V, so the switch outputs
 * and the stage-1 outputs start there. The operating point is solved with these
 * nodes held, which also brings the IF2 filter stages behind them to 0 V. The
-* IF1 side is left to the followers. Without uic, so that every other node
-* starts from its operating point.
+* IF1 side is left to the followers. The transient runs without uic, so every
+* other node starts from its operating point.
 .ic v(xdut.xmix.mixer_ip)=0  v(xdut.xmix.mixer_qp)=0
 +   v(xdut.xmix.mixer_in)=0  v(xdut.xmix.mixer_qn)=0
 +   v(xdut.m_ip)=0  v(xdut.m_qp)=0  v(xdut.m_in)=0  v(xdut.m_qn)=0
@@ -25,16 +25,15 @@ lo_restart: 10 MHz output settling after the LO restarts on a discharged mixer s
 * 8 us leaves 6 us to settle ahead of the 2 us that sets the final amplitude.
 .control
 set num_threads=1
-save v(if2_p) v(if2_n) v(xdut.xif2.gate_p) v(xdut.xif2.gate_n)
-+ v(xdut.xmix.mixer_ip) v(xdut.m_ip)
+save v(if2_p) v(if2_n) v(xdut.xif2.gate_p) v(xdut.xif2.gate_n) v(xdut.m_ip)
 tran 0.1n 8u 0 0.1n
 linearize
 let vout  = v(if2_p) - v(if2_n)
 let gcm   = (v(xdut.xif2.gate_p) + v(xdut.xif2.gate_n)) / 2
-let mixcm = v(xdut.m_ip)
+let vmix  = v(xdut.m_ip)
 set wr_singlescale
 set wr_vecnames
-wrdata lo_restart.dat vout gcm mixcm
+wrdata lo_restart.dat vout gcm vmix
 .endc
 
 .end

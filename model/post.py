@@ -201,13 +201,13 @@ def chain_tone(folder):
 
 def lo_restart(folder):
     path = folder / "lo_restart.dat"
-    data = load(path, ("vout", "gcm", "mixcm"))
+    data = load(path, ("vout", "gcm", "vmix"))
     t    = data["time"]
     final_start = RESTART_STOP_S - RESTART_FINAL_S
 
     # The record means nothing unless the mixer side really started discharged.
-    mix_start = float(data["mixcm"][0])
-    mix_final = window_mean(t, data["mixcm"], final_start, RESTART_STOP_S)
+    mix_start = float(data["vmix"][0])
+    mix_final = window_mean(t, data["vmix"], final_start, RESTART_STOP_S)
     if not abs(mix_start) < RESTART_START_SHARE * abs(mix_final):
         raise MeasureError(f"{path}: the mixer side starts at {mix_start:g} V against "
                            f"{mix_final:g} V settled, so it was not discharged")

@@ -44,7 +44,7 @@ def restart_columns(envelope, gcm_sign=-1.0, gcm_slope=0.0, mix_start=0.0):
     gcm  = (GCM_V + gcm_sign * GCM_STEP * np.exp(-TIME / GCM_TAU) + gcm_slope * (TIME - 7e-6)
             + 5e-4 * np.sin(2 * np.pi * 10e6 * TIME))
     mix  = MIX_V + (mix_start - MIX_V) * np.exp(-TIME / 50e-9)
-    return {"vout": vout, "gcm": gcm, "mixcm": mix}
+    return {"vout": vout, "gcm": gcm, "vmix": mix}
 
 
 def write_run(folder, columns, keep=None):
