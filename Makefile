@@ -11,8 +11,9 @@ CONFIGS    := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 CORNER     ?= tt
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup netlists main test pytest signoff review clean
+.PHONY: all setup netlists layout picture main test pytest signoff review clean
 
 all: main
 
@@ -39,9 +40,24 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* to $@"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol is missing"; exit 1; }
 
+# ---- layout of mixer_core from its Magic script ---------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/mixer_core.gds
+
+build/layout/mixer_core.gds: layout/mixer_core.tcl
+	rm -rf $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/mixer_core_layout.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@ (see build/mixer_core_layout.log)"; exit 1; }
+
+# The PNG in doc/ is generated from the GDS and committed with this rule.
+picture: layout
+	$(PYTHON_KLAYOUT) layout/picture.py build/layout/mixer_core.gds doc/mixer_core_layout.png
+
 # ---- main job: the chain at one corner -----------------------------------------
 
-main: setup netlists
+main: setup netlists layout
 	signoff sim signoff/wurquadmix.toml chain_tone --corner $(CORNER)
 
 # ---- tests and sign-off --------------------------------------------------------
@@ -51,7 +67,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists
+signoff: setup netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "==== signoff run $$config"; \
 	  signoff run $$config || status=1; done; \
@@ -62,6 +78,6 @@ clean:
 
 # ---- review runs: LO start state and swapped LO_Q at tt ------------------------
 
-review: setup netlists
+review: setup netlists layout
 	signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 --at start=1
 	signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 --at qdeg=271

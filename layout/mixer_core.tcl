@@ -1,0 +1,381 @@
+# ==============================================================================
+#  mixer_core.tcl  --  Magic layout of the passive mixer core
+# ==============================================================================
+
+drc off
+snap internal
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+cd $out
+load mixer_core -force
+
+# ---- drawing helpers -----------------------------------------------------------
+# Coordinates are in um. Magic's internal grid is 5 nm.
+
+proc at {x1 y1 x2 y2} {
+    box values [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] \
+               [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc pad {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
+                [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# A via is painted as its contact inside metal pads on both layers, because the
+# kit's rules want metal past the contact area as well as past the cut.
+array set via_layers {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
+array set via_margin {via1 0.1 via2 0.1 via3 0.1 via4 0.15}
+array set via_least  {via1 0.26 via2 0.28 via3 0.32 via4 1.18}
+
+proc via {type x y size} {
+    foreach layer $::via_layers($type) { pad $layer $x $y $size $size }
+    set contact [expr {max($::via_least($type), $size - 2 * $::via_margin($type))}]
+    pad $type $x $y $contact $contact
+}
+
+proc place {cell x y} {
+    at $x $y $x $y
+    getcell $cell child 0 0
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# ---- net order -----------------------------------------------------------------
+
+set inputs  {i1p q1p i1n q1n}
+set quads   {i1p_iquad q1p_iquad i1n_iquad q1n_iquad i1p_qquad q1p_qquad i1n_qquad q1n_qquad}
+set phases  {lo_ip lo_qp lo_in lo_qn}
+set mixers  {mixer_ip mixer_qp mixer_in mixer_qn}
+set outputs {i2p q2p i2n q2n}
+
+# ---- devices from the schematic ------------------------------------------------
+# switch: drain (quad node), gate (LO phase), source (mixer node)
+
+array set switch {
+    1  {i1p_iquad lo_ip mixer_ip}   2  {i1n_iquad lo_in mixer_ip}
+    3  {q1p_iquad lo_qp mixer_ip}   4  {q1n_iquad lo_qn mixer_ip}
+    5  {i1n_iquad lo_ip mixer_in}   6  {i1p_iquad lo_in mixer_in}
+    7  {q1n_iquad lo_qp mixer_in}   8  {q1p_iquad lo_qn mixer_in}
+    9  {q1p_qquad lo_ip mixer_qp}   10 {q1n_qquad lo_in mixer_qp}
+    11 {i1n_qquad lo_qp mixer_qp}   12 {i1p_qquad lo_qn mixer_qp}
+    13 {q1n_qquad lo_ip mixer_qn}   14 {q1p_qquad lo_in mixer_qn}
+    15 {i1p_qquad lo_qp mixer_qn}   16 {i1n_qquad lo_qn mixer_qn}
+}
+
+# resistor: net at the switch side, net at the far side
+array set resistor {
+    1  {i1p_iquad i1p}   2  {q1p_iquad q1p}   3  {i1n_iquad i1n}   4  {q1n_iquad q1n}
+    5  {i1p_qquad i1p}   6  {q1p_qquad q1p}   7  {i1n_qquad i1n}   8  {q1n_qquad q1n}
+    9  {mixer_ip i2p}    10 {mixer_qp q2p}    11 {mixer_in i2n}    12 {mixer_qn q2n}
+}
+
+# capacitor: top plate, bottom plate
+array set capacitor {
+    1 {mixer_qp i2p}   2 {mixer_in q2p}   3 {mixer_qn i2n}   4 {mixer_ip q2n}
+    5 {mixer_ip vss}   6 {mixer_qp vss}   7 {mixer_in vss}   8 {mixer_qn vss}
+}
+
+# ---- unit cells from the PDK generators ----------------------------------------
+
+set half_switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 7.5 l 0.15 nf 10 guard 0 full_metal 1]
+set unit_resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 \
+    w 5.73 l 34.025 nx 1 guard 0]
+set unit_filter [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+    w 29.94 l 29.94 nx 1 ny 1]
+set unit_hold [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+    w 28.72 l 28.72 nx 1 ny 1]
+
+# ---- floorplan -----------------------------------------------------------------
+
+set pitch      8.0
+set slots      34
+set track_pitch 1.4
+set left       0.0
+set right      276.0
+set spine      273.0
+
+proc slot_x {slot} { return [expr {4.0 + 8.0 * $slot}] }
+
+# bus tracks, met3
+proc input_y {m}  { return [expr {60.5 + 1.4 * $m}] }
+proc quad_y {k}   { return [expr {8.0 + 1.4 * $k}] }
+proc lower_y {j}  { return [expr {-8.0 - 1.4 * $j}] }
+proc output_y {m} { return [expr {-62.0 - 1.4 * $m}] }
+proc header_y {h} { return [expr {-70.5 - 1.4 * $h}] }
+
+set iso_y     39.5
+set filter_y -41.5
+
+proc track {y} {
+    rect metal3 $::left [expr {$y - 0.3}] $::right [expr {$y + 0.3}]
+}
+
+# ---- bus tracks ----------------------------------------------------------------
+
+foreach m {0 1 2 3 4} { track [input_y $m] }
+foreach k {0 1 2 3 4 5 6 7} { track [quad_y $k] }
+foreach j {0 1 2 3 4 5 6 7 8} { track [lower_y $j] }
+foreach m {0 1 2 3 4} { track [output_y $m] }
+foreach h {0 1 2 3} {
+    rect metal3 1.0 [expr {[header_y $h] - 0.3}] 240.0 [expr {[header_y $h] + 0.3}]
+}
+
+# ---- vertical stubs ------------------------------------------------------------
+# A stub runs in met2 from a met1 terminal (via1) to a met3 track (via2).
+
+proc stub {x y1 y2 width {from metal1}} {
+    rect metal2 [expr {$x - $width / 2.0}] [expr {min($y1, $y2) - $width / 2.0}] \
+                [expr {$x + $width / 2.0}] [expr {max($y1, $y2) + $width / 2.0}]
+    if {$from eq "metal1"} { via via1 $x $y1 $width }
+    via via2 $x $y2 $width
+}
+
+# ---- substrate taps ------------------------------------------------------------
+
+proc tap_strip {y} {
+    rect psd   $::left [expr {$y - 0.8}] $::right [expr {$y + 0.8}]
+    rect locali $::left [expr {$y - 0.6}] $::right [expr {$y + 0.6}]
+    rect psc   [expr {$::left + 0.3}] [expr {$y - 0.47}] [expr {$::right - 0.3}] [expr {$y - 0.13}]
+    rect mcon  [expr {$::left + 0.3}] [expr {$y + 0.13}] [expr {$::right - 0.3}] [expr {$y + 0.47}]
+    rect metal1 $::left [expr {$y + 0.03}] $::right [expr {$y + 0.57}]
+}
+
+tap_strip -5.8
+tap_strip 5.8
+
+# ---- switch row ----------------------------------------------------------------
+# Each switch is split into two halves of ten fingers, placed mirror-symmetric
+# about the row centre, so every switch has its centroid at the centre.
+
+set order {1 5 9 13 2 6 10 14 3 7 11 15 4 8 12 16}
+set row_switches [concat dummy $order [lreverse $order] dummy]
+
+proc half_switch_straps {x} {
+    # gate bars top and bottom, joined on the right
+    rect metal1 [expr {$x - 2.40}] 3.91 [expr {$x + 3.28}] 4.14
+    rect metal1 [expr {$x - 2.40}] -4.14 [expr {$x + 3.28}] -3.91
+    rect metal1 [expr {$x + 2.82}] -4.60 [expr {$x + 3.28}] 4.14
+
+    # drain strips to the upper met2 strap, source strips to the lower one
+    rect metal2 [expr {$x - 2.55}] 1.30 [expr {$x + 2.55}] 2.30
+    rect metal2 [expr {$x - 2.55}] -2.30 [expr {$x + 2.55}] -1.30
+    for {set k 0} {$k <= 10} {incr k} {
+        set sx [expr {$x - 2.40 + 0.48 * $k}]
+        if {$k % 2} {
+            set sy 1.8
+        } else {
+            set sy -1.8
+        }
+        pad metal1 $sx $sy 0.32 0.56
+        pad via1 $sx $sy 0.26 0.50
+    }
+}
+
+set slot 0
+foreach device $row_switches {
+    set x [slot_x $slot]
+    place $half_switch $x 0
+    half_switch_straps $x
+    if {$device eq "dummy"} {
+        # dummy: drain, source and gate tied to the substrate
+        rect metal2 [expr {$x - 1.0}] -2.3 [expr {$x - 0.6}] 6.3
+        via via1 [expr {$x - 0.8}] 6.1 0.4
+        via via1 [expr {$x - 0.8}] -5.5 0.4
+        stub [expr {$x - 0.8}] -1.8 [lower_y 8] 0.46 metal2
+        stub [expr {$x + 3.05}] -4.4 [lower_y 8] 0.46
+    } else {
+        lassign $switch($device) drain gate source
+        stub [expr {$x + 0.8}] 1.8 [quad_y [lsearch $quads $drain]] 0.46 metal2
+        stub [expr {$x - 0.8}] -1.8 [lower_y [expr {4 + [lsearch $mixers $source]}]] 0.46 metal2
+        stub [expr {$x + 3.05}] -4.4 [lower_y [lsearch $phases $gate]] 0.46
+    }
+    incr slot
+}
+
+# ---- resistor rows -------------------------------------------------------------
+# Units are interdigitated as ABC..CBA twice, so each resistor's four units share
+# one centroid. A shorted dummy unit closes each end.
+
+proc resistor_row {units first row_y near_y far_y} {
+    set slot $first
+    foreach unit $units {
+        set x [slot_x $slot]
+        place $::unit_resistor $x $row_y
+        if {$row_y > 0} {
+            set near [expr {$row_y - 18.0}]
+            set far  [expr {$row_y + 18.0}]
+        } else {
+            set near [expr {$row_y + 18.0}]
+            set far  [expr {$row_y - 18.0}]
+        }
+        if {$unit eq "dummy"} {
+            rect metal2 [expr {$x - 0.3}] [expr {min($near, $far)}] \
+                        [expr {$x + 0.3}] [expr {max($near, $far)}]
+            via via1 $x $near 0.6
+            stub $x $far [dict get $far_y vss] 0.6
+        } else {
+            lassign $::resistor($unit) near_net far_net
+            stub $x $near [dict get $near_y $near_net] 0.6
+            stub $x $far [dict get $far_y $far_net] 0.6
+        }
+        incr slot
+    }
+}
+
+set isolation {1 2 3 4 5 6 7 8 8 7 6 5 4 3 2 1}
+set filter {9 10 11 12 12 11 10 9}
+
+foreach net $quads k {0 1 2 3 4 5 6 7} { set quad_track($net) [quad_y $k] }
+foreach net [concat $inputs vss] m {0 1 2 3 4} { set input_track($net) [input_y $m] }
+foreach net $mixers j {4 5 6 7} { set mixer_track($net) [lower_y $j] }
+foreach net [concat $outputs vss] m {0 1 2 3 4} { set output_track($net) [output_y $m] }
+
+resistor_row [concat dummy $isolation $isolation dummy] 0 $iso_y \
+    [array get quad_track] [array get input_track]
+resistor_row [concat dummy $filter $filter dummy] 8 $filter_y \
+    [array get mixer_track] [array get output_track]
+
+# ---- capacitor arrays ----------------------------------------------------------
+# Filter capacitors C1 to C4 (index 0 to 3) have nine units each, so one of the
+# four centre units goes to each and their centroids sit 1/18 of a pitch off the
+# centre. Hold capacitors C5 to C8 pair every unit with its mirror image.
+
+set filter_grid {
+    {1 0 3 2 1 2}
+    {2 3 0 1 3 0}
+    {3 0 2 0 2 1}
+    {1 2 1 3 0 3}
+    {0 3 1 0 3 2}
+    {2 1 2 3 0 1}
+}
+set hold_grid {
+    {0 2 1 3 0 2}
+    {1 3 0 2 1 3}
+    {3 1 2 0 3 1}
+    {2 0 3 1 2 0}
+}
+
+proc unit_x {column} { return [expr {51.0 + 34.0 * $column}] }
+proc unit_y {row}    { return [expr {-92.0 - 38.0 * $row}] }
+proc output_trunk {m} { return [expr {250.0 + 2.5 * $m}] }
+set last_row 9
+
+# one unit: top plate tab and via4 to its met5 column track, bottom plate tab
+# and via2 to its met2 channel bus
+proc capacitor_unit {cell width row column top bottom} {
+    set x [unit_x $column]
+    set y [unit_y $row]
+    place $cell $x $y
+
+    set track [expr {$x - 11.0 + 6.0 * [lsearch $::mixers $top]}]
+    rect metal4 [expr {$track - 1.0}] [expr {$y - 19.0}] \
+                [expr {$track + 1.0}] [expr {$y - $width / 2.0 + 1.0}]
+    via via4 $track [expr {$y - 18.0}] 1.6
+
+    set bus [expr {$bottom eq "vss" ? 0 : [lsearch $::outputs $bottom]}]
+    set bus_y [expr {$y - 17.0 - 1.2 * $bus}]
+    rect metal3 [expr {$x + 10.6}] [expr {$bus_y - 0.3}] \
+                [expr {$x + 11.4}] [expr {$y - $width / 2.0}]
+    via via2 [expr {$x + 11.0}] $bus_y 0.6
+}
+
+for {set row 0} {$row <= $last_row} {incr row} {
+    for {set column 0} {$column < 6} {incr column} {
+        if {$row < 6} {
+            set index [lindex $filter_grid $row $column]
+            lassign $capacitor([expr {$index + 1}]) top bottom
+            capacitor_unit $unit_filter 29.94 $row $column $top $bottom
+        } else {
+            set index [lindex $hold_grid [expr {$row - 6}] $column]
+            lassign $capacitor([expr {$index + 5}]) top bottom
+            capacitor_unit $unit_hold 28.72 $row $column $top $bottom
+        }
+    }
+}
+
+# ---- capacitor channel buses ---------------------------------------------------
+# met2 buses under each unit row, joined by met4 trunks on the right
+
+for {set row 0} {$row <= $last_row} {incr row} {
+    set y [unit_y $row]
+    if {$row < 6} {
+        foreach m {0 1 2 3} {
+            set bus_y [expr {$y - 17.0 - 1.2 * $m}]
+            set trunk [output_trunk $m]
+            rect metal2 33.0 [expr {$bus_y - 0.3}] [expr {$trunk + 0.3}] [expr {$bus_y + 0.3}]
+            via via2 $trunk $bus_y 0.6
+            via via3 $trunk $bus_y 0.6
+        }
+    } else {
+        set bus_y [expr {$y - 17.0}]
+        rect metal2 33.0 [expr {$bus_y - 0.3}] [expr {$spine + 0.3}] [expr {$bus_y + 0.3}]
+        via via2 $spine $bus_y 0.6
+        via via3 $spine $bus_y 0.6
+    }
+}
+
+foreach m {0 1 2 3} {
+    set trunk [output_trunk $m]
+    rect metal4 [expr {$trunk - 0.5}] [expr {[unit_y 5] - 17.0 - 1.2 * $m - 0.5}] \
+                [expr {$trunk + 0.5}] [expr {[output_y $m] + 0.5}]
+    via via3 $trunk [output_y $m] 0.6
+}
+
+# ---- top plate tracks ----------------------------------------------------------
+# met5 over each column, one track per mixer node, tied to the met3 headers
+
+set bottom_y [expr {[unit_y $last_row] - 19.0}]
+for {set column 0} {$column < 6} {incr column} {
+    foreach net $mixers h {0 1 2 3} {
+        set track [expr {[unit_x $column] - 11.0 + 6.0 * $h}]
+        rect metal5 [expr {$track - 0.8}] $bottom_y [expr {$track + 0.8}] [expr {[header_y $h] + 0.8}]
+        via via4 $track [header_y $h] 1.6
+        via via3 $track [header_y $h] 0.6
+    }
+}
+
+# mixer nodes down the left side to the headers
+foreach h {0 1 2 3} {
+    set x [expr {2.0 + 2.0 * $h}]
+    rect metal4 [expr {$x - 0.5}] [expr {[header_y $h] - 0.5}] [expr {$x + 0.5}] [expr {[lower_y [expr {4 + $h}]] + 0.5}]
+    via via3 $x [header_y $h] 0.6
+    via via3 $x [lower_y [expr {4 + $h}]] 0.6
+}
+
+# ---- ground spine --------------------------------------------------------------
+
+rect metal4 [expr {$spine - 1.0}] [expr {[unit_y $last_row] - 18.0}] [expr {$spine + 1.0}] [expr {[input_y 4] + 1.0}]
+foreach y [list [input_y 4] [lower_y 8] [output_y 4]] {
+    via via3 $spine $y 0.6
+}
+
+# ---- ports ---------------------------------------------------------------------
+
+foreach net $inputs m {0 1 2 3} {
+    pin $net metal3 0 [expr {[input_y $m] - 0.3}] 1.0 [expr {[input_y $m] + 0.3}]
+}
+foreach net $phases j {0 1 2 3} {
+    pin $net metal3 0 [expr {[lower_y $j] - 0.3}] 1.0 [expr {[lower_y $j] + 0.3}]
+}
+foreach net $outputs m {0 1 2 3} {
+    pin $net metal3 0 [expr {[output_y $m] - 0.3}] 1.0 [expr {[output_y $m] + 0.3}]
+}
+pin vss metal3 0 [expr {[input_y 4] - 0.3}] 1.0 [expr {[input_y 4] + 0.3}]
+
+# ---- write ---------------------------------------------------------------------
+
+select top cell
+writeall force
+gds write mixer_core.gds
+quit -noprompt
