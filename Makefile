@@ -11,7 +11,6 @@ CONFIGS    := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 CORNER     ?= tt
-PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all setup netlists layout picture main test pytest signoff review clean
 
@@ -53,7 +52,7 @@ build/layout/mixer_core.gds: layout/mixer_core.tcl
 
 # The PNG in doc/ is generated from the GDS and committed with this rule.
 picture: layout
-	$(PYTHON_KLAYOUT) layout/picture.py build/layout/mixer_core.gds doc/mixer_core_layout.png
+	klayout -zz -rd gds=build/layout/mixer_core.gds -rd png=doc/mixer_core_layout.png -r layout/picture.py
 
 # ---- main job: the chain at one corner -----------------------------------------
 

@@ -7,7 +7,7 @@ snap internal
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
 cd $out
-load mixer_core -force
+cellname rename "(UNNAMED)" mixer_core
 
 # ---- drawing helpers -----------------------------------------------------------
 # Coordinates are in um. Magic's internal grid is 5 nm.
@@ -98,38 +98,35 @@ set unit_hold [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
 
 # ---- floorplan -----------------------------------------------------------------
 
-set pitch      8.0
-set slots      34
-set track_pitch 1.4
-set left       0.0
-set right      276.0
-set spine      273.0
+set left      0.0
+set right   276.0
+set spine   273.0
+set iso_y    44.0
+set filter_y -44.0
 
 proc slot_x {slot} { return [expr {4.0 + 8.0 * $slot}] }
 
-# bus tracks, met3
-proc input_y {m}  { return [expr {60.5 + 1.4 * $m}] }
-proc quad_y {k}   { return [expr {8.0 + 1.4 * $k}] }
-proc lower_y {j}  { return [expr {-8.0 - 1.4 * $j}] }
-proc output_y {m} { return [expr {-62.0 - 1.4 * $m}] }
-proc header_y {h} { return [expr {-70.5 - 1.4 * $h}] }
-
-set iso_y     39.5
-set filter_y -41.5
-
-proc track {y} {
-    rect metal3 $::left [expr {$y - 0.3}] $::right [expr {$y + 0.3}]
-}
-
 # ---- bus tracks ----------------------------------------------------------------
+# Every signal track in met3 has a grounded track on each side. Unshielded, the
+# neighbours in a group of four phases coupled by about 35 fF more than the two
+# end tracks, which broke the symmetry of the polyphase network.
 
-foreach m {0 1 2 3 4} { track [input_y $m] }
-foreach k {0 1 2 3 4 5 6 7} { track [quad_y $k] }
-foreach j {0 1 2 3 4 5 6 7 8} { track [lower_y $j] }
-foreach m {0 1 2 3 4} { track [output_y $m] }
-foreach h {0 1 2 3} {
-    rect metal3 1.0 [expr {[header_y $h] - 0.3}] 240.0 [expr {[header_y $h] + 0.3}]
+proc bus_group {name nets y0 step {x0 0.0}} {
+    upvar #0 $name y_of
+    set y $y0
+    foreach net [concat vss {*}[lmap net $nets {list $net vss}]] {
+        rect metal3 $x0 [expr {$y - 0.25}] $::right [expr {$y + 0.25}]
+        if {$net eq "vss"} { via via3 $::spine $y 0.6 }
+        set y_of($net) $y
+        set y [expr {$y + $step}]
+    }
 }
+
+bus_group input_track  $inputs 64.5 1.0
+bus_group quad_track   $quads 7.5 1.0
+bus_group lower_track  [concat $phases $mixers] -7.5 -1.0
+bus_group output_track $outputs -64.5 -1.0
+bus_group header_track $mixers -74.0 -1.0 1.0
 
 # ---- vertical stubs ------------------------------------------------------------
 # A stub runs in met2 from a met1 terminal (via1) to a met3 track (via2).
@@ -192,13 +189,13 @@ foreach device $row_switches {
         rect metal2 [expr {$x - 1.0}] -2.3 [expr {$x - 0.6}] 6.3
         via via1 [expr {$x - 0.8}] 6.1 0.4
         via via1 [expr {$x - 0.8}] -5.5 0.4
-        stub [expr {$x - 0.8}] -1.8 [lower_y 8] 0.46 metal2
-        stub [expr {$x + 3.05}] -4.4 [lower_y 8] 0.46
+        stub [expr {$x - 0.8}] -1.8 $lower_track(vss) 0.46 metal2
+        stub [expr {$x + 3.05}] -4.4 $lower_track(vss) 0.46
     } else {
         lassign $switch($device) drain gate source
-        stub [expr {$x + 0.8}] 1.8 [quad_y [lsearch $quads $drain]] 0.46 metal2
-        stub [expr {$x - 0.8}] -1.8 [lower_y [expr {4 + [lsearch $mixers $source]}]] 0.46 metal2
-        stub [expr {$x + 3.05}] -4.4 [lower_y [lsearch $phases $gate]] 0.46
+        stub [expr {$x + 0.8}] 1.8 $quad_track($drain) 0.46 metal2
+        stub [expr {$x - 0.8}] -1.8 $lower_track($source) 0.46 metal2
+        stub [expr {$x + 3.05}] -4.4 $lower_track($gate) 0.46
     }
     incr slot
 }
@@ -236,15 +233,10 @@ proc resistor_row {units first row_y near_y far_y} {
 set isolation {1 2 3 4 5 6 7 8 8 7 6 5 4 3 2 1}
 set filter {9 10 11 12 12 11 10 9}
 
-foreach net $quads k {0 1 2 3 4 5 6 7} { set quad_track($net) [quad_y $k] }
-foreach net [concat $inputs vss] m {0 1 2 3 4} { set input_track($net) [input_y $m] }
-foreach net $mixers j {4 5 6 7} { set mixer_track($net) [lower_y $j] }
-foreach net [concat $outputs vss] m {0 1 2 3 4} { set output_track($net) [output_y $m] }
-
 resistor_row [concat dummy $isolation $isolation dummy] 0 $iso_y \
     [array get quad_track] [array get input_track]
 resistor_row [concat dummy $filter $filter dummy] 8 $filter_y \
-    [array get mixer_track] [array get output_track]
+    [array get lower_track] [array get output_track]
 
 # ---- capacitor arrays ----------------------------------------------------------
 # Filter capacitors C1 to C4 (index 0 to 3) have nine units each, so one of the
@@ -266,9 +258,17 @@ set hold_grid {
     {2 0 3 1 2 0}
 }
 
+# Track and bus order, one line per column or row. Adjacent met5 tracks and
+# adjacent met2 buses couple by about 100 fF, so every pair of phases must be
+# neighbours equally often and every phase must sit at an edge equally often.
+# A fixed order gave 340 fF between neighbours against 233 fF for the end pair.
+set track_order {
+    {0 1 2 3} {0 1 3 2} {1 2 0 3} {1 3 0 2} {2 0 3 1} {3 2 1 0}
+}
+
 proc unit_x {column} { return [expr {51.0 + 34.0 * $column}] }
-proc unit_y {row}    { return [expr {-92.0 - 38.0 * $row}] }
-proc output_trunk {m} { return [expr {250.0 + 2.5 * $m}] }
+proc unit_y {row}    { return [expr {-100.0 - 38.0 * $row}] }
+proc output_trunk {m} { return [expr {250.0 + 4.0 * $m}] }
 set last_row 9
 
 # one unit: top plate tab and via4 to its met5 column track, bottom plate tab
@@ -278,12 +278,17 @@ proc capacitor_unit {cell width row column top bottom} {
     set y [unit_y $row]
     place $cell $x $y
 
-    set track [expr {$x - 11.0 + 6.0 * [lsearch $::mixers $top]}]
+    set slot [lsearch [lindex $::track_order $column] [lsearch $::mixers $top]]
+    set track [expr {$x - 11.0 + 6.0 * $slot}]
     rect metal4 [expr {$track - 1.0}] [expr {$y - 19.0}] \
                 [expr {$track + 1.0}] [expr {$y - $width / 2.0 + 1.0}]
     via via4 $track [expr {$y - 18.0}] 1.6
 
-    set bus [expr {$bottom eq "vss" ? 0 : [lsearch $::outputs $bottom]}]
+    if {$bottom eq "vss"} {
+        set bus 0
+    } else {
+        set bus [lsearch [lindex $::track_order $row] [lsearch $::outputs $bottom]]
+    }
     set bus_y [expr {$y - 17.0 - 1.2 * $bus}]
     rect metal3 [expr {$x + 10.6}] [expr {$bus_y - 0.3}] \
                 [expr {$x + 11.4}] [expr {$y - $width / 2.0}]
@@ -311,7 +316,7 @@ for {set row 0} {$row <= $last_row} {incr row} {
     set y [unit_y $row]
     if {$row < 6} {
         foreach m {0 1 2 3} {
-            set bus_y [expr {$y - 17.0 - 1.2 * $m}]
+            set bus_y [expr {$y - 17.0 - 1.2 * [lsearch [lindex $track_order $row] $m]}]
             set trunk [output_trunk $m]
             rect metal2 33.0 [expr {$bus_y - 0.3}] [expr {$trunk + 0.3}] [expr {$bus_y + 0.3}]
             via via2 $trunk $bus_y 0.6
@@ -325,11 +330,11 @@ for {set row 0} {$row <= $last_row} {incr row} {
     }
 }
 
-foreach m {0 1 2 3} {
+foreach net $outputs m {0 1 2 3} {
     set trunk [output_trunk $m]
-    rect metal4 [expr {$trunk - 0.5}] [expr {[unit_y 5] - 17.0 - 1.2 * $m - 0.5}] \
-                [expr {$trunk + 0.5}] [expr {[output_y $m] + 0.5}]
-    via via3 $trunk [output_y $m] 0.6
+    rect metal4 [expr {$trunk - 0.5}] [expr {[unit_y 5] - 17.0 - 1.2 * 3 - 0.5}] \
+                [expr {$trunk + 0.5}] [expr {$output_track($net) + 0.5}]
+    via via3 $trunk $output_track($net) 0.6
 }
 
 # ---- top plate tracks ----------------------------------------------------------
@@ -338,40 +343,37 @@ foreach m {0 1 2 3} {
 set bottom_y [expr {[unit_y $last_row] - 19.0}]
 for {set column 0} {$column < 6} {incr column} {
     foreach net $mixers h {0 1 2 3} {
-        set track [expr {[unit_x $column] - 11.0 + 6.0 * $h}]
-        rect metal5 [expr {$track - 0.8}] $bottom_y [expr {$track + 0.8}] [expr {[header_y $h] + 0.8}]
-        via via4 $track [header_y $h] 1.6
-        via via3 $track [header_y $h] 0.6
+        set slot [lsearch [lindex $track_order $column] $h]
+        set track [expr {[unit_x $column] - 11.0 + 6.0 * $slot}]
+        set top_y $header_track($net)
+        rect metal5 [expr {$track - 0.8}] $bottom_y [expr {$track + 0.8}] [expr {$top_y + 0.8}]
+        via via4 $track $top_y 1.6
+        via via3 $track $top_y 0.6
     }
 }
 
 # mixer nodes down the left side to the headers
-foreach h {0 1 2 3} {
-    set x [expr {2.0 + 2.0 * $h}]
-    rect metal4 [expr {$x - 0.5}] [expr {[header_y $h] - 0.5}] [expr {$x + 0.5}] [expr {[lower_y [expr {4 + $h}]] + 0.5}]
-    via via3 $x [header_y $h] 0.6
-    via via3 $x [lower_y [expr {4 + $h}]] 0.6
+foreach net $mixers h {0 1 2 3} {
+    set x [expr {2.0 + 3.0 * $h}]
+    rect metal4 [expr {$x - 0.5}] [expr {$header_track($net) - 0.5}] \
+                [expr {$x + 0.5}] [expr {$lower_track($net) + 0.5}]
+    via via3 $x $header_track($net) 0.6
+    via via3 $x $lower_track($net) 0.6
 }
 
 # ---- ground spine --------------------------------------------------------------
 
-rect metal4 [expr {$spine - 1.0}] [expr {[unit_y $last_row] - 18.0}] [expr {$spine + 1.0}] [expr {[input_y 4] + 1.0}]
-foreach y [list [input_y 4] [lower_y 8] [output_y 4]] {
-    via via3 $spine $y 0.6
-}
+rect metal4 [expr {$spine - 1.0}] [expr {[unit_y $last_row] - 18.0}] \
+            [expr {$spine + 1.0}] [expr {$input_track(vss) + 1.0}]
 
 # ---- ports ---------------------------------------------------------------------
 
-foreach net $inputs m {0 1 2 3} {
-    pin $net metal3 0 [expr {[input_y $m] - 0.3}] 1.0 [expr {[input_y $m] + 0.3}]
-}
-foreach net $phases j {0 1 2 3} {
-    pin $net metal3 0 [expr {[lower_y $j] - 0.3}] 1.0 [expr {[lower_y $j] + 0.3}]
-}
-foreach net $outputs m {0 1 2 3} {
-    pin $net metal3 0 [expr {[output_y $m] - 0.3}] 1.0 [expr {[output_y $m] + 0.3}]
-}
-pin vss metal3 0 [expr {[input_y 4] - 0.3}] 1.0 [expr {[input_y 4] + 0.3}]
+proc port_on {net y} { pin $net metal3 0 [expr {$y - 0.25}] 1.0 [expr {$y + 0.25}] }
+
+foreach net $inputs  { port_on $net $input_track($net) }
+foreach net $phases  { port_on $net $lower_track($net) }
+foreach net $outputs { port_on $net $output_track($net) }
+port_on vss $input_track(vss)
 
 # ---- write ---------------------------------------------------------------------
 
