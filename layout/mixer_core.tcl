@@ -4,9 +4,8 @@
 
 drc off
 snap internal
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-cd $out
+file mkdir build/layout
+cd build/layout
 cellname rename "(UNNAMED)" mixer_core
 
 # ---- drawing helpers -----------------------------------------------------------
