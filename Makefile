@@ -22,7 +22,7 @@ setup: build/.setup
 
 build/.setup:
 	@mkdir -p build
-	@for tool in ngspice xschem signoff; do \
+	@for tool in ngspice xschem magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	$(PYTHON) -c 'import pytest, numpy' 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy
 	touch $@
@@ -47,6 +47,7 @@ layout: build/layout/mixer_core.gds
 
 build/layout/mixer_core.gds: layout/mixer_core.tcl
 	rm -rf $(@D)
+	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/mixer_core_layout.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@ (see build/mixer_core_layout.log)"; exit 1; }
 

@@ -1,0 +1,243 @@
+=================
+mixer_core layout
+=================
+
+1 Floorplan
+===========
+
+mixer_core is drawn by layout/mixer_core.tcl, which Magic runs in batch through
+``make layout``. The transistors, resistors and capacitors are unit cells from the
+PDK's own Magic generators, and the script places them and paints the straps and
+tracks. The cell measures 276 um by 535 um (147,656 um2 as counted by the LVS
+check), most of it taken by the capacitor array. doc/mixer_core_layout.png is a
+picture of it, generated from the GDS by ``make picture``.
+
+The rows are placed from top to bottom as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+     - Pitch
+   * - IF1 input tracks
+     - i1p, q1p, i1n, q1n in met3, port labels at the left end
+     - 1.0 um
+   * - Isolation resistors
+     - R1 to R8, 32 units of res_high_po 5.73 x 34.025 um and 2 dummies
+     - 8 um
+   * - Switch-side tracks
+     - the eight nodes between the isolation resistors and the switches
+     - 1.0 um
+   * - Switches
+     - M1 to M16 as 32 halves (nf 10, W 75 um) and 2 dummies, substrate tap strips
+       above and below
+     - 8 um
+   * - LO and mixer tracks
+     - lo_ip, lo_qp, lo_in, lo_qn, then the four mixer nodes
+     - 1.0 um
+   * - Stage-1 resistors
+     - R9 to R12, 16 units and 2 dummies, centred under the switches
+     - 8 um
+   * - IF2 output and header tracks
+     - i2p, q2p, i2n, q2n, then the four mixer nodes again for the capacitor tops
+     - 1.0 um
+   * - Capacitor array
+     - six rows of 29.94 um units (C1 to C4), four rows of 28.72 um units (C5 to C8)
+     - 34 um by 38 um
+
+Devices connect in met1. Vertical met2 stubs carry every terminal to its met3
+track, and every met3 signal track has a grounded met3 track on each side. The
+capacitor top plates reach the header tracks through met5 tracks that run down each
+column of units, four to a column. The bottom plates reach met2 buses under each
+unit row, which are joined by met4 trunks on the right. Four met4 trunks on the
+left join the mixer tracks under the switches to the header tracks.
+
+2 Matching
+==========
+
+Every switch is split into two halves, and the second half of the row repeats the
+first in reverse order (M1 M5 M9 M13 M2 M6 M10 M14 M3 M7 M11 M15 M4 M8 M12 M16,
+then back). Each switch therefore has its centroid at the centre of the row, so a
+linear gradient of threshold or oxide along the row moves all sixteen on-resistances
+equally.
+
+The resistor units follow the same rule. The isolation row holds R1 to R8 and back
+again, twice, and the stage-1 row holds R9 to R12 and back, twice. Each resistor's
+four units have their centroid at the centre of their row, and neighbouring units
+always belong to different resistors.
+
+The capacitor units are placed as given below, by index of the capacitor. Each
+unit is paired with its mirror image through the array centre.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Units per capacitor
+     - Centroid
+   * - C1 to C4, 6 x 6
+     - 9
+     - four pairs and one of the four centre units each, so every centroid sits
+       1/18 of a pitch off the centre
+   * - C5 to C8, 6 x 4
+     - 6
+     - three mirrored pairs each, centroid exactly at the centre
+
+The cap_mim_m3_1 mismatch is negligible next to the resistors, so the capacitor
+arrangement mainly keeps the wiring seen by each phase alike. C1 and C4 have four
+units on the array's edge and C2 and C3 have six, because mirrored pairs cannot
+share out twenty edge units evenly.
+
+The four top-plate tracks over each column and the four bottom-plate buses under
+each filter row are not in one fixed order. Six orders are used, one for each
+column and row, so that each pair of phases is adjacent exactly three times and
+each phase lies at an edge exactly three times.
+
+3 Dummies
+=========
+
+A dummy half switch closes each end of the switch row, and a dummy resistor unit
+closes each end of both resistor rows. Every terminal of a dummy is tied to vss, so
+LVS drops them as shorted devices. The capacitor array has no dummy ring. The
+outer units face the bus channels and the array edge, and this is shared out as
+described in section 2.
+
+vss is the only ground. It joins the two substrate tap strips along the switch row,
+every shield track, the dummies, the C5 to C8 bottom plates and a met4 spine along
+the right edge. The resistor bodies sit on the same substrate.
+
+4 Results
+=========
+
+The figures below come from ``signoff run signoff/mixer_core.toml`` on the
+extracted layout (capacitance only) at commit 6f4d3e5. The run took 439 s of wall
+time and 439 s of CPU time on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, KLayout deck of the PDK and Magic full rules
+     - no violation (density and antenna rules not run)
+   * - LVS, netgen
+     - 36 devices and 13 ports match
+   * - Wiring capacitance, Magic
+     - 10,242 fF in all
+   * - Planted fault, switch M5 gate on lo_in
+     - caught by LVS (lo_ip lacks one gate, lo_in has one too many)
+
+Most of the wiring capacitance sits on the mixer nodes (2.33 pF each, of which
+715 fF lies across the filter capacitor that the node feeds and 270 fF goes to
+each other mixer node) and on the IF2 outputs (1.15 pF each). The switch-side
+nodes carry 133 fF, the LO inputs 108 to 114 fF and the IF1 inputs 70 to 76 fF.
+
+The testbench benches/mixer_core_gain.sp drives the core alone as the chain does.
+Each IF1 input sees a 10 mV, 188 MHz source of 300 ohm (the IF1 filter's output
+impedance) with Q+ lagging I+ by 90 degrees. The LO is four 178 MHz phases of
+100 ps edges through 50 ohm. Each output is loaded by 14.4 pF in series with
+10 kohm and 1.6 pF to ground, the coupling and gate bias of the next stage. The
+10 MHz amplitude of each output is read by a Fourier sum over 1 us to 1.5 us. The
+gain is referred to the 10 mV source and is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, mean of four (dB)
+     - Spread, max - min (dB)
+     - Limit (dB)
+   * - tt
+     - -13.25
+     - 0.0139
+     - 0.15
+   * - ss_cold
+     - -11.92
+     - 0.0040
+     - 0.15
+   * - ff_hot
+     - -14.66
+     - 0.0037
+     - 0.15
+
+The limit follows from image rejection. An I/Q gain error d at the stage-1 outputs
+passes the image into the wanted sequence at d/2 of its amplitude, which limits the
+rejection to about 9 dB + 20 log(2/d). The specification's 50 dB at typical needs
+d below 1.8%, which is 0.15 dB.
+
+A copy of the layout with one unit of R1 left out (a dummy in its place) read
+spreads of 0.126, 0.089 and 0.186 dB at tt, ss_cold and ff_hot in the same bench,
+run by ``signoff sim`` with a scratch configuration. The row therefore fails it at
+ff_hot. LVS refuses it as well, because the merged width of R1 is 17.19 um
+against the schematic's 22.92 um.
+
+5 Chain on the extracted core
+=============================
+
+The main configuration simulates mixer_core from this layout (capacitance only)
+and every other block from its schematic. One run of
+``signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0`` gave the
+figures below, against the schematic's 80.97 dB and 3.99 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted mixer core
+   * - Image rejection, ir_db
+     - 80.97 dB
+     - 84.65 dB
+   * - Gain, gain_db
+     - 3.99 dB
+     - 3.56 dB
+   * - Supply current, idd_ma
+     - 10.28 mA
+     - 10.43 mA
+
+Image rejection near 80 dB lies on the simulator's numerical floor for this chain
+and is good to a few dB only, so the rise is not a gain of the layout. The gain
+falls by 0.43 dB, mainly through the 2.3 pF of wiring on each mixer node, and the
+LO drivers draw 0.15 mA more into the wiring of the gates. The run took 503 s of
+wall time on one core.
+
+6 Design failures
+=================
+
+6.1 Via enclosure
+-----------------
+
+The first build had 5,148 errors in Magic's full rules, all on via enclosure. Vias
+had been painted as contact areas exactly as large as the metal around them, but
+the rules ask for metal past the contact area as well as past the cut (met2 and
+met1 by 0.03 um in one direction, met3 over via2 by 0.025 um, met5 over via4 by
+0.12 um). Each via is now painted as a smaller contact inside metal pads on both
+layers.
+
+6.2 Gate strap notch
+--------------------
+
+The via1 pad at the foot of each switch's gate strap was 0.06 um wider than the
+strap, which left a 0.03 um notch against the bottom gate bar and a met1 spacing
+error at every switch. The strap was widened to the pad's 0.46 um.
+
+6.3 Image rejection on the first extracted core
+-----------------------------------------------
+
+The first complete layout passed DRC and LVS, but
+``signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0`` on its
+extracted core read 56.8 dB of image rejection and 3.60 dB of gain. The four phases were not
+wired alike. The met5 top-plate tracks ran in one fixed order over every column and
+the met3 tracks in one fixed order in each group, so neighbouring phases (ip-qp,
+qp-in, in-qn) coupled by 340 fF and the end pair (qn-ip) by 233 fF. The mixer nodes
+also saw 528 to 600 fF to ground, the IF2 outputs 181 to 251 fF, and lo_qn ran next
+to mixer_ip.
+
+The capacitances in this section are sums over the netlists that
+``signoff extract`` wrote for each version of the layout. The track order was first
+rotated over the columns and rows (section 2), which brought the adjacent pairs to
+304 fF against 269 fF. The rest came from the met3
+tracks, which were then each given a grounded neighbour on both sides. The final
+layout has 268 to 272 fF between any two mixer nodes, 656 to 660 fF from each to
+ground, and 47 to 58 fF between IF2 outputs.
