@@ -111,8 +111,8 @@ the right edge. The resistor bodies sit on the same substrate.
 =========
 
 The figures below come from ``signoff run signoff/mixer_core.toml`` on the
-extracted layout (capacitance only) at commit 6f4d3e5. The run took 439 s of wall
-time and 439 s of CPU time on one core.
+extracted layout (capacitance only) at commit 4fec3c1. The run took 320 s of wall
+time and 322 s of CPU time with one core.
 
 .. list-table::
    :header-rows: 1
