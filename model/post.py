@@ -47,7 +47,7 @@ NOISE_SUM_REL    = 0.01
 
 # Noise is listed by the block that makes it: the instance under xdut, or
 # the bench's own resistors (IF1 source, LO sources, IF2 load).
-NOISE_BLOCKS     = ("if1", "ppf1", "mix", "ppf2", "if2", "term", "bias", "lo", "source", "load")
+NOISE_BLOCKS     = ("if1", "ppf1", "mix", "pre", "ppf2", "if2", "term", "bias", "lo", "source", "load")
 BLOCK_PATH       = re.compile(r"onoise[._]\w\.xdut\.x([a-z]+\d?)")
 BENCH_BLOCKS     = {"onoise_rsp": "source", "onoise_rsn": "source", "onoise_rload": "load",
                     "onoise_rlo_ip": "lo", "onoise_rlo_qp": "lo", "onoise_rlo_in": "lo",

@@ -5,12 +5,14 @@
 
 * ---- stage 1: real to four-phase ---------------------------------------------
 * I+ and Q+ share the positive input, I- and Q- the negative one.
-* Pole 200 MHz: 200 ohm as 10 units of 2 kohm, 3.98 pF as 3 MIM units.
-x1  inp inp inn inn  a_ip a_qp a_in a_qn  vss  ppf_rc  r=200  c=3.979p  nr=10  nc=3
+* Pole 200 MHz: 400 ohm as 10 units of 4 kohm, 1.99 pF as 3 MIM units.
+* The IF1 followers swing less signal current into 400 ohm, which sets the
+* IF1 amplifier's intercept.
+x1  inp inp inn inn  a_ip a_qp a_in a_qn  vss  ppf_rc  r=400  c=1.989p  nr=10  nc=3
 
 * ---- stage 2 -------------------------------------------------------------------
 * Pole 170 MHz, so the two poles straddle the 163 to 193 MHz IF1 band.
-x2  a_ip a_qp a_in a_qn  oip oqp oin oqn  vss  ppf_rc  r=200  c=4.681p  nr=10  nc=3
+x2  a_ip a_qp a_in a_qn  oip oqp oin oqn  vss  ppf_rc  r=400  c=2.341p  nr=10  nc=3
 
 * ---- wire loads ----------------------------------------------------------------
 * 1 fF plus 0.1 fF/um over a 60 um route between the stages

@@ -20,9 +20,11 @@ xlo_qp  vddlo vss  lo_qp  g_qp  lo_drv
 xlo_in  vddlo vss  lo_in  g_in  lo_drv
 xlo_qn  vddlo vss  lo_qn  g_qn  lo_drv
 
-* ---- mixer and IF2 filter ------------------------------------------------------
+* ---- mixer, IF2 pre-amplifiers and IF2 filter ----------------------------------
 xmix   i1_p q1_p i1_n q1_n  g_ip g_qp g_in g_qn  m_ip m_qp m_in m_qn  vss  mixer_core
-xppf2  m_ip m_qp m_in m_qn  f_ip f_qp f_in f_qn  vss  ppf_if2
+xpre_i vdda vss nbias ncas  m_ip m_in  p_ip p_in  if2_pre
+xpre_q vdda vss nbias ncas  m_qp m_qn  p_qp p_qn  if2_pre
+xppf2  p_ip p_qp p_in p_qn  f_ip f_qp f_in f_qn  vss  ppf_if2
 
 * ---- IF2 amplifier and matched termination -------------------------------------
 xif2   vdda vss nbias ncas  f_ip f_in  if2_p if2_n  if2_amp
@@ -31,6 +33,7 @@ xterm  vdda vss nbias ncas  f_qp f_qn  if2_term
 * ---- wire loads ----------------------------------------------------------------
 * 1 fF plus 0.1 fF/um of planned route: bias lines 500 um, LO 200 um,
 * block to block 100 um, filter to IF2 amplifiers 200 um
+* (the pre-amplifier outputs count as block to block)
 cw_nbias  nbias  vss  51f
 cw_ncas   ncas   vss  51f
 cw_ap     a_p    vss  11f
@@ -47,6 +50,10 @@ cw_mip    m_ip   vss  11f
 cw_mqp    m_qp   vss  11f
 cw_min    m_in   vss  11f
 cw_mqn    m_qn   vss  11f
+cw_pip    p_ip   vss  11f
+cw_pqp    p_qp   vss  11f
+cw_pin    p_in   vss  11f
+cw_pqn    p_qn   vss  11f
 cw_fip    f_ip   vss  21f
 cw_fqp    f_qp   vss  21f
 cw_fin    f_in   vss  21f

@@ -209,3 +209,13 @@ C {devices/lab_pin.sym} 1120 70 0 1 {name=l40 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1120 40 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 40 0 0 {name=l42 sig_type=std_logic lab=kick}
 T {off once kick falls below nbias} 1250 28 0 0 0.3 0.3 {}
+T {---- decoupling ----------------------------------------------} 1760 -200 0 0 0.4 0.4 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -60 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -90 0 0 {name=l43 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 1900 -30 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {14.5 pF holds ncas against the signal
+coupled in by the cascodes and gate resistors} 2010 -72 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 140 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 110 0 0 {name=l45 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1900 170 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {14.5 pF, the same for the mirror gates} 2010 128 0 0 0.3 0.3 {}

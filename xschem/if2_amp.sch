@@ -11,31 +11,30 @@ T {==============================================================
 C {devices/iopin.sym} -40 -1080 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -40 -1040 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -40 -1000 0 0 {name=p3 lab=nbias}
-C {devices/ipin.sym} -240 -1000 0 0 {name=p8 lab=ncas}
-C {devices/ipin.sym} -40 -960 0 0 {name=p4 lab=inp}
-C {devices/ipin.sym} -40 -920 0 0 {name=p5 lab=inn}
-C {devices/opin.sym} -40 -880 0 0 {name=p6 lab=outp}
-C {devices/opin.sym} -40 -840 0 0 {name=p7 lab=outn}
+C {devices/ipin.sym} -40 -960 0 0 {name=p4 lab=ncas}
+C {devices/ipin.sym} -40 -920 0 0 {name=p5 lab=inp}
+C {devices/ipin.sym} -40 -880 0 0 {name=p6 lab=inn}
+C {devices/opin.sym} -40 -840 0 0 {name=p7 lab=outp}
+C {devices/opin.sym} -40 -800 0 0 {name=p8 lab=outn}
 T {---- inp side, drives outn -----------------------------------} 260 -920 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -780 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -810 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 300 -750 0 0 {name=l2 sig_type=std_logic lab=gate_p}
-T {7.3 pF, high-pass corner 1.4 MHz at tt} 410 -792 0 0 0.3 0.3 {}
+T {7.3 pF, 0.39 us with the bias resistor} 410 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 320 -560 0 0 {name=R1
-W=0.69
-L=28.2
+W=0.35
+L=57.09
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 320 -590 0 0 {name=l3 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 320 -530 0 0 {name=l4 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 300 -560 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {13.5 kohm keeps 133 ns at ss_cold,
-gate included} 430 -572 0 0 0.3 0.3 {}
+T {54 kohm from ncas, its noise current\nfalls with the resistance} 430 -572 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -380 0 0 {name=M1
 L=0.5
-W=130
-nf=26
+W=200
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -50,18 +49,18 @@ C {devices/lab_pin.sym} 1020 -410 0 1 {name=l6 sig_type=std_logic lab=load_p}
 C {devices/lab_pin.sym} 1020 -350 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1020 -380 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 -380 0 0 {name=l9 sig_type=std_logic lab=gate_p}
-T {half the tail current, 0.5 mA} 1150 -392 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1020 -780 0 0 {name=R2
-W=2.85
-L=10.8
+T {half the tail current, 0.25 mA\nwide for low input noise} 1150 -392 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1020 -780 0 0 {name=R3
+W=5.73
+L=34.02
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1020 -810 0 0 {name=l10 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1020 -750 0 0 {name=l11 sig_type=std_logic lab=load_p}
 C {devices/lab_pin.sym} 1000 -780 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {1.33 kohm for 16.7 dB into 10 kohm || 2 pF} 1130 -792 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -580 0 0 {name=M5
+T {2 kohm for the output gain\nand the follower headroom} 1130 -792 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -580 0 0 {name=M3
 L=0.15
 W=60
 nf=12
@@ -79,11 +78,11 @@ C {devices/lab_pin.sym} 1720 -610 0 1 {name=l13 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1720 -550 0 1 {name=l14 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1720 -580 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 -580 0 0 {name=l16 sig_type=std_logic lab=load_p}
-T {0.26 mA, gain 0.82 into the load} 1850 -592 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -380 0 0 {name=M6
+T {0.14 mA, low output resistance} 1850 -592 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -380 0 0 {name=M5
 L=0.5
-W=70
-nf=14
+W=35
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -98,27 +97,26 @@ C {devices/lab_pin.sym} 1720 -410 0 1 {name=l17 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1720 -350 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 -380 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 -380 0 0 {name=l20 sig_type=std_logic lab=nbias}
-T {2.8 x M1 of bias_gm for 0.26 mA} 1850 -392 0 0 0.3 0.3 {}
+T {3.5 x M1 of bias_gm for 0.14 mA} 1850 -392 0 0 0.3 0.3 {}
 T {---- inn side, drives outp -----------------------------------} 2460 -920 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -810 0 0 {name=l21 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 2500 -750 0 0 {name=l22 sig_type=std_logic lab=gate_n}
-T {7.3 pF, high-pass corner 1.4 MHz at tt} 2610 -792 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 -560 0 0 {name=R3
-W=0.69
-L=28.2
+T {7.3 pF, 0.39 us with the bias resistor} 2610 -792 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 2520 -560 0 0 {name=R2
+W=0.35
+L=57.09
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2520 -590 0 0 {name=l23 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 2520 -530 0 0 {name=l24 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 2500 -560 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {13.5 kohm keeps 133 ns at ss_cold,
-gate included} 2630 -572 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 -380 0 0 {name=M3
+T {54 kohm from ncas, its noise current\nfalls with the resistance} 2630 -572 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -380 0 0 {name=M2
 L=0.5
-W=130
-nf=26
+W=200
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -133,18 +131,18 @@ C {devices/lab_pin.sym} 3220 -410 0 1 {name=l26 sig_type=std_logic lab=load_n}
 C {devices/lab_pin.sym} 3220 -350 0 1 {name=l27 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 3220 -380 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3180 -380 0 0 {name=l29 sig_type=std_logic lab=gate_n}
-T {half the tail current, 0.5 mA} 3350 -392 0 0 0.3 0.3 {}
+T {half the tail current, 0.25 mA\nwide for low input noise} 3350 -392 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 3220 -780 0 0 {name=R4
-W=2.85
-L=10.8
+W=5.73
+L=34.02
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3220 -810 0 0 {name=l30 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 3220 -750 0 0 {name=l31 sig_type=std_logic lab=load_n}
 C {devices/lab_pin.sym} 3200 -780 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {1.33 kohm for 16.7 dB into 10 kohm || 2 pF} 3330 -792 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 -580 0 0 {name=M7
+T {2 kohm for the output gain\nand the follower headroom} 3330 -792 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -580 0 0 {name=M4
 L=0.15
 W=60
 nf=12
@@ -162,11 +160,11 @@ C {devices/lab_pin.sym} 3920 -610 0 1 {name=l33 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 3920 -550 0 1 {name=l34 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 3920 -580 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3880 -580 0 0 {name=l36 sig_type=std_logic lab=load_n}
-T {0.26 mA, gain 0.82 into the load} 4050 -592 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 -380 0 0 {name=M8
+T {0.14 mA, low output resistance} 4050 -592 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -380 0 0 {name=M6
 L=0.5
-W=70
-nf=14
+W=35
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -181,12 +179,12 @@ C {devices/lab_pin.sym} 3920 -410 0 1 {name=l37 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 3920 -350 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3920 -380 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3880 -380 0 0 {name=l40 sig_type=std_logic lab=nbias}
-T {2.8 x M1 of bias_gm for 0.26 mA} 4050 -392 0 0 0.3 0.3 {}
+T {3.5 x M1 of bias_gm for 0.14 mA} 4050 -392 0 0 0.3 0.3 {}
 T {---- tail ---------------------------------------------------} 1700 -120 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 60 0 0 {name=M9
+C {sky130_fd_pr/nfet_01v8.sym} 1800 60 0 0 {name=M7
 L=0.5
-W=260
-nf=52
+W=130
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -197,11 +195,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l90 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1820 90 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 60 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1780 60 0 0 {name=l93 sig_type=std_logic lab=nbias}
-T {10.4 x M1 of bias_gm, 1.05 mA.
-The pair shares one tail so the 19 MHz
-common mode that the passive chain
-carries cannot modulate its gain.} 1950 48 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l41 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1820 90 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 60 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1780 60 0 0 {name=l44 sig_type=std_logic lab=nbias}
+T {5.2 x M1 of bias_gm, 0.51 mA.\nOne tail, so common mode on the\ngates does not reach the gain.} 1950 48 0 0 0.3 0.3 {}

@@ -6,22 +6,22 @@ V {}
 S {}
 E {}
 T {==============================================================
- if2_term.sch  --  IF2 load copy for the Q phases
+ if2_term.sch  --  IF2 amplifier copy for the Q phases
 ==============================================================} -40 -1240 0 0 0.45 0.45 {}
 C {devices/iopin.sym} -40 -1080 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -40 -1040 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -40 -1000 0 0 {name=p3 lab=nbias}
-C {devices/ipin.sym} -240 -1000 0 0 {name=p8 lab=ncas}
-C {devices/ipin.sym} -40 -960 0 0 {name=p4 lab=inp}
-C {devices/ipin.sym} -40 -920 0 0 {name=p5 lab=inn}
-T {---- inp side ------------------------------------------------} 260 -920 0 0 0.4 0.4 {layer=4}
+C {devices/ipin.sym} -40 -960 0 0 {name=p4 lab=ncas}
+C {devices/ipin.sym} -40 -920 0 0 {name=p5 lab=inp}
+C {devices/ipin.sym} -40 -880 0 0 {name=p6 lab=inn}
+T {---- inp side, drives outn -----------------------------------} 260 -920 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -780 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -810 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 300 -750 0 0 {name=l2 sig_type=std_logic lab=gate_p}
 T {as in if2_amp} 410 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 320 -560 0 0 {name=R1
-W=0.69
-L=28.2
+W=0.35
+L=57.09
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -31,8 +31,8 @@ C {devices/lab_pin.sym} 300 -560 0 0 {name=l5 sig_type=std_logic lab=vss}
 T {as in if2_amp} 430 -572 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -380 0 0 {name=M1
 L=0.5
-W=130
-nf=26
+W=200
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -47,34 +47,139 @@ C {devices/lab_pin.sym} 1020 -410 0 1 {name=l6 sig_type=std_logic lab=load_p}
 C {devices/lab_pin.sym} 1020 -350 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1020 -380 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 -380 0 0 {name=l9 sig_type=std_logic lab=gate_p}
-T {as in if2_amp, 0.5 mA} 1150 -392 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1020 -780 0 0 {name=R2
-W=2.85
-L=10.8
+T {as in if2_amp} 1150 -392 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1020 -780 0 0 {name=R3
+W=5.73
+L=34.02
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1020 -810 0 0 {name=l10 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1020 -750 0 0 {name=l11 sig_type=std_logic lab=load_p}
 C {devices/lab_pin.sym} 1000 -780 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {as in if2_amp, so the Q phases
-see the same load} 1130 -792 0 0 0.3 0.3 {}
-T {---- inn side ------------------------------------------------} 2460 -920 0 0 0.4 0.4 {layer=4}
+T {as in if2_amp} 1130 -792 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -580 0 0 {name=M3
+L=0.15
+W=60
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -610 0 1 {name=l13 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1720 -550 0 1 {name=l14 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1720 -580 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 -580 0 0 {name=l16 sig_type=std_logic lab=load_p}
+T {as in if2_amp} 1850 -592 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -380 0 0 {name=M5
+L=0.5
+W=35
+nf=7
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -410 0 1 {name=l17 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1720 -350 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 -380 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 -380 0 0 {name=l20 sig_type=std_logic lab=nbias}
+T {as in if2_amp} 1850 -392 0 0 0.3 0.3 {}
+T {---- inn side, drives outp -----------------------------------} 2460 -920 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 -810 0 0 {name=l13 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 2500 -750 0 0 {name=l14 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 2500 -810 0 0 {name=l21 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 2500 -750 0 0 {name=l22 sig_type=std_logic lab=gate_n}
 T {as in if2_amp} 2610 -792 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2520 -560 0 0 {name=R3
-W=0.69
-L=28.2
+C {sky130_fd_pr/res_high_po.sym} 2520 -560 0 0 {name=R2
+W=0.35
+L=57.09
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2520 -590 0 0 {name=l15 sig_type=std_logic lab=ncas}
-C {devices/lab_pin.sym} 2520 -530 0 0 {name=l16 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 2500 -560 0 0 {name=l17 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2520 -590 0 0 {name=l23 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 2520 -530 0 0 {name=l24 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 2500 -560 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {as in if2_amp} 2630 -572 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 -380 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -380 0 0 {name=M2
+L=0.5
+W=200
+nf=40
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3220 -410 0 1 {name=l26 sig_type=std_logic lab=load_n}
+C {devices/lab_pin.sym} 3220 -350 0 1 {name=l27 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 3220 -380 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3180 -380 0 0 {name=l29 sig_type=std_logic lab=gate_n}
+T {as in if2_amp} 3350 -392 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 3220 -780 0 0 {name=R4
+W=5.73
+L=34.02
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3220 -810 0 0 {name=l30 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 3220 -750 0 0 {name=l31 sig_type=std_logic lab=load_n}
+C {devices/lab_pin.sym} 3200 -780 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {as in if2_amp} 3330 -792 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -580 0 0 {name=M4
+L=0.15
+W=60
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 -610 0 1 {name=l33 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 3920 -550 0 1 {name=l34 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 3920 -580 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3880 -580 0 0 {name=l36 sig_type=std_logic lab=load_n}
+T {as in if2_amp} 4050 -592 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -380 0 0 {name=M6
+L=0.5
+W=35
+nf=7
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3920 -410 0 1 {name=l37 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 3920 -350 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3920 -380 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3880 -380 0 0 {name=l40 sig_type=std_logic lab=nbias}
+T {as in if2_amp} 4050 -392 0 0 0.3 0.3 {}
+T {---- tail ---------------------------------------------------} 1700 -120 0 0 0.4 0.4 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 60 0 0 {name=M7
 L=0.5
 W=130
 nf=26
@@ -88,42 +193,23 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3220 -410 0 1 {name=l18 sig_type=std_logic lab=load_n}
-C {devices/lab_pin.sym} 3220 -350 0 1 {name=l19 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 3220 -380 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3180 -380 0 0 {name=l21 sig_type=std_logic lab=gate_n}
-T {as in if2_amp, 0.5 mA} 3350 -392 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 3220 -780 0 0 {name=R4
-W=2.85
-L=10.8
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l41 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1820 90 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 60 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1780 60 0 0 {name=l44 sig_type=std_logic lab=nbias}
+T {as in if2_amp} 1950 48 0 0 0.3 0.3 {}
+T {---- copy of the output load --------------------------------} 260 300 0 0 0.4 0.4 {layer=4}
+C {sky130_fd_pr/res_high_po.sym} 320 460 0 0 {name=R5
+W=0.69
+L=20.12
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 3220 -810 0 0 {name=l22 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 3220 -750 0 0 {name=l23 sig_type=std_logic lab=load_n}
-C {devices/lab_pin.sym} 3200 -780 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {as in if2_amp, so the Q phases
-see the same load} 3330 -792 0 0 0.3 0.3 {}
-T {---- tail ---------------------------------------------------} 1700 -120 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 60 0 0 {name=M9
-L=0.5
-W=260
-nf=52
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l90 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1820 90 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 60 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1780 60 0 0 {name=l93 sig_type=std_logic lab=nbias}
-T {10.4 x M1 of bias_gm, 1.05 mA.
-The pair shares one tail so the 19 MHz
-common mode that the passive chain
-carries cannot modulate its gain.} 1950 48 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 320 430 0 0 {name=l45 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 320 490 0 0 {name=l46 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 300 460 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {10 kohm of the IF2 load} 430 448 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=C3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 300 670 0 0 {name=l48 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 300 730 0 0 {name=l49 sig_type=std_logic lab=outn}
+T {2 pF of the IF2 load, two 1 pF units} 410 688 0 0 0.3 0.3 {}
