@@ -18,15 +18,18 @@ chain_2tone: two-tone intermodulation at 187 and 189 MHz
 .control
 set num_threads=1
 save v(if1_p) v(if1_n) v(if2_p) v(if2_n) v(sp) v(sn) v(xdut.a_p) v(xdut.a_n)
++ v(xdut.m_ip) v(xdut.m_in) v(xdut.p_ip) v(xdut.p_in)
 tran 0.1n 3u 0 0.1n
 linearize
 let vin  = v(if1_p) - v(if1_n)
 let vout = v(if2_p) - v(if2_n)
 let vemf = v(sp) - v(sn)
 let vif1 = v(xdut.a_p) - v(xdut.a_n)
+let vmix = v(xdut.m_ip) - v(xdut.m_in)
+let vpre = v(xdut.p_ip) - v(xdut.p_in)
 set wr_singlescale
 set wr_vecnames
-wrdata chain_2tone.dat vin vout vemf vif1
+wrdata chain_2tone.dat vin vout vemf vif1 vmix vpre
 .endc
 
 .end

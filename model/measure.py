@@ -207,6 +207,58 @@ def iip3_dbm(p_in_dbm, fund_low, fund_high, im3_low, im3_high):
     return min(low_side, high_side)
 
 
+# ---- polyphase sequences -----------------------------------------------------
+
+def passing_sequence(i_phasor, q_phasor):
+    """Part of an I/Q phasor pair in the sequence with Q lagging I by 90 degrees,
+    as an I phasor: (I + jQ) / 2. The other sequence is (I - jQ) / 2."""
+    try:
+        i_phasor, q_phasor = complex(i_phasor), complex(q_phasor)
+    except (TypeError, ValueError):
+        raise MeasureError(f"phasors {i_phasor!r} and {q_phasor!r} are not numbers") from None
+    if not (cmath.isfinite(i_phasor) and cmath.isfinite(q_phasor)):
+        raise MeasureError(f"phasors {i_phasor!r} and {q_phasor!r} must be finite")
+    return (i_phasor + 1j * q_phasor) / 2
+
+
+def image_sequence_dbc(wanted_iq, wanted_in, image_iq, image_in):
+    """Image in the passing sequence over the wanted in the passing sequence, in
+    dB, each normalised to its own input tone. wanted_iq and image_iq are
+    (I, Q) phasor pairs."""
+    wanted = passing_sequence(*wanted_iq)
+    image  = passing_sequence(*image_iq)
+    return gain_db(image, image_in) - gain_db(wanted, wanted_in)
+
+
+# ---- intercept shares --------------------------------------------------------
+
+def iip3_inverse_mw(iip3_dbm_value):
+    """1 / P of an intercept in dBm, in 1/mW."""
+    if not math.isfinite(iip3_dbm_value):
+        raise MeasureError(f"intercept {iip3_dbm_value!r} dBm is not finite")
+    return 10 ** (-iip3_dbm_value / 10)
+
+
+def iip3_shares(cumulative_dbm):
+    """Each block's share of the intercept, in 1/mW, from the intercepts of the
+    chain up to the end of each block in signal order. Shares add as 1/P with the
+    third-order products in phase, so each is the rise of 1/P over its block, and
+    a block whose products cancel part of the ones before it has a negative share."""
+    try:
+        values = [float(value) for value in cumulative_dbm]
+    except (TypeError, ValueError):
+        raise MeasureError(f"intercepts {cumulative_dbm!r} are not numbers") from None
+    if not values:
+        raise MeasureError("intercept shares need at least one block")
+    inverse = [iip3_inverse_mw(value) for value in values]
+    return [inverse[0]] + [after - before for before, after in zip(inverse, inverse[1:])]
+
+
+def share_dbm(inverse_mw):
+    """Intercept in dBm of a positive share given in 1/mW."""
+    return -10 * math.log10(_positive(inverse_mw, "intercept share"))
+
+
 # ---- noise -------------------------------------------------------------------
 
 def input_referred_noise(onoise_per_state, gain):

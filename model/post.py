@@ -9,9 +9,10 @@ import re
 import sys
 from pathlib import Path
 
-from model.measure import (MeasureError, available_power_dbm, db, drift,
-                           gain_db, image_rejection_db, iip3_dbm, input_referred_noise,
-                           phase_lag_deg, phasor, read_wrdata, window_mean)
+from model.measure import (MeasureError, available_power_dbm, db, drift, gain_db,
+                           image_rejection_db, image_sequence_dbc, iip3_dbm, iip3_shares,
+                           input_referred_noise, phase_lag_deg, phasor, read_wrdata,
+                           share_dbm, window_mean)
 
 
 # ---- frequency plan ----------------------------------------------------------
@@ -52,6 +53,9 @@ BLOCK_PATH       = re.compile(r"onoise[._]\w\.xdut\.x([a-z]+\d?)")
 BENCH_BLOCKS     = {"onoise_rsp": "source", "onoise_rsn": "source", "onoise_rload": "load",
                     "onoise_rlo_ip": "lo", "onoise_rlo_qp": "lo", "onoise_rlo_in": "lo",
                     "onoise_rlo_qn": "lo"}
+# Intercept taps in signal order: the IF1 amplifier output, the mixer output
+# (IF1 filter, mixer and IF2 stage 1), the I pre-amplifier output, the chain output.
+IIP3_BLOCKS      = ("if1", "passive", "pre", "rest")
 PRINT_LINE       = re.compile(r"\s*(\S+)\s*=\s*(\S+)\s*")
 
 
@@ -153,7 +157,8 @@ def read_noise_state(path):
 
 def chain_tone(folder):
     path = folder / "chain_tone.dat"
-    data = load(path, ("vin", "vout", "idd", "gi", "gq", "gcm"))
+    data = load(path, ("vin", "vout", "idd", "gi", "gq", "gcm", "pcm_i", "pcm_q",
+                       "mix_i", "mix_q", "filter_i", "filter_q"))
     t    = data["time"]
 
     # wanted and image paths
@@ -171,7 +176,15 @@ def chain_tone(folder):
 
     # IF2 gates
     q_lag    = phase_lag_deg(tone(data, "gi", WANTED_OUT_HZ), tone(data, "gq", WANTED_OUT_HZ))
-    drift_mv = 1e3 * drift(t, data["gcm"], WINDOW_START_S, WINDOW_STOP_S)
+    drift_mv = {name: 1e3 * drift(t, data[name], WINDOW_START_S, WINDOW_STOP_S)
+                for name in ("gcm", "pcm_i", "pcm_q")}
+
+    # image in the passing sequence, mixer output and filter output
+    sequence = {}
+    for place in ("mix", "filter"):
+        wanted_iq = (tone(data, f"{place}_i", WANTED_OUT_HZ), tone(data, f"{place}_q", WANTED_OUT_HZ))
+        image_iq  = (tone(data, f"{place}_i", IMAGE_OUT_HZ), tone(data, f"{place}_q", IMAGE_OUT_HZ))
+        sequence[place] = image_sequence_dbc(wanted_iq, vin_wanted, image_iq, vin_image)
 
     return [("ir_db",          rejection),
             ("gain_db",        gain_db(vout_wanted, vin_wanted)),
@@ -179,7 +192,11 @@ def chain_tone(folder):
             ("image_gain_db",  gain_db(vout_image, vin_image)),
             ("idd_ma",         idd_ma),
             ("q_lag_deg",      q_lag),
-            ("gcm_drift_mv",   drift_mv)]
+            ("gcm_drift_mv",   drift_mv["gcm"]),
+            ("pre_i_gcm_drift_mv", drift_mv["pcm_i"]),
+            ("pre_q_gcm_drift_mv", drift_mv["pcm_q"]),
+            ("mix_image_dbc",    sequence["mix"]),
+            ("filter_image_dbc", sequence["filter"])]
 
 
 def two_tone(data, name, tones):
@@ -199,7 +216,7 @@ def two_tone(data, name, tones):
 
 
 def chain_2tone(folder):
-    data = load(folder / "chain_2tone.dat", ("vin", "vout", "vemf", "vif1"))
+    data = load(folder / "chain_2tone.dat", ("vin", "vout", "vemf", "vif1", "vmix", "vpre"))
 
     # available power of one tone, the mean of the two in dB
     pin = (available_power_dbm(abs(tone(data, "vemf", TONE_LOW_IN_HZ)), SOURCE_OHM)
@@ -210,12 +227,28 @@ def chain_2tone(folder):
         data, "vout", (TONE_LOW_OUT_HZ, TONE_HIGH_OUT_HZ, IM3_LOW_OUT_HZ, IM3_HIGH_OUT_HZ))
     if1, _, _ = two_tone(
         data, "vif1", (TONE_LOW_IN_HZ, TONE_HIGH_IN_HZ, IM3_LOW_IN_HZ, IM3_HIGH_IN_HZ))
+    mix, _, _ = two_tone(
+        data, "vmix", (TONE_LOW_OUT_HZ, TONE_HIGH_OUT_HZ, IM3_LOW_OUT_HZ, IM3_HIGH_OUT_HZ))
+    pre, _, _ = two_tone(
+        data, "vpre", (TONE_LOW_OUT_HZ, TONE_HIGH_OUT_HZ, IM3_LOW_OUT_HZ, IM3_HIGH_OUT_HZ))
 
-    return [("pin_dbm",      pin),
-            ("iip3_dbm",     iip3_dbm(pin, *chain)),
-            ("im3_low_dbc",  im3_low_dbc),
-            ("im3_high_dbc", im3_high_dbc),
-            ("if1_iip3_dbm", iip3_dbm(pin, *if1))]
+    # intercept up to each tap, then each block's share of 1/P
+    cumulative = [iip3_dbm(pin, *products) for products in (if1, mix, pre, chain)]
+    shares     = iip3_shares(cumulative)
+    figures = [("pin_dbm",      pin),
+               ("iip3_dbm",     cumulative[3]),
+               ("im3_low_dbc",  im3_low_dbc),
+               ("im3_high_dbc", im3_high_dbc),
+               ("if1_iip3_dbm", cumulative[0]),
+               ("mix_iip3_dbm", cumulative[1]),
+               ("pre_iip3_dbm", cumulative[2])]
+
+    # A share at or under zero has no intercept of its own, so only its fraction is printed.
+    for block, share in zip(IIP3_BLOCKS, shares):
+        figures.append((f"{block}_iip3_fraction", share / sum(shares)))
+        if share > 0:
+            figures.append((f"{block}_iip3_share_dbm", share_dbm(share)))
+    return figures
 
 
 def chain_noise(folder):

@@ -10,8 +10,10 @@ import numpy as np
 import pytest
 
 from model.measure import (MeasureError, amplitude, available_power_dbm, db, drift,
-                           gain_db, image_rejection_db, iip3_dbm, input_referred_noise,
-                           phase_lag_deg, phasor, read_wrdata, window, window_mean)
+                           gain_db, image_rejection_db, image_sequence_dbc, iip3_dbm,
+                           iip3_inverse_mw, iip3_shares, input_referred_noise,
+                           passing_sequence, phase_lag_deg, phasor, read_wrdata,
+                           share_dbm, window, window_mean)
 
 
 CASES   = Path(__file__).parent / "cases"
@@ -397,6 +399,74 @@ def test_iip3_refuses_missing_product():
         iip3_dbm(-30.0, 0.05, 0.04, 0.0, 1e-4)
     with pytest.raises(MeasureError):
         iip3_dbm(math.nan, 0.05, 0.04, 1e-4, 1e-4)
+
+
+# ---- sequences ---------------------------------------------------------------
+
+def test_passing_sequence_of_lagging_q():
+    i = 0.3 * cmath.exp(0.4j)
+    assert passing_sequence(i, -1j * i) == pytest.approx(i, abs=1e-12)
+    assert passing_sequence(i, 1j * i) == pytest.approx(0, abs=1e-12)
+
+
+def test_passing_sequence_from_sampled_tones():
+    t = uniform_time()
+    i = cosine(t, 0.2, 10e6, 0.3)
+    q = cosine(t, 0.2, 10e6, 0.3 - math.pi / 2)
+    lagging = passing_sequence(phasor(t, i, 10e6, START_S, STOP_S), phasor(t, q, 10e6, START_S, STOP_S))
+    leading = passing_sequence(phasor(t, q, 10e6, START_S, STOP_S), phasor(t, i, 10e6, START_S, STOP_S))
+    assert abs(lagging) == pytest.approx(0.2, rel=1e-6)
+    assert abs(leading) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("wanted, image, expected", [(1.0, 0.01, -40.0), (0.01, 1.0, 40.0)])
+def test_image_sequence_both_orders(wanted, image, expected):
+    wanted_iq = (wanted, -1j * wanted)
+    image_iq  = (image + 5 * image, -1j * image + 5j * image)
+    assert image_sequence_dbc(wanted_iq, 0.5, image_iq, 0.5) == pytest.approx(expected, abs=1e-9)
+
+
+def test_image_sequence_normalises_inputs():
+    wanted_iq = (1.0, -1j)
+    image_iq  = (0.01, -0.01j)
+    assert image_sequence_dbc(wanted_iq, 1.0, image_iq, 2.0) == pytest.approx(-46.02, abs=0.01)
+
+
+@pytest.mark.parametrize("i, q", [("a", 1.0), (float("nan"), 1.0), (1.0, None)])
+def test_passing_sequence_refuses_bad_input(i, q):
+    with pytest.raises(MeasureError):
+        passing_sequence(i, q)
+
+
+def test_image_sequence_refuses_no_passing_wanted():
+    with pytest.raises(MeasureError):
+        image_sequence_dbc((1.0, 1j), 1.0, (0.01, -0.01j), 1.0)
+
+
+# ---- intercept shares --------------------------------------------------------
+
+def test_iip3_shares_known_values():
+    shares = iip3_shares([0.0, -3.0103, -10.0])
+    assert shares == pytest.approx([1.0, 1.0, 8.0], rel=1e-4)
+    assert share_dbm(shares[2]) == pytest.approx(-9.03, abs=0.01)
+    assert iip3_inverse_mw(10.0) == pytest.approx(0.1, rel=1e-12)
+
+
+def test_iip3_shares_negative_when_later_tap_is_better():
+    assert iip3_shares([-10.0, -7.0])[1] < 0
+    assert iip3_shares([-7.0, -10.0])[1] > 0
+
+
+@pytest.mark.parametrize("values", [[], ["x"], [float("inf")], None])
+def test_iip3_shares_refuse_bad_input(values):
+    with pytest.raises(MeasureError):
+        iip3_shares(values)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan")])
+def test_share_dbm_refuses_non_positive(value):
+    with pytest.raises(MeasureError):
+        share_dbm(value)
 
 
 # ---- input_referred_noise ----------------------------------------------------

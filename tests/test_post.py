@@ -2,6 +2,7 @@
 #  test_post.py  --  chain bench figures and failures of model.post
 # ==============================================================================
 
+import cmath
 import math
 import os
 import shutil
@@ -23,11 +24,13 @@ STOP_S  = 3e-6
 TIME    = np.arange(int(round(STOP_S / STEP_S)) + 1) * STEP_S
 
 CHAIN_TONE_FIGURES  = ["ir_db", "gain_db", "wanted_gain_db", "image_gain_db",
-                       "idd_ma", "q_lag_deg", "gcm_drift_mv"]
-CHAIN_2TONE_FIGURES = ["pin_dbm", "iip3_dbm", "im3_low_dbc", "im3_high_dbc", "if1_iip3_dbm"]
+                       "idd_ma", "q_lag_deg", "gcm_drift_mv", "pre_i_gcm_drift_mv",
+                       "pre_q_gcm_drift_mv", "mix_image_dbc", "filter_image_dbc"]
+CHAIN_2TONE_FIGURES = ["pin_dbm", "iip3_dbm", "im3_low_dbc", "im3_high_dbc", "if1_iip3_dbm",
+                       "mix_iip3_dbm", "pre_iip3_dbm"]
 CHAIN_NOISE_FIGURES = ["vn_in_nv", "conv_gain_db"] + [f"{block}_share_nv" for block in
-                       ("if1", "ppf1", "mix", "ppf2", "if2", "term", "bias", "lo", "source", "load")] + [
-                       "passive_vn_nv"]
+                       ("if1", "ppf1", "mix", "pre", "ppf2", "if2", "term", "bias", "lo",
+                        "source", "load")] + ["passive_vn_nv"]
 
 
 # ---- synthetic runs ----------------------------------------------------------
@@ -44,8 +47,27 @@ def write_wrdata(path, columns):
         np.savetxt(handle, table, fmt="% .8e", delimiter=" ")
 
 
+def four_phase(f, passing, rejected):
+    """Differential I and Q of a tone made of a passing part (Q lagging I by 90
+    degrees) and a rejected part (Q leading), each given as a complex I phasor."""
+    i = (abs(passing) * np.cos(2 * np.pi * f * TIME + np.angle(passing))
+         + abs(rejected) * np.cos(2 * np.pi * f * TIME + np.angle(rejected)))
+    q = (abs(passing) * np.cos(2 * np.pi * f * TIME + np.angle(passing) - np.pi / 2)
+         + abs(rejected) * np.cos(2 * np.pi * f * TIME + np.angle(rejected) + np.pi / 2))
+    return i, q
+
+
+def sequence_columns(place, wanted, image_dbc, image_rejected):
+    """Wanted tone at 10 MHz, image at 9 MHz whose passing part sits image_dbc
+    under the wanted once both are referred to their inputs (0.01 and 0.02 V)."""
+    image_passing = wanted * 2.0 * 10 ** (image_dbc / 20)
+    wanted_i, wanted_q = four_phase(10e6, wanted * cmath.exp(0.7j), 0.02 * wanted)
+    image_i, image_q   = four_phase(9e6, image_passing * cmath.exp(-1.2j), image_rejected)
+    return {f"{place}_i": wanted_i + image_i, f"{place}_q": wanted_q + image_q}
+
+
 def chain_tone_columns(image_rejection_db=55.0, q_lag_deg=90.0, idd_a=4.5e-3,
-                       gcm_slope=1e3):
+                       gcm_slope=1e3, mix_dbc=-40.0, filter_dbc=-60.0):
     wanted_in, image_in = 0.01, 0.02
     wanted_gain = 2.0
     image_gain  = wanted_gain * 10 ** (-image_rejection_db / 20)
@@ -59,6 +81,10 @@ def chain_tone_columns(image_rejection_db=55.0, q_lag_deg=90.0, idd_a=4.5e-3,
         "gi":   cosine(0.1, 10e6, gate_phase) + cosine(1e-3, 9e6),
         "gq":   cosine(0.1, 10e6, gate_phase - math.radians(q_lag_deg)) + cosine(1e-3, 9e6, 1.0),
         "gcm":  0.8 + gcm_slope * TIME + cosine(2e-3, 10e6),
+        "pcm_i": 1.0 - 500.0 * TIME + cosine(1e-3, 19e6),
+        "pcm_q": 1.0 + 2e3 * TIME,
+        **sequence_columns("mix", 0.1, mix_dbc, 0.05 * cmath.exp(2.0j)),
+        **sequence_columns("filter", 0.2, filter_dbc, 0.01 * cmath.exp(-0.4j)),
     }
 
 
@@ -66,7 +92,14 @@ def write_chain_tone(folder, **options):
     write_wrdata(folder / "chain_tone.dat", chain_tone_columns(**options))
 
 
-def write_chain_2tone(folder, low_dbc, high_dbc, vpk=math.sqrt(8e-4)):
+def two_tone_column(f_low, f_high, im3_dbc, fund=0.06):
+    return (cosine(fund, f_low, 0.5) + cosine(fund, f_high, -0.3)
+            + cosine(fund * 10 ** (im3_dbc / 20), 2 * f_low - f_high, 1.7)
+            + cosine(fund * 10 ** (im3_dbc / 20), 2 * f_high - f_low, -0.8))
+
+
+def write_chain_2tone(folder, low_dbc, high_dbc, vpk=math.sqrt(8e-4), if1_dbc=None,
+                      mix_dbc=-70.0, pre_dbc=-60.0):
     fund_low, fund_high = 0.05, 0.04
     vout = (cosine(fund_low, 9e6, 0.2) + cosine(fund_high, 11e6, -0.7)
             + cosine(fund_low * 10 ** (low_dbc / 20), 7e6, 1.3)
@@ -77,7 +110,12 @@ def write_chain_2tone(folder, low_dbc, high_dbc, vpk=math.sqrt(8e-4)):
     # IF1 amplifier output: 30 dB under the tones on the high side, 36 on the low
     vif1 = (cosine(0.08, 187e6, 0.3) + cosine(0.08, 189e6, -0.2)
             + cosine(0.08 * 10 ** (-36 / 20), 185e6, 0.9) + cosine(0.08 * 10 ** (-30 / 20), 191e6))
-    write_wrdata(folder / "chain_2tone.dat", {"vin": vin, "vout": vout, "vemf": vemf, "vif1": vif1})
+    if if1_dbc is not None:
+        vif1 = two_tone_column(187e6, 189e6, if1_dbc)
+    vmix = two_tone_column(9e6, 11e6, mix_dbc, fund=0.02)
+    vpre = two_tone_column(9e6, 11e6, pre_dbc, fund=0.04)
+    write_wrdata(folder / "chain_2tone.dat", {"vin": vin, "vout": vout, "vemf": vemf,
+                                               "vif1": vif1, "vmix": vmix, "vpre": vpre})
 
 
 NOISE_STATE_NAMES = ("ip_qp", "qp_in", "in_qn", "qn_ip")
@@ -172,6 +210,40 @@ def test_chain_tone_known_figures(capsys, tone_run):
     assert figures["idd_ma"]         == pytest.approx(4.5, abs=1e-3)
     assert figures["q_lag_deg"]      == pytest.approx(90.0, abs=0.01)
     assert figures["gcm_drift_mv"]   == pytest.approx(1.8, abs=1e-3)
+    assert figures["pre_i_gcm_drift_mv"] == pytest.approx(-0.9, abs=1e-3)
+    assert figures["pre_q_gcm_drift_mv"] == pytest.approx(3.6, abs=1e-3)
+    assert figures["mix_image_dbc"]      == pytest.approx(-40.0, abs=0.01)
+    assert figures["filter_image_dbc"]   == pytest.approx(-60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("mix_dbc, filter_dbc", [(-70.0, -35.0), (-35.0, -70.0)])
+def test_chain_tone_sequence_content_in_both_orders(capsys, tmp_path, mix_dbc, filter_dbc):
+    write_chain_tone(tmp_path, mix_dbc=mix_dbc, filter_dbc=filter_dbc)
+    code, out, err = run_post(capsys, "chain_tone", tmp_path)
+    assert code == 0, err
+
+    figures = parse_figures(out)
+
+    assert figures["mix_image_dbc"]    == pytest.approx(mix_dbc, abs=0.01)
+    assert figures["filter_image_dbc"] == pytest.approx(filter_dbc, abs=0.01)
+
+
+def test_chain_tone_sequence_ignores_rejected_image(capsys, tmp_path):
+    """A rejected image 8 dB over the wanted must not show in the passing part."""
+    columns = chain_tone_columns()
+    columns.update(sequence_columns("mix", 0.1, -50.0, 0.5))
+    write_wrdata(tmp_path / "chain_tone.dat", columns)
+    code, out, err = run_post(capsys, "chain_tone", tmp_path)
+    assert code == 0, err
+    assert parse_figures(out)["mix_image_dbc"] == pytest.approx(-50.0, abs=0.01)
+
+
+@pytest.mark.parametrize("column", ["pcm_q", "mix_i", "filter_q"])
+def test_chain_tone_refuses_missing_tap(capsys, tmp_path, column):
+    columns = chain_tone_columns()
+    del columns[column]
+    write_wrdata(tmp_path / "chain_tone.dat", columns)
+    assert_refused(capsys, "chain_tone", tmp_path, f"no column {column}")
 
 
 @pytest.mark.parametrize("rejection", [40.0, 62.5])
@@ -239,12 +311,47 @@ def test_chain_2tone_picks_worse_side(capsys, tmp_path, low_dbc, high_dbc):
     figures = parse_figures(out)
 
     # At -30 dBm per tone the worse product, 44 dB down, puts IIP3 at -8 dBm.
-    assert list(figures) == CHAIN_2TONE_FIGURES
+    assert list(figures)[:7] == CHAIN_2TONE_FIGURES
     assert figures["pin_dbm"]      == pytest.approx(-30.0, abs=1e-4)
     assert figures["iip3_dbm"]     == pytest.approx(-8.0, abs=0.01)
     assert figures["im3_low_dbc"]  == pytest.approx(low_dbc, abs=0.01)
     assert figures["im3_high_dbc"] == pytest.approx(high_dbc, abs=0.01)
     assert figures["if1_iip3_dbm"] == pytest.approx(-15.0, abs=0.01)
+
+
+def test_chain_2tone_block_shares(capsys, tmp_path):
+    """Taps at 0, -2, -5 and -8 dBm: shares of 1, 0.585, 1.577 and 3.148 per mW."""
+    write_chain_2tone(tmp_path, -44.0, -50.0, if1_dbc=-60.0, mix_dbc=-56.0, pre_dbc=-50.0)
+    code, out, err = run_post(capsys, "chain_2tone", tmp_path)
+    assert code == 0, err
+
+    figures = parse_figures(out)
+
+    inverse = [10 ** (-level / 10) for level in (0.0, -2.0, -5.0, -8.0)]
+    shares  = [inverse[0]] + [b - a for a, b in zip(inverse, inverse[1:])]
+    assert figures["if1_iip3_dbm"] == pytest.approx(0.0, abs=0.01)
+    assert figures["mix_iip3_dbm"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["pre_iip3_dbm"] == pytest.approx(-5.0, abs=0.01)
+    assert figures["iip3_dbm"]     == pytest.approx(-8.0, abs=0.01)
+    for block, share in zip(("if1", "passive", "pre", "rest"), shares):
+        assert figures[f"{block}_iip3_share_dbm"] == pytest.approx(-10 * math.log10(share), abs=0.01)
+        assert figures[f"{block}_iip3_fraction"]  == pytest.approx(share / inverse[3], abs=1e-4)
+    assert figures["pre_iip3_share_dbm"] == pytest.approx(-1.98, abs=0.01)
+
+
+def test_chain_2tone_negative_share_has_fraction_only(capsys, tmp_path):
+    """The pre-amplifier tap at -10 dBm is worse than the chain output at -8 dBm."""
+    write_chain_2tone(tmp_path, -44.0, -50.0, if1_dbc=-60.0, mix_dbc=-56.0, pre_dbc=-40.0)
+    code, out, err = run_post(capsys, "chain_2tone", tmp_path)
+    assert code == 0, err
+
+    figures = parse_figures(out)
+
+    assert "rest_iip3_share_dbm" not in figures
+    assert figures["rest_iip3_fraction"] == pytest.approx((10 ** 0.8 - 10) / 10 ** 0.8, abs=1e-4)
+    assert figures["pre_iip3_share_dbm"] == pytest.approx(-10 * math.log10(10 - 10 ** 0.2), abs=0.01)
+    assert sum(value for name, value in figures.items()
+               if name.endswith("_fraction")) == pytest.approx(1.0, abs=1e-4)
 
 
 def test_chain_2tone_follows_source_level(capsys, tmp_path):
@@ -265,6 +372,18 @@ def test_chain_2tone_refuses_missing_source(capsys, tmp_path):
     assert_refused(capsys, "chain_2tone", tmp_path, "no column vemf")
 
 
+@pytest.mark.parametrize("column", ["vmix", "vpre"])
+def test_chain_2tone_refuses_missing_tap(capsys, tmp_path, column):
+    write_chain_2tone(tmp_path, -50.0, -44.0)
+    path = tmp_path / "chain_2tone.dat"
+    columns = {"vin": cosine(0.014, 187e6), "vout": cosine(0.05, 9e6),
+               "vemf": cosine(0.028, 187e6), "vif1": cosine(0.08, 187e6),
+               "vmix": cosine(0.02, 9e6), "vpre": cosine(0.04, 9e6)}
+    del columns[column]
+    write_wrdata(path, columns)
+    assert_refused(capsys, "chain_2tone", tmp_path, f"no column {column}")
+
+
 def test_chain_2tone_refuses_silent_source(capsys, tmp_path):
     write_chain_2tone(tmp_path, -50.0, -44.0, vpk=0.0)
     assert_refused(capsys, "chain_2tone", tmp_path, "must be finite and positive")
@@ -276,7 +395,9 @@ def test_chain_2tone_refuses_missing_product(capsys, tmp_path):
                "vout": cosine(0.05, 9e6) + cosine(0.04, 11e6),
                "vemf": cosine(0.028, 187e6) + cosine(0.028, 189e6),
                "vif1": cosine(0.08, 187e6) + cosine(0.08, 189e6)
-                       + cosine(1e-4, 185e6) + cosine(1e-4, 191e6)}
+                       + cosine(1e-4, 185e6) + cosine(1e-4, 191e6),
+               "vmix": two_tone_column(9e6, 11e6, -70.0),
+               "vpre": two_tone_column(9e6, 11e6, -60.0)}
     write_wrdata(tmp_path / "chain_2tone.dat", columns)
     assert_refused(capsys, "chain_2tone", tmp_path, "IM3 at 7 MHz")
 

@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 1880 -580 0 0 {name=l27 sig_type=std_logic lab=ncas}
 T {density of the if1_amp cascodes} 2050 -592 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1920 -400 0 0 {name=R2
 W=0.69
-L=12
+L=18.4
 model=res_high_po
 spiceprefix=X
 mult=1}
