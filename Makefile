@@ -65,3 +65,27 @@ clean:
 review: setup netlists
 	signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 --at start=1
 	signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 --at qdeg=271
+
+# ---- headroom records: IF1 input devices and IF2 follower sinks ----------------
+
+# The headroom benches feed no locked row, so they run from a configuration
+# written into build/, which also holds the two hot 1.62 V crossings.
+HEADROOM_CONFIG := build/headroom.toml
+HEADROOM_OUT    ?= build/headroom
+
+.PHONY: headroom
+
+$(HEADROOM_CONFIG): signoff/wurquadmix.toml Makefile
+	@mkdir -p $(@D)
+	@{ echo 'include = "signoff/wurquadmix.limits.toml"'; \
+	  sed -n '/^\[library\]/,$$p' signoff/wurquadmix.toml; \
+	  printf '\n[[bench]]\nname = "headroom_if1"\ndeck = "benches/headroom_if1.sp"\n'; \
+	  printf '\n[[bench]]\nname = "headroom_if2"\ndeck = "benches/headroom_if2.sp"\n'; \
+	  printf '\n[[corner]]\nname = "ss_hot_low"\nprocess = "ss"\nvdd = 1.62\ntemp = 105\nres = "high"\ncap = "high"\n'; \
+	  printf '\n[[corner]]\nname = "ff_hot_low"\nprocess = "ff"\nvdd = 1.62\ntemp = 105\nres = "low"\ncap = "low"\n'; \
+	} > $@
+	signoff validate $@
+
+headroom: setup netlists $(HEADROOM_CONFIG)
+	signoff sim $(HEADROOM_CONFIG) headroom_if1 --schematic --corner ss_cold --out $(HEADROOM_OUT)/if1
+	signoff sim $(HEADROOM_CONFIG) headroom_if2 --schematic --corner ss_hot_low,ff_hot_low -j 1 --out $(HEADROOM_OUT)/if2

@@ -26,9 +26,9 @@ vsense    vdda          mirror_drain  0
 * The values scale with working_point, so the ramp run (0, with uic) starts every
 * node at 0 V and the second run (1) starts at the .op found at tt. The start-up
 * node is left out so that the deck still runs with the start-up devices removed.
-.ic v(nbias)={0.731*working_point}          v(ncas)={1.074*working_point}
+.ic v(nbias)={0.731*working_point}          v(ncas)={1.241*working_point}
 +   v(xbias.pgate)={0.692*working_point}    v(xbias.rsource)={0.069*working_point}
-+   v(xbias.casfoot)={0.298*working_point}  v(mirror_mid)={0.295*working_point}
++   v(xbias.casfoot)={0.440*working_point}  v(mirror_mid)={0.437*working_point}
 
 * ---- ramp run, then the run from the working point ---------------------------
 

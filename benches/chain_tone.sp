@@ -21,7 +21,7 @@ save v(if1_p) v(if1_n) v(if2_p) v(if2_n) i(vdda) i(vddlo)
 + v(xdut.xif2.gate_p) v(xdut.xif2.gate_n) v(xdut.xterm.gate_p) v(xdut.xterm.gate_n)
 + v(xdut.xpre_i.gate_p) v(xdut.xpre_i.gate_n) v(xdut.xpre_q.gate_p) v(xdut.xpre_q.gate_n)
 + v(xdut.m_ip) v(xdut.m_qp) v(xdut.m_in) v(xdut.m_qn)
-+ v(xdut.f_ip) v(xdut.f_qp) v(xdut.f_in) v(xdut.f_qn)
++ v(xdut.f_ip) v(xdut.f_qp) v(xdut.f_in) v(xdut.f_qn) v(xdut.ncas)
 tran 0.1n 3u 0 0.1n
 linearize
 let vin  = v(if1_p) - v(if1_n)
@@ -36,9 +36,10 @@ let mix_i    = v(xdut.m_ip) - v(xdut.m_in)
 let mix_q    = v(xdut.m_qp) - v(xdut.m_qn)
 let filter_i = v(xdut.f_ip) - v(xdut.f_in)
 let filter_q = v(xdut.f_qp) - v(xdut.f_qn)
+let ncas     = v(xdut.ncas)
 set wr_singlescale
 set wr_vecnames
-wrdata chain_tone.dat vin vout idd gi gq gcm pcm_i pcm_q mix_i mix_q filter_i filter_q
+wrdata chain_tone.dat vin vout idd gi gq gcm pcm_i pcm_q mix_i mix_q filter_i filter_q ncas
 .endc
 
 .end

@@ -128,6 +128,12 @@ def drift(t, x, t0, t1):
     return float(np.mean(samples[-tenth:]) - np.mean(samples[:tenth]))
 
 
+def peak_to_peak(t, x, t0, t1):
+    """Largest less smallest sample of x over [t0, t1)."""
+    grid, samples = window(t, x, t0, t1)
+    return float(np.max(samples) - np.min(samples))
+
+
 # ---- tones -------------------------------------------------------------------
 
 def phasor(t, x, f, t0, t1):

@@ -11,8 +11,8 @@ from pathlib import Path
 
 from model.measure import (MeasureError, available_power_dbm, db, drift, gain_db,
                            image_rejection_db, image_sequence_dbc, iip3_dbm, iip3_shares,
-                           input_referred_noise, phase_lag_deg, phasor, read_wrdata,
-                           share_dbm, window_mean)
+                           input_referred_noise, peak_to_peak, phase_lag_deg, phasor,
+                           read_wrdata, share_dbm, window_mean)
 
 
 # ---- frequency plan ----------------------------------------------------------
@@ -158,7 +158,7 @@ def read_noise_state(path):
 def chain_tone(folder):
     path = folder / "chain_tone.dat"
     data = load(path, ("vin", "vout", "idd", "gi", "gq", "gcm", "pcm_i", "pcm_q",
-                       "mix_i", "mix_q", "filter_i", "filter_q"))
+                       "mix_i", "mix_q", "filter_i", "filter_q", "ncas"))
     t    = data["time"]
 
     # wanted and image paths
@@ -179,6 +179,9 @@ def chain_tone(folder):
     drift_mv = {name: 1e3 * drift(t, data[name], WINDOW_START_S, WINDOW_STOP_S)
                 for name in ("gcm", "pcm_i", "pcm_q")}
 
+    # ripple on the cascode and gate bias line
+    ncas_mv = 1e3 * peak_to_peak(t, data["ncas"], WINDOW_START_S, WINDOW_STOP_S)
+
     # image in the passing sequence, mixer output and filter output
     sequence = {}
     for place in ("mix", "filter"):
@@ -195,6 +198,7 @@ def chain_tone(folder):
             ("gcm_drift_mv",   drift_mv["gcm"]),
             ("pre_i_gcm_drift_mv", drift_mv["pcm_i"]),
             ("pre_q_gcm_drift_mv", drift_mv["pcm_q"]),
+            ("ncas_ripple_mv",   ncas_mv),
             ("mix_image_dbc",    sequence["mix"]),
             ("filter_image_dbc", sequence["filter"])]
 

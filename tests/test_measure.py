@@ -12,7 +12,7 @@ import pytest
 from model.measure import (MeasureError, amplitude, available_power_dbm, db, drift,
                            gain_db, image_rejection_db, image_sequence_dbc, iip3_dbm,
                            iip3_inverse_mw, iip3_shares, input_referred_noise,
-                           passing_sequence, phase_lag_deg, phasor, read_wrdata,
+                           passing_sequence, peak_to_peak, phase_lag_deg, phasor, read_wrdata,
                            share_dbm, window, window_mean)
 
 
@@ -399,6 +399,26 @@ def test_iip3_refuses_missing_product():
         iip3_dbm(-30.0, 0.05, 0.04, 0.0, 1e-4)
     with pytest.raises(MeasureError):
         iip3_dbm(math.nan, 0.05, 0.04, 1e-4, 1e-4)
+
+
+# ---- peak_to_peak ------------------------------------------------------------
+
+def test_peak_to_peak_of_two_tones():
+    t = uniform_time()
+    x = 1.2 + cosine(t, 2e-3, 19e6) + cosine(t, 1e-3, 10e6, 0.4)
+    assert peak_to_peak(t, x, START_S, STOP_S) == pytest.approx(6e-3, rel=0.01)
+
+
+def test_peak_to_peak_reads_only_the_window():
+    t = uniform_time()
+    x = np.where(t < 0.5e-6, 1.0, 0.0) + cosine(t, 1e-3, 10e6)
+    assert peak_to_peak(t, x, START_S, STOP_S) == pytest.approx(2e-3, rel=0.01)
+
+
+def test_peak_to_peak_refuses_window_outside_data():
+    t = uniform_time(stop=2e-6)
+    with pytest.raises(MeasureError):
+        peak_to_peak(t, cosine(t, 1.0, 10e6), START_S, STOP_S)
 
 
 # ---- sequences ---------------------------------------------------------------

@@ -25,7 +25,7 @@ TIME    = np.arange(int(round(STOP_S / STEP_S)) + 1) * STEP_S
 
 CHAIN_TONE_FIGURES  = ["ir_db", "gain_db", "wanted_gain_db", "image_gain_db",
                        "idd_ma", "q_lag_deg", "gcm_drift_mv", "pre_i_gcm_drift_mv",
-                       "pre_q_gcm_drift_mv", "mix_image_dbc", "filter_image_dbc"]
+                       "pre_q_gcm_drift_mv", "ncas_ripple_mv", "mix_image_dbc", "filter_image_dbc"]
 CHAIN_2TONE_FIGURES = ["pin_dbm", "iip3_dbm", "im3_low_dbc", "im3_high_dbc", "if1_iip3_dbm",
                        "mix_iip3_dbm", "pre_iip3_dbm"]
 CHAIN_NOISE_FIGURES = ["vn_in_nv", "conv_gain_db"] + [f"{block}_share_nv" for block in
@@ -83,6 +83,7 @@ def chain_tone_columns(image_rejection_db=55.0, q_lag_deg=90.0, idd_a=4.5e-3,
         "gcm":  0.8 + gcm_slope * TIME + cosine(2e-3, 10e6),
         "pcm_i": 1.0 - 500.0 * TIME + cosine(1e-3, 19e6),
         "pcm_q": 1.0 + 2e3 * TIME,
+        "ncas":  1.2 + cosine(0.5e-3, 19e6, 0.3) + cosine(0.2e-3, 10e6),
         **sequence_columns("mix", 0.1, mix_dbc, 0.05 * cmath.exp(2.0j)),
         **sequence_columns("filter", 0.2, filter_dbc, 0.01 * cmath.exp(-0.4j)),
     }
@@ -212,6 +213,7 @@ def test_chain_tone_known_figures(capsys, tone_run):
     assert figures["gcm_drift_mv"]   == pytest.approx(1.8, abs=1e-3)
     assert figures["pre_i_gcm_drift_mv"] == pytest.approx(-0.9, abs=1e-3)
     assert figures["pre_q_gcm_drift_mv"] == pytest.approx(3.6, abs=1e-3)
+    assert figures["ncas_ripple_mv"]     == pytest.approx(1.4, abs=0.02)
     assert figures["mix_image_dbc"]      == pytest.approx(-40.0, abs=0.01)
     assert figures["filter_image_dbc"]   == pytest.approx(-60.0, abs=0.01)
 
@@ -238,7 +240,7 @@ def test_chain_tone_sequence_ignores_rejected_image(capsys, tmp_path):
     assert parse_figures(out)["mix_image_dbc"] == pytest.approx(-50.0, abs=0.01)
 
 
-@pytest.mark.parametrize("column", ["pcm_q", "mix_i", "filter_q"])
+@pytest.mark.parametrize("column", ["pcm_q", "mix_i", "filter_q", "ncas"])
 def test_chain_tone_refuses_missing_tap(capsys, tmp_path, column):
     columns = chain_tone_columns()
     del columns[column]
