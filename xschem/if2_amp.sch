@@ -20,21 +20,21 @@ T {---- inp side, drives outn -----------------------------------} 260 -920 0 0 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -780 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -810 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 300 -750 0 0 {name=l2 sig_type=std_logic lab=gate_p}
-T {7.3 pF, 0.39 us with the bias resistor} 410 -792 0 0 0.3 0.3 {}
+T {7.3 pF coupling} 410 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 320 -560 0 0 {name=R1
 W=0.35
-L=57.09
+L=106.57
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 320 -590 0 0 {name=l3 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 320 -530 0 0 {name=l4 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 300 -560 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {54 kohm from ncas, its noise current\nfalls with the resistance} 430 -572 0 0 0.3 0.3 {}
+T {100 kohm from ncas, 0.73 us. Its noise\ncurrent falls as the resistance grows.} 430 -572 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -380 0 0 {name=M1
 L=0.5
-W=200
-nf=40
+W=400
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 1020 -410 0 1 {name=l6 sig_type=std_logic lab=load_p}
 C {devices/lab_pin.sym} 1020 -350 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1020 -380 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 -380 0 0 {name=l9 sig_type=std_logic lab=gate_p}
-T {half the tail current, 0.25 mA\nwide for low input noise} 1150 -392 0 0 0.3 0.3 {}
+T {half the tail current, 0.25 mA\nW 400 for input noise, flicker included} 1150 -392 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1020 -780 0 0 {name=R3
 W=5.73
 L=34.02
@@ -102,21 +102,21 @@ T {---- inn side, drives outp -----------------------------------} 2460 -920 0 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -810 0 0 {name=l21 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 2500 -750 0 0 {name=l22 sig_type=std_logic lab=gate_n}
-T {7.3 pF, 0.39 us with the bias resistor} 2610 -792 0 0 0.3 0.3 {}
+T {7.3 pF coupling} 2610 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2520 -560 0 0 {name=R2
 W=0.35
-L=57.09
+L=106.57
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2520 -590 0 0 {name=l23 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 2520 -530 0 0 {name=l24 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 2500 -560 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {54 kohm from ncas, its noise current\nfalls with the resistance} 2630 -572 0 0 0.3 0.3 {}
+T {100 kohm from ncas, 0.73 us. Its noise\ncurrent falls as the resistance grows.} 2630 -572 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -380 0 0 {name=M2
 L=0.5
-W=200
-nf=40
+W=400
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 3220 -410 0 1 {name=l26 sig_type=std_logic lab=load_n}
 C {devices/lab_pin.sym} 3220 -350 0 1 {name=l27 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 3220 -380 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3180 -380 0 0 {name=l29 sig_type=std_logic lab=gate_n}
-T {half the tail current, 0.25 mA\nwide for low input noise} 3350 -392 0 0 0.3 0.3 {}
+T {half the tail current, 0.25 mA\nW 400 for input noise, flicker included} 3350 -392 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 3220 -780 0 0 {name=R4
 W=5.73
 L=34.02

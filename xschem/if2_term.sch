@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 300 -750 0 0 {name=l2 sig_type=std_logic lab=gate_p}
 T {as in if2_amp} 410 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 320 -560 0 0 {name=R1
 W=0.35
-L=57.09
+L=106.57
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -31,8 +31,8 @@ C {devices/lab_pin.sym} 300 -560 0 0 {name=l5 sig_type=std_logic lab=vss}
 T {as in if2_amp} 430 -572 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -380 0 0 {name=M1
 L=0.5
-W=200
-nf=40
+W=400
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 2500 -750 0 0 {name=l22 sig_type=std_logic lab=gate_n}
 T {as in if2_amp} 2610 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2520 -560 0 0 {name=R2
 W=0.35
-L=57.09
+L=106.57
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -113,8 +113,8 @@ C {devices/lab_pin.sym} 2500 -560 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {as in if2_amp} 2630 -572 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -380 0 0 {name=M2
 L=0.5
-W=200
-nf=40
+W=400
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
