@@ -54,14 +54,14 @@ T {9 x M1 of bias_gm for 0.8 mA
 L = 0.5 for flicker noise} 1150 -392 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1020 -780 0 0 {name=R2
 W=5.73
-L=5.71
+L=5.42
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1020 -810 0 0 {name=l10 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1020 -750 0 0 {name=l11 sig_type=std_logic lab=load_p}
 C {devices/lab_pin.sym} 1000 -780 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {396 ohm holds 6 to 10 dB
+T {380 ohm holds 6 to 10 dB
 into the 400 ohm IF1 filter} 1130 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -580 0 0 {name=M5
 L=0.5
@@ -159,14 +159,14 @@ T {9 x M1 of bias_gm for 0.8 mA
 L = 0.5 for flicker noise} 3350 -392 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 3220 -780 0 0 {name=R4
 W=5.73
-L=5.71
+L=5.42
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 3220 -810 0 0 {name=l34 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 3220 -750 0 0 {name=l35 sig_type=std_logic lab=load_n}
 C {devices/lab_pin.sym} 3200 -780 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {396 ohm holds 6 to 10 dB
+T {380 ohm holds 6 to 10 dB
 into the 400 ohm IF1 filter} 3330 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -580 0 0 {name=M7
 L=0.5
