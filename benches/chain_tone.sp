@@ -11,6 +11,11 @@ chain_tone: wanted 188 MHz and image 169 MHz through the whole chain
 
 .include fixture.spice
 
+* At the default tolerances the solver leaves a 9 MHz product about 61 dB under
+* the wanted tone at ff_hot, which reads as image. reltol 3e-4 puts that floor
+* below -72 dBc for about 1.4 times the CPU time.
+.options reltol=3e-4
+
 * -30 dBm per tone: 28.28 mV peak EMF across 100 ohm, half on each side.
 * Both tones and the LO are on a 1 MHz grid, so the 1 us to 3 us window holds
 * whole cycles of all of them.
