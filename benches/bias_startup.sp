@@ -11,7 +11,7 @@ bias_startup: bias_gm reference current after a supply ramp from 0 V
 vsupply  vdda  0  pwl(0 {vdd*working_point} 1m {vdd})
 vground  vss   0  0
 
-xbias vdda vss nbias ncas bias_gm
+xbias vdda vss nbias ncas ngate bias_gm
 
 * ---- if1_amp input device and cascode as load --------------------------------
 

@@ -8,7 +8,7 @@
 .subckt wurquadmix if1_p if1_n lo_ip lo_qp lo_in lo_qn if2_p if2_n vdda vddlo vss
 
 * ---- bias ----------------------------------------------------------------------
-xbias  vdda vss nbias ncas  bias_gm
+xbias  vdda vss nbias ncas ngate  bias_gm
 
 * ---- IF1 amplifier and filter --------------------------------------------------
 xif1   vdda vss nbias ncas if1_p if1_n  a_p a_n  if1_amp
@@ -22,13 +22,13 @@ xlo_qn  vddlo vss  lo_qn  g_qn  lo_drv
 
 * ---- mixer, IF2 pre-amplifiers and IF2 filter ----------------------------------
 xmix   i1_p q1_p i1_n q1_n  g_ip g_qp g_in g_qn  m_ip m_qp m_in m_qn  vss  mixer_core
-xpre_i vdda vss nbias ncas  m_ip m_in  p_ip p_in  if2_pre
-xpre_q vdda vss nbias ncas  m_qp m_qn  p_qp p_qn  if2_pre
+xpre_i vdda vss nbias ngate  m_ip m_in  p_ip p_in  if2_pre
+xpre_q vdda vss nbias ngate  m_qp m_qn  p_qp p_qn  if2_pre
 xppf2  p_ip p_qp p_in p_qn  f_ip f_qp f_in f_qn  vss  ppf_if2
 
 * ---- IF2 amplifier and matched termination -------------------------------------
-xif2   vdda vss nbias ncas  f_ip f_in  if2_p if2_n  if2_amp
-xterm  vdda vss nbias ncas  f_qp f_qn  if2_term
+xif2   vdda vss nbias ngate  f_ip f_in  if2_p if2_n  if2_amp
+xterm  vdda vss nbias ngate  f_qp f_qn  if2_term
 
 * ---- wire loads ----------------------------------------------------------------
 * 1 fF plus 0.1 fF/um of planned route: bias lines 500 um, LO 200 um,
@@ -36,6 +36,7 @@ xterm  vdda vss nbias ncas  f_qp f_qn  if2_term
 * (the pre-amplifier outputs count as block to block)
 cw_nbias  nbias  vss  51f
 cw_ncas   ncas   vss  51f
+cw_ngate  ngate  vss  51f
 cw_ap     a_p    vss  11f
 cw_an     a_n    vss  11f
 cw_i1p    i1_p   vss  11f

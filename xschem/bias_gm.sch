@@ -12,6 +12,7 @@ C {devices/iopin.sym} -40 -1080 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -40 -1040 0 0 {name=p2 lab=vss}
 C {devices/opin.sym} -40 -1000 0 0 {name=p3 lab=nbias}
 C {devices/opin.sym} -40 -960 0 0 {name=p4 lab=ncas}
+C {devices/opin.sym} -40 -920 0 0 {name=p5 lab=ngate}
 T {---- reference core ------------------------------------------} 260 -920 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -780 0 0 {name=M3
 L=1
@@ -148,8 +149,8 @@ mult=1}
 C {devices/lab_pin.sym} 1920 -430 0 0 {name=l28 sig_type=std_logic lab=casfoot}
 C {devices/lab_pin.sym} 1920 -370 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1900 -400 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {6.1 kohm puts the if1_amp input devices
-at Vds 0.29 V (tt)} 2030 -412 0 0 0.3 0.3 {}
+T {9.1 kohm keeps the if1_amp input devices 100 mV
+out of triode on two -20 dBm tones at ss_cold} 2030 -412 0 0 0.3 0.3 {}
 T {---- start-up ------------------------------------------------} 260 -200 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=M7
 L=20
@@ -214,8 +215,64 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -60 0 0 {name=C1 model=cap_mim_m3_1 W=30 
 C {devices/lab_pin.sym} 1900 -90 0 0 {name=l43 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 1900 -30 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {14.5 pF holds ncas against the signal
-coupled in by the cascodes and gate resistors} 2010 -72 0 0 0.3 0.3 {}
+coupled in through the cascodes} 2010 -72 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 140 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 110 0 0 {name=l45 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1900 170 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {14.5 pF, the same for the mirror gates} 2010 128 0 0 0.3 0.3 {}
+T {---- IF2 gate bias --------------------------------------------} 2760 -920 0 0 0.4 0.4 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -780 0 0 {name=M10
+L=1
+W=30
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 -810 0 1 {name=l47 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2920 -750 0 1 {name=l48 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 2920 -780 0 1 {name=l49 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2880 -780 0 0 {name=l50 sig_type=std_logic lab=pgate}
+T {0.3 x M5, 15 uA} 3050 -792 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -580 0 0 {name=M11
+L=0.5
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 -610 0 1 {name=l51 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 2920 -550 0 1 {name=l52 sig_type=std_logic lab=gatefoot}
+C {devices/lab_pin.sym} 2920 -580 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2880 -580 0 0 {name=l54 sig_type=std_logic lab=ngate}
+T {density of M6} 3050 -592 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 2920 -400 0 0 {name=R3
+W=0.69
+L=51.96
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2920 -430 0 0 {name=l55 sig_type=std_logic lab=gatefoot}
+C {devices/lab_pin.sym} 2920 -370 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2900 -400 0 0 {name=l57 sig_type=std_logic lab=vss}
+T {25 kohm sets the IF2 gates 0.1 V under ncas,
+so the if2_pre pair and tail both keep
+150 mV or more out of triode at every corner} 3030 -412 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -60 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
+C {devices/lab_pin.sym} 2900 -90 0 0 {name=l58 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 2900 -30 0 0 {name=l59 sig_type=std_logic lab=vss}
+T {14.5 pF, the I and Q gate resistors
+of the IF2 cells meet on this line} 3010 -72 0 0 0.3 0.3 {}

@@ -11,7 +11,7 @@ T {==============================================================
 C {devices/iopin.sym} -40 -1080 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -40 -1040 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -40 -1000 0 0 {name=p3 lab=nbias}
-C {devices/ipin.sym} -40 -960 0 0 {name=p4 lab=ncas}
+C {devices/ipin.sym} -40 -960 0 0 {name=p4 lab=ngate}
 C {devices/ipin.sym} -40 -920 0 0 {name=p5 lab=inp}
 C {devices/ipin.sym} -40 -880 0 0 {name=p6 lab=inn}
 C {devices/opin.sym} -40 -840 0 0 {name=p7 lab=outp}
@@ -27,10 +27,10 @@ L=106.57
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 320 -590 0 0 {name=l3 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 320 -590 0 0 {name=l3 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 320 -530 0 0 {name=l4 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 300 -560 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {100 kohm from ncas, 0.73 us. Its noise\ncurrent falls as the resistance grows.} 430 -572 0 0 0.3 0.3 {}
+T {100 kohm from ngate, 0.73 us. Its noise\ncurrent falls as the resistance grows.} 430 -572 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -380 0 0 {name=M1
 L=0.5
 W=400
@@ -109,10 +109,10 @@ L=106.57
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2520 -590 0 0 {name=l23 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 2520 -590 0 0 {name=l23 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 2520 -530 0 0 {name=l24 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 2500 -560 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {100 kohm from ncas, 0.73 us. Its noise\ncurrent falls as the resistance grows.} 2630 -572 0 0 0.3 0.3 {}
+T {100 kohm from ngate, 0.73 us. Its noise\ncurrent falls as the resistance grows.} 2630 -572 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -380 0 0 {name=M2
 L=0.5
 W=400

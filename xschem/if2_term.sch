@@ -11,7 +11,7 @@ T {==============================================================
 C {devices/iopin.sym} -40 -1080 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -40 -1040 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -40 -1000 0 0 {name=p3 lab=nbias}
-C {devices/ipin.sym} -40 -960 0 0 {name=p4 lab=ncas}
+C {devices/ipin.sym} -40 -960 0 0 {name=p4 lab=ngate}
 C {devices/ipin.sym} -40 -920 0 0 {name=p5 lab=inp}
 C {devices/ipin.sym} -40 -880 0 0 {name=p6 lab=inn}
 T {---- inp side, drives outn -----------------------------------} 260 -920 0 0 0.4 0.4 {layer=4}
@@ -25,7 +25,7 @@ L=106.57
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 320 -590 0 0 {name=l3 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 320 -590 0 0 {name=l3 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 320 -530 0 0 {name=l4 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 300 -560 0 0 {name=l5 sig_type=std_logic lab=vss}
 T {as in if2_amp} 430 -572 0 0 0.3 0.3 {}
@@ -107,7 +107,7 @@ L=106.57
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2520 -590 0 0 {name=l23 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 2520 -590 0 0 {name=l23 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 2520 -530 0 0 {name=l24 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 2500 -560 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {as in if2_amp} 2630 -572 0 0 0.3 0.3 {}

@@ -1,0 +1,44 @@
+==========================
+Two-tone intercept by block
+==========================
+
+1 Method
+========
+
+chain_2tone saves the IF1 amplifier output (``a_p``, ``a_n``), the I mixer outputs
+(``m_ip``, ``m_in``), the I pre-amplifier outputs (``p_ip``, ``p_in``) and the chain
+output. The intercept up to each of these points is referred to the available
+power of the 100 ohm source, from the worse of the two IM3 products. A block's
+share is the rise of 1/P from the point before it to the point after it, so the
+shares add as 1/P with the third-order products in phase. A share at or under zero
+has no intercept of its own, and only its fraction of the total is printed.
+
+2 Result
+========
+
+The final chain at tt on the schematic read an IIP3 of -6.20 dBm in chain_2tone,
+against the specification's -10 dBm. The shares are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - share (dBm)
+     - fraction of 1/P
+   * - if1_amp, into its filter
+     - -1.6
+     - 0.35
+   * - ppf_if1, mixer_core with stage 1
+     - +10.7
+     - 0.02
+   * - if2_pre
+     - +0.8
+     - 0.20
+   * - ppf_if2 stages 2 to 5, if2_amp
+     - -2.6
+     - 0.43
+
+The IF2 amplifier, not the pre-amplifier, now sets the largest share. Its pair
+sees the pre-amplifier's gain ahead of it and has no degeneration. The earlier
+build with the W 200 um IF2 pair and the 396 ohm IF1 load read -6.95 dBm, with a
+share of -3.8 dBm behind the pre-amplifier.
