@@ -29,6 +29,7 @@ vsense    vdda          mirror_drain  0
 .ic v(nbias)={0.731*working_point}          v(ncas)={1.241*working_point}
 +   v(xbias.pgate)={0.692*working_point}    v(xbias.rsource)={0.069*working_point}
 +   v(xbias.casfoot)={0.440*working_point}  v(mirror_mid)={0.437*working_point}
++   v(ngate)={1.141*working_point}
 
 * ---- ramp run, then the run from the working point ---------------------------
 

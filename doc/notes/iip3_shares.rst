@@ -16,7 +16,7 @@ has no intercept of its own, and only its fraction of the total is printed.
 2 Result
 ========
 
-The final chain at tt on the schematic read an IIP3 of -6.20 dBm in chain_2tone,
+The final chain at tt on the schematic read an IIP3 of -6.06 dBm in chain_2tone,
 against the specification's -10 dBm. The shares are given below.
 
 .. list-table::
@@ -26,17 +26,17 @@ against the specification's -10 dBm. The shares are given below.
      - share (dBm)
      - fraction of 1/P
    * - if1_amp, into its filter
-     - -1.6
-     - 0.35
+     - -1.3
+     - 0.33
    * - ppf_if1, mixer_core with stage 1
-     - +10.7
+     - +11.0
      - 0.02
    * - if2_pre
-     - +0.8
-     - 0.20
+     - +0.7
+     - 0.21
    * - ppf_if2 stages 2 to 5, if2_amp
-     - -2.6
-     - 0.43
+     - -2.5
+     - 0.44
 
 The IF2 amplifier, not the pre-amplifier, now sets the largest share. Its pair
 sees the pre-amplifier's gain ahead of it and has no degeneration. The earlier

@@ -55,3 +55,30 @@ The row cannot be met by sizing the present cells. These changes would move it:
   first stage's loss precedes it.
 - Lower the IF1 amplifier's loss into the filter, which is limited by the follower
   output resistance of about 37 ohm.
+
+4 Outcome
+=========
+
+The second of the changes above was taken. An IF2 pre-amplifier now follows IF2
+stage 1 (``noise_preamp.rst``), and the IF2 amplifier's input pair was widened
+behind it (``noise_if2_input.rst``). The table below gives the final chain's noise
+from chain_noise on the schematic, an estimate as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vn_in_nv
+   * - tt
+     - 14.6
+   * - ss_cold
+     - 15.3
+   * - ff_hot
+     - 14.4
+   * - ss, 1.62 V, 105 C
+     - 19.1
+   * - ff, 1.62 V, 105 C
+     - 15.8
+
+The row is met at the specification's three corners. The two hot 1.62 V corners
+come from a scratch configuration and are not part of the sign-off run.

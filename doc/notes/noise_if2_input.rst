@@ -21,8 +21,9 @@ resistors went from 54 kohm to 100 kohm with the 7.3 pF coupling capacitors kept
 chain_noise at tt on the schematic went from 15.3 to 13.9 nV/rtHz, and chain_2tone
 at tt from -6.99 to -6.56 dBm. The IF1 load resistors were then trimmed from 396
 to 380 ohm, because the raised cascode bias (``headroom.rst``) had lifted the IF1
-gain to 9.97 dB at ff_hot. The final chain's noise, from chain_noise on the
-schematic, is given below. The two hot 1.62 V corners come from a scratch
+gain to 9.97 dB at ff_hot, and the IF2 gate resistors moved from ``ncas`` to their
+own line ``ngate``. The final chain's noise, from chain_noise on the schematic, is
+given below. The two hot 1.62 V corners come from a scratch
 configuration that adds them to the specification's corners (ss and ff, 105 C,
 resistors and capacitors high and low respectively).
 
@@ -33,20 +34,20 @@ resistors and capacitors high and low respectively).
      - vn_in_nv
      - conv_gain_db
    * - tt
-     - 14.4
-     - 9.83
+     - 14.6
+     - 9.66
    * - ss_cold
-     - 15.1
-     - 7.30
+     - 15.3
+     - 7.12
    * - ff_hot
-     - 14.3
-     - 11.70
+     - 14.4
+     - 11.62
    * - ss, 1.62 V, 105 C
      - 19.1
-     - 8.00
+     - 8.04
    * - ff, 1.62 V, 105 C
-     - 17.3
-     - 8.43
+     - 15.8
+     - 9.62
 
 The listing by block at tt and at ss, 1.62 V, 105 C is given below, referred to the
 IF1 pins.
@@ -58,14 +59,14 @@ IF1 pins.
      - tt
      - ss, 1.62 V, 105 C
    * - if2_amp
-     - 9.0
+     - 9.1
      - 12.5
    * - ppf_if2, stages 2 to 5
-     - 7.8
-     - 10.4
+     - 7.9
+     - 10.3
    * - if2_pre, I and Q
      - 6.4
-     - 8.0
+     - 8.1
    * - mixer_core
      - 3.7
      - 4.4

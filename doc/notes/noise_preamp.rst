@@ -33,7 +33,7 @@ The sizes of this attempt are given below.
      - 1.8 kohm, one res_high_po unit of 175 um2
    * - if2_pre
      - coupling
-     - 14.5 pF and 10 kohm from ``ncas`` (145 ns)
+     - 14.5 pF and 10 kohm from ``ncas`` (145 ns), later from ``ngate``
    * - if2_amp, if2_term
      - input pair
      - W 200 um, L 0.5 um on a 0.51 mA tail
@@ -42,12 +42,12 @@ The sizes of this attempt are given below.
      - 2 kohm, 0.14 mA followers
    * - if2_amp, if2_term
      - coupling
-     - 7.3 pF and 54 kohm from ``ncas`` (0.39 us)
+     - 7.3 pF and 54 kohm from ``ncas`` (0.39 us), later from ``ngate``
 
 2 Result
 ========
 
-chain_noise at tt on the schematic read 15.3 nV/rtHz (run ``noise_tt1``), against
+chain_noise at tt on the schematic read 15.3 nV/rtHz, against
 30.9 for the first chain. The listing by block, referred to the IF1 pins, is given
 below.
 

@@ -6,7 +6,7 @@ Image rejection at ff_hot and the solver
 =========
 
 With the IF2 pre-amplifier in the chain, chain_tone at ff_hot on the schematic read
-60.6 dB of image rejection (run ``tone2_ff_hot``), against 63.7 dB for the first
+60.6 dB of image rejection, against 63.7 dB for the first
 chain. The row's 40 dB was met, but the margin for mismatch was smaller than
 planned. chain_tone prints the image in the passing sequence (Q lagging I) at the
 mixer outputs (``m_*``) and at the IF2 filter output (``f_*``), relative to the
@@ -71,8 +71,40 @@ not a circuit effect. The IF1 poles were left where they were.
 3 Fix
 =====
 
-chain_tone now sets ``.options reltol=3e-4``. A chain_tone run took 122 to 133 s of
-CPU time at the three corners, against about 100 s before. With the final chain,
-chain_tone at ff_hot read 67.0 dB of image rejection, -75.2 dBc at the mixer
-outputs and -74.0 dBc at the filter output (run ``f_tone_ff_hot``). Near 75 dB the
+chain_tone now sets ``.options reltol=3e-4``. A chain_tone run of the final chain
+took 119 to 129 s of CPU time at the three corners, against about 100 s before.
+With the final chain, chain_tone at ff_hot read 67.3 dB of image rejection,
+-74.3 dBc at the mixer outputs and -73.2 dBc at the filter output. Near 75 dB the
 figure at tt is still within a few dB of the floor, so it is good to a few dB only.
+
+4 Place of the pre-amplifier
+============================
+
+The pre-amplifier stays behind IF2 stage 1. The image in the passing sequence
+reads about the same at the filter output as at the mixer outputs at every
+corner, so the pre-amplifier, stages 2 to 5 and the two equal last-stage loads add
+no asymmetry that the bench can resolve. The final chain's chain_tone figures on
+the schematic are given below (dBc).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ir_db
+     - mixer outputs
+     - filter output
+   * - tt
+     - 75.0
+     - -81.9
+     - -83.7
+   * - ss_cold
+     - 65.0
+     - -85.6
+     - -89.6
+   * - ff_hot
+     - 67.3
+     - -74.3
+     - -73.2
+
+Moving it behind stage 2 would cost 1 to 2 nV/rtHz of stage 2 noise against a
+noise margin of about 1 nV/rtHz at ss, 1.62 V and 105 C, so it was not tried.

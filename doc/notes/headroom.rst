@@ -1,0 +1,114 @@
+=====================================
+Headroom of the IF1 and IF2 amplifiers
+=====================================
+
+1 Design
+========
+
+The bias cell ``bias_gm`` drives three lines. ``nbias`` sets every tail and
+follower current, ``ncas`` biases the IF1 cascodes, and ``ngate`` biases the gates
+of ``if2_pre``, ``if2_amp`` and ``if2_term`` through their resistors. Each line
+carries 14.5 pF of MIM decoupling inside ``bias_gm``.
+
+``ncas`` is a diode-connected copy of the IF1 cascode on a res_high_po foot
+resistor, so the IF1 input devices sit at a drain voltage close to the foot
+voltage. The foot resistor went from 6.1 kohm to 9.1 kohm, which moved the foot
+from 0.22 V to 0.33 V at ss_cold. With the foot raised, ``ncas`` rippled 0.15 mV
+peak to peak at -30 dBm per tone in chain_tone at every corner (0.7 mV while the
+IF2 gate resistors still shared the line, 4 mV in the first chain without
+decoupling). That also raised ``ncas`` by 0.17 V at tt, and
+with the IF2 gate resistors still on ``ncas`` the if2_pre input pair kept only
+36 mV of Vds - Vdsat at ff, 1.62 V, 105 C. The IF2 cells therefore got their own
+line, ``ngate``, from a 15 uA branch with a diode at the density of the ``ncas``
+diode on a 25 kohm foot, which sits 0.1 V under ``ncas``.
+
+The IF2 output followers were rebuilt with the IF2 amplifier: 0.14 mA followers
+and 2 kohm drain loads leave far more room for the current sinks than the first
+chain's 0.26 mA followers under 1.33 kohm loads.
+
+2 Benches
+=========
+
+``benches/headroom_if1.sp`` drives two -20 dBm tones at 187 and 189 MHz and prints
+the least Vds - Vdsat of the IF1 input devices over 1 us. ``benches/headroom_if2.sp``
+takes the operating point and prints the least Vds - Vdsat of the IF2 follower
+sinks (in ``if2_amp`` and ``if2_term``), and the margins of the if2_pre and if2_amp
+input pairs and tails. The figures need the device probes, so the benches run with
+``--schematic``. No locked row reads them, so ``make headroom`` writes
+``build/headroom.toml`` from ``signoff/wurquadmix.toml`` with the two benches and
+the hot 1.62 V corners added, and runs::
+
+    make headroom
+
+which calls ``signoff sim build/headroom.toml headroom_if1 --schematic --corner
+ss_cold`` and ``signoff sim build/headroom.toml headroom_if2 --schematic --corner
+ss_hot_low,ff_hot_low -j 1``. The corners ss_hot_low and ff_hot_low are ss and ff at
+1.62 V and 105 C, with resistors and capacitors high and low respectively.
+
+3 Results
+=========
+
+The table below gives the schematic figures of the final chain from ``make
+headroom``, with the first chain's for comparison. Each must be 100 mV or more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - first chain (mV)
+     - final chain (mV)
+   * - IF1 input devices, two -20 dBm tones
+     - ss_cold
+     - 21
+     - 126
+   * - IF2 follower sinks
+     - ss, 1.62 V, 105 C
+     - 11 to 13
+     - 204
+   * - IF2 follower sinks
+     - ff, 1.62 V, 105 C
+     - 11 to 13
+     - 219
+
+The pair and tail margins that ``headroom_if2`` prints at the operating point are
+given below for the final chain (mV), from ``signoff sim build/headroom.toml
+headroom_if2 --schematic --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_low -j 1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - if2_pre pair
+     - if2_pre tail
+     - if2_amp pair
+     - if2_amp tail
+   * - tt
+     - 638
+     - 214
+     - 815
+     - 319
+   * - ss_cold
+     - 752
+     - 176
+     - 882
+     - 252
+   * - ff_hot
+     - 412
+     - 264
+     - 657
+     - 406
+   * - ss, 1.62 V, 105 C
+     - 260
+     - 224
+     - 471
+     - 347
+   * - ff, 1.62 V, 105 C
+     - 153
+     - 236
+     - 381
+     - 373
+
+The IF1 figure for the first chain comes from the same bench on the chain with the
+6.1 kohm foot resistor and the pre-amplifier already in place. The first chain's
+follower figures are those recorded before this work and were not rerun.
