@@ -1,8 +1,9 @@
 * ==============================================================================
 *  ppf_if2.spice  --  IF2 polyphase filter, stages 2 to 5
 * ==============================================================================
-* Stage 1 (19.5 MHz, 500 ohm) sits in mixer_core. Resistance rises toward the
-* output and the poles fall, so the highest pole meets the mixer first.
+* Stage 1 (19.5 MHz, 500 ohm) sits in mixer_core, and if2_pre drives stage 2
+* from its 1.8 kohm loads. Resistance rises toward the output and the poles
+* fall, so the highest pole comes first.
 
 .subckt ppf_if2 ip qp in qn oip oqp oin oqn vss
 

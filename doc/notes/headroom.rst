@@ -1,6 +1,6 @@
-=====================================
+======================================
 Headroom of the IF1 and IF2 amplifiers
-=====================================
+======================================
 
 1 Design
 ========
@@ -13,17 +13,19 @@ carries 14.5 pF of MIM decoupling inside ``bias_gm``.
 ``ncas`` is a diode-connected copy of the IF1 cascode on a res_high_po foot
 resistor, so the IF1 input devices sit at a drain voltage close to the foot
 voltage. The foot resistor went from 6.1 kohm to 9.1 kohm, which moved the foot
-from 0.22 V to 0.33 V at ss_cold. With the foot raised, ``ncas`` rippled 0.15 mV
-peak to peak at -30 dBm per tone in chain_tone at every corner (0.7 mV while the
-IF2 gate resistors still shared the line, 4 mV in the first chain without
-decoupling). That also raised ``ncas`` by 0.17 V at tt, and
+from 0.22 V to 0.33 V at ss_cold. That also raised ``ncas`` by 0.17 V at tt, and
 with the IF2 gate resistors still on ``ncas`` the if2_pre input pair kept only
 36 mV of Vds - Vdsat at ff, 1.62 V, 105 C. The IF2 cells therefore got their own
 line, ``ngate``, from a 15 uA branch with a diode at the density of the ``ncas``
 diode on a 25 kohm foot, which sits 0.1 V under ``ncas``.
 
-The IF2 output followers were rebuilt with the IF2 amplifier: 0.14 mA followers
-and 2 kohm drain loads leave far more room for the current sinks than the first
+With its decoupling and with the IF2 gate resistors moved to ``ngate``, ``ncas``
+rippled 0.15 mV peak to peak at -30 dBm per tone in chain_tone at tt, ss_cold and
+ff_hot. It read 0.6 to 0.8 mV while the IF2 gate resistors still shared the line,
+and 4 mV was recorded for the first chain without decoupling.
+
+The IF2 output followers were rebuilt with the IF2 amplifier. Their 0.14 mA and
+the 2 kohm drain loads leave far more room for the current sinks than the first
 chain's 0.26 mA followers under 1.33 kohm loads.
 
 2 Benches

@@ -1,6 +1,6 @@
-==========================
+===========================
 Two-tone intercept by block
-==========================
+===========================
 
 1 Method
 ========

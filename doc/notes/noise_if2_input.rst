@@ -1,6 +1,6 @@
-=================================
+================================
 Noise of the IF2 amplifier input
-=================================
+================================
 
 1 Circuit
 =========

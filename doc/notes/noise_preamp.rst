@@ -1,6 +1,6 @@
-========================================
+=========================================
 Noise with the IF2 pre-amplifier inserted
-========================================
+=========================================
 
 1 Circuit
 =========

@@ -1,6 +1,6 @@
-======================================
+========================================
 Image rejection at ff_hot and the solver
-======================================
+========================================
 
 1 Failure
 =========
