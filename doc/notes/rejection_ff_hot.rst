@@ -108,3 +108,32 @@ the schematic are given below (dBc).
 
 Moving it behind stage 2 would cost 1 to 2 nV/rtHz of stage 2 noise against a
 noise margin of about 1 nV/rtHz at ss, 1.62 V and 105 C, so it was not tried.
+
+5 Mismatch
+==========
+
+chain_tone with the eight fixed mismatch seeds of ir_mc (``signoff sim
+signoff/wurquadmix.toml chain_tone --corner CORNER``) gave the figures below on the
+schematic. The mixer core is still a schematic in these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - least ir_db
+     - greatest ir_db
+   * - tt
+     - 57.4
+     - 99.5
+   * - ss_cold
+     - 58.7
+     - 73.6
+   * - ff_hot
+     - 55.9
+     - 71.0
+
+In the least seed at tt the image in the passing sequence read -67.2 dBc at the
+mixer outputs and -55.5 dBc at the filter output, and at ff_hot -72.2 and
+-57.3 dBc. The spread is therefore set behind the mixer, by the I/Q gain match of
+the two pre-amplifiers and of stages 2 to 5, and it stays 15 dB or more above the
+specification's 40 dB.
