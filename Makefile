@@ -98,7 +98,7 @@ SAMPLES         ?= 100
 comma := ,
 space := $(subst ,, )
 
-.PHONY: restart crossings mc100
+.PHONY: restart crossings mc100 headroom
 
 $(RECORDS_CONFIG): signoff/wurquadmix.toml benches/records.toml
 	@mkdir -p $(@D)
@@ -107,10 +107,10 @@ $(RECORDS_CONFIG): signoff/wurquadmix.toml benches/records.toml
 	  cat benches/records.toml; } > $@
 	signoff validate $@ || { rm -f $@; exit 1; }
 
-restart: setup netlists $(RECORDS_CONFIG)
+restart: setup netlists layout $(RECORDS_CONFIG)
 	signoff sim $(RECORDS_CONFIG) lo_restart --corner $(RESTART_CORNERS) -j 2 --out build/restart
 
-crossings: setup netlists $(RECORDS_CONFIG)
+crossings: setup netlists layout $(RECORDS_CONFIG)
 	rm -rf build/crossings build/crossings.md
 	@mkdir -p build/crossings
 	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do echo $$corner $$bench; done; done | \
@@ -122,7 +122,7 @@ crossings: setup netlists $(RECORDS_CONFIG)
 	  --corners $(subst $(space),$(comma),$(strip $(CROSS_CORNERS))) \
 	  --benches $(subst $(space),$(comma),$(strip $(CROSS_BENCHES))) --out build/crossings.md
 
-mc100: setup netlists
+mc100: setup netlists layout
 	rm -rf build/mc100
 	@mkdir -p build/mc100
 	for corner in $(MC_CORNERS); do \
@@ -131,3 +131,9 @@ mc100: setup netlists
 	  grep '^row ' build/mc100/$$corner.log; done; true
 	$(PYTHON) -m model.records mismatch --samples $(SAMPLES) $(addprefix build/mc100/,$(MC_CORNERS)) \
 	  --out build/mc100.md
+
+# Vds - Vdsat needs the schematic's device names, hence --schematic.
+headroom: setup netlists layout $(RECORDS_CONFIG)
+	signoff sim $(RECORDS_CONFIG) headroom_if1 --schematic --corner ss_cold --out build/headroom/if1
+	signoff sim $(RECORDS_CONFIG) headroom_if2 --schematic --corner ss_1v62_105c_high,ff_1v62_105c_low \
+	  -j 1 --out build/headroom/if2
