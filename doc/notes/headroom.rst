@@ -36,15 +36,15 @@ the least Vds - Vdsat of the IF1 input devices over 1 us. ``benches/headroom_if2
 takes the operating point and prints the least Vds - Vdsat of the IF2 follower
 sinks (in ``if2_amp`` and ``if2_term``), and the margins of the if2_pre and if2_amp
 input pairs and tails. The figures need the device probes, so the benches run with
-``--schematic``. No locked row reads them, so ``make headroom`` writes
-``build/headroom.toml`` from ``signoff/wurquadmix.toml`` with the two benches and
-the hot 1.62 V corners added, and runs::
+``--schematic``. No locked row reads them, so they are listed in
+``benches/records.toml`` with the crossed corners, and ``make headroom`` runs them
+from the records' scratch configuration ``build/crossings.toml``::
 
     make headroom
 
-which calls ``signoff sim build/headroom.toml headroom_if1 --schematic --corner
-ss_cold`` and ``signoff sim build/headroom.toml headroom_if2 --schematic --corner
-ss_hot_low,ff_hot_low -j 1``. The corners ss_hot_low and ff_hot_low are ss and ff at
+which calls ``signoff sim build/crossings.toml headroom_if1 --schematic --corner
+ss_cold`` and ``signoff sim build/crossings.toml headroom_if2 --schematic --corner
+ss_1v62_105c_high,ff_1v62_105c_low -j 1``. These two corners are ss and ff at
 1.62 V and 105 C, with resistors and capacitors high and low respectively.
 
 3 Results
@@ -74,8 +74,8 @@ headroom``, with the first chain's for comparison. Each must be 100 mV or more.
      - 219
 
 The pair and tail margins that ``headroom_if2`` prints at the operating point are
-given below for the final chain (mV), from ``signoff sim build/headroom.toml
-headroom_if2 --schematic --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_low -j 1``.
+given below for the final chain (mV), from ``signoff sim build/crossings.toml
+headroom_if2 --schematic --corner tt,ss_cold,ff_hot,ss_1v62_105c_high,ff_1v62_105c_low -j 1``.
 
 .. list-table::
    :header-rows: 1
