@@ -86,6 +86,7 @@ review: setup netlists layout
 # CI runs every signoff/*.toml, so the extra corners and the restart bench live in
 # a scratch configuration under build/. signoff sim exits 1 when a row is missed,
 # which is a result here, so each record checks its runs through its table reader.
+# SIM_FLAGS=--schematic runs a record on the schematic mixer core.
 
 RECORDS_CONFIG  := build/crossings.toml
 RECORD_JOBS     ?= 6
@@ -94,6 +95,7 @@ CROSS_CORNERS   ?= $(shell awk '/^\[/ { corner = ($$0 == "[[corner]]") } corner 
 CROSS_BENCHES   ?= if1_gain bias_startup chain_tone chain_noise
 MC_CORNERS      ?= tt ff_hot
 SAMPLES         ?= 100
+SIM_FLAGS       ?=
 
 comma := ,
 space := $(subst ,, )
@@ -108,14 +110,14 @@ $(RECORDS_CONFIG): signoff/wurquadmix.toml benches/records.toml
 	signoff validate $@ || { rm -f $@; exit 1; }
 
 restart: setup netlists layout $(RECORDS_CONFIG)
-	signoff sim $(RECORDS_CONFIG) lo_restart --corner $(RESTART_CORNERS) -j 2 --out build/restart
+	signoff sim $(RECORDS_CONFIG) lo_restart --corner $(RESTART_CORNERS) -j 2 $(SIM_FLAGS) --out build/restart
 
 crossings: setup netlists layout $(RECORDS_CONFIG)
 	rm -rf build/crossings build/crossings.md
 	@mkdir -p build/crossings
 	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do echo $$corner $$bench; done; done | \
 	  xargs -P $(RECORD_JOBS) -L 1 sh -c 'mkdir -p build/crossings/$$0 && \
-	    signoff sim $(RECORDS_CONFIG) $$1 --corner $$0 --samples 0 -j 1 \
+	    signoff sim $(RECORDS_CONFIG) $$1 --corner $$0 --samples 0 -j 1 $(SIM_FLAGS) \
 	    --out build/crossings/$$0/$$1 > build/crossings/$$0/$$1.log 2>&1 || true'
 	@cat build/crossings/*/*.log | grep '^row ' || true
 	$(PYTHON) -m model.records crossings build/crossings --definitions benches/records.toml \
@@ -126,7 +128,7 @@ mc100: setup netlists layout
 	rm -rf build/mc100
 	@mkdir -p build/mc100
 	for corner in $(MC_CORNERS); do \
-	  signoff sim signoff/wurquadmix.toml chain_tone --corner $$corner --samples $(SAMPLES) \
+	  signoff sim signoff/wurquadmix.toml chain_tone --corner $$corner --samples $(SAMPLES) $(SIM_FLAGS) \
 	    -j $(RECORD_JOBS) --out build/mc100/$$corner > build/mc100/$$corner.log 2>&1; \
 	  grep '^row ' build/mc100/$$corner.log; done; true
 	$(PYTHON) -m model.records mismatch --samples $(SAMPLES) $(addprefix build/mc100/,$(MC_CORNERS)) \

@@ -210,6 +210,7 @@ def chain_tone(folder):
             ("gain_db",        gain_db(vout_wanted, vin_wanted)),
             ("wanted_gain_db", gain_db(vout_wanted, vin_wanted)),
             ("image_gain_db",  gain_db(vout_image, vin_image)),
+            ("pre_in_gain_db", gain_db(tone(data, "mix_i", WANTED_OUT_HZ), vin_wanted)),
             ("idd_ma",         idd_ma),
             ("q_lag_deg",      q_lag),
             ("gcm_drift_mv",   drift_mv["gcm"]),

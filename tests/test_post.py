@@ -24,7 +24,7 @@ STOP_S  = 3e-6
 TIME    = np.arange(int(round(STOP_S / STEP_S)) + 1) * STEP_S
 
 CHAIN_TONE_FIGURES  = ["ir_db", "gain_db", "wanted_gain_db", "image_gain_db",
-                       "idd_ma", "q_lag_deg", "gcm_drift_mv", "pre_i_gcm_drift_mv",
+                       "pre_in_gain_db", "idd_ma", "q_lag_deg", "gcm_drift_mv", "pre_i_gcm_drift_mv",
                        "pre_q_gcm_drift_mv", "ncas_ripple_mv", "mix_image_dbc", "filter_image_dbc"]
 CHAIN_2TONE_FIGURES = ["pin_dbm", "iip3_dbm", "im3_low_dbc", "im3_high_dbc", "if1_iip3_dbm",
                        "mix_iip3_dbm", "pre_iip3_dbm"]
@@ -208,6 +208,9 @@ def test_chain_tone_known_figures(capsys, tone_run):
     assert figures["gain_db"]        == pytest.approx(20 * math.log10(2.0), abs=0.01)
     assert figures["wanted_gain_db"] == figures["gain_db"]
     assert figures["image_gain_db"]  == pytest.approx(20 * math.log10(2.0) - 55.0, abs=0.01)
+    # I at the mixer outputs: 0.1 V passing at 0.7 rad plus 2 mV rejected, over 10 mV in
+    assert figures["pre_in_gain_db"] == pytest.approx(
+        20 * math.log10(abs(0.1 * cmath.exp(0.7j) + 0.002) / 0.01), abs=0.01)
     assert figures["idd_ma"]         == pytest.approx(4.5, abs=1e-3)
     assert figures["q_lag_deg"]      == pytest.approx(90.0, abs=0.01)
     assert figures["gcm_drift_mv"]   == pytest.approx(1.8, abs=1e-3)
