@@ -103,17 +103,17 @@ def read_lines(path):
     return lines
 
 
-def to_number(text, path, number):
+def to_number(text, path, number, finite=True):
     try:
         value = float(text)
     except ValueError:
         raise MeasureError(f"{path}:{number}: {text!r} is not a number") from None
-    if not math.isfinite(value):
+    if finite and not math.isfinite(value):
         raise MeasureError(f"{path}:{number}: {text!r} is not finite")
     return value
 
 
-def read_printout(path):
+def read_printout(path, finite=True):
     """The lines 'name = value' that ngspice's 'print all > FILE' writes."""
     values = {}
     for number, line in enumerate(read_lines(path), start=1):
@@ -123,8 +123,13 @@ def read_printout(path):
         name = match.group(1).lower()
         if name in values:
             raise MeasureError(f"{path}:{number}: {name!r} given twice")
-        values[name] = to_number(match.group(2), path, number)
+        values[name] = to_number(match.group(2), path, number, finite)
     return values
+
+
+def is_part(name, devices):
+    return any(name.startswith(device) and name[len(device)] in "._"
+               for device in devices if device != name)
 
 
 def device_noise(values):
@@ -132,9 +137,7 @@ def device_noise(values):
     a MOSFET onoise.m.x1.m1, and a part of either (thermal, 1overf, id, ...)
     adds '_part' or '.part' to its device's name, so parts are left out."""
     names = [name for name in values if re.match(r"onoise[._]", name) and name != NOISE_TOTAL]
-    return {name: values[name] for name in names
-            if not any(name.startswith(other) and name[len(other)] in "._"
-                       for other in names if other != name)}
+    return {name: values[name] for name in names if not is_part(name, names)}
 
 
 def block_of(name):
@@ -147,13 +150,20 @@ def block_of(name):
 
 def read_noise_state(path):
     """Total output noise of one static LO state and its power by block."""
-    values = read_printout(path)
+    values = read_printout(path, finite=False)
     if NOISE_TOTAL not in values:
         raise MeasureError(f"{path}: no {NOISE_TOTAL}")
     total = values[NOISE_TOTAL]
     devices = device_noise(values)
     if not devices:
         raise MeasureError(f"{path}: no noise of any device (was .noise run with a summary?)")
+
+    # At ff and -40 C the kit's nfet_01v8 gives nan for the drain-noise part of a
+    # fully-on LO driver device at Vds = 0, while its device total stays finite.
+    # Parts are never summed, so a part may be nan; every other value must be finite.
+    for name, value in values.items():
+        if not math.isfinite(value) and not is_part(name, devices):
+            raise MeasureError(f"{path}: {name} = {value} is not finite")
 
     # The device list must account for the whole total, or a name was misread.
     power = sum(value ** 2 for value in devices.values())

@@ -473,6 +473,33 @@ def test_chain_noise_refuses_bad_state(capsys, tmp_path, edit, message):
     assert_refused(capsys, "chain_noise", tmp_path, message)
 
 
+def test_chain_noise_takes_a_nan_part(capsys, tmp_path):
+    write_chain_noise(tmp_path)
+    code, out, err = run_post(capsys, "chain_noise", tmp_path)
+    assert code == 0, err
+    clean = parse_figures(out)
+
+    state = tmp_path / "noise_ip_qp"
+    part = "onoise.m.xdut.xif1.xm1.msky130_fd_pr__nfet_01v8.1overf = 0.000000e+00"
+    assert part in state.read_text()
+    state.write_text(state.read_text().replace(part, part.replace("0.000000e+00", "-nan")))
+    code, out, err = run_post(capsys, "chain_noise", tmp_path)
+    assert code == 0, err
+    assert parse_figures(out) == clean
+
+
+@pytest.mark.parametrize("name", ["onoise.m.xdut.xif1.xm1.msky130_fd_pr__nfet_01v8",
+                                  "onoise_spectrum", "inoise_spectrum"])
+def test_chain_noise_refuses_a_nan_total(capsys, tmp_path, name):
+    write_chain_noise(tmp_path)
+    state = tmp_path / "filter_qn_ip"
+    lines = [f"{name} = -nan" if line.startswith(f"{name} = ") else line
+             for line in state.read_text().splitlines()]
+    assert f"{name} = -nan" in lines
+    state.write_text("\n".join(lines) + "\n")
+    assert_refused(capsys, "chain_noise", tmp_path, "is not finite")
+
+
 @pytest.mark.parametrize("name", ["noise_qn_ip", "filter_in_qn"])
 def test_chain_noise_refuses_missing_state(capsys, tmp_path, name):
     write_chain_noise(tmp_path)
