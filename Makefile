@@ -129,8 +129,8 @@ mc100: setup netlists layout
 	@mkdir -p build/mc100
 	for corner in $(MC_CORNERS); do \
 	  signoff sim signoff/wurquadmix.toml chain_tone --corner $$corner --samples $(SAMPLES) $(SIM_FLAGS) \
-	    -j $(RECORD_JOBS) --out build/mc100/$$corner > build/mc100/$$corner.log 2>&1; \
-	  grep '^row ' build/mc100/$$corner.log; done; true
+	    -j $(RECORD_JOBS) --out build/mc100/$$corner > build/mc100/$$corner.log 2>&1 & \
+	done; wait; grep -h '^row ' build/mc100/*.log; true
 	$(PYTHON) -m model.records mismatch --samples $(SAMPLES) $(addprefix build/mc100/,$(MC_CORNERS)) \
 	  --out build/mc100.md
 
