@@ -223,8 +223,8 @@ T {14.5 pF, the same for the mirror gates} 2010 128 0 0 0.3 0.3 {}
 T {---- IF2 gate bias --------------------------------------------} 2760 -920 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 -780 0 0 {name=M10
 L=1
-W=30
-nf=3
+W=180
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -239,11 +239,12 @@ C {devices/lab_pin.sym} 2920 -810 0 1 {name=l47 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 2920 -750 0 1 {name=l48 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 2920 -780 0 1 {name=l49 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 2880 -780 0 0 {name=l50 sig_type=std_logic lab=pgate}
-T {0.3 x M5, 15 uA} 3050 -792 0 0 0.3 0.3 {}
+T {1.8 x M5, 90 uA, so the line takes
+the if2_pre coupling charge of an LO restart} 3050 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 -580 0 0 {name=M11
 L=0.5
-W=5
-nf=1
+W=30
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -264,11 +265,11 @@ W=0.69
 L=51.96
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=6}
 C {devices/lab_pin.sym} 2920 -430 0 0 {name=l55 sig_type=std_logic lab=gatefoot}
 C {devices/lab_pin.sym} 2920 -370 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2900 -400 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {25 kohm sets the IF2 gates 0.1 V under ncas,
+T {6 x 25 kohm sets the IF2 gates 0.1 V under ncas,
 so the if2_pre pair and tail both keep
 150 mV or more out of triode at every corner} 3030 -412 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -60 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
