@@ -12,7 +12,7 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 CORNER     ?= tt
 
-.PHONY: all setup netlists layout picture main test pytest signoff review clean
+.PHONY: all setup netlists layout extract picture main test pytest signoff review clean
 
 all: main
 
@@ -51,13 +51,30 @@ build/layout/mixer_core.gds: layout/mixer_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/mixer_core_layout.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@ (see build/mixer_core_layout.log)"; exit 1; }
 
+# ---- extracted mixer_core, parallel fingers merged -----------------------------
+# Magic runs through signoff extract, which gives the internal nets their schematic
+# names (lo_restart sets xdut.xmix.mixer_ip). The scratch configuration leaves out
+# the extracted key, because signoff extract would otherwise hand back this netlist.
+
+EXTRACT_DIR := build/extracted_own
+EXTRACTED   := $(EXTRACT_DIR)/mixer_core.spice
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): build/layout/mixer_core.gds build/xschem/mixer_core.spice signoff/mixer_core.toml model/fingers.py
+	rm -rf $(@D)
+	@mkdir -p $(@D)
+	grep -v '^extracted[ \t]*=' signoff/mixer_core.toml > $(@D)/magic.toml
+	signoff extract $(@D)/magic.toml mixer_core -j 1 --out $(@D)/signoff --to $(@D)/magic
+	$(PYTHON) -m model.fingers $(@D)/magic/mixer_core.spice --out $@
+
 # The PNG in doc/ is generated from the GDS and committed with this rule.
 picture: layout
 	klayout -zz -rd gds=build/layout/mixer_core.gds -rd png=doc/mixer_core_layout.png -r layout/picture.py
 
 # ---- main job: the chain at one corner -----------------------------------------
 
-main: setup netlists layout
+main: setup netlists layout extract
 	signoff sim signoff/wurquadmix.toml chain_tone --corner $(CORNER)
 
 # ---- tests and sign-off --------------------------------------------------------
@@ -67,7 +84,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists layout
+signoff: setup netlists layout extract
 	@status=0; for config in $(CONFIGS); do \
 	  echo "==== signoff run $$config"; \
 	  signoff run $$config || status=1; done; \
@@ -78,7 +95,7 @@ clean:
 
 # ---- review runs: LO start state and swapped LO_Q at tt ------------------------
 
-review: setup netlists layout
+review: setup netlists layout extract
 	signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 --at start=1
 	signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 --at qdeg=271
 
@@ -107,10 +124,10 @@ $(RECORDS_CONFIG): signoff/wurquadmix.toml benches/records.toml
 	  cat benches/records.toml; } > $@
 	signoff validate $@ || { rm -f $@; exit 1; }
 
-restart: setup netlists layout $(RECORDS_CONFIG)
+restart: setup netlists layout extract $(RECORDS_CONFIG)
 	signoff sim $(RECORDS_CONFIG) lo_restart --corner $(RESTART_CORNERS) -j 2 --out build/restart
 
-crossings: setup netlists layout $(RECORDS_CONFIG)
+crossings: setup netlists layout extract $(RECORDS_CONFIG)
 	rm -rf build/crossings build/crossings.md
 	@mkdir -p build/crossings
 	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do echo $$corner $$bench; done; done | \
@@ -122,7 +139,7 @@ crossings: setup netlists layout $(RECORDS_CONFIG)
 	  --corners $(subst $(space),$(comma),$(strip $(CROSS_CORNERS))) \
 	  --benches $(subst $(space),$(comma),$(strip $(CROSS_BENCHES))) --out build/crossings.md
 
-mc100: setup netlists layout
+mc100: setup netlists layout extract
 	rm -rf build/mc100
 	@mkdir -p build/mc100
 	for corner in $(MC_CORNERS); do \
@@ -133,7 +150,7 @@ mc100: setup netlists layout
 	  --out build/mc100.md
 
 # Vds - Vdsat needs the schematic's device names, hence --schematic.
-headroom: setup netlists layout $(RECORDS_CONFIG)
+headroom: setup netlists layout extract $(RECORDS_CONFIG)
 	signoff sim $(RECORDS_CONFIG) headroom_if1 --schematic --corner ss_cold --out build/headroom/if1
 	signoff sim $(RECORDS_CONFIG) headroom_if2 --schematic --corner ss_1v62_105c_high,ff_1v62_105c_low \
 	  -j 1 --out build/headroom/if2
