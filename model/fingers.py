@@ -39,7 +39,7 @@ class Device:
 
     def line(self):
         drain, source = self.first.drain, self.first.source
-        totals = dict.fromkeys(("ad", "pd", "as", "ps", "w"), 0.0)
+        totals = dict.fromkeys(("ad", "pd", "as", "ps"), 0.0)
         for finger in self.fingers:
             flipped = finger.drain != drain
             drain_side = ("as", "ps") if flipped else ("ad", "pd")
@@ -48,11 +48,15 @@ class Device:
             totals["pd"] += finger.sizes[drain_side[1]]
             totals["as"] += finger.sizes[source_side[0]]
             totals["ps"] += finger.sizes[source_side[1]]
-            totals["w"] += finger.sizes["w"]
+        # Written as one finger with m copies, because W and nf of the whole do not
+        # simulate as the separate fingers in the kit's model (0.2 dB less gain in
+        # mixer_core_gain). mult keeps the mismatch sigma of the summed area.
+        count = len(self.fingers)
         first = self.first
-        values = " ".join(f"{key}={number(totals[key])}" for key in ("ad", "pd", "as", "ps", "w"))
+        values = " ".join(f"{key}={number(totals[key] / count)}" for key in ("ad", "pd", "as", "ps"))
         return (f"{first.name} {drain} {first.gate} {source} {first.bulk} {first.model} "
-                f"{values} l={number(first.sizes['l'])} nf={len(self.fingers)}")
+                f"{values} w={number(first.sizes['w'])} l={number(first.sizes['l'])} "
+                f"mult={count} m={count}")
 
 
 def number(value):

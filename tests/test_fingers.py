@@ -33,8 +33,27 @@ def test_flipped_fingers_merge_with_summed_sizes():
 
     # X1 is flipped, so its source area goes to the drain of the merged device
     assert devices(merged) == [
-        f"X0 a g b vss {NFET} ad=3.6 pd=23.5 as=4.7 ps=31.3 w=22.5 l=0.15 nf=3"]
+        f"X0 a g b vss {NFET} ad=1.2 pd=7.833333333 as=1.566666667 ps=10.43333333 "
+        "w=7.5 l=0.15 mult=3 m=3"]
     assert counts == {"fingers": 3, "devices": 1, "dummies": 0}
+
+
+def test_copies_add_up_to_the_fingers():
+    text = netlist(
+        f"X0 a g b vss {NFET} ad=1.2375 pd=7.83 as=2.325 ps=15.62 w=7.5 l=0.15",
+        *(f"X{index} b g a vss {NFET} ad=1.2375 pd=7.83 as=1.2375 ps=7.83 w=7.5 l=0.15"
+          for index in range(1, 20)))
+    merged, _ = fingers.merge(text)
+
+    (line,) = devices(merged)
+    sizes = dict(token.split("=") for token in line.split()[6:])
+    copies = int(sizes["m"])
+    assert copies == int(sizes["mult"]) == 20
+    assert copies * float(sizes["w"]) == pytest.approx(150)
+    assert copies * float(sizes["ad"]) == pytest.approx(1.2375 + 19 * 1.2375)
+    assert copies * float(sizes["as"]) == pytest.approx(2.325 + 19 * 1.2375)
+    assert copies * float(sizes["pd"]) == pytest.approx(7.83 + 19 * 7.83)
+    assert copies * float(sizes["ps"]) == pytest.approx(15.62 + 19 * 7.83)
 
 
 def test_merged_line_takes_place_of_first_finger():
@@ -47,7 +66,7 @@ def test_merged_line_takes_place_of_first_finger():
 
     assert merged.splitlines()[2:5] == [
         "Cw0 a vss 1.5e-15",
-        f"X0 a g b vss {NFET} ad=2 pd=4 as=6 ps=8 w=15 l=0.15 nf=2",
+        f"X0 a g b vss {NFET} ad=1 pd=2 as=3 ps=4 w=7.5 l=0.15 mult=2 m=2",
         "Cw1 b vss 2.5e-15"]
 
 
@@ -58,8 +77,8 @@ def test_different_lengths_stay_apart():
     merged, counts = fingers.merge(text)
 
     assert devices(merged) == [
-        f"X0 a g b vss {NFET} ad=1 pd=2 as=3 ps=4 w=7.5 l=0.15 nf=1",
-        f"X1 a g b vss {NFET} ad=1 pd=2 as=3 ps=4 w=7.5 l=0.3 nf=1"]
+        f"X0 a g b vss {NFET} ad=1 pd=2 as=3 ps=4 w=7.5 l=0.15 mult=1 m=1",
+        f"X1 a g b vss {NFET} ad=1 pd=2 as=3 ps=4 w=7.5 l=0.3 mult=1 m=1"]
     assert counts["devices"] == 2
 
 
@@ -74,7 +93,7 @@ def test_other_gate_bulk_width_or_model_stay_apart():
     merged, counts = fingers.merge(text)
 
     assert counts == {"fingers": 6, "devices": 6, "dummies": 0}
-    assert all(line.endswith(" nf=1") for line in devices(merged))
+    assert all(line.endswith(" mult=1 m=1") for line in devices(merged))
 
 
 def test_dummy_on_one_net_is_dropped():
@@ -84,7 +103,7 @@ def test_dummy_on_one_net_is_dropped():
     merged, counts = fingers.merge(text)
 
     assert "X0" not in merged
-    assert devices(merged) == [f"X1 a g b vss {NFET} ad=1 pd=2 as=3 ps=4 w=7.5 l=0.15 nf=1"]
+    assert devices(merged) == [f"X1 a g b vss {NFET} ad=1 pd=2 as=3 ps=4 w=7.5 l=0.15 mult=1 m=1"]
     assert counts["dummies"] == 1
 
 
@@ -93,7 +112,7 @@ def test_device_with_three_terminals_on_one_net_is_kept():
     merged, counts = fingers.merge(text)
 
     assert counts == {"fingers": 1, "devices": 1, "dummies": 0}
-    assert devices(merged) == [f"X0 vss g vss vss {NFET} ad=1 pd=2 as=3 ps=4 w=7.5 l=0.15 nf=1"]
+    assert devices(merged) == [f"X0 vss g vss vss {NFET} ad=1 pd=2 as=3 ps=4 w=7.5 l=0.15 mult=1 m=1"]
 
 
 def test_passives_and_header_pass_unchanged():
@@ -182,6 +201,6 @@ def test_command_line_writes_merged_netlist(tmp_path, capsys):
     assert lines[0] == "* cell, extracted by Magic"
     assert lines[1].startswith("* parallel fingers merged")
     assert lines[2] == ".subckt cell a b g s vss"
-    assert lines[3] == f"X0 a g b vss {NFET} ad=2 pd=4 as=6 ps=8 w=15 l=0.15 nf=2"
+    assert lines[3] == f"X0 a g b vss {NFET} ad=1 pd=2 as=3 ps=4 w=7.5 l=0.15 mult=2 m=2"
     assert lines[4] == ".ends"
     assert "3 fingers -> 1 devices, 1 dummies dropped" in capsys.readouterr().out
