@@ -202,10 +202,134 @@ falls by 0.43 dB, mainly through the 2.3 pF of wiring on each mixer node, and th
 LO drivers draw 0.15 mA more into the wiring of the gates. The run took 503 s of
 wall time on one core.
 
-6 Design failures
+6 Simulated netlist
+===================
+
+Magic extracts every gate finger as a transistor of its own, so the extracted core
+holds 340 nfet_01v8 instances: 20 fingers of W 7.5 um for each of the 16 switches
+and 20 dummy fingers. Simulated as they are, they make a chain_tone run six to
+seven times slower than on the schematic. The benches therefore simulate
+build/extracted_own/mixer_core.spice, which ``make extract`` writes and which both
+sign-off configurations name in their ``extracted`` key. Every target that runs
+signoff builds it first.
+
+``make extract`` runs ``signoff extract`` on the GDS (capacitance only) through a
+scratch configuration without the ``extracted`` key, and model/fingers.py then
+merges the fingers. Magic is run through signoff because signoff names the internal
+nets as the schematic does, and benches/lo_restart.sp sets initial conditions on
+them (xdut.xmix.mixer_ip). Fingers with the same model, gate, bulk, L, finger width
+and drain and source nets (in either order) become one instance. Instances with
+every terminal on one net, which are the dummies, are left out. Every capacitor
+and resistor line and the port order stay as extracted, and signoff's pex check
+confirms that the result matches the schematic.
+
+A merged switch is written as one 7.5 um finger with ``m=20``, so ngspice evaluates
+it once. Its AD, AS, PD and PS are the sums over its fingers divided by 20, taken
+per net because half of the fingers are drawn flipped, so the junction areas and
+gate area are those of the layout. ``mult=20`` makes the kit's mismatch term use
+the area of the whole switch. The 20 copies share one draw, which has the spread
+of the average of 20 separate fingers.
+
+The first version wrote each switch as the schematic does, with W 150 um and nf 20.
+The kit's model does not simulate that form as 20 separate fingers, and it read
+0.22 dB less gain than they do in mixer_core_gain. The form with m agrees with the
+separate fingers within 0.02 dB.
+
+The figures below compare the four netlists at tt, all on the present layout and
+schematics. Each comes from one run of
+``signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 -j 1`` or
+``signoff sim signoff/mixer_core.toml mixer_core_gain --corner tt -j 1``. The
+schematic column adds ``--schematic``. The separate fingers are signoff's own
+extraction, simulated through a copy of the configuration without the
+``extracted`` key, and the nf 20 column is the first version of
+model/fingers.py. CPU time is the user time that /usr/bin/time reported for the
+whole command, taken while the other cores were busy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Separate fingers
+     - W 150, nf 20
+     - Merged, m 20
+   * - chain_tone ir_db (dB)
+     - 75.03
+     - 72.01
+     - 72.18
+     - 73.13
+   * - chain_tone gain_db (dB)
+     - 9.675
+     - 9.070
+     - 9.063
+     - 9.070
+   * - chain_tone idd_ma (mA)
+     - 10.946
+     - 11.095
+     - 11.095
+     - 11.095
+   * - chain_tone CPU time (s)
+     - 114
+     - 737
+     - 177
+     - 163
+   * - mixer_core_gain gain_db (dB)
+     - -11.851
+     - -13.249
+     - -13.472
+     - -13.262
+   * - mixer_core_gain spread_db (dB)
+     - 0.0013
+     - 0.0139
+     - 0.0052
+     - 0.0047
+   * - mixer_core_gain CPU time (s)
+     - 6
+     - 120
+     - 16
+     - 16
+
+The merged netlist runs chain_tone 4.5 times and mixer_core_gain 7.5 times faster
+than the separate fingers, and chain_tone takes 1.4 times the schematic's CPU time.
+Gain and supply current agree with the separate fingers within 0.02 dB and 0.001 mA.
+Image rejection near 73 dB lies on the chain's numerical floor (section 5) and
+moves by up to 1.1 dB between these netlists. The spread of the four core outputs
+changes by up to 0.009 dB between the forms, lower at tt and higher at ff_hot,
+which the merging does not explain. It stays below 0.015 dB in every form, a tenth
+of its limit.
+
+The same bench at the other two corners (``--corner ss_cold`` and ``--corner
+ff_hot``, and the gain_spread row of the sign-off run below for the merged
+netlist) gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, separate fingers (dB)
+     - Gain, merged (dB)
+     - Spread, separate fingers (dB)
+     - Spread, merged (dB)
+   * - ss_cold
+     - -11.922
+     - -11.922
+     - 0.0040
+     - 0.0040
+   * - ff_hot
+     - -14.659
+     - -14.660
+     - 0.0037
+     - 0.0091
+
+``signoff run signoff/mixer_core.toml`` on the merged netlist ended SIGNOFF PASS
+(DRC, LVS, pex, the gain_spread row at all three corners and the planted fault) in
+44 s of wall time and 80 s of CPU time. The merged netlist was not run in the
+mismatch samples of ir_mc against the separate fingers.
+
+7 Design failures
 =================
 
-6.1 Via enclosure
+7.1 Via enclosure
 -----------------
 
 The first build had 5,148 errors in Magic's full rules, all on via enclosure. Vias
@@ -215,14 +339,14 @@ met1 by 0.03 um in one direction, met3 over via2 by 0.025 um, met5 over via4 by
 0.12 um). Each via is now painted as a smaller contact inside metal pads on both
 layers.
 
-6.2 Gate strap notch
+7.2 Gate strap notch
 --------------------
 
 The via1 pad at the foot of each switch's gate strap was 0.06 um wider than the
 strap, which left a 0.03 um notch against the bottom gate bar and a met1 spacing
 error at every switch. The strap was widened to the pad's 0.46 um.
 
-6.3 Image rejection on the first extracted core
+7.3 Image rejection on the first extracted core
 -----------------------------------------------
 
 The first complete layout passed DRC and LVS, but
