@@ -15,7 +15,8 @@ the scratch configuration ``build/crossings.toml``, so no configuration under
 ``signoff/`` carries them.
 
 The targets are listed in the table below. RECORD_JOBS sets how many simulations
-run at once (6 by default).
+run at once (6 by default, and for mc100 at each corner). SIM_FLAGS is passed to
+every signoff sim of a record.
 
 .. list-table::
    :header-rows: 1
@@ -43,10 +44,13 @@ it and print the rows of every run. A run that gives no value fails the target,
 because the table readers in ``model/records.py`` refuse a missing run, corner,
 row or sample.
 
-Every figure in this document comes from a short test run of the targets on the
-schematic of the present chain, in which IF2 stage 1 drives stages 2 to 5 with no
-IF2 pre-amplifier. These runs check the targets. The records of the final design
-are still to be run.
+The records of the chain with the IF2 pre-amplifier were run on the schematic,
+with ``SIM_FLAGS=--schematic``, because a record holds tens to hundreds of chain
+runs. The crossed corners and the mismatch seeds were run at commit 023d8dc. The
+IF2 gate bias branch was then scaled by six at the same current density (commit
+9a6337b), which moved the operating point by 0.5 mV or less, and the LO restart was
+run after that change. The extracted mixer core is judged by the sign-off run
+(README section 2).
 
 2 LO restart
 ============
@@ -75,8 +79,9 @@ such a run would show no restart.
 2.2 Results
 -----------
 
-The table below gives the figures of ``make restart RESTART_CORNERS=tt`` (schematic,
-present chain, tt). The ss_1v62_105c_high run was not made.
+The table below gives the figures of ``make restart SIM_FLAGS=--schematic`` at
+commit 9a6337b, on the schematic. The gate common mode read is that of the I-phase
+if2_pre (``xdut.xpre_i.gate_p`` and ``gate_n``), which takes the restart step.
 
 .. list-table::
    :header-rows: 1
@@ -84,33 +89,47 @@ present chain, tt). The ss_1v62_105c_high run was not made.
    * - figure
      - meaning
      - tt
+     - ss, 1.62 V, 105 C
    * - settle_us
      - time for the 10 MHz output to come within 1 dB of its final amplitude (us)
      - 0.25
+     - 0.29
    * - level_peak_db
      - window level farthest from the final amplitude (dB)
-     - +0.45
+     - +0.28
+     - -1.26
    * - final_mv
      - final 10 MHz amplitude at if2_p - if2_n (mV peak)
-     - 45.1
+     - 85.8
+     - 71.2
    * - gcm_step_mv
-     - largest departure of the IF2 gate common mode from its final value (mV)
-     - +441
+     - largest departure of the if2_pre gate common mode from its final value (mV)
+     - +446
+     - +300
    * - gcm_settle_us
      - time for the 0.5 us mean of the gate common mode to stay within 10 mV of its final value (us)
-     - 1.66
+     - 2.60
+     - 2.85
    * - gcm_drift_mv
      - gate common-mode drift over the last 2 us (mV)
-     - 0.006
+     - -0.36
+     - -0.72
    * - mix_start_mv, mix_final_mv
      - stage-1 output ``m_ip`` at t = 0 and over the last 2 us (mV)
-     - 0, 570
+     - 0, 592
+     - 0, 400
 
-The output was within 1 dB from the first window on, so 0.25 us is the resolution
-of the method, not a measured delay. The IF2 amplifier gates rose by 0.44 V when the
-mixer side charged in about 50 ns, and the shared tail of the IF2 pair held the
-output to within +0.45 dB while that step decayed. In this chain the gate common mode
-read is that of if2_amp (``xdut.xif2.gate_p`` and ``gate_n``).
+The output comes within 1 dB of its final amplitude 0.25 us after the LO starts at
+tt, which is the resolution of the method, and 0.29 us at ss, 1.62 V, 105 C. The
+if2_pre gates step by 0.45 V when the mixer side charges, and the shared tail of
+the pair holds the output while the step decays.
+
+The coupling network of if2_pre has a time constant of 145 ns, but the common mode
+decays more slowly, because the charge of the eight coupling capacitors flows into
+the gate bias line ``ngate``. With the first 15 uA branch on that line the gate
+common mode was still 10 mV or more off its final value 6 us after the start, at
+both corners, and the post-processing refused the run. The branch now carries
+90 uA, and the gates come within 10 mV in 2.6 and 2.85 us.
 
 3 Crossed corners
 =================
@@ -176,48 +195,89 @@ static.
 3.2 Results
 -----------
 
-The table below gives ``make crossings CROSS_BENCHES="if1_gain bias_startup"``
-(schematic, present chain). Every value met its row.
+The table below gives ``make crossings SIM_FLAGS=--schematic RECORD_JOBS=5`` at
+commit 023d8dc, on the schematic. Noise is the static-switch estimate. Supply
+current is given for reference, because its row holds at tt only.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - if1_gain.gain_db (dB)
-     - bias_startup.iref_ratio
+     - if1_gain (dB)
+     - startup ratio
+     - ir_db (dB)
+     - gain_db (dB)
+     - idd_ma (mA)
+     - noise (nV/rtHz)
    * - ss_1v62_105c_high
-     - 7.96
+     - 9.08
      - 1.000
+     - 67.1
+     - 8.09
+     - 10.54
+     - 19.1
    * - ff_1v62_105c_low
-     - 8.17
+     - 8.95
      - 1.000
+     - 67.4
+     - 9.48
+     - 14.29
+     - 15.8
    * - ff_1v98_m40c_low
-     - 9.04
+     - 9.63
      - 1.000
+     - 66.8
+     - 10.99
+     - 11.56
+     - 11.3
    * - ss_1v62_m40c_low
-     - 8.08
+     - 8.79
      - 1.000
+     - 67.7
+     - 9.03
+     - 10.39
+     - 12.8
    * - ff_1v98_105c_high
-     - 8.92
+     - 9.91
      - 1.000
+     - 67.1
+     - 10.16
+     - 11.78
+     - 16.5
    * - sf_1v62_m40c_high
-     - 7.80
+     - 8.82
      - 1.000
+     - 64.9
+     - 6.97
+     - 7.59
+     - 15.4
    * - fs_1v62_m40c_high
-     - 7.91
+     - 8.93
      - 1.000
+     - 65.7
+     - 7.30
+     - 7.75
+     - 15.2
 
-``make crossings CROSS_BENCHES=chain_tone CROSS_CORNERS=ss_1v62_105c_high``
-(schematic, present chain) gave 67.2 dB of image rejection, 2.08 dB of gain and
-9.85 mA. Image rejection near 70 dB lies close to the simulator's numerical floor
-at the default tolerances, so it is good to a few dB only. chain_tone at the other
-six crossings and chain_noise at any crossing were not run.
+Every figure meets the limit of its row. The least margins are noise at ss,
+1.62 V, 105 C (19.1 against 20) and the IF1 gain at ff, 1.98 V, 105 C with the
+passives high (9.91 against 10).
+
+One case failed on the way. chain_noise at ff_1v98_m40c_low gave no figure, because
+the kit's nfet_01v8 model printed nan for the drain-noise part of the fully-on output
+devices of the LO drivers, whose device totals stayed finite, and the
+post-processing refused every non-finite value. It now takes a non-finite part of a
+device whose total is finite, and refuses any other (pytest cases
+``test_chain_noise_takes_a_nan_part`` and ``test_chain_noise_refuses_a_nan_total``).
+That chain_noise run was repeated after the change and read 11.3 nV/rtHz. The case
+is kept as the project's own row ``noise_ff_cold`` in ``signoff/wurquadmix.toml``:
+chain_noise at ff_hot taken to -40 C, which is this crossing.
 
 4 Mismatch
 ==========
 
-``make mc100`` runs chain_tone with 100 mismatch samples at tt and at ff_hot, one
-corner after the other, from the main configuration. The samples use signoff's fixed
+``make mc100`` runs chain_tone with 100 mismatch samples at tt and at ff_hot, both
+corners at once, from the main configuration. The samples use signoff's fixed
 seeds, so a rerun draws the same devices. ``python3 -m model.records mismatch``
 prints the count, least, mean and sigma of ir_db at each corner from the ir_mc
 values, and refuses a run with fewer or more samples than SAMPLES. Sigma is the
