@@ -67,7 +67,46 @@ supply in every testbench.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives the figures of the specification's rows as printed by
+`signoff run signoff/wurquadmix.toml` in a CI run of `.ci/run` on a clean clone at
+commit 69bbd23. Every chain bench simulated the extracted mixer core (capacitance
+only, parallel fingers merged, section 3) with the other blocks as schematics. The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors
+high) and ff_hot (ff, 1.98 V, 105 C, low).
+
+| row | figure | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|---|
+| ir_tt | image rejection, 10 MHz IF2 (dB) | >= 50 | 72.1 | | | extracted core | met |
+| ir_corners | image rejection (dB) | >= 40 | 72.1 | 64.5 | 70.3 | extracted core | met |
+| ir_mc | image rejection, least of 8 mismatch seeds (dB) | >= 40 | 59.8 | 57.5 | 58.7 | extracted core | met |
+| gain | IF1 pins to IF2 output, into 10 kohm and 2 pF (dB) | >= 0 | 9.07 | 6.56 | 11.03 | extracted core | met |
+| idd | supply current, LO drivers included (mA) | <= 12 | 11.17 | 7.92 | 16.23 | extracted core | met (row at tt) |
+| if1_gain | IF1 amplifier gain, loaded (dB) | 6 to 10 | 9.34 | 8.87 | 9.61 | extracted core | met |
+| noise | input-referred at 10 MHz, estimate (nV/rtHz) | <= 20 | 15.6 | 16.2 | 15.2 | extracted core | met |
+| noise_ff_cold | the same at ff, 1.98 V, -40 C, passives low | <= 20 | | | 12.1 | extracted core | met (own row) |
+| iip3 | two-tone IIP3, 187 and 189 MHz (dBm) | >= -10 | -5.64 | | | extracted core | met |
+| startup | reference current ratio after a supply ramp | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic (bias_gm alone) | met |
+| model_ir | model against transistors (dB) | <= 3 | | | | | model not built |
+| model_band | model, 5 to 15 MHz, stretch (dB) | >= 55 | | | | | model not built |
+
+The same run printed the figures below, which no row limits. The IIP3 shares are
+referred to the available power of the source and add as 1/P.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| level at the if2_pre inputs over the IF1 pins (dB) | -4.61 | -5.42 | -4.01 |
+| image in the passing sequence at the mixer outputs (dBc) | -86.1 | -95.7 | -71.4 |
+| the same at the IF2 filter output (dBc) | -81.8 | -87.0 | -70.3 |
+| drift of the if2_pre gate common mode over the window (mV) | 0.20 | 0.33 | 0.11 |
+| drift of the if2_amp gate common mode over the window (mV) | 0.15 | 0.18 | 0.11 |
+| ripple on ncas at -30 dBm per tone (mV peak to peak) | 0.15 | 0.15 | 0.14 |
+| noise of if2_amp, stages 2 to 5, if2_pre, mixer_core, if1_amp (nV/rtHz, input-referred) | 9.8, 8.4, 6.9, 3.8, 3.3 | 10.8, 8.8, 6.7, 3.6, 3.1 | 9.0, 8.1, 7.2, 4.1, 3.6 |
+| IIP3 share of if1_amp, if2_pre, stages 2 to 5 with if2_amp (dBm) | -1.24, +1.09, -1.69 | | |
+
+On the schematic mixer core the same benches read 75.0 dB, 9.68 dB, 10.95 mA and
+14.6 nV/rtHz at tt (chain_tone and chain_noise with `signoff sim --schematic`). The
+drawn core reads about 0.6 dB less gain and 1 nV/rtHz more noise. Its wiring adds
+2.33 pF to each mixer node (doc/notes/mixer_core_layout.rst).
 
 ### 2.1 Limits of the figures
 
@@ -85,7 +124,21 @@ only.
 
 ### 2.2 Mismatch
 
-MISMATCH_TEXT
+`ir_mc` runs chain_tone with eight fixed mismatch seeds at each corner on the
+extracted core. In the CI run above the seeds read 59.8 to 86.2 dB at tt, 57.5 to
+77.4 dB at ss_cold and 58.7 to 76.0 dB at ff_hot. Stage 1 alone rejects the image by
+only about 9 dB at 9 MHz, so an I/Q gain error of if2_pre turns the image into the
+wanted sequence, and the pre-amplifier's matching is the main term of the spread. `make mc100` runs 100 seeds at
+tt and ff_hot, and its result is in doc/records.rst.
+
+Devices written with m = N share one mismatch draw, and resistors written with
+mult = N have their sigma divided by the square root of N. The resistors are written
+with mult, so their figures are right. The MIM capacitors are written with MF and
+m, so each array gets the sigma of one unit, which is pessimistic by the square
+root of its unit count (9 for stage 1, 8 for the if2_pre coupling capacitors). The
+if2_pre loads are single units, and its input devices single instances of W 200 um,
+so neither is affected. In the extracted core each switch is one device of 20
+fingers with mult = 20, so its mismatch term uses the area of the whole switch.
 
 ### 2.3 Records outside CI
 
@@ -130,7 +183,10 @@ make test     # pytest of the measurement code, then signoff run on each configu
 ```
 
 `make test` ends by printing `signoff/pending`. CI runs `.ci/run`, which installs
-what is missing and calls `make test`. CPU_TEXT
+what is missing and calls `make test`. One chain_tone run (3 us of transient, one ngspice
+thread) takes about 163 s of CPU time at tt on the extracted core and 114 to 132 s
+on the schematic. The CI run above took 23 min 46 s of wall time and 98 min of CPU
+time on 8 cores, while another record ran beside it.
 
 ## 5 Files
 
