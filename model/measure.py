@@ -19,11 +19,10 @@ EDGE_SLACK_STEPS      = 1e-3
 
 # ---- wrdata files ------------------------------------------------------------
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into columns."""
-    path = Path(path)
+def read_text(path):
+    """The text of a file, or a MeasureError that names it."""
     try:
-        text = path.read_text()
+        return Path(path).read_text()
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such file") from None
     except UnicodeDecodeError:
@@ -31,7 +30,11 @@ def read_wrdata(path):
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
 
-    lines = text.splitlines()
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into columns."""
+    path = Path(path)
+    lines = read_text(path).splitlines()
     while lines and not lines[-1].strip():
         lines.pop()
     if not lines:

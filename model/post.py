@@ -14,7 +14,7 @@ import numpy as np
 from model.measure import (MeasureError, available_power_dbm, db, drift, gain_db,
                            image_rejection_db, image_sequence_dbc, iip3_dbm, iip3_shares,
                            input_referred_noise, peak_to_peak, phase_lag_deg, phasor,
-                           read_wrdata, settle_time, share_dbm, sliding_amplitude,
+                           read_text, read_wrdata, settle_time, share_dbm, sliding_amplitude,
                            sliding_mean, window, window_mean)
 
 
@@ -92,12 +92,7 @@ def tone(data, name, f, t0=WINDOW_START_S, t1=WINDOW_STOP_S):
 
 
 def read_lines(path):
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+    lines = [line for line in read_text(path).splitlines() if line.strip()]
     if not lines:
         raise MeasureError(f"{path}: empty file")
     return lines

@@ -11,7 +11,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from model.measure import MeasureError
+from model.measure import MeasureError, read_text
 
 
 # ---- figures of the crossed corners -------------------------------------------
@@ -38,14 +38,7 @@ SAMPLE_WHERE  = re.compile(r"(\S+) sample (\d+)")
 def read_values(path):
     """The rows of a signoff values.csv as {(row, where): value}."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
-
-    lines = list(csv.reader(text.splitlines()))
+    lines = list(csv.reader(read_text(path).splitlines()))
     if not lines:
         raise MeasureError(f"{path}: empty file")
     if lines[0] != VALUES_HEADER:
@@ -81,9 +74,7 @@ def value_at(values, path, row, where):
 def read_corners(path):
     """Corner entries of a configuration file, by name."""
     try:
-        entries = tomllib.loads(Path(path).read_text()).get("corner", [])
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
+        entries = tomllib.loads(read_text(path)).get("corner", [])
     except tomllib.TOMLDecodeError as error:
         raise MeasureError(f"{path}: {error}") from None
     return {entry["name"]: entry for entry in entries}
