@@ -30,7 +30,8 @@ mult=1}
 C {devices/lab_pin.sym} 320 -590 0 0 {name=l3 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 320 -530 0 0 {name=l4 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 300 -560 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {100 kohm from ngate, 0.73 us. Its noise\ncurrent falls as the resistance grows.} 430 -572 0 0 0.3 0.3 {}
+T {100 kohm from ngate, 0.73 us. Its noise
+current falls as the resistance grows.} 430 -572 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -380 0 0 {name=M1
 L=0.5
 W=400
@@ -49,7 +50,8 @@ C {devices/lab_pin.sym} 1020 -410 0 1 {name=l6 sig_type=std_logic lab=load_p}
 C {devices/lab_pin.sym} 1020 -350 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1020 -380 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 -380 0 0 {name=l9 sig_type=std_logic lab=gate_p}
-T {half the tail current, 0.25 mA\nW 400 for input noise, flicker included} 1150 -392 0 0 0.3 0.3 {}
+T {half the tail current, 0.25 mA
+W 400 for input noise, flicker included} 1150 -392 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1020 -780 0 0 {name=R3
 W=5.73
 L=34.02
@@ -59,7 +61,8 @@ mult=1}
 C {devices/lab_pin.sym} 1020 -810 0 0 {name=l10 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1020 -750 0 0 {name=l11 sig_type=std_logic lab=load_p}
 C {devices/lab_pin.sym} 1000 -780 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {2 kohm for the output gain\nand the follower headroom} 1130 -792 0 0 0.3 0.3 {}
+T {2 kohm for the output gain
+and the follower headroom} 1130 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -580 0 0 {name=M3
 L=0.15
 W=60
@@ -112,7 +115,8 @@ mult=1}
 C {devices/lab_pin.sym} 2520 -590 0 0 {name=l23 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 2520 -530 0 0 {name=l24 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 2500 -560 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {100 kohm from ngate, 0.73 us. Its noise\ncurrent falls as the resistance grows.} 2630 -572 0 0 0.3 0.3 {}
+T {100 kohm from ngate, 0.73 us. Its noise
+current falls as the resistance grows.} 2630 -572 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -380 0 0 {name=M2
 L=0.5
 W=400
@@ -131,7 +135,8 @@ C {devices/lab_pin.sym} 3220 -410 0 1 {name=l26 sig_type=std_logic lab=load_n}
 C {devices/lab_pin.sym} 3220 -350 0 1 {name=l27 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 3220 -380 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3180 -380 0 0 {name=l29 sig_type=std_logic lab=gate_n}
-T {half the tail current, 0.25 mA\nW 400 for input noise, flicker included} 3350 -392 0 0 0.3 0.3 {}
+T {half the tail current, 0.25 mA
+W 400 for input noise, flicker included} 3350 -392 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 3220 -780 0 0 {name=R4
 W=5.73
 L=34.02
@@ -141,7 +146,8 @@ mult=1}
 C {devices/lab_pin.sym} 3220 -810 0 0 {name=l30 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 3220 -750 0 0 {name=l31 sig_type=std_logic lab=load_n}
 C {devices/lab_pin.sym} 3200 -780 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {2 kohm for the output gain\nand the follower headroom} 3330 -792 0 0 0.3 0.3 {}
+T {2 kohm for the output gain
+and the follower headroom} 3330 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 -580 0 0 {name=M4
 L=0.15
 W=60
@@ -199,4 +205,6 @@ C {devices/lab_pin.sym} 1820 30 0 1 {name=l41 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1820 90 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 60 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1780 60 0 0 {name=l44 sig_type=std_logic lab=nbias}
-T {5.2 x M1 of bias_gm, 0.51 mA.\nOne tail, so common mode on the\ngates does not reach the gain.} 1950 48 0 0 0.3 0.3 {}
+T {5.2 x M1 of bias_gm, 0.51 mA.
+One tail, so common mode on the
+gates does not reach the gain.} 1950 48 0 0 0.3 0.3 {}

@@ -20,7 +20,8 @@ T {---- inp side, drives outn -----------------------------------} 260 -920 0 0 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -780 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -810 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 300 -750 0 0 {name=l2 sig_type=std_logic lab=gate_p}
-T {14.5 pF with the 10 kohm bias, 145 ns,\nsettles the 0.5 V LO restart step} 410 -792 0 0 0.3 0.3 {}
+T {14.5 pF with the 10 kohm bias, 145 ns,
+settles the 0.5 V LO restart step} 410 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 320 -560 0 0 {name=R1
 W=0.69
 L=20.12
@@ -49,7 +50,8 @@ C {devices/lab_pin.sym} 1020 -410 0 1 {name=l6 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1020 -350 0 1 {name=l7 sig_type=std_logic lab=source_p}
 C {devices/lab_pin.sym} 1020 -380 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 -380 0 0 {name=l9 sig_type=std_logic lab=gate_p}
-T {W L = 200 um2 for 0.5% I/Q gain match\nL = 1 for flicker noise at 10 MHz} 1150 -392 0 0 0.3 0.3 {}
+T {W L = 200 um2 for 0.5% I/Q gain match
+L = 1 for flicker noise at 10 MHz} 1150 -392 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1020 -780 0 0 {name=R3
 W=5.73
 L=30.49
@@ -59,7 +61,8 @@ mult=1}
 C {devices/lab_pin.sym} 1020 -810 0 0 {name=l10 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1020 -750 0 0 {name=l11 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1000 -780 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {1.8 kohm, the source of IF2 stage 2\n175 um2 for matching} 1130 -792 0 0 0.3 0.3 {}
+T {1.8 kohm, the source of IF2 stage 2
+175 um2 for matching} 1130 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1020 -180 0 0 {name=R5
 W=5.73
 L=5.78
@@ -69,12 +72,14 @@ mult=4}
 C {devices/lab_pin.sym} 1020 -210 0 0 {name=l13 sig_type=std_logic lab=source_p}
 C {devices/lab_pin.sym} 1020 -150 0 0 {name=l14 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1000 -180 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {100 ohm as four 400 ohm units,\ndegeneration for the IIP3 share} 1130 -192 0 0 0.3 0.3 {}
+T {100 ohm as four 400 ohm units,
+degeneration for the IIP3 share} 1130 -192 0 0 0.3 0.3 {}
 T {---- inn side, drives outp -----------------------------------} 2460 -920 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -810 0 0 {name=l16 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 2500 -750 0 0 {name=l17 sig_type=std_logic lab=gate_n}
-T {14.5 pF with the 10 kohm bias, 145 ns,\nsettles the 0.5 V LO restart step} 2610 -792 0 0 0.3 0.3 {}
+T {14.5 pF with the 10 kohm bias, 145 ns,
+settles the 0.5 V LO restart step} 2610 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2520 -560 0 0 {name=R2
 W=0.69
 L=20.12
@@ -103,7 +108,8 @@ C {devices/lab_pin.sym} 3220 -410 0 1 {name=l21 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 3220 -350 0 1 {name=l22 sig_type=std_logic lab=source_n}
 C {devices/lab_pin.sym} 3220 -380 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3180 -380 0 0 {name=l24 sig_type=std_logic lab=gate_n}
-T {W L = 200 um2 for 0.5% I/Q gain match\nL = 1 for flicker noise at 10 MHz} 3350 -392 0 0 0.3 0.3 {}
+T {W L = 200 um2 for 0.5% I/Q gain match
+L = 1 for flicker noise at 10 MHz} 3350 -392 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 3220 -780 0 0 {name=R4
 W=5.73
 L=30.49
@@ -113,7 +119,8 @@ mult=1}
 C {devices/lab_pin.sym} 3220 -810 0 0 {name=l25 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 3220 -750 0 0 {name=l26 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 3200 -780 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {1.8 kohm, the source of IF2 stage 2\n175 um2 for matching} 3330 -792 0 0 0.3 0.3 {}
+T {1.8 kohm, the source of IF2 stage 2
+175 um2 for matching} 3330 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 3220 -180 0 0 {name=R6
 W=5.73
 L=5.78
@@ -123,7 +130,8 @@ mult=4}
 C {devices/lab_pin.sym} 3220 -210 0 0 {name=l28 sig_type=std_logic lab=source_n}
 C {devices/lab_pin.sym} 3220 -150 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 3200 -180 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {100 ohm as four 400 ohm units,\ndegeneration for the IIP3 share} 3330 -192 0 0 0.3 0.3 {}
+T {100 ohm as four 400 ohm units,
+degeneration for the IIP3 share} 3330 -192 0 0 0.3 0.3 {}
 T {---- tail ---------------------------------------------------} 1700 -120 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 60 0 0 {name=M3
 L=0.5
@@ -143,4 +151,6 @@ C {devices/lab_pin.sym} 1820 30 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1820 90 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 60 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1780 60 0 0 {name=l34 sig_type=std_logic lab=nbias}
-T {8.2 x M1 of bias_gm, 0.8 mA.\nOne tail, so common mode on the\ngates does not reach the gain.} 1950 48 0 0 0.3 0.3 {}
+T {8.2 x M1 of bias_gm, 0.8 mA.
+One tail, so common mode on the
+gates does not reach the gain.} 1950 48 0 0 0.3 0.3 {}
