@@ -102,14 +102,19 @@ headroom_if2 --schematic --corner tt,ss_cold,ff_hot,ss_1v62_105c_high,ff_1v62_10
      - 406
    * - ss, 1.62 V, 105 C
      - 260
-     - 224
-     - 471
+     - 223
+     - 472
      - 347
    * - ff, 1.62 V, 105 C
-     - 153
-     - 236
-     - 381
-     - 373
+     - 152
+     - 237
+     - 380
+     - 374
+
+The first table and the two 1.62 V rows of the second come from ``make headroom``
+after the IF2 gate bias branch was scaled to 90 uA (commit 9a6337b,
+doc/notes/restart_gate_bias.rst). The tt, ss_cold and ff_hot rows were read before
+that change, which moved the operating point by 0.5 mV or less.
 
 The IF1 figure for the first chain comes from the same bench on the chain with the
 6.1 kohm foot resistor and the pre-amplifier already in place. The first chain's
