@@ -213,6 +213,35 @@ signoff reports it caught by the startup row, so it is caught at two corners onl
 3 Runs of the LO checks
 =======================
 
+``make review`` at commit 9a6337b or later, on the chain with the IF2
+pre-amplifier and the extracted mixer core at tt, gave the figures below. The two
+LO start states differ by 0.5 dB, and with LO_Q swapped the 10 MHz output falls by
+40.8 dB. The swapped run misses the image rejection rows, so ``make review`` ends
+with signoff's exit status 1 on that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - ir_db
+     - gain_db
+     - q_lag_deg
+   * - LO_I- and LO_Q- high at t = 0 (CI run, commit 69bbd23)
+     - 72.1
+     - 9.07
+     - 90.0
+   * - LO_I+ and LO_Q+ high at t = 0 (``start=1``)
+     - 72.6
+     - 9.07
+     - 90.0
+   * - LO_Q+ and LO_Q- swapped (``qdeg=271``)
+     - 24.9
+     - -31.75
+     - 90.2
+
+The rest of this section records the same checks on the first chain, on the
+schematic.
+
 The LO checks of findings 6 and 9 were run with ``signoff sim
 signoff/wurquadmix.toml chain_tone --corner tt --samples 0 --at NAME=VALUE`` on the
 schematic, and ``make review`` repeats them. The results are given below.
