@@ -126,27 +126,22 @@ only.
 
 `ir_mc` runs chain_tone with eight fixed mismatch seeds at each corner on the
 extracted core. In the CI run above the seeds read 59.8 to 86.2 dB at tt, 57.5 to
-77.4 dB at ss_cold and 58.7 to 76.0 dB at ff_hot. Stage 1 alone rejects the image by
-only about 9 dB at 9 MHz, so an I/Q gain error of if2_pre turns the image into the
-wanted sequence, and the pre-amplifier's matching is the main term of the spread. `make mc100` runs 100 seeds at
-tt and ff_hot, and its result is in doc/records.rst.
+77.4 dB at ss_cold and 58.7 to 76.0 dB at ff_hot. Stage 1 alone rejects the image
+by only about 9 dB at 9 MHz, so an I/Q gain error d of if2_pre turns the image into
+the wanted sequence at d/2 of its amplitude, which by that estimate allows about
+9 dB + 20 log(2/d) of rejection (55 dB at d = 1%). `make mc100` runs 100 seeds
+at tt and ff_hot, and its result is in doc/records.rst.
 
 Devices written with m = N share one mismatch draw, and resistors written with
 mult = N have their sigma divided by the square root of N. The resistors are written
-with mult, so their figures are right. The MIM capacitors are written with MF and
-m, so each array gets the sigma of one unit, which is pessimistic by the square
-root of its unit count (9 for stage 1, 8 for the if2_pre coupling capacitors). The
-if2_pre loads are single units, and its input devices single instances of W 200 um,
-so neither is affected. In the extracted core each switch is one device of 20
-fingers with mult = 20, so its mismatch term uses the area of the whole switch.
-
-### 2.3 Records outside CI
-
-Records that take too long for CI, or need corners and benches that the sign-off
-run does not carry, are make targets. Their commands and results are kept in
-doc/records.rst: the crossed corners, the LO restart and 100 mismatch seeds. The
-headroom of the IF1 input devices and of the IF2 follower sinks is kept in
-doc/notes/headroom.rst.
+with mult, so their figures are right. The MIM capacitors of the schematic cells
+are written with MF and m, so each array gets the sigma of one unit, which is
+pessimistic by the square root of its unit count (8 for the if2_pre coupling
+capacitors). The drawn core is extracted unit by unit, so its capacitors draw one
+sigma a unit, and each switch is written as one 7.5 um finger with m = 20 and
+mult = 20, so its mismatch term uses the area of the whole switch. The if2_pre
+loads are single units, and its input devices single instances of W 200 um, so
+neither is affected.
 
 ## 3 Layout
 
