@@ -97,9 +97,8 @@ Where a run has not been done yet, the table says so.
      - The denominator comes from a second run started by .ic at the working point,
        the ratio is 0 below a fixed floor of 160 uA, and the supply ramps in 1 ms.
      - bias_startup at all corners. Run: 1.000 at tt, ss_cold and ff_hot. The
-       planted fault ``startup_removed`` removes the start-up devices. It reads
-       0 at tt and ss_cold but 1.0 at ff_hot, where leakage starts the core by
-       itself, so it is caught at two corners only (section 2).
+       planted fault ``startup_removed`` removes the start-up devices, and reads
+       0 at all three corners in the CI run of revision 2 (section 2).
    * - 9
      - With all four LO phases low at t = 0 every switch is open, the IF2 filter
        floats, and the start of the LO steps the IF2 gates, so the measured
@@ -205,10 +204,13 @@ extracted mixer core and the other blocks as schematics (README section 2).
        (doc/notes/rejection_ff_hot.rst).
 
 Finding 8 asked that the planted start-up fault read below 0.95 at every corner.
-The fault (``startup_removed``, tests/faults/startup_removed.patch) reads 0 at tt
-and ss_cold and 1.000 at ff_hot, where leakage starts the reference by itself
-(``signoff sim signoff/wurquadmix.toml bias_startup`` on a patched copy, schematic).
-signoff reports it caught by the startup row, so it is caught at two corners only.
+The fault (``startup_removed``, tests/faults/startup_removed.patch) reads 0 at tt,
+ss_cold and ff_hot in the CI runs at commits 69bbd23 and 098782a, and signoff
+reports it caught by the startup row. On a patched copy at commit 023d8dc
+(``signoff sim signoff/wurquadmix.toml bias_startup``, schematic) it read 0 at tt
+and ss_cold but 1.000 at ff_hot, where leakage started the reference by itself.
+The only change to bias_gm between the two was the IF2 gate bias branch, scaled
+to 90 uA (doc/notes/restart_gate_bias.rst).
 
 3 Runs of the LO checks
 =======================
