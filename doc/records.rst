@@ -284,9 +284,8 @@ values, and refuses a run with fewer or more samples than SAMPLES. Sigma is the
 sample standard deviation (divided by N - 1). The plain run at each corner that
 the other chain_tone rows add is not counted.
 
-The table below gives ``make mc100 SAMPLES=3 MC_CORNERS=tt RECORD_JOBS=1``
-(schematic, present chain). Three samples show that the target works and say
-nothing of the spread. The ff_hot run and the 100-sample runs were not made.
+The table below gives ``make mc100 SIM_FLAGS=--schematic RECORD_JOBS=3`` at commit
+023d8dc, on the schematic, with 100 samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -297,11 +296,19 @@ nothing of the spread. The ff_hot run and the 100-sample runs were not made.
      - mean ir_db (dB)
      - sigma (dB)
    * - tt
-     - 3
-     - 67.6
-     - 73.0
-     - 4.98
+     - 100
+     - 53.6
+     - 66.0
+     - 7.11
+   * - ff_hot
+     - 100
+     - 53.3
+     - 65.9
+     - 6.41
 
-The three samples read 74.1, 77.3 and 67.6 dB, against 81.0 dB for the plain run at
-tt. Values near 80 dB sit on the simulator's numerical floor, so they are good to a
-few dB only.
+Every sample meets the 40 dB of the mismatch row, with 13 dB to spare at the
+least one. The highest sample read 99.5 dB at tt. Figures above about 70 dB sit on
+the simulator's numerical floor, so that one says only that the image nearly
+cancelled in that draw. The sign-off run's ir_mc draws its eight seeds on the
+extracted mixer core, whose devices differ from the schematic's, so its samples do
+not repeat these (README section 2.2).
