@@ -130,7 +130,8 @@ extracted core. In the CI run above the seeds read 59.8 to 86.2 dB at tt, 57.5 t
 by only about 9 dB at 9 MHz, so an I/Q gain error d of if2_pre turns the image into
 the wanted sequence at d/2 of its amplitude, which by that estimate allows about
 9 dB + 20 log(2/d) of rejection (55 dB at d = 1%). `make mc100` runs 100 seeds
-at tt and ff_hot, and its result is in doc/records.rst.
+at tt and ff_hot. On the schematic their least was 53.6 and 53.3 dB
+(doc/records.rst).
 
 Devices written with m = N share one mismatch draw, and resistors written with
 mult = N have their sigma divided by the square root of N. The resistors are written
