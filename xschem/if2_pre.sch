@@ -68,12 +68,13 @@ W=5.73
 L=5.78
 model=res_high_po
 spiceprefix=X
-mult=4}
+mult=6}
 C {devices/lab_pin.sym} 1020 -210 0 0 {name=l13 sig_type=std_logic lab=source_p}
 C {devices/lab_pin.sym} 1020 -150 0 0 {name=l14 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1000 -180 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {100 ohm as four 400 ohm units,
-degeneration for the IIP3 share} 1130 -192 0 0 0.3 0.3 {}
+T {67 ohm as six 400 ohm units, degeneration
+for the IIP3 share, light enough that the
+gain holds the noise at ss, 1.62 V, 105 C} 1130 -192 0 0 0.3 0.3 {}
 T {---- inn side, drives outp -----------------------------------} 2460 -920 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -810 0 0 {name=l16 sig_type=std_logic lab=inn}
@@ -126,12 +127,13 @@ W=5.73
 L=5.78
 model=res_high_po
 spiceprefix=X
-mult=4}
+mult=6}
 C {devices/lab_pin.sym} 3220 -210 0 0 {name=l28 sig_type=std_logic lab=source_n}
 C {devices/lab_pin.sym} 3220 -150 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 3200 -180 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {100 ohm as four 400 ohm units,
-degeneration for the IIP3 share} 3330 -192 0 0 0.3 0.3 {}
+T {67 ohm as six 400 ohm units, degeneration
+for the IIP3 share, light enough that the
+gain holds the noise at ss, 1.62 V, 105 C} 3330 -192 0 0 0.3 0.3 {}
 T {---- tail ---------------------------------------------------} 1700 -120 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 60 0 0 {name=M3
 L=0.5
