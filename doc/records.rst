@@ -44,13 +44,30 @@ it and print the rows of every run. A run that gives no value fails the target,
 because the table readers in ``model/records.py`` refuse a missing run, corner,
 row or sample.
 
-The records of the chain with the IF2 pre-amplifier were run on the schematic,
-with ``SIM_FLAGS=--schematic``, because a record holds tens to hundreds of chain
-runs. The crossed corners and the mismatch seeds were run at commit 023d8dc. The
-IF2 gate bias branch was then scaled by six at the same current density (commit
-9a6337b), which moved the operating point by 0.5 mV or less, and the LO restart was
-run after that change. The extracted mixer core is judged by the sign-off run
-(README section 2).
+The records of the chain with the IF2 pre-amplifier were run at three states of
+the design, given below. The LO restart and the 100 seeds were run on the
+schematic mixer core, with ``SIM_FLAGS=--schematic``, because they hold hundreds
+of microseconds of chain transient. The crossed corners were run on the extracted
+mixer core. The extracted core is also judged by the sign-off run (README section
+2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - design state
+     - records
+   * - 023d8dc
+     - IF2 gate bias branch at 15 uA, if2_pre degeneration 100 ohm a side
+     - 100 seeds; the first crossed corners, on the schematic core
+   * - 9a6337b
+     - IF2 gate bias branch scaled to 90 uA at the same voltage (the operating
+       point moved by 0.5 mV or less)
+     - LO restart; headroom
+   * - f2ab7cf
+     - if2_pre degeneration 67 ohm a side (doc/notes/noise_crossing.rst), about
+       1.2 dB more gain
+     - crossed corners, on the extracted core
 
 2 LO restart
 ============
@@ -131,6 +148,10 @@ common mode was still 10 mV or more off its final value 6 us after the start, at
 both corners, and the post-processing refused the run. The branch now carries
 90 uA, and the gates come within 10 mV in 2.6 and 2.85 us.
 
+``make restart`` on the extracted mixer core at the same design state gave the
+same times: the output within 1 dB after 0.25 and 0.29 us, and the gates within
+10 mV after 2.6 and 2.85 us, with final amplitudes of 80.0 and 66.2 mV.
+
 3 Crossed corners
 =================
 
@@ -195,9 +216,9 @@ static.
 3.2 Results
 -----------
 
-The table below gives ``make crossings SIM_FLAGS=--schematic RECORD_JOBS=5`` at
-commit 023d8dc, on the schematic. Noise is the static-switch estimate. Supply
-current is given for reference, because its row holds at tt only.
+The table below gives ``make crossings RECORD_JOBS=3`` at commit f2ab7cf, with the
+extracted mixer core. Noise is the static-switch estimate. Supply current is given
+for reference, because its row holds at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -212,66 +233,77 @@ current is given for reference, because its row holds at tt only.
    * - ss_1v62_105c_high
      - 9.08
      - 1.000
-     - 67.1
-     - 8.09
-     - 10.54
-     - 19.1
+     - 65.2
+     - 8.61
+     - 10.75
+     - 18.5
    * - ff_1v62_105c_low
      - 8.95
      - 1.000
-     - 67.4
-     - 9.48
-     - 14.29
-     - 15.8
+     - 69.9
+     - 9.98
+     - 14.52
+     - 15.5
    * - ff_1v98_m40c_low
      - 9.63
      - 1.000
-     - 66.8
-     - 10.99
+     - 69.1
      - 11.56
-     - 11.3
+     - 11.80
+     - 11.1
    * - ss_1v62_m40c_low
      - 8.79
      - 1.000
-     - 67.7
-     - 9.03
-     - 10.39
-     - 12.8
+     - 70.9
+     - 9.57
+     - 10.60
+     - 12.4
    * - ff_1v98_105c_high
      - 9.91
      - 1.000
-     - 67.1
-     - 10.16
-     - 11.78
-     - 16.5
+     - 65.2
+     - 10.73
+     - 12.01
+     - 15.9
    * - sf_1v62_m40c_high
      - 8.82
      - 1.000
-     - 64.9
-     - 6.97
-     - 7.59
-     - 15.4
+     - 62.4
+     - 7.49
+     - 7.77
+     - 15.0
    * - fs_1v62_m40c_high
      - 8.93
      - 1.000
-     - 65.7
-     - 7.30
-     - 7.75
-     - 15.2
+     - 63.9
+     - 7.81
+     - 7.93
+     - 14.6
 
 Every figure meets the limit of its row. The least margins are noise at ss,
-1.62 V, 105 C (19.1 against 20) and the IF1 gain at ff, 1.98 V, 105 C with the
-passives high (9.91 against 10).
+1.62 V, 105 C (18.5 against 20), the IF1 gain at ff, 1.98 V, 105 C with the
+passives high (9.91 against 10) and image rejection at sf, 1.62 V, -40 C
+(62.4 dB against 40).
 
-One case failed on the way. chain_noise at ff_1v98_m40c_low gave no figure, because
-the kit's nfet_01v8 model printed nan for the drain-noise part of the fully-on output
-devices of the LO drivers, whose device totals stayed finite, and the
-post-processing refused every non-finite value. It now takes a non-finite part of a
-device whose total is finite, and refuses any other (pytest cases
-``test_chain_noise_takes_a_nan_part`` and ``test_chain_noise_refuses_a_nan_total``).
-That chain_noise run was repeated after the change and read 11.3 nV/rtHz. The case
-is kept as the project's own row ``noise_ff_cold`` in ``signoff/wurquadmix.toml``:
-chain_noise at ff_hot taken to -40 C, which is this crossing.
+Two cases failed on the way, and each is kept as a row of the project's own in
+``signoff/wurquadmix.toml``.
+
+- chain_noise at ff_1v98_m40c_low gave no figure in the first run (commit 023d8dc,
+  schematic core), because the kit's nfet_01v8 model printed nan for the
+  drain-noise part of the fully-on output devices of the LO drivers, whose device
+  totals stayed finite, and the post-processing refused every non-finite value. It
+  now takes a non-finite part of a device whose total is finite, and refuses any
+  other (pytest cases ``test_chain_noise_takes_a_nan_part`` and
+  ``test_chain_noise_refuses_a_nan_total``). The row ``noise_ff_cold`` holds this
+  crossing as ff_hot taken to -40 C.
+- chain_noise at ss_1v62_105c_high read 20.4 nV/rtHz on the extracted core at
+  commit 098782a (19.1 on the schematic core at 023d8dc). The if2_pre degeneration
+  was lightened (doc/notes/noise_crossing.rst), and the row ``noise_ss_hot`` holds
+  this crossing as ss_cold taken to 105 C.
+
+The first run of the crossings, on the schematic core at commit 023d8dc, met every
+other row, with image rejection of 64.9 to 67.7 dB and noise of 11.3 to 19.1
+nV/rtHz.
 
 4 Mismatch
 ==========

@@ -42,3 +42,12 @@ The IF2 amplifier, not the pre-amplifier, now sets the largest share. Its pair
 sees the pre-amplifier's gain ahead of it and has no degeneration. The earlier
 build with the W 200 um IF2 pair and the 396 ohm IF1 load read -6.95 dBm, with a
 share of -3.8 dBm behind the pre-amplifier.
+
+3 After the degeneration change
+===============================
+
+The if2_pre degeneration was later lightened from 100 to 67 ohm a side to hold the
+noise at ss, 1.62 V, 105 C (noise_crossing.rst). chain_2tone at tt on the extracted
+mixer core (commit f2ab7cf) then read -6.53 dBm, with shares of -1.29 dBm for
+if1_amp, +11.8 for ppf_if1 and mixer_core, +0.04 for if2_pre and -3.22 for stages 2 to 5 with
+if2_amp.

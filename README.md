@@ -47,7 +47,7 @@ The blocks are listed below.
 | ppf_if1 | spice/ppf_if1.spice | two 400 ohm stages, 200 and 170 MHz |
 | lo_drv | xschem/lo_drv.sch | tapered CMOS inverter chain, one per LO phase |
 | mixer_core | xschem/mixer_core.sch, layout/mixer_core.tcl | 16 switches, 8 isolation resistors of 500 ohm, IF2 stage 1 (500 ohm, 19.5 MHz) |
-| if2_pre | xschem/if2_pre.sch | ac-coupled CS pair, W 200 / L 1 um, 0.8 mA tail, 100 ohm degeneration a side, 1.8 kohm loads |
+| if2_pre | xschem/if2_pre.sch | ac-coupled CS pair, W 200 / L 1 um, 0.8 mA tail, 67 ohm degeneration a side, 1.8 kohm loads |
 | ppf_if2 | spice/ppf_if2.spice | IF2 stages 2 to 5, 0.7 to 2 kohm |
 | if2_amp | xschem/if2_amp.sch | ac-coupled CS pair, W 400 / L 0.5 um, 2 kohm loads, 0.14 mA followers |
 | if2_term | xschem/if2_term.sch | copy of if2_amp and of the 10 kohm and 2 pF load on the Q phases |
@@ -69,42 +69,45 @@ supply in every testbench.
 
 The table below gives the figures of the specification's rows as printed by
 `signoff run signoff/wurquadmix.toml` in a CI run of `.ci/run` on a clean clone at
-commit 69bbd23. Every chain bench simulated the extracted mixer core (capacitance
+commit f2ab7cf. Every chain bench simulated the extracted mixer core (capacitance
 only, parallel fingers merged, section 3) with the other blocks as schematics. The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors
 high) and ff_hot (ff, 1.98 V, 105 C, low).
 
 | row | figure | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| ir_tt | image rejection, 10 MHz IF2 (dB) | >= 50 | 72.1 | | | extracted core | met |
-| ir_corners | image rejection (dB) | >= 40 | 72.1 | 64.5 | 70.3 | extracted core | met |
-| ir_mc | image rejection, least of 8 mismatch seeds (dB) | >= 40 | 59.8 | 57.5 | 58.7 | extracted core | met |
-| gain | IF1 pins to IF2 output, into 10 kohm and 2 pF (dB) | >= 0 | 9.07 | 6.56 | 11.03 | extracted core | met |
-| idd | supply current, LO drivers included (mA) | <= 12 | 11.17 | 7.92 | 16.23 | extracted core | met (row at tt) |
+| ir_tt | image rejection, 10 MHz IF2 (dB) | >= 50 | 72.0 | | | extracted core | met |
+| ir_corners | image rejection (dB) | >= 40 | 72.0 | 64.3 | 70.6 | extracted core | met |
+| ir_mc | image rejection, least of 8 mismatch seeds (dB) | >= 40 | 58.1 | 56.2 | 58.8 | extracted core | met |
+| gain | IF1 pins to IF2 output, into 10 kohm and 2 pF (dB) | >= 0 | 10.22 | 7.69 | 12.18 | extracted core | met |
+| idd | supply current, LO drivers included (mA) | <= 12 | 11.17 | 7.92 | 16.24 | extracted core | met (row at tt) |
 | if1_gain | IF1 amplifier gain, loaded (dB) | 6 to 10 | 9.34 | 8.87 | 9.61 | extracted core | met |
-| noise | input-referred at 10 MHz, estimate (nV/rtHz) | <= 20 | 15.6 | 16.2 | 15.2 | extracted core | met |
-| noise_ff_cold | the same at ff, 1.98 V, -40 C, passives low | <= 20 | | | 12.1 | extracted core | met (own row) |
-| iip3 | two-tone IIP3, 187 and 189 MHz (dBm) | >= -10 | -5.64 | | | extracted core | met |
+| noise | input-referred at 10 MHz, estimate (nV/rtHz) | <= 20 | 14.2 | 14.7 | 13.9 | extracted core | met |
+| noise_ss_hot | the same at ss, 1.62 V, 105 C, passives high | <= 20 | | 18.5 | | extracted core | met (own row) |
+| noise_ff_cold | the same at ff, 1.98 V, -40 C, passives low | <= 20 | | | 11.1 | extracted core | met (own row) |
+| iip3 | two-tone IIP3, 187 and 189 MHz (dBm) | >= -10 | -6.53 | | | extracted core | met |
 | startup | reference current ratio after a supply ramp | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic (bias_gm alone) | met |
 | model_ir | model against transistors (dB) | <= 3 | | | | | model not built |
 | model_band | model, 5 to 15 MHz, stretch (dB) | >= 55 | | | | | model not built |
 
-The same run printed the figures below, which no row limits. The IIP3 shares are
-referred to the available power of the source and add as 1/P.
+The two own rows hold crossed corners at which a figure once failed (doc/records.rst
+section 3). The same run printed the figures below, which no row limits. The IIP3
+shares are referred to the available power of the source and add as 1/P.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| level at the if2_pre inputs over the IF1 pins (dB) | -4.61 | -5.42 | -4.01 |
-| image in the passing sequence at the mixer outputs (dBc) | -86.1 | -95.7 | -71.4 |
-| the same at the IF2 filter output (dBc) | -81.8 | -87.0 | -70.3 |
+| level at the if2_pre inputs over the IF1 pins (dB) | -4.62 | -5.43 | -4.02 |
+| image in the passing sequence at the mixer outputs (dBc) | -86.1 | -87.6 | -71.0 |
+| the same at the IF2 filter output (dBc) | -82.0 | -83.1 | -70.0 |
 | drift of the if2_pre gate common mode over the window (mV) | 0.20 | 0.33 | 0.11 |
-| drift of the if2_amp gate common mode over the window (mV) | 0.15 | 0.18 | 0.11 |
+| drift of the if2_amp gate common mode over the window (mV) | 0.15 | 0.18 | 0.10 |
 | ripple on ncas at -30 dBm per tone (mV peak to peak) | 0.15 | 0.15 | 0.14 |
-| noise of if2_amp, stages 2 to 5, if2_pre, mixer_core, if1_amp (nV/rtHz, input-referred) | 9.8, 8.4, 6.9, 3.8, 3.3 | 10.8, 8.8, 6.7, 3.6, 3.1 | 9.0, 8.1, 7.2, 4.1, 3.6 |
-| IIP3 share of if1_amp, if2_pre, stages 2 to 5 with if2_amp (dBm) | -1.24, +1.09, -1.69 | | |
+| noise of if2_amp, stages 2 to 5, if2_pre, mixer_core, if1_amp (nV/rtHz, input-referred) | 8.6, 7.4, 6.7, 3.8, 3.3 | 9.5, 7.7, 6.4, 3.6, 3.1 | 7.9, 7.1, 7.0, 4.1, 3.6 |
+| IIP3 share of if1_amp, if2_pre, stages 2 to 5 with if2_amp (dBm) | -1.29, +0.04, -3.22 | | |
 
-On the schematic mixer core the same benches read 75.0 dB, 9.68 dB, 10.95 mA and
-14.6 nV/rtHz at tt (chain_tone and chain_noise with `signoff sim --schematic`). The
+Before the if2_pre degeneration was lightened (commit 098782a), the same benches
+read 72.1 dB, 9.07 dB and 15.6 nV/rtHz at tt on the extracted core, and 75.0 dB,
+9.68 dB and 14.6 nV/rtHz on the schematic core (`signoff sim --schematic`). The
 drawn core reads about 0.6 dB less gain and 1 nV/rtHz more noise. Its wiring adds
 2.33 pF to each mixer node (doc/notes/mixer_core_layout.rst).
 
@@ -125,13 +128,13 @@ only.
 ### 2.2 Mismatch
 
 `ir_mc` runs chain_tone with eight fixed mismatch seeds at each corner on the
-extracted core. In the CI run above the seeds read 59.8 to 86.2 dB at tt, 57.5 to
-77.4 dB at ss_cold and 58.7 to 76.0 dB at ff_hot. Stage 1 alone rejects the image
+extracted core. In the CI run above the seeds read 58.1 to 83.7 dB at tt, 56.2 to
+75.4 dB at ss_cold and 58.8 to 75.3 dB at ff_hot. Stage 1 alone rejects the image
 by only about 9 dB at 9 MHz, so an I/Q gain error d of if2_pre turns the image into
 the wanted sequence at d/2 of its amplitude, which by that estimate allows about
 9 dB + 20 log(2/d) of rejection (55 dB at d = 1%). `make mc100` runs 100 seeds
-at tt and ff_hot. On the schematic their least was 53.6 and 53.3 dB
-(doc/records.rst).
+at tt and ff_hot. On the schematic core, before the degeneration change, their
+least was 53.6 and 53.3 dB (doc/records.rst).
 
 Devices written with m = N share one mismatch draw, and resistors written with
 mult = N have their sigma divided by the square root of N. The resistors are written
@@ -181,8 +184,8 @@ make test     # pytest of the measurement code, then signoff run on each configu
 `make test` ends by printing `signoff/pending`. CI runs `.ci/run`, which installs
 what is missing and calls `make test`. One chain_tone run (3 us of transient, one ngspice
 thread) takes about 163 s of CPU time at tt on the extracted core and 114 to 132 s
-on the schematic. The CI run above took 23 min 46 s of wall time and 98 min of CPU
-time on 8 cores, while another record ran beside it.
+on the schematic. The CI run above took 18 min 54 s of wall time and 93 min of CPU
+time on 8 cores, while a record ran three more simulations beside it.
 
 ## 5 Files
 
