@@ -82,3 +82,8 @@ from chain_noise on the schematic, an estimate as before.
 
 The row is met at the specification's three corners. The two hot 1.62 V corners
 come from a scratch configuration and are not part of the sign-off run.
+
+On the extracted mixer core the crossing at ss, 1.62 V, 105 C later read 20.4 nV/rtHz,
+and the if2_pre degeneration was lightened to hold it (noise_crossing.rst). The CI
+run at commit f2ab7cf then read 14.2, 14.7 and 13.9 nV/rtHz at tt, ss_cold and
+ff_hot, and 18.5 at that crossing, all on the extracted core.
