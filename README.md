@@ -177,7 +177,7 @@ PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
 Two commands do all the set-up and the work on a fresh machine:
 
 ```
-make          # netlists from xschem, the layout, then chain_tone at tt with its figures
+make          # netlists from xschem, the layout and its extraction, then chain_tone at tt
 make test     # pytest of the measurement code, then signoff run on each configuration
 ```
 
@@ -197,7 +197,7 @@ The repository is laid out as follows.
 | `spice/` | hand-written levels: ppf_if1, ppf_if2 and the top cell wurquadmix |
 | `layout/` | the Magic script of mixer_core and the script of its picture |
 | `benches/` | ngspice testbenches, their shared fixture, and the corners and benches of the records |
-| `model/` | measurement code (`measure.py`), bench post-processing (`post.py`) and the record tables (`records.py`) |
+| `model/` | measurement code (`measure.py`), bench post-processing (`post.py`), record tables (`records.py`) and the finger merge of the extracted core (`fingers.py`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, their input cases, and the planted faults |
 | `doc/` | design review, records, design notes, layout picture |
