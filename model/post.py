@@ -15,7 +15,7 @@ from model.measure import (MeasureError, available_power_dbm, db, drift, gain_db
                            image_rejection_db, image_sequence_dbc, iip3_dbm, iip3_shares,
                            input_referred_noise, peak_to_peak, phase_lag_deg, phasor,
                            read_text, read_wrdata, settle_time, share_dbm, sliding_amplitude,
-                           sliding_mean, window, window_mean)
+                           sliding_mean, to_number, window, window_mean)
 
 
 # ---- frequency plan ----------------------------------------------------------
@@ -96,16 +96,6 @@ def read_lines(path):
     if not lines:
         raise MeasureError(f"{path}: empty file")
     return lines
-
-
-def to_number(text, path, number, finite=True):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{path}:{number}: {text!r} is not a number") from None
-    if finite and not math.isfinite(value):
-        raise MeasureError(f"{path}:{number}: {text!r} is not finite")
-    return value
 
 
 def read_printout(path, finite=True):

@@ -4,14 +4,13 @@
 
 import argparse
 import csv
-import math
 import re
 import statistics
 import sys
 import tomllib
 from pathlib import Path
 
-from model.measure import MeasureError, read_text
+from model.measure import MeasureError, read_text, to_number
 
 
 # ---- figures of the crossed corners -------------------------------------------
@@ -49,12 +48,7 @@ def read_values(path):
         if len(fields) != len(VALUES_HEADER):
             raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header has {len(VALUES_HEADER)}")
         row, where, text = fields[:3]
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: {text!r} is not finite")
+        value = to_number(text, path, number)
         if (row, where) in values:
             raise MeasureError(f"{path}:{number}: {row} at {where} given twice")
         values[(row, where)] = value
