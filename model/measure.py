@@ -195,6 +195,57 @@ def phase_lag_deg(ref, other):
     return lag
 
 
+# ---- switch gates ------------------------------------------------------------
+
+def crossings(t, x, level, t0, t1):
+    """Times in [t0, t1) where x crosses level, rising and falling, each found by
+    linear interpolation between the samples either side."""
+    if not math.isfinite(level):
+        raise MeasureError(f"crossing level {level!r} V is not finite")
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    window(t, x, t0, t1)
+    above = x > level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    share = (level - x[edges]) / (x[edges + 1] - x[edges])
+    times = t[edges] + share * (t[edges + 1] - t[edges])
+    inside = (times >= t0) & (times < t1)
+    rising = above[edges + 1]
+    return times[inside & rising], times[inside & ~rising]
+
+
+def switching_fundamental(t, x, level, f, t0, t1):
+    """Duty and first Fourier coefficient c1 = <s(t) exp(-j 2 pi f t)> of the
+    0/1 waveform s that is 1 while x is above level, over whole periods."""
+    if not (math.isfinite(f) and f > 0):
+        raise MeasureError(f"switching frequency {f!r} Hz must be finite and positive")
+    periods = f * (t1 - t0)
+    if round(periods) < 1 or abs(periods - round(periods)) > WHOLE_CYCLE_TOLERANCE * periods:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] s holds {periods:.6f} periods of "
+                           f"{f:g} Hz, not a whole number")
+    rising, falling = crossings(t, x, level, t0, t1)
+    if rising.size == 0 or falling.size == 0:
+        raise MeasureError(f"the waveform never crosses {level:g} V both ways in the window")
+
+    # on intervals, opened at t0 or closed at t1 where the window cuts one
+    starts = list(rising)
+    stops  = list(falling)
+    if falling[0] < rising[0]:
+        starts.insert(0, t0)
+    if rising[-1] > falling[-1]:
+        stops.append(t1)
+    if len(starts) != len(stops):
+        raise MeasureError("rising and falling crossings do not alternate")
+    starts, stops = np.array(starts), np.array(stops)
+    if np.any(stops <= starts):
+        raise MeasureError("rising and falling crossings do not alternate")
+
+    omega = 2 * np.pi * f
+    duty  = float(np.sum(stops - starts) / (t1 - t0))
+    c1    = np.sum(np.exp(-1j * omega * starts) - np.exp(-1j * omega * stops)) / (1j * omega * (t1 - t0))
+    return duty, complex(c1)
+
+
 # ---- settling ----------------------------------------------------------------
 
 def sliding_amplitude(t, x, f, width, step, t0, t1):

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import (MeasureError, amplitude, available_power_dbm, db, drift,
+from model.measure import (MeasureError, amplitude, available_power_dbm, crossings, db, drift,
+                           switching_fundamental,
                            gain_db, image_rejection_db, image_sequence_dbc, iip3_dbm,
                            iip3_inverse_mw, iip3_shares, input_referred_noise,
                            passing_sequence, peak_to_peak, phase_lag_deg, phasor, read_wrdata,
@@ -515,3 +516,59 @@ def test_noise_state_order_does_not_matter():
 def test_noise_refuses_bad_input(states, gain):
     with pytest.raises(MeasureError):
         input_referred_noise(states, gain)
+
+
+# ---- switch gates ------------------------------------------------------------
+
+LO_TEST_HZ = 178e6
+
+
+def lo_gate(duty, delay, edge=50e-12, periods=20, step=5e-12):
+    """Trapezoid LO gate of 1.8 V whose half-swing crossings are exactly at
+    delay + k T (rising) and delay + (k + duty) T (falling)."""
+    period = 1 / LO_TEST_HZ
+    t = np.arange(0, periods * period, step)
+    offset = (1 - duty) * period / 2
+    phase = np.mod(t - delay + offset, period) - offset
+    rise = np.clip((phase + edge / 2) / edge, 0, 1)
+    fall = np.clip((duty * period + edge / 2 - phase) / edge, 0, 1)
+    return t, 1.8 * np.minimum(rise, fall)
+
+
+def test_crossings_of_sine():
+    t = np.linspace(0, 1e-6, 100001)
+    rising, falling = crossings(t, np.sin(2 * np.pi * 5e6 * t), 0.0, 0.05e-6, 0.95e-6)
+    assert np.allclose(rising, [0.2e-6, 0.4e-6, 0.6e-6, 0.8e-6], atol=1e-12)
+    assert np.allclose(falling, [0.1e-6, 0.3e-6, 0.5e-6, 0.7e-6, 0.9e-6], atol=1e-12)
+
+
+@pytest.mark.parametrize("duty", [0.5, 0.3])
+def test_switching_fundamental_of_square(duty):
+    delay = 0.7e-9
+    t, x = lo_gate(duty, delay)
+    period = 1 / LO_TEST_HZ
+    measured_duty, c1 = switching_fundamental(t, x, 0.9, LO_TEST_HZ, 4 * period, 14 * period)
+    expected = np.sin(np.pi * duty) / np.pi * np.exp(-1j * np.pi * duty) * np.exp(-2j * np.pi * LO_TEST_HZ * delay)
+    assert measured_duty == pytest.approx(duty, abs=1e-4)
+    assert abs(c1 - expected) < 1e-4 * abs(expected)
+
+
+def test_switching_fundamental_lag_has_negative_phase():
+    period = 1 / LO_TEST_HZ
+    t, early = lo_gate(0.5, 0.2e-9)
+    t, late  = lo_gate(0.5, 0.2e-9 + period / 4)
+    c_early = switching_fundamental(t, early, 0.9, LO_TEST_HZ, 4 * period, 14 * period)[1]
+    c_late  = switching_fundamental(t, late, 0.9, LO_TEST_HZ, 4 * period, 14 * period)[1]
+    assert phase_lag_deg(c_early, c_late) == pytest.approx(90, abs=0.05)
+
+
+def test_switching_fundamental_refuses_flat_gate():
+    t = np.linspace(0, 100e-9, 20001)
+    with pytest.raises(MeasureError, match="never crosses"):
+        switching_fundamental(t, np.full(t.size, 1.8), 0.9, LO_TEST_HZ, 0, 10 / LO_TEST_HZ)
+
+
+def test_switching_fundamental_refuses_part_period():
+    t, x = lo_gate(0.5, 0.3e-9)
+    with pytest.raises(MeasureError, match="whole number"):
+        switching_fundamental(t, x, 0.9, LO_TEST_HZ, 0, 10.5 / LO_TEST_HZ)
