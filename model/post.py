@@ -165,6 +165,27 @@ def read_noise_state(path):
     return total, blocks
 
 
+# ---- tone pairs ----------------------------------------------------------------
+
+def tone_pair(data, wanted_in_hz, image_in_hz, lo_hz=LO_HZ):
+    """Wanted and image conversion gains and the image rejection, in dB, of a
+    wanted tone above the LO and an image tone below it, read at their IF2 bins."""
+    if not (wanted_in_hz > lo_hz > image_in_hz):
+        raise MeasureError(f"tones {wanted_in_hz:g} and {image_in_hz:g} Hz do not "
+                           f"straddle the LO at {lo_hz:g} Hz")
+    wanted_out_hz = wanted_in_hz - lo_hz
+    image_out_hz  = lo_hz - image_in_hz
+    if wanted_out_hz == image_out_hz:
+        raise MeasureError(f"wanted and image both land at {wanted_out_hz:g} Hz")
+    vin_wanted  = tone(data, "vin", wanted_in_hz)
+    vin_image   = tone(data, "vin", image_in_hz)
+    vout_wanted = tone(data, "vout", wanted_out_hz)
+    vout_image  = tone(data, "vout", image_out_hz)
+    return {"wanted_gain_db": gain_db(vout_wanted, vin_wanted),
+            "image_gain_db":  gain_db(vout_image, vin_image),
+            "ir_db":          image_rejection_db(vout_wanted, vin_wanted, vout_image, vin_image)}
+
+
 # ---- benches -----------------------------------------------------------------
 
 def chain_tone(folder):
@@ -174,11 +195,9 @@ def chain_tone(folder):
     t    = data["time"]
 
     # wanted and image paths
+    pair        = tone_pair(data, WANTED_IN_HZ, IMAGE_IN_HZ)
     vin_wanted  = tone(data, "vin", WANTED_IN_HZ)
     vin_image   = tone(data, "vin", IMAGE_IN_HZ)
-    vout_wanted = tone(data, "vout", WANTED_OUT_HZ)
-    vout_image  = tone(data, "vout", IMAGE_OUT_HZ)
-    rejection   = image_rejection_db(vout_wanted, vin_wanted, vout_image, vin_image)
 
     # supply current
     idd_ma = 1e3 * window_mean(t, data["idd"], WINDOW_START_S, WINDOW_STOP_S)
@@ -201,10 +220,10 @@ def chain_tone(folder):
         image_iq  = (tone(data, f"{place}_i", IMAGE_OUT_HZ), tone(data, f"{place}_q", IMAGE_OUT_HZ))
         sequence[place] = image_sequence_dbc(wanted_iq, vin_wanted, image_iq, vin_image)
 
-    return [("ir_db",          rejection),
-            ("gain_db",        gain_db(vout_wanted, vin_wanted)),
-            ("wanted_gain_db", gain_db(vout_wanted, vin_wanted)),
-            ("image_gain_db",  gain_db(vout_image, vin_image)),
+    return [("ir_db",          pair["ir_db"]),
+            ("gain_db",        pair["wanted_gain_db"]),
+            ("wanted_gain_db", pair["wanted_gain_db"]),
+            ("image_gain_db",  pair["image_gain_db"]),
             ("pre_in_gain_db", gain_db(tone(data, "mix_i", WANTED_OUT_HZ), vin_wanted)),
             ("idd_ma",         idd_ma),
             ("q_lag_deg",      q_lag),

@@ -556,3 +556,37 @@ def test_main_refuses_unknown_bench(capsys, tmp_path):
     assert caught.value.code != 0
     assert captured.out == ""
     assert "invalid choice" in captured.err
+
+
+# ---- tone pairs --------------------------------------------------------------
+
+def band_edge_data(wanted_gain_db=8.0, image_gain_db=-55.0):
+    """Wanted 192 MHz in, 14 MHz out; image 163 MHz in, 15 MHz out."""
+    wanted_in, image_in = 0.014, 0.02
+    columns = {"vin":  cosine(wanted_in, 192e6, 0.2) + cosine(image_in, 163e6, 1.3),
+               "vout": (cosine(wanted_in * 10 ** (wanted_gain_db / 20), 14e6, -0.6)
+                        + cosine(image_in * 10 ** (image_gain_db / 20), 15e6, 0.9)
+                        + cosine(0.02, 178e6))}
+    return {"time": TIME, **columns}
+
+
+def test_tone_pair_known_figures():
+    figures = post.tone_pair(band_edge_data(), 192e6, 163e6)
+    assert figures["wanted_gain_db"] == pytest.approx(8.0, abs=0.01)
+    assert figures["image_gain_db"] == pytest.approx(-55.0, abs=0.05)
+    assert figures["ir_db"] == pytest.approx(63.0, abs=0.05)
+
+
+def test_tone_pair_reads_the_image_bin_not_the_wanted_one():
+    figures = post.tone_pair(band_edge_data(wanted_gain_db=-50.0, image_gain_db=6.0), 192e6, 163e6)
+    assert figures["ir_db"] == pytest.approx(-56.0, abs=0.05)
+
+
+def test_tone_pair_refuses_tones_on_one_side():
+    with pytest.raises(post.MeasureError, match="straddle"):
+        post.tone_pair(band_edge_data(), 163e6, 192e6)
+
+
+def test_tone_pair_refuses_one_bin():
+    with pytest.raises(post.MeasureError, match="both land"):
+        post.tone_pair(band_edge_data(), 192e6, 164e6)
