@@ -1,0 +1,245 @@
+# ==============================================================================
+#  blocks.py  --  block simulations that feed the system model
+# ==============================================================================
+
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from model.measure import MeasureError, read_text, read_wrdata, switching_fundamental, to_number
+from model.system import PHASES, STATES, Blocks
+
+
+ROOT       = Path(__file__).resolve().parents[1]
+FIXTURE    = ROOT / "benches" / "fixture.spice"
+
+LO_HZ      = 178e6
+RF_HZ      = np.arange(163, 194) * 1e6
+IF_HZ      = np.arange(5, 16) * 1e6
+INJECT_A   = 1e-3
+
+# LO run: a few periods to settle, then whole periods read at the switch gates
+LO_PERIOD_S  = 1 / LO_HZ
+LO_SETTLE    = 4
+LO_PERIODS   = 8
+LO_STEP_S    = 1e-12
+
+# taps, as the top cell names them
+FRONT_NODES  = ("xdut.i1_p", "xdut.q1_p", "xdut.i1_n", "xdut.q1_n")
+MIXER_NODES  = ("xdut.m_ip", "xdut.m_qp", "xdut.m_in", "xdut.m_qn")
+PRE_NODES    = ("xdut.p_ip", "xdut.p_qp", "xdut.p_in", "xdut.p_qn")
+FILTER_NODES = ("xdut.f_ip", "xdut.f_qp", "xdut.f_in", "xdut.f_qn")
+GATE_NODES   = ("xdut.g_ip", "xdut.g_qp", "xdut.g_in", "xdut.g_qn")
+AC_TAPS      = (("vin", "v(if1_p, if1_n)"),
+                *((f"x_{phase}", f"v({node})") for phase, node in zip(PHASES, FRONT_NODES)),
+                *((f"m_{phase}", f"v({node})") for phase, node in zip(PHASES, MIXER_NODES)),
+                *((f"p_{phase}", f"v({node})") for phase, node in zip(PHASES, PRE_NODES)),
+                *((f"f_{phase}", f"v({node})") for phase, node in zip(PHASES, FILTER_NODES)),
+                ("out", "v(if2_p, if2_n)"))
+
+# Injections: ac currents of zero DC, so the operating point and every
+# impedance stay as they are. One at each IF1 filter output, and one
+# differential pair at each side of the stage-1 outputs.
+INJECTIONS = {
+    "x_ip": ("iinj_x_ip",), "x_qp": ("iinj_x_qp",), "x_in": ("iinj_x_in",), "x_qn": ("iinj_x_qn",),
+    "m_i":  ("iinj_m_ip", "iinj_m_in"),
+    "m_q":  ("iinj_m_qp", "iinj_m_qn"),
+}
+INJECTION_LINES = """\
+iinj_x_ip  0          xdut.i1_p  dc 0 ac 0
+iinj_x_qp  0          xdut.q1_p  dc 0 ac 0
+iinj_x_in  0          xdut.i1_n  dc 0 ac 0
+iinj_x_qn  0          xdut.q1_n  dc 0 ac 0
+iinj_m_ip  0          xdut.m_ip  dc 0 ac 0
+iinj_m_in  xdut.m_in  0          dc 0 ac 0
+iinj_m_qp  0          xdut.m_qp  dc 0 ac 0
+iinj_m_qn  xdut.m_qn  0          dc 0 ac 0
+"""
+
+
+# ---- decks -------------------------------------------------------------------
+
+def deck_head(title, header, netlist, state=None, tones=(0.0, 188e6, 0.0, 169e6)):
+    on = {phase: int(state is not None and phase in state) for phase in PHASES}
+    vt1, ft1, vt2, ft2 = tones
+    return (f"{title}\n"
+            f".include {header}\n"
+            f".include {netlist}\n"
+            f".param vt1 = {vt1:g}  ft1 = {ft1:g}  vt2 = {vt2:g}  ft2 = {ft2:g}\n"
+            f".param on_ip = {on['ip']}  on_qp = {on['qp']}  on_in = {on['in']}  on_qn = {on['qn']}\n"
+            f".param qdeg = 91  start = 0\n"
+            f".include {FIXTURE}\n")
+
+
+def sweep(hz):
+    return f"ac lin {len(hz)} {hz[0]:.6g} {hz[-1]:.6g}"
+
+
+def ac_deck(header, netlist, state):
+    """Front-end transfer at IF1, then one ac run per injection at IF2, all in
+    one static LO state."""
+    name  = "_".join(state)
+    taps  = " ".join(expression for _, expression in AC_TAPS)
+    lines = [deck_head(f"model ac {name}: block transfers in one static LO state",
+                       header, netlist, state),
+             INJECTION_LINES,
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             sweep(RF_HZ), f"wrdata front_{name}.dat {taps}",
+             "alter @vt1p[acmag] = 0", "alter @vt1n[acmag] = 0"]
+    for injection, sources in INJECTIONS.items():
+        lines += [f"alter @{source}[acmag] = {INJECT_A:g}" for source in sources]
+        lines += [sweep(IF_HZ), f"wrdata inject_{name}_{injection}.dat {taps}"]
+        lines += [f"alter @{source}[acmag] = 0" for source in sources]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def lo_deck(header, netlist):
+    stop  = (LO_SETTLE + LO_PERIODS) * LO_PERIOD_S
+    gates = " ".join(f"v({node})" for node in GATE_NODES)
+    return "\n".join([
+        deck_head("model lo: switch gate waveforms with the LO running", header, netlist),
+        ".control", "set num_threads=1", f"save {gates}",
+        f"tran {LO_STEP_S:g} {stop:.6g} 0 {LO_STEP_S:g}", f"linearize {gates}",
+        "set wr_singlescale", "set wr_vecnames",
+        f"wrdata lo_gates.dat {gates}", ".endc", ".end", ""])
+
+
+def pair_deck(header, netlist, wanted_hz, image_hz, reltol):
+    """The chain at one tone pair, -30 dBm a tone, as chain_tone drives it."""
+    return "\n".join([
+        deck_head(f"model pair: the chain at {wanted_hz / 1e6:g} and {image_hz / 1e6:g} MHz",
+                  header, netlist, tones=(14.142e-3, wanted_hz, 14.142e-3, image_hz)),
+        f".options reltol={reltol:g}",
+        ".control", "set num_threads=1", "save v(if1_p) v(if1_n) v(if2_p) v(if2_n)",
+        "tran 0.1n 3u 0 0.1n", "linearize",
+        "let vin  = v(if1_p) - v(if1_n)", "let vout = v(if2_p) - v(if2_n)",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata chain_pair.dat vin vout", ".endc", ".end", ""])
+
+
+# ---- running -----------------------------------------------------------------
+
+def run_deck(folder, name, text, minutes):
+    """Run one deck in folder with ngspice in batch mode, failing on any error."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=60 * minutes)
+    except FileNotFoundError:
+        raise MeasureError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{deck}: ngspice ran past {minutes} min") from None
+    log.write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lower().startswith("error") or "fatal" in line.lower()]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise MeasureError(f"{deck}: {detail} (see {log.name})")
+
+
+# ---- reading -----------------------------------------------------------------
+
+def read_ac(path, expected_hz):
+    """Complex columns of an ngspice wrdata file of an ac run, by tap name.
+    wrdata writes each complex vector as a real and an imaginary column under
+    the same name."""
+    lines = [line for line in read_text(path).splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    header = lines[0].split()
+    expressions = [expression.replace(" ", "") for _, expression in AC_TAPS]
+    wanted = ["frequency"] + [name for expression in expressions for name in (expression, expression)]
+    if [name.lower() for name in header] != wanted:
+        raise MeasureError(f"{path}: header {' '.join(header)[:60]!r}... is not the model's taps")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(wanted):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, not {len(wanted)}")
+        rows.append([to_number(field, path, number) for field in fields])
+    table = np.array(rows)
+    if table.shape[0] != len(expected_hz) or not np.allclose(table[:, 0], expected_hz, rtol=1e-9):
+        raise MeasureError(f"{path}: frequencies are not the {len(expected_hz)} expected points")
+    values = table[:, 1::2] + 1j * table[:, 2::2]
+    return {name: values[:, index] for index, (name, _) in enumerate(AC_TAPS)}
+
+
+def differential(taps, prefix):
+    """(I, Q) differential pair from four phase taps, shape (points, 2)."""
+    return np.stack([taps[f"{prefix}_ip"] - taps[f"{prefix}_in"],
+                     taps[f"{prefix}_qp"] - taps[f"{prefix}_qn"]], axis=-1)
+
+
+def transfer(outputs, inputs):
+    """Matrix T per point with outputs = T inputs, from one column per
+    injection: outputs (points, n_out, k) and inputs (points, n_in, k)."""
+    try:
+        return outputs @ np.linalg.inv(inputs)
+    except np.linalg.LinAlgError:
+        raise MeasureError("the injections do not span the block's inputs") from None
+
+
+def state_transfers(folder, state):
+    """Front end per volt at the pins, mixer (x to stage-1 output) and the
+    blocks behind it, from one static LO state's runs."""
+    name  = "_".join(state)
+    front = read_ac(folder / f"front_{name}.dat", RF_HZ)
+    if np.any(np.abs(front["vin"]) == 0):
+        raise MeasureError(f"front_{name}.dat: no signal at the IF1 pins")
+    front_per_volt = np.stack([front[f"x_{phase}"] for phase in PHASES], axis=-1) / front["vin"][:, None]
+
+    runs = {injection: read_ac(folder / f"inject_{name}_{injection}.dat", IF_HZ) for injection in INJECTIONS}
+
+    # IF1 filter outputs to stage-1 outputs, from the four injections at the IF1 side
+    x_side  = [runs[f"x_{phase}"] for phase in PHASES]
+    front_x = np.stack([np.stack([run[f"x_{phase}"] for phase in PHASES], axis=-1) for run in x_side], axis=-1)
+    mixer_m = np.stack([differential(run, "m") for run in x_side], axis=-1)
+    mixer   = transfer(mixer_m, front_x)
+
+    # blocks behind the stage-1 outputs, from the two differential injections there
+    m_side  = [runs["m_i"], runs["m_q"]]
+    stage_m = np.stack([differential(run, "m") for run in m_side], axis=-1)
+    pre_out = np.stack([differential(run, "p") for run in m_side], axis=-1)
+    filt    = np.stack([differential(run, "f") for run in m_side], axis=-1)
+    output  = np.stack([run["out"] for run in m_side], axis=-1)[:, None, :]
+    return {"front": front_per_volt, "mixer": mixer,
+            "pre": transfer(pre_out, stage_m), "filter": transfer(filt, pre_out),
+            "amp": transfer(output, filt)[:, 0, :]}
+
+
+def lo_coefficients(folder, vdd):
+    """Duty and first Fourier coefficient of each switch's on-time, with the
+    switch taken as on while its gate is above half the supply."""
+    data = read_wrdata(folder / "lo_gates.dat")
+    t0, t1 = LO_SETTLE * LO_PERIOD_S, (LO_SETTLE + LO_PERIODS) * LO_PERIOD_S
+    duty, c1 = [], []
+    for node in GATE_NODES:
+        column = f"v({node})"
+        if column not in data:
+            raise MeasureError(f"lo_gates.dat: no column {column}")
+        share, coefficient = switching_fundamental(data["time"], data[column], vdd / 2, LO_HZ, t0, t1)
+        duty.append(share)
+        c1.append(coefficient)
+    return np.array(duty), np.array(c1)
+
+
+def collect(folder, vdd):
+    """The model's block data from the runs in folder."""
+    states = [state_transfers(folder, state) for state in STATES]
+    duty, lo = lo_coefficients(folder, vdd)
+    mean = {name: np.mean([state[name] for state in states], axis=0) for name in ("front", "pre", "filter", "amp")}
+    return Blocks(rf_hz=RF_HZ, front=mean["front"], lo=lo, duty=duty, if_hz=IF_HZ,
+                  mixer=np.array([state["mixer"] for state in states]),
+                  pre=mean["pre"], filter=mean["filter"], amp=mean["amp"], lo_hz=LO_HZ)
+
+
+def simulate(folder, header, netlist):
+    """Run the block simulations into folder."""
+    for state in STATES:
+        run_deck(folder, "ac_" + "_".join(state), ac_deck(header, netlist, state), minutes=10)
+    run_deck(folder, "lo", lo_deck(header, netlist), minutes=10)

@@ -1,0 +1,211 @@
+# ==============================================================================
+#  test_blocks.py  --  block-run readers of the system model
+# ==============================================================================
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from model import blocks, system
+from model.measure import MeasureError
+
+
+# ---- synthetic runs ----------------------------------------------------------
+
+def write_ac(path, hz, taps):
+    """An ac wrdata file as ngspice writes it: each complex tap as a real and
+    an imaginary column under the same name."""
+    names = ["frequency"]
+    columns = [np.asarray(hz, dtype=float)]
+    for name, expression in blocks.AC_TAPS:
+        value = np.broadcast_to(np.asarray(taps.get(name, 0), dtype=complex), (len(hz),))
+        names += [expression.replace(" ", "")] * 2
+        columns += [value.real, value.imag]
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<16}" for name in names) + "\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="% .10e")
+
+
+def split(pair, prefix):
+    """Four phase taps whose differential (I, Q) pair is pair."""
+    return {f"{prefix}_ip": pair[..., 0] / 2, f"{prefix}_in": -pair[..., 0] / 2,
+            f"{prefix}_qp": pair[..., 1] / 2, f"{prefix}_qn": -pair[..., 1] / 2}
+
+
+def random_complex(rng, shape):
+    return rng.normal(size=shape) + 1j * rng.normal(size=shape)
+
+
+@pytest.fixture
+def known(tmp_path):
+    """Runs of one static state made from known block matrices."""
+    rng = np.random.default_rng(11)
+    points = len(blocks.IF_HZ)
+    truth = {"front":  random_complex(rng, (len(blocks.RF_HZ), 4)),
+             "mixer":  random_complex(rng, (points, 2, 4)),
+             "pre":    random_complex(rng, (points, 2, 2)),
+             "filter": random_complex(rng, (points, 2, 2)),
+             "amp":    random_complex(rng, (points, 2))}
+    state = system.STATES[0]
+    name = "_".join(state)
+
+    vin = 0.9 * np.exp(0.3j) * np.ones(len(blocks.RF_HZ))
+    front_taps = {"vin": vin, **{f"x_{phase}": truth["front"][:, index] * vin
+                                 for index, phase in enumerate(system.PHASES)}}
+    write_ac(tmp_path / f"front_{name}.dat", blocks.RF_HZ, front_taps)
+
+    def downstream(stage):
+        pre  = np.einsum("pij,pj->pi", truth["pre"], stage)
+        filt = np.einsum("pij,pj->pi", truth["filter"], pre)
+        return {**split(stage, "m"), **split(pre, "p"), **split(filt, "f"),
+                "out": np.einsum("pj,pj->p", truth["amp"], filt)}
+
+    for index, phase in enumerate(system.PHASES):
+        x = random_complex(rng, (points, 4))
+        stage = np.einsum("pij,pj->pi", truth["mixer"], x)
+        taps = {**{f"x_{other}": x[:, k] for k, other in enumerate(system.PHASES)}, **downstream(stage)}
+        write_ac(tmp_path / f"inject_{name}_x_{phase}.dat", blocks.IF_HZ, taps)
+    for side in ("m_i", "m_q"):
+        stage = random_complex(rng, (points, 2))
+        write_ac(tmp_path / f"inject_{name}_{side}.dat", blocks.IF_HZ, downstream(stage))
+    return tmp_path, state, truth
+
+
+# ---- ac files ----------------------------------------------------------------
+
+def test_read_ac_round_trip(tmp_path):
+    values = {"vin": 1 + 2j, "x_qn": np.arange(len(blocks.IF_HZ)) * (0.5 - 0.25j), "out": -3j}
+    write_ac(tmp_path / "run.dat", blocks.IF_HZ, values)
+    taps = blocks.read_ac(tmp_path / "run.dat", blocks.IF_HZ)
+    assert np.allclose(taps["vin"], 1 + 2j)
+    assert np.allclose(taps["x_qn"], values["x_qn"])
+    assert np.allclose(taps["out"], -3j)
+    assert np.allclose(taps["m_ip"], 0)
+
+
+def test_read_ac_refuses_wrong_frequencies(tmp_path):
+    write_ac(tmp_path / "run.dat", blocks.IF_HZ[:-1], {})
+    with pytest.raises(MeasureError, match="expected points"):
+        blocks.read_ac(tmp_path / "run.dat", blocks.IF_HZ)
+
+
+def test_read_ac_refuses_other_taps(tmp_path):
+    write_ac(tmp_path / "run.dat", blocks.IF_HZ, {})
+    text = (tmp_path / "run.dat").read_text().replace("v(xdut.m_qp)", "v(xdut.m_xx)", 1)
+    (tmp_path / "run.dat").write_text(text)
+    with pytest.raises(MeasureError, match="model's taps"):
+        blocks.read_ac(tmp_path / "run.dat", blocks.IF_HZ)
+
+
+def test_read_ac_refuses_garbled_number(tmp_path):
+    write_ac(tmp_path / "run.dat", blocks.IF_HZ, {"vin": 1})
+    lines = (tmp_path / "run.dat").read_text().splitlines()
+    lines[3] = lines[3].replace("e+00", "e+0x", 1)
+    (tmp_path / "run.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        blocks.read_ac(tmp_path / "run.dat", blocks.IF_HZ)
+
+
+def test_read_ac_refuses_short_row(tmp_path):
+    write_ac(tmp_path / "run.dat", blocks.IF_HZ, {"vin": 1})
+    lines = (tmp_path / "run.dat").read_text().splitlines()
+    lines[2] = " ".join(lines[2].split()[:-1])
+    (tmp_path / "run.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="fields"):
+        blocks.read_ac(tmp_path / "run.dat", blocks.IF_HZ)
+
+
+def test_read_ac_refuses_missing_and_empty(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        blocks.read_ac(tmp_path / "none.dat", blocks.IF_HZ)
+    (tmp_path / "empty.dat").write_text("\n")
+    with pytest.raises(MeasureError, match="empty"):
+        blocks.read_ac(tmp_path / "empty.dat", blocks.IF_HZ)
+
+
+# ---- block matrices ----------------------------------------------------------
+
+def test_state_transfers_recover_known_blocks(known):
+    folder, state, truth = known
+    found = blocks.state_transfers(folder, state)
+    for name in truth:
+        assert np.allclose(found[name], truth[name]), name
+
+
+def test_state_transfers_refuse_a_missing_injection(known):
+    folder, state, truth = known
+    (folder / f"inject_{'_'.join(state)}_m_q.dat").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        blocks.state_transfers(folder, state)
+
+
+def test_state_transfers_refuse_a_dead_injection(known):
+    folder, state, truth = known
+    name = "_".join(state)
+    shutil.copy(folder / f"inject_{name}_m_i.dat", folder / f"inject_{name}_m_q.dat")
+    with pytest.raises(MeasureError, match="do not span"):
+        blocks.state_transfers(folder, state)
+
+
+def test_transfer_known_matrix():
+    rng = np.random.default_rng(5)
+    matrix = random_complex(rng, (3, 2, 4))
+    inputs = random_complex(rng, (3, 4, 4))
+    assert np.allclose(blocks.transfer(matrix @ inputs, inputs), matrix)
+
+
+# ---- LO gates ----------------------------------------------------------------
+
+def write_gates(path, lag_deg=90.0, duty=0.5, drop=None):
+    period = blocks.LO_PERIOD_S
+    t = np.arange(0, (blocks.LO_SETTLE + blocks.LO_PERIODS) * period + 2e-12, 1e-12)
+    columns = {}
+    for index, node in enumerate(blocks.GATE_NODES):
+        delay = 0.3e-9 + {0: 0, 1: lag_deg / 360, 2: 0.5, 3: 0.5 + lag_deg / 360}[index] * period
+        phase = np.mod(t - delay + (1 - duty) * period / 2, period) - (1 - duty) * period / 2
+        rise  = np.clip((phase + 25e-12) / 50e-12, 0, 1)
+        fall  = np.clip((duty * period + 25e-12 - phase) / 50e-12, 0, 1)
+        columns[f"v({node})"] = 1.8 * np.minimum(rise, fall)
+    if drop:
+        del columns[drop]
+    names = ["time"] + list(columns)
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([t] + list(columns.values())), fmt="% .10e")
+
+
+def test_lo_coefficients_of_ideal_gates(tmp_path):
+    write_gates(tmp_path / "lo_gates.dat", lag_deg=91.0)
+    duty, lo = blocks.lo_coefficients(tmp_path, 1.8)
+    assert np.allclose(duty, 0.5, atol=1e-3)
+    assert np.allclose(np.abs(lo), 1 / math.pi, rtol=1e-3)
+    model_lo = system.Blocks(rf_hz=blocks.RF_HZ, front=np.ones((len(blocks.RF_HZ), 4)), lo=lo,
+                             duty=duty, if_hz=blocks.IF_HZ,
+                             mixer=np.ones((4, len(blocks.IF_HZ), 2, 4)),
+                             pre=np.ones((len(blocks.IF_HZ), 2, 2)),
+                             filter=np.ones((len(blocks.IF_HZ), 2, 2)),
+                             amp=np.ones((len(blocks.IF_HZ), 2)))
+    assert system.lo_quadrature_error_deg(model_lo) == pytest.approx(1.0, abs=0.02)
+
+
+def test_lo_coefficients_refuse_a_missing_gate(tmp_path):
+    write_gates(tmp_path / "lo_gates.dat", drop="v(xdut.g_qn)")
+    with pytest.raises(MeasureError, match="no column"):
+        blocks.lo_coefficients(tmp_path, 1.8)
+
+
+# ---- ngspice runs ------------------------------------------------------------
+
+def test_run_deck_fails_on_an_ngspice_error(tmp_path):
+    deck = "broken deck\nr1 a 0 1k\nx1 a 0 nosuch\nv1 a 0 dc 1\n.control\nset num_threads=1\nop\n.endc\n.end\n"
+    with pytest.raises(MeasureError, match="unknown subckt"):
+        blocks.run_deck(tmp_path, "broken", deck, minutes=1)
+    assert "unknown subckt" in (tmp_path / "broken.log").read_text()
+
+
+def test_run_deck_passes_a_clean_run(tmp_path):
+    deck = "clean deck\nr1 a 0 1k\nv1 a 0 dc 1\n.control\nset num_threads=1\nop\nprint v(a)\n.endc\n.end\n"
+    blocks.run_deck(tmp_path, "clean", deck, minutes=1)
+    assert "v(a) = 1" in (tmp_path / "clean.log").read_text()
