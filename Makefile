@@ -156,3 +156,19 @@ headroom: setup netlists layout extract $(RECORDS_CONFIG)
 	signoff sim $(RECORDS_CONFIG) headroom_if1 --schematic --corner ss_cold --out build/headroom/if1
 	signoff sim $(RECORDS_CONFIG) headroom_if2 --schematic --corner ss_1v62_105c_high,ff_1v62_105c_low \
 	  -j 1 --out build/headroom/if2
+
+# The model bench at each corner: its block runs, its band curve (model_band.csv
+# in each run folder) and its own chain run at the band-edge pair.
+MODEL_CORNERS ?= tt ss_cold ff_hot
+
+.PHONY: model_band
+
+model_band: setup netlists layout extract
+	rm -rf build/model
+	@mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do echo $$corner; done | \
+	  xargs -P $(RECORD_JOBS) -I CORNER sh -c 'signoff sim signoff/wurquadmix.toml model --corner CORNER \
+	    --samples 0 $(SIM_FLAGS) --out build/model/CORNER > build/model/CORNER.log 2>&1 || true'
+	@cat build/model/*.log
+	@for corner in $(MODEL_CORNERS); do test -s build/model/$$corner/spec/model/$$corner/model_band.csv || \
+	  { echo "no model_band.csv at $$corner"; exit 1; }; done
