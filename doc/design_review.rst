@@ -72,7 +72,13 @@ Where a run has not been done yet, the table says so.
        image at -9 MHz. The ideal filter alone differs by 7.5 dB between the two.
      - medium
      - The model is evaluated at the bench's own tone pair.
-     - The model and its bench are not built yet. Open.
+     - The model bench (``signoff sim signoff/wurquadmix.toml model --corner tt``)
+       evaluates the model at exactly the tone pair of its own chain run, wanted
+       192 MHz (+14 MHz) and image 163 MHz (-15 MHz). Run at commit 019817a, extracted
+       core: model 64.9 dB, transistors 66.1 dB, difference 1.2 dB against 3.
+       ``tests/test_system.py::test_image_is_read_at_its_own_frequency`` builds a
+       filter whose rejection at -9 MHz exceeds that at -10 MHz by more than 7 dB,
+       and the model must give the -9 MHz figure. Closed.
    * - 6
      - The planned sign check was wrong: swapping LO_Q+ and LO_Q- makes the mixer
        select the sum frequency, so wanted and image both fall and IR reads about
