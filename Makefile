@@ -117,7 +117,7 @@ SIM_FLAGS       ?=
 comma := ,
 space := $(subst ,, )
 
-.PHONY: restart crossings mc100 headroom
+.PHONY: restart crossings mc100 headroom edges lo_quadrature spurs
 
 $(RECORDS_CONFIG): signoff/wurquadmix.toml benches/records.toml
 	@mkdir -p $(@D)
@@ -156,3 +156,48 @@ headroom: setup netlists layout extract $(RECORDS_CONFIG)
 	signoff sim $(RECORDS_CONFIG) headroom_if1 --schematic --corner ss_cold --out build/headroom/if1
 	signoff sim $(RECORDS_CONFIG) headroom_if2 --schematic --corner ss_1v62_105c_high,ff_1v62_105c_low \
 	  -j 1 --out build/headroom/if2
+
+# ---- LO edges, LO quadrature tolerance and output spurs -------------------------
+# Each run's figures are printed again by model.post into a file named after the
+# run, and model.records tabulates the files, which fails on a run that gave none.
+
+EDGE_CORNERS  ?= tt ss_cold ff_hot ss_1v62_105c_high
+EDGE_FIGURES  := gate_rise_worst_ps,gate_rise_mean_ps,gate_fall_worst_ps,gate_fall_mean_ps,\
+  gate_duty_min,gate_duty_max,gate_q_error_deg,gate_q_error_plus_deg,gate_q_error_minus_deg,\
+  pin_q_error_deg,driver_q_error_deg,pin_rise_mean_ps,pin_fall_mean_ps,driver_delay_mean_ps,lo_idd_ma
+RECORD_PAIRS  ?= 2
+
+edges: setup netlists layout extract $(RECORDS_CONFIG)
+	rm -rf build/edges build/edges.md
+	@mkdir -p build/edges
+	for corner in $(EDGE_CORNERS); do echo $$corner; done | \
+	  xargs -P $(RECORD_PAIRS) -L 1 sh -c 'signoff sim $(RECORDS_CONFIG) lo_edges --corner $$0 --samples 0 -j 1 \
+	    $(SIM_FLAGS) --out build/edges/$$0 > build/edges/$$0.log 2>&1 || true'
+	for corner in $(EDGE_CORNERS); do \
+	  $(PYTHON) -m model.post lo_edges build/edges/$$corner/spec/lo_edges/$$corner > build/edges/$$corner.txt || exit 1; \
+	done
+	$(PYTHON) -m model.records figures $(EDGE_CORNERS:%=build/edges/%.txt) --names $(subst $(space),,$(EDGE_FIGURES)) \
+	  --out build/edges.md
+
+# qdeg is the lag of LO_Q behind LO_I at the sources, so 91 is the standard bench.
+QDEG_VALUES   ?= 91 96 101 111
+QDEG_FIGURES  := ir_db,gain_db,image_gain_db,q_lag_deg,mix_image_dbc,filter_image_dbc
+
+lo_quadrature: setup netlists layout extract
+	rm -rf build/lo_quadrature build/lo_quadrature.md
+	@mkdir -p build/lo_quadrature
+	for qdeg in $(QDEG_VALUES); do echo $$qdeg; done | \
+	  xargs -P $(RECORD_PAIRS) -L 1 sh -c 'signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 \
+	    --at qdeg=$$0 $(SIM_FLAGS) --out build/lo_quadrature/qdeg_$$0 > build/lo_quadrature/qdeg_$$0.log 2>&1 || true'
+	for qdeg in $(QDEG_VALUES); do \
+	  $(PYTHON) -m model.post chain_tone build/lo_quadrature/qdeg_$$qdeg/spec/chain_tone/tt_* \
+	    > build/lo_quadrature/qdeg_$$qdeg.txt || exit 1; \
+	done
+	$(PYTHON) -m model.records figures $(QDEG_VALUES:%=build/lo_quadrature/qdeg_%.txt) --names $(QDEG_FIGURES) \
+	  --out build/lo_quadrature.md
+
+# The standard bench at tt, taken from the qdeg = 91 run of lo_quadrature.
+SPUR_RUN      ?= build/lo_quadrature/qdeg_91/spec/chain_tone/tt_qdeg_91.0
+
+spurs: setup
+	$(PYTHON) -m model.spurs $(SPUR_RUN)/chain_tone.dat --out build/spurs.md

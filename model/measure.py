@@ -175,6 +175,19 @@ def phasor(t, x, f, t0, t1, taper=False):
     return complex(2 / np.sum(weights) * np.sum(weights * samples * np.exp(-2j * np.pi * f * grid)))
 
 
+def line_spectrum(t, x, t0, t1):
+    """Frequencies and peak amplitudes of the rectangular-window DFT of x over
+    [t0, t1). A tone with whole cycles in the window lands on one bin."""
+    grid, samples = window(t, x, t0, t1)
+    if grid.size < 4:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] s holds too few samples for a spectrum")
+    spectrum = np.abs(np.fft.rfft(samples)) * 2 / grid.size
+    spectrum[0] /= 2
+    if grid.size % 2 == 0:
+        spectrum[-1] /= 2
+    return np.arange(spectrum.size) / (t1 - t0), spectrum
+
+
 def amplitude(t, x, f, t0, t1):
     """Peak amplitude of the tone at f over [t0, t1)."""
     return abs(phasor(t, x, f, t0, t1))
@@ -244,6 +257,41 @@ def switching_fundamental(t, x, level, f, t0, t1):
     duty  = float(np.sum(stops - starts) / (t1 - t0))
     c1    = np.sum(np.exp(-1j * omega * starts) - np.exp(-1j * omega * stops)) / (1j * omega * (t1 - t0))
     return duty, complex(c1)
+
+
+def edge_times(t, x, low, high, t0, t1):
+    """Rise times from low to high and fall times from high to low of every
+    whole edge of x in [t0, t1). An edge cut by the window is left out, and any
+    crossing out of turn (a runt, ringing through a level) is refused."""
+    if not (math.isfinite(low) and math.isfinite(high) and high > low):
+        raise MeasureError(f"edge levels {low!r} and {high!r} V must be finite with low under high")
+    events = []
+    for level, name in ((low, "low"), (high, "high")):
+        rising, falling = crossings(t, x, level, t0, t1)
+        events += [(time, name, "rise") for time in rising]
+        events += [(time, name, "fall") for time in falling]
+    events.sort()
+
+    # a clean waveform crosses low, high, high, low, low, ...
+    order = [("low", "rise"), ("high", "rise"), ("high", "fall"), ("low", "fall")]
+    while events and events[0][1:] not in (order[0], order[2]):
+        events.pop(0)
+    if not events:
+        raise MeasureError(f"the waveform never passes {low:g} and {high:g} V in the window")
+    position = order.index(events[0][1:])
+    rises, falls = [], []
+    for index, (time, level, direction) in enumerate(events):
+        expected = order[(position + index) % 4]
+        if (level, direction) != expected:
+            raise MeasureError(f"{level} {direction} crossing at {time:g} s where a "
+                               f"{expected[0]} {expected[1]} crossing was due")
+        if index and (level, direction) == order[1]:
+            rises.append(time - events[index - 1][0])
+        if index and (level, direction) == order[3]:
+            falls.append(time - events[index - 1][0])
+    if not rises or not falls:
+        raise MeasureError("the window holds no whole rising or no whole falling edge")
+    return np.array(rises), np.array(falls)
 
 
 # ---- settling ----------------------------------------------------------------

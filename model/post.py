@@ -11,11 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from model.measure import (MeasureError, available_power_dbm, db, drift, gain_db,
+from model.measure import (MeasureError, available_power_dbm, db, drift, edge_times, gain_db,
                            image_rejection_db, image_sequence_dbc, iip3_dbm, iip3_shares,
                            input_referred_noise, peak_to_peak, phase_lag_deg, phasor,
                            read_text, read_wrdata, settle_time, share_dbm, sliding_amplitude,
-                           sliding_mean, to_number, window, window_mean)
+                           sliding_mean, switching_fundamental, to_number, window,
+                           window_mean)
 
 
 # ---- frequency plan ----------------------------------------------------------
@@ -51,6 +52,16 @@ RESTART_SETTLE_DB   = 1.0
 RESTART_GCM_V       = 10e-3
 RESTART_START_SHARE = 0.1
 RESTART_FLOOR_DB    = -100.0
+
+
+# ---- LO edges ----------------------------------------------------------------
+
+# Eight whole LO periods after three of start-up.
+EDGES_START_S    = 3 / LO_HZ
+EDGES_STOP_S     = 11 / LO_HZ
+EDGE_LOW_SHARE   = 0.1
+EDGE_HIGH_SHARE  = 0.9
+LO_PHASES        = ("ip", "qp", "in", "qn")
 
 
 # ---- bench constants ---------------------------------------------------------
@@ -276,6 +287,80 @@ def lo_restart(folder):
             ("mix_final_mv",  1e3 * mix_final)]
 
 
+def wrapped_deg(angle):
+    """An angle in degrees brought into (-180, 180]."""
+    angle = math.fmod(angle, 360.0)
+    if angle > 180:
+        angle -= 360
+    if angle <= -180:
+        angle += 360
+    return angle
+
+
+def lo_phases(data, prefix, vdd):
+    """Edges, duty and switching fundamental of the four LO phases of one place."""
+    t = data["time"]
+    phases = {}
+    for phase in LO_PHASES:
+        x = data[f"{prefix}_{phase}"]
+        rises, falls = edge_times(t, x, EDGE_LOW_SHARE * vdd, EDGE_HIGH_SHARE * vdd,
+                                  EDGES_START_S, EDGES_STOP_S)
+        duty, c1 = switching_fundamental(t, x, vdd / 2, LO_HZ, EDGES_START_S, EDGES_STOP_S)
+        phases[phase] = {"rises": rises, "falls": falls, "duty": duty, "c1": c1}
+    return phases
+
+
+def quadrature_error_deg(phases):
+    """Lag of the Q phases' switching fundamental behind the I phases', less
+    90 degrees: of the differential pair, of the + phases and of the - phases."""
+    c1 = {phase: phases[phase]["c1"] for phase in LO_PHASES}
+    return {"diff":  wrapped_deg(phase_lag_deg(c1["ip"] - c1["in"], c1["qp"] - c1["qn"]) - 90),
+            "plus":  wrapped_deg(phase_lag_deg(c1["ip"], c1["qp"]) - 90),
+            "minus": wrapped_deg(phase_lag_deg(c1["in"], c1["qn"]) - 90)}
+
+
+def lo_edges(folder):
+    path = folder / "lo_edges.dat"
+    names = [f"{place}_{phase}" for place in ("gate", "pin") for phase in LO_PHASES]
+    data = load(path, names + ["supply", "iddlo"])
+    t = data["time"]
+
+    vdd = window_mean(t, data["supply"], EDGES_START_S, EDGES_STOP_S)
+    if not vdd > 0:
+        raise MeasureError(f"{path}: LO supply {vdd:g} V is not positive")
+    gates = lo_phases(data, "gate", vdd)
+    pins  = lo_phases(data, "pin", vdd)
+
+    # worst edge of any phase, and the mean of the four phases' means
+    figures = []
+    for place, phases in (("gate", gates), ("pin", pins)):
+        for edge in ("rise", "fall"):
+            times = [phases[phase][f"{edge}s"] for phase in LO_PHASES]
+            figures += [(f"{place}_{edge}_worst_ps", 1e12 * max(float(np.max(each)) for each in times)),
+                        (f"{place}_{edge}_mean_ps",  1e12 * float(np.mean([np.mean(each) for each in times])))]
+
+    # duty at vdd/2
+    duties = [gates[phase]["duty"] for phase in LO_PHASES]
+    figures += [("gate_duty_min", min(duties)), ("gate_duty_max", max(duties)),
+                ("gate_duty_mean", float(np.mean(duties)))]
+
+    # quadrature, and what the drivers add to the sources' own error
+    gate_error = quadrature_error_deg(gates)
+    pin_error  = quadrature_error_deg(pins)
+    figures += [("gate_q_error_deg",       gate_error["diff"]),
+                ("gate_q_error_plus_deg",  gate_error["plus"]),
+                ("gate_q_error_minus_deg", gate_error["minus"]),
+                ("pin_q_error_deg",        pin_error["diff"]),
+                ("driver_q_error_deg",     wrapped_deg(gate_error["diff"] - pin_error["diff"]))]
+
+    # driver delay, pin to gate, from the switching fundamentals
+    delays = [wrapped_deg(phase_lag_deg(pins[phase]["c1"], gates[phase]["c1"])) / 360 / LO_HZ
+              for phase in LO_PHASES]
+    figures += [("driver_delay_mean_ps", 1e12 * float(np.mean(delays))),
+                ("lo_idd_ma", 1e3 * window_mean(t, data["iddlo"], EDGES_START_S, EDGES_STOP_S))]
+    return figures
+
+
 def two_tone(data, name, tones):
     """Fundamentals and IM3 products of one column at (low, high, im3 low,
     im3 high), with the IM3 levels in dBc."""
@@ -352,7 +437,7 @@ def chain_noise(folder):
 
 
 BENCHES = {"chain_tone": chain_tone, "chain_2tone": chain_2tone, "chain_noise": chain_noise,
-           "lo_restart": lo_restart}
+           "lo_restart": lo_restart, "lo_edges": lo_edges}
 
 
 # ---- command line ------------------------------------------------------------

@@ -11,6 +11,7 @@ import tomllib
 from pathlib import Path
 
 from model.measure import MeasureError, read_text, to_number
+from model.post import read_printout
 
 
 # ---- figures of the crossed corners -------------------------------------------
@@ -138,6 +139,30 @@ def mismatch_table(folders, samples):
     return "\n".join(lines) + "\n"
 
 
+# ---- printed figures ---------------------------------------------------------
+
+def figure_table(paths, names):
+    """Markdown table of the given figures, one column a file of 'name = value'
+    lines as model.post prints them, headed by the file's name without suffix."""
+    if not paths:
+        raise MeasureError("no figure file given")
+    if not names:
+        raise MeasureError("no figure named")
+    runs = {Path(path).stem: (path, read_printout(path)) for path in paths}
+    if len(runs) != len(paths):
+        raise MeasureError("two figure files have the same name")
+
+    lines = ["| figure | " + " | ".join(runs) + " |", "|---" * (len(runs) + 1) + "|"]
+    for name in names:
+        cells = []
+        for path, values in runs.values():
+            if name not in values:
+                raise MeasureError(f"{path}: no figure {name}")
+            cells.append(f"{values[name]:.4g}")
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
 # ---- command line ------------------------------------------------------------
 
 def main(argv=None):
@@ -156,10 +181,16 @@ def main(argv=None):
     mismatch.add_argument("folders", nargs="+", help="run folders, each named after its corner")
     mismatch.add_argument("--samples", type=int, required=True)
     mismatch.add_argument("--out", help="write the table here as well")
+    figures = commands.add_parser("figures", help="table of figures printed by model.post")
+    figures.add_argument("files", nargs="+", help="files of 'name = value' lines, one a column")
+    figures.add_argument("--names", required=True, help="figure names, with commas between them")
+    figures.add_argument("--out", help="write the table here as well")
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.command == "crossings":
+        if arguments.command == "figures":
+            table = figure_table(arguments.files, [name for name in arguments.names.split(",") if name])
+        elif arguments.command == "crossings":
             table = crossing_table(arguments.folder, [name for name in arguments.corners.split(",") if name],
                                    [name for name in arguments.benches.split(",") if name],
                                    read_corners(arguments.definitions))

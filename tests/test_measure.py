@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from model.measure import (MeasureError, amplitude, available_power_dbm, crossings, db, drift,
-                           switching_fundamental,
+                           edge_times, line_spectrum, switching_fundamental,
                            gain_db, image_rejection_db, image_sequence_dbc, iip3_dbm,
                            iip3_inverse_mw, iip3_shares, input_referred_noise,
                            passing_sequence, peak_to_peak, phase_lag_deg, phasor, read_wrdata,
@@ -572,3 +572,113 @@ def test_switching_fundamental_refuses_part_period():
     t, x = lo_gate(0.5, 0.3e-9)
     with pytest.raises(MeasureError, match="whole number"):
         switching_fundamental(t, x, 0.9, LO_TEST_HZ, 0, 10.5 / LO_TEST_HZ)
+
+
+# ---- edge_times --------------------------------------------------------------
+
+def trapezoid(rise, fall, duty=0.5, periods=8, step=1e-12, top=1.8):
+    """LO gate with linear edges of full length rise and fall, whose half-swing
+    crossings sit at k T (rising) and (k + duty) T (falling)."""
+    period = 1 / LO_TEST_HZ
+    t = np.arange(0, periods * period, step)
+    offset = (1 - duty) * period / 2
+    phase = np.mod(t + offset, period) - offset
+    up   = np.clip((phase + rise / 2) / rise, 0, 1)
+    down = np.clip((duty * period + fall / 2 - phase) / fall, 0, 1)
+    return t, top * np.minimum(up, down)
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-12, 60e-12), (60e-12, 100e-12)])
+def test_edge_times_of_trapezoid(rise, fall):
+    period = 1 / LO_TEST_HZ
+    t, x = trapezoid(rise, fall)
+    rises, falls = edge_times(t, x, 0.18, 1.62, period, 7 * period)
+
+    # The rising edge at T is cut by the window. 10 to 90% of a linear edge
+    # is 0.8 of its length.
+    assert rises.size == 5 and falls.size == 6
+    assert np.allclose(rises, 0.8 * rise, rtol=0, atol=0.2e-12)
+    assert np.allclose(falls, 0.8 * fall, rtol=0, atol=0.2e-12)
+
+
+def test_edge_times_leave_out_edges_cut_by_the_window():
+    period = 1 / LO_TEST_HZ
+    t, x = trapezoid(100e-12, 60e-12)
+
+    # the window opens inside a rising edge and closes inside a falling one
+    rises, falls = edge_times(t, x, 0.18, 1.62, 0.0, 3.5 * period + 10e-12)
+    assert rises.size == 3 and falls.size == 3
+    assert np.allclose(rises, 80e-12, atol=0.2e-12)
+    assert np.allclose(falls, 48e-12, atol=0.2e-12)
+
+
+def test_edge_times_refuse_flat_gate():
+    t = np.arange(0, 50e-9, 1e-12)
+    with pytest.raises(MeasureError, match="never passes"):
+        edge_times(t, np.full(t.size, 1.8), 0.18, 1.62, 5e-9, 45e-9)
+
+
+def test_edge_times_refuse_runt_pulse():
+    period = 1 / LO_TEST_HZ
+    t, x = trapezoid(100e-12, 60e-12)
+
+    # one high phase only reaches half the swing
+    runt = (t > 3 * period - 1e-9) & (t < 3.5 * period + 1e-9)
+    x = np.where(runt, np.minimum(x, 0.9), x)
+    with pytest.raises(MeasureError, match="was due"):
+        edge_times(t, x, 0.18, 1.62, period, 7 * period)
+
+
+def test_edge_times_refuse_ringing_through_a_level():
+    period = 1 / LO_TEST_HZ
+    t, x = trapezoid(100e-12, 60e-12)
+    ring = (t > 2 * period + 0.5e-9) & (t < 2 * period + 0.6e-9)
+    x = np.where(ring, 1.5, x)
+    with pytest.raises(MeasureError, match="was due"):
+        edge_times(t, x, 0.18, 1.62, period, 7 * period)
+
+
+@pytest.mark.parametrize("low, high", [(1.62, 0.18), (0.9, 0.9), (float("nan"), 1.62)])
+def test_edge_times_refuse_bad_levels(low, high):
+    t, x = trapezoid(100e-12, 60e-12)
+    with pytest.raises(MeasureError, match="edge levels"):
+        edge_times(t, x, low, high, 0, 20e-9)
+
+
+# ---- line_spectrum -----------------------------------------------------------
+
+def test_line_spectrum_known_tones():
+    t = uniform_time()
+    x = 0.2 + cosine(t, 0.5, 10e6, 0.3) + cosine(t, 5e-3, 712e6, 1.0) + cosine(t, 2e-4, 703e6)
+    freqs, amplitudes = line_spectrum(t, x, START_S, STOP_S)
+
+    # 2 us gives 0.5 MHz bins
+    assert freqs[1] == pytest.approx(0.5e6, rel=1e-12)
+    for f, peak in ((0.0, 0.2), (10e6, 0.5), (712e6, 5e-3), (703e6, 2e-4)):
+        index = int(round(f / 0.5e6))
+        assert amplitudes[index] == pytest.approx(peak, rel=1e-6)
+    assert amplitudes[int(round(702e6 / 0.5e6))] < 1e-9
+
+
+def test_line_spectrum_agrees_with_phasor():
+    t = uniform_time()
+    x = cosine(t, 0.3, 178e6, -0.7) + cosine(t, 0.01, 366e6, 2.0)
+    freqs, amplitudes = line_spectrum(t, x, START_S, STOP_S)
+    for f in (178e6, 366e6):
+        assert amplitudes[int(round(f / 0.5e6))] == pytest.approx(amplitude(t, x, f, START_S, STOP_S),
+                                                                  rel=1e-9)
+
+
+@pytest.mark.parametrize("t0, t1", [(0.5e-6, 3.5e-6), (2e-6, 2e-6)])
+def test_line_spectrum_refuses_bad_window(t0, t1):
+    t = uniform_time()
+    with pytest.raises(MeasureError):
+        line_spectrum(t, cosine(t, 1.0, 10e6), t0, t1)
+
+
+def test_line_spectrum_refuses_garbled_signal():
+    t = uniform_time()
+    x = cosine(t, 1.0, 10e6)
+    x[500] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        line_spectrum(t, x, START_S, STOP_S)

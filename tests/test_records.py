@@ -232,3 +232,45 @@ def test_main_fails_on_short_mismatch_run(tmp_path, capsys):
     assert code != 0
     assert captured.out == ""
     assert "2 samples of ir_mc at tt, not 3" in captured.err
+
+
+# ---- printed figures ---------------------------------------------------------
+
+def write_figures(folder, name, text):
+    path = folder / f"{name}.txt"
+    path.write_text(text)
+    return path
+
+
+def test_figure_table_known_answer(tmp_path):
+    first  = write_figures(tmp_path, "qdeg_91", "ir_db = 72.04\ngain_db = 10.2213\nidd_ma = 11.17\n")
+    second = write_figures(tmp_path, "qdeg_111", "ir_db = 61.5\ngain_db = 10.1\nidd_ma = 11.2\n")
+    table = records.figure_table([first, second], ["gain_db", "ir_db"])
+    assert table.splitlines() == ["| figure | qdeg_91 | qdeg_111 |", "|---|---|---|",
+                                  "| gain_db | 10.22 | 10.1 |", "| ir_db | 72.04 | 61.5 |"]
+
+
+def test_figure_table_refuses_missing_figure(tmp_path):
+    first  = write_figures(tmp_path, "tt", "rise_ps = 40\n")
+    second = write_figures(tmp_path, "ff_hot", "fall_ps = 40\n")
+    with pytest.raises(MeasureError, match="ff_hot.txt: no figure rise_ps"):
+        records.figure_table([first, second], ["rise_ps"])
+
+
+@pytest.mark.parametrize("text", ["", "rise_ps 40\n", "rise_ps = forty\n", "rise_ps = 1\nrise_ps = 2\n"])
+def test_figure_table_refuses_bad_file(tmp_path, text):
+    path = write_figures(tmp_path, "tt", text)
+    with pytest.raises(MeasureError):
+        records.figure_table([path], ["rise_ps"])
+
+
+def test_figure_table_refuses_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        records.figure_table([tmp_path / "tt.txt"], ["rise_ps"])
+
+
+def test_main_writes_figure_table(tmp_path, capsys):
+    path = write_figures(tmp_path, "tt", "rise_ps = 40.04\n")
+    out = tmp_path / "table.md"
+    assert records.main(["figures", str(path), "--names", "rise_ps", "--out", str(out)]) == 0
+    assert "| rise_ps | 40.04 |" in out.read_text()
