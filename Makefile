@@ -164,7 +164,8 @@ headroom: setup netlists layout extract $(RECORDS_CONFIG)
 EDGE_CORNERS  ?= tt ss_cold ff_hot ss_1v62_105c_high
 EDGE_FIGURES  := gate_rise_worst_ps,gate_rise_mean_ps,gate_fall_worst_ps,gate_fall_mean_ps,\
   gate_duty_min,gate_duty_max,gate_q_error_deg,gate_q_error_plus_deg,gate_q_error_minus_deg,\
-  pin_q_error_deg,driver_q_error_deg,pin_rise_mean_ps,pin_fall_mean_ps,driver_delay_mean_ps,lo_idd_ma
+  pin_q_error_deg,driver_q_error_deg,pin_rise_mean_ps,pin_fall_mean_ps,driver_delay_mean_ps,lo_idd_ma,\
+  switch_level_v
 RECORD_PAIRS  ?= 2
 
 edges: setup netlists layout extract $(RECORDS_CONFIG)
@@ -178,6 +179,15 @@ edges: setup netlists layout extract $(RECORDS_CONFIG)
 	done
 	$(PYTHON) -m model.records figures $(EDGE_CORNERS:%=build/edges/%.txt) --names $(subst $(space),,$(EDGE_FIGURES)) \
 	  --out build/edges.md
+	for corner in $(EDGE_CORNERS); do \
+	  level=$$(awk '$$1 == "switch_level_v" { print $$3 }' build/edges/$$corner.txt); \
+	  signoff sim $(RECORDS_CONFIG) switch_op --schematic --corner $$corner --at level=$$level \
+	    --out build/edges/switch_$$corner > build/edges/switch_$$corner.log 2>&1 || exit 1; \
+	  grep -o 'vth_v = .*\|vov_v = .*\|ron_ohm = .*' build/edges/switch_$$corner/spec/switch_op/*/run.log \
+	    > build/edges/switch_$$corner.txt || exit 1; \
+	done
+	$(PYTHON) -m model.records figures $(EDGE_CORNERS:%=build/edges/switch_%.txt) --names vth_v,vov_v,ron_ohm \
+	  --out build/switch.md
 
 # qdeg is the lag of LO_Q behind LO_I at the sources, so 91 is the standard bench.
 QDEG_VALUES   ?= 91 96 101 111

@@ -12,11 +12,12 @@ lo_edges: LO edges, duty and quadrature at the pins and the switch gates
 .include fixture.spice
 
 * 62 ns holds 11 LO periods. The figures are read over the last 8, and the
-* 1 ps step resolves a 50 ps edge to 2%.
+* 1 ps step resolves a 50 ps edge to 2%. The IF1 filter output i1_p gives the
+* DC level of the switch sources and drains, with both tones at zero.
 .control
 set num_threads=1
 save v(xdut.g_ip) v(xdut.g_qp) v(xdut.g_in) v(xdut.g_qn)
-+ v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) v(vddlo) i(vddlo)
++ v(lo_ip) v(lo_qp) v(lo_in) v(lo_qn) v(vddlo) i(vddlo) v(xdut.i1_p)
 tran 1p 62n 0 1p
 linearize
 let gate_ip = v(xdut.g_ip)
@@ -29,9 +30,10 @@ let pin_in  = v(lo_in)
 let pin_qn  = v(lo_qn)
 let supply  = v(vddlo)
 let iddlo   = -i(vddlo)
+let level   = v(xdut.i1_p)
 set wr_singlescale
 set wr_vecnames
-wrdata lo_edges.dat gate_ip gate_qp gate_in gate_qn pin_ip pin_qp pin_in pin_qn supply iddlo
+wrdata lo_edges.dat gate_ip gate_qp gate_in gate_qn pin_ip pin_qp pin_in pin_qn supply iddlo level
 .endc
 
 .end

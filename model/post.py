@@ -322,7 +322,7 @@ def quadrature_error_deg(phases):
 def lo_edges(folder):
     path = folder / "lo_edges.dat"
     names = [f"{place}_{phase}" for place in ("gate", "pin") for phase in LO_PHASES]
-    data = load(path, names + ["supply", "iddlo"])
+    data = load(path, names + ["supply", "iddlo", "level"])
     t = data["time"]
 
     vdd = window_mean(t, data["supply"], EDGES_START_S, EDGES_STOP_S)
@@ -357,7 +357,8 @@ def lo_edges(folder):
     delays = [wrapped_deg(phase_lag_deg(pins[phase]["c1"], gates[phase]["c1"])) / 360 / LO_HZ
               for phase in LO_PHASES]
     figures += [("driver_delay_mean_ps", 1e12 * float(np.mean(delays))),
-                ("lo_idd_ma", 1e3 * window_mean(t, data["iddlo"], EDGES_START_S, EDGES_STOP_S))]
+                ("lo_idd_ma", 1e3 * window_mean(t, data["iddlo"], EDGES_START_S, EDGES_STOP_S)),
+                ("switch_level_v", window_mean(t, data["level"], EDGES_START_S, EDGES_STOP_S))]
     return figures
 
 

@@ -26,6 +26,13 @@ NAMED_TONES   += [("3 x LO + image", 3 * LO_HZ + IMAGE_IN_HZ),
 OTHER_COUNT    = 8
 OTHER_FLOOR_DB = -120.0
 OTHER_TOP_HZ   = 2e9
+GRID_HZ        = 1e6
+
+# Every product of the tones and the LO lies on the 1 MHz grid. The slow settling
+# of the output's DC level spreads over the bins of the first few MHz, on the grid
+# and off it, so the others are searched from 3 MHz, and the largest bin off the
+# grid is printed as the floor that settling and the solver leave.
+OTHER_LOW_HZ   = 3e6
 
 # Products a x LO + b x wanted + c x image are searched up to these orders.
 LO_ORDER_MAX   = 8
@@ -86,13 +93,14 @@ def spur_levels(path):
 
     rows = [(name, f, level(f)) for name, f in NAMED_TONES]
 
-    # strongest other bins, the DC bin and the wanted left out
-    taken = {int(round(f * (WINDOW_STOP_S - WINDOW_START_S))) for _, f, _ in rows}
-    taken |= {0, int(round(WANTED_OUT_HZ * (WINDOW_STOP_S - WINDOW_START_S)))}
-    searched = np.flatnonzero(freqs <= OTHER_TOP_HZ)
-    order = searched[np.argsort(amplitudes[searched])[::-1]]
+    # strongest other bins on the grid
+    span = WINDOW_STOP_S - WINDOW_START_S
+    taken = {int(round(f * span)) for _, f, _ in rows} | {int(round(WANTED_OUT_HZ * span))}
+    bins_per_step = int(round(GRID_HZ * span))
+    searched = np.flatnonzero((freqs >= OTHER_LOW_HZ) & (freqs <= OTHER_TOP_HZ))
+    on_grid = searched[searched % bins_per_step == 0]
     others = []
-    for index in order:
+    for index in on_grid[np.argsort(amplitudes[on_grid])[::-1]]:
         if len(others) == OTHER_COUNT:
             break
         if index in taken:
@@ -101,6 +109,12 @@ def spur_levels(path):
         if dbc < OTHER_FLOOR_DB:
             break
         others.append((product_name(freqs[index]) or "unassigned", float(freqs[index]), dbc))
+
+    # largest bin off the grid, over the whole band searched
+    off_grid = np.flatnonzero((freqs > 0) & (freqs <= OTHER_TOP_HZ))
+    off_grid = off_grid[off_grid % bins_per_step != 0]
+    floor = off_grid[np.argmax(amplitudes[off_grid])]
+    others.append(("largest bin off the 1 MHz grid", float(freqs[floor]), level(freqs[floor])))
     return rows + others, wanted
 
 
@@ -112,7 +126,8 @@ def spur_table(path):
              "| tone | frequency (MHz) | level (dBc) |", "|---|---|---|"]
     for number, (name, f, dbc) in enumerate(rows):
         if number == named:
-            lines.append(f"| strongest other bins up to {OTHER_TOP_HZ / 1e6:g} MHz | | |")
+            lines.append(f"| strongest other tones, {OTHER_LOW_HZ / 1e6:g} to "
+                         f"{OTHER_TOP_HZ / 1e6:g} MHz | | |")
         lines.append(f"| {name} | {f / 1e6:.1f} | {dbc:.1f} |")
     return "\n".join(lines) + "\n"
 

@@ -49,6 +49,7 @@ def write_lo_edges(folder, edges, gate_qdeg=93.0, duties=None, flat=None):
         columns[f"pin_{phase}"] = trapezoid(100e-12, 100e-12, phase_delay(phase, PIN_QDEG))
     columns["supply"] = np.full(TIME.size, VDD)
     columns["iddlo"]  = 2.5e-3 + 1e-3 * np.cos(2 * np.pi * 4 * LO_HZ * TIME)
+    columns["level"]  = 0.55 + 2e-3 * np.cos(2 * np.pi * 2 * LO_HZ * TIME)
     if flat:
         columns[flat] = np.full(TIME.size, VDD)
 
@@ -119,9 +120,11 @@ def test_lo_edges_duty_range(capsys, tmp_path, narrow):
     assert found["gate_duty_mean"] == pytest.approx(0.4925, abs=1e-3)
 
 
-def test_lo_edges_supply_current(capsys, tmp_path):
+def test_lo_edges_supply_current_and_switch_level(capsys, tmp_path):
     write_lo_edges(tmp_path, EDGES_A)
-    assert figures(capsys, tmp_path)["lo_idd_ma"] == pytest.approx(2.5, rel=1e-6)
+    found = figures(capsys, tmp_path)
+    assert found["lo_idd_ma"] == pytest.approx(2.5, rel=1e-6)
+    assert found["switch_level_v"] == pytest.approx(0.55, rel=1e-6)
 
 
 # ---- refused runs ------------------------------------------------------------

@@ -78,6 +78,32 @@ def test_strongest_others_are_named(tmp_path):
     assert all(dbc < -120 for _, _, dbc in others[2:])
 
 
+def test_settling_is_left_out_of_the_tones(tmp_path):
+    path = tmp_path / "chain_tone.dat"
+    write_chain_tone(path, [(1e6, -50.0, 0.0), (29e6, -63.0, 0.2)])
+
+    # a slow exponential settling of the output's DC level
+    lines = path.read_text().splitlines()
+    table = np.loadtxt(lines[1:])
+    table[:, 2] += 1e-3 * np.exp(-table[:, 0] / 0.7e-6)
+    with open(path, "w") as handle:
+        handle.write(lines[0] + "\n")
+        np.savetxt(handle, table, fmt="% .10e")
+
+    rows, _ = spurs.spur_levels(path)
+    others = rows[len(spurs.NAMED_TONES):]
+    assert others[0][0] == "2 x 188 - LO - 169"
+    assert others[0][1] == pytest.approx(29e6)
+    assert others[0][2] == pytest.approx(-63.0, abs=0.25)
+    assert all(f >= 3e6 for _, f, _ in others[:-1])
+
+    # the settling shows as the largest bin off the grid, near 0.5 MHz
+    name, f, dbc = others[-1]
+    assert name == "largest bin off the 1 MHz grid"
+    assert f == pytest.approx(0.5e6)
+    assert -70 < dbc < -30
+
+
 @pytest.mark.parametrize("f, name", [(722e6, "3 x LO + 188"), (703e6, "3 x LO + 169"),
                                      (9e6, "LO - 169"), (19e6, "188 - 169"),
                                      (20e6, "2 x 188 - 2 x LO"), (11e6, "2 x 188 + 169 - 3 x LO"),
