@@ -5,8 +5,9 @@ wurquadmix records outside CI
 1 Records
 =========
 
-Three records are kept beside the specification's rows: the LO restart, the
-crossed corners and 100 mismatch seeds. Each takes too long for CI or needs
+Six records are kept beside the specification's rows: the LO restart, the crossed
+corners, 100 mismatch seeds, the LO edges at the switch gates, the LO quadrature
+tolerance and the output spurs. Each takes too long for CI or needs
 corners and benches that CI does not run, so each is a make target, and its result
 is kept here with the command that made it. The extra corners and the LO restart
 bench are defined in ``benches/records.toml``. make appends them to the cells and
@@ -38,11 +39,28 @@ every signoff sim of a record.
      - chain_tone with 100 mismatch samples at tt and at ff_hot
      - SAMPLES (100), MC_CORNERS (``tt ff_hot``), RECORD_JOBS
      - ``build/mc100/``, ``build/mc100.md``
+   * - ``make edges``
+     - lo_edges at tt, ss_cold, ff_hot and ss_1v62_105c_high, two at a time, then
+       switch_op at each at the switch level that lo_edges printed
+     - EDGE_CORNERS, RECORD_PAIRS (2)
+     - ``build/edges/``, ``build/edges.md``, ``build/switch.md``
+   * - ``make lo_quadrature``
+     - chain_tone at tt with qdeg = 91, 96, 101 and 111, two at a time
+     - QDEG_VALUES (``91 96 101 111``), RECORD_PAIRS (2)
+     - ``build/lo_quadrature/``, ``build/lo_quadrature.md``
+   * - ``make spurs``
+     - no simulation; reads the chain_tone.dat of the qdeg = 91 run of
+       ``make lo_quadrature``
+     - SPUR_RUN
+     - ``build/spurs.md``
 
 A missed row is a result of a record, not an error, so the targets carry on past
 it and print the rows of every run. A run that gives no value fails the target,
 because the table readers in ``model/records.py`` refuse a missing run, corner,
-row or sample.
+row or sample. The edges and lo_quadrature targets print each run's figures again
+with ``python3 -m model.post`` into a file named after the run, and
+``python3 -m model.records figures`` tabulates those files, so a run that printed
+nothing fails the target too.
 
 The records of the chain with the IF2 pre-amplifier were run at three states of
 the design, given below. The LO restart and the 100 seeds were run on the
@@ -68,6 +86,9 @@ mixer core. The extracted core is also judged by the sign-off run (README sectio
      - if2_pre degeneration 67 ohm a side (doc/notes/noise_crossing.rst), about
        1.2 dB more gain
      - crossed corners, on the extracted core
+   * - 7b0970f
+     - the circuit of f2ab7cf, with the LO edge and switch benches added
+     - LO edges, LO quadrature tolerance and output spurs, on the extracted core
 
 2 LO restart
 ============
@@ -344,3 +365,183 @@ the simulator's numerical floor, so that one says only that the image nearly
 cancelled in that draw. The sign-off run's ir_mc draws its eight seeds on the
 extracted mixer core, whose devices differ from the schematic's, so its samples do
 not repeat these (README section 2.2).
+
+5 LO edges at the switch gates
+==============================
+
+5.1 Bench
+---------
+
+``benches/lo_edges.sp`` runs the whole chain from ``benches/fixture.spice`` with
+both IF1 tones at zero and the LO running, for 62 ns at a 1 ps step, and saves the
+four switch gates (``xdut.g_ip``, ``g_qp``, ``g_in``, ``g_qn``), the four LO pins,
+the vddlo supply and its current, and the IF1 filter output ``xdut.i1_p``, whose DC
+level is that of the switch sources and drains. ``python3 -m model.post lo_edges``
+reads the last eight LO periods (16.9 to 61.8 ns). It prints the 10 to 90% rise and
+fall times of the gates and pins, worst and mean, the duty of each gate at half
+the supply, the quadrature error at the gates and at the pins (the lag of the Q
+phases' switching fundamental behind the I phases', less 90 degrees), what the
+drivers add to it, the mean pin-to-gate delay, the vddlo current and the switch
+level. The edge times come from ``edge_times`` in ``model/measure.py``, which
+refuses a waveform that never passes both levels and any crossing out of turn,
+such as a runt pulse or ringing through a level.
+
+``benches/switch_op.sp`` holds one switch drawn as in mixer_core (nfet_01v8,
+W 150 um, L 0.15 um, nf 20) with its gate at the supply and its source and drain at
+``level``. It prints the threshold that the kit's model reports, the overdrive and
+the on-resistance at Vds = 0. ``make edges`` runs it at each corner with
+``--at level=`` set to the switch level that lo_edges printed there, and with
+``--schematic``, because it reads the device's own threshold.
+
+5.2 Results
+-----------
+
+The table below gives ``make edges`` at commit 7b0970f, on the extracted mixer
+core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_1v62_105c_high
+   * - gate_rise_worst_ps, gate_rise_mean_ps
+     - 57.0, 56.9
+     - 70.1, 69.9
+     - 56.5, 56.4
+     - 75.4, 75.3
+   * - gate_fall_worst_ps, gate_fall_mean_ps
+     - 48.8, 48.6
+     - 54.4, 54.3
+     - 50.6, 50.4
+     - 67.7, 67.5
+   * - gate_duty_min, gate_duty_max
+     - 0.4986, 0.4986
+     - 0.4985, 0.4985
+     - 0.4989, 0.4989
+     - 0.4972, 0.4972
+   * - gate_q_error_deg (plus, minus)
+     - 1.003 (1.003, 1.004)
+     - 1.004 (1.004, 1.004)
+     - 1.003 (1.003, 1.003)
+     - 1.004 (1.004, 1.005)
+   * - pin_q_error_deg
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - driver_q_error_deg
+     - 0.0033
+     - 0.0042
+     - 0.0030
+     - 0.0043
+   * - pin_rise_mean_ps, pin_fall_mean_ps
+     - 79.9, 80.1
+     - 79.9, 80.1
+     - 79.9, 80.0
+     - 79.9, 80.1
+   * - driver_delay_mean_ps
+     - 231
+     - 306
+     - 196
+     - 304
+   * - lo_idd_ma
+     - 2.06
+     - 1.77
+     - 2.55
+     - 1.90
+   * - switch_level_v
+     - 0.592
+     - 0.494
+     - 0.649
+     - 0.400
+   * - switch_op vth_v, vov_v
+     - 0.818, 0.390
+     - 0.873, 0.253
+     - 0.757, 0.574
+     - 0.754, 0.466
+   * - switch_op ron_ohm
+     - 10.8
+     - 13.3
+     - 10.1
+     - 13.4
+
+The slowest edge at every corner is a rising one, and the slowest corner is ss,
+1.62 V, 105 C. The LO drivers are identical schematics with no mismatch in these
+runs, so the 0.003 to 0.004 degrees that they add says only that their loads
+match. A driver mismatch run was not made.
+
+6 LO quadrature tolerance
+=========================
+
+``make lo_quadrature`` runs chain_tone at tt without mismatch samples and with
+``--at qdeg=`` set to 91, 96, 101 and 111, so the LO quadrature error at the
+sources is 1, 6, 11 and 21 degrees. The qdeg = 91 run is the standard bench. The
+table below gives the run at commit 7b0970f, on the extracted mixer core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - qdeg 91
+     - qdeg 96
+     - qdeg 101
+     - qdeg 111
+   * - ir_db (dB)
+     - 72.0
+     - 69.1
+     - 63.4
+     - 57.0
+   * - gain_db (dB)
+     - 10.22
+     - 10.21
+     - 10.18
+     - 10.09
+   * - image_gain_db (dB)
+     - -61.8
+     - -58.9
+     - -53.2
+     - -46.9
+   * - q_lag_deg at the IF2 gates
+     - 90.0
+     - 90.0
+     - 90.0
+     - 90.0
+   * - mix_image_dbc
+     - -86.1
+     - -69.1
+     - -62.8
+     - -56.7
+   * - filter_image_dbc
+     - -82.0
+     - -69.3
+     - -62.9
+     - -56.6
+
+Every run meets the specification's 50 dB at typical. The image at the mixer
+outputs rises by about 6 dB for each doubling of the LO error from 6 to 21
+degrees, as the product of the LO error with the IF1 filter's own I/Q error in a
+double-quadrature mixer would. The qdeg = 91 figures repeat those of the CI run
+at 49ff787 (72.0 dB, 10.22 dB).
+
+7 Output spurs
+==============
+
+``make spurs`` reads the chain_tone.dat of the qdeg = 91 run above with
+``python3 -m model.spurs`` and writes ``build/spurs.md``. It reads the output
+``vout`` over the 2 us window at 0.1 ns by a rectangular-window DFT, in which every
+product of the tones and the LO lands on one bin of the 1 MHz grid, and gives each
+level in dBc against the wanted 10 MHz output. It lists the LO and its harmonics to
+6 x LO, the products 3 x LO + 169 MHz (703 MHz) and 3 x LO + 188 MHz (722 MHz), the
+9 MHz image, the eight strongest other bins of the grid from 3 MHz to 2 GHz, each
+named by the lowest-order product that lands on it (LO to 8, tones to 3 in all),
+and the largest bin off the grid. Beside each level it gives the larger of the two
+off-grid bins next to it, which no product reaches, so a tone that does not stand
+above them is not resolved. The results at commit 7b0970f are given in
+``doc/datasheet.rst`` section 5. The 703 and 722 MHz products read -62.2 and
+-63.8 dBc. The largest bin off the grid read -60.0 dBc at 0.5 MHz, which is the
+slow settling of the output's DC level and not a tone, and which is why the bins
+under 3 MHz are left out of the list. The same settling fills the 4 and 5 MHz bins
+of the list, which read the same as the bins beside them.

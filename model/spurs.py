@@ -75,8 +75,8 @@ def product_name(f):
 
 def spur_levels(path):
     """Named tones and the strongest others at the chain output, in dBc against
-    the wanted 10 MHz output. Returns (name, frequency, dBc) rows and the wanted
-    amplitude in volts."""
+    the wanted 10 MHz output. Returns rows of name, frequency, level and the
+    larger of the two off-grid bins beside it, and the wanted amplitude in volts."""
     data = load(path, ("vin", "vout"))
     t, vout = data["time"], data["vout"]
     wanted = abs(phasor(t, vout, WANTED_OUT_HZ, WINDOW_START_S, WINDOW_STOP_S))
@@ -91,11 +91,16 @@ def spur_levels(path):
         index = int(round(f * (WINDOW_STOP_S - WINDOW_START_S)))
         return db(max(amplitudes[index], 1e-300)) - db(wanted)
 
-    rows = [(name, f, level(f)) for name, f in NAMED_TONES]
+    # A tone stands above the bins either side of it, which no product reaches.
+    def beside(f):
+        step = 1 / (WINDOW_STOP_S - WINDOW_START_S)
+        return max(level(f - step), level(f + step))
+
+    rows = [(name, f, level(f), beside(f)) for name, f in NAMED_TONES]
 
     # strongest other bins on the grid
     span = WINDOW_STOP_S - WINDOW_START_S
-    taken = {int(round(f * span)) for _, f, _ in rows} | {int(round(WANTED_OUT_HZ * span))}
+    taken = {int(round(f * span)) for _, f, _, _ in rows} | {int(round(WANTED_OUT_HZ * span))}
     bins_per_step = int(round(GRID_HZ * span))
     searched = np.flatnonzero((freqs >= OTHER_LOW_HZ) & (freqs <= OTHER_TOP_HZ))
     on_grid = searched[searched % bins_per_step == 0]
@@ -108,13 +113,14 @@ def spur_levels(path):
         dbc = level(freqs[index])
         if dbc < OTHER_FLOOR_DB:
             break
-        others.append((product_name(freqs[index]) or "unassigned", float(freqs[index]), dbc))
+        others.append((product_name(freqs[index]) or "unassigned", float(freqs[index]), dbc,
+                       beside(freqs[index])))
 
     # largest bin off the grid, over the whole band searched
     off_grid = np.flatnonzero((freqs > 0) & (freqs <= OTHER_TOP_HZ))
     off_grid = off_grid[off_grid % bins_per_step != 0]
     floor = off_grid[np.argmax(amplitudes[off_grid])]
-    others.append(("largest bin off the 1 MHz grid", float(freqs[floor]), level(freqs[floor])))
+    others.append(("largest bin off the 1 MHz grid", float(freqs[floor]), level(freqs[floor]), None))
     return rows + others, wanted
 
 
@@ -123,12 +129,13 @@ def spur_table(path):
     named = len(NAMED_TONES)
     lines = [f"Output tones of {path}, referred to the wanted {WANTED_OUT_HZ / 1e6:g} MHz output "
              f"({1e3 * wanted:.3f} mV peak, differential).", "",
-             "| tone | frequency (MHz) | level (dBc) |", "|---|---|---|"]
-    for number, (name, f, dbc) in enumerate(rows):
+             "| tone | frequency (MHz) | level (dBc) | bins beside it (dBc) |", "|---|---|---|---|"]
+    for number, (name, f, dbc, floor) in enumerate(rows):
         if number == named:
             lines.append(f"| strongest other tones, {OTHER_LOW_HZ / 1e6:g} to "
-                         f"{OTHER_TOP_HZ / 1e6:g} MHz | | |")
-        lines.append(f"| {name} | {f / 1e6:.1f} | {dbc:.1f} |")
+                         f"{OTHER_TOP_HZ / 1e6:g} MHz | | | |")
+        floor = "" if floor is None else f"{floor:.1f}"
+        lines.append(f"| {name} | {f / 1e6:.1f} | {dbc:.1f} | {floor} |")
     return "\n".join(lines) + "\n"
 
 

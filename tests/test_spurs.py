@@ -37,7 +37,7 @@ def write_chain_tone(path, tones, wanted=WANTED, columns=("vin", "vout")):
 
 def levels(path):
     rows, wanted = spurs.spur_levels(path)
-    return {round(f / 1e6, 1): (name, dbc) for name, f, dbc in rows}, wanted
+    return {round(f / 1e6, 1): (name, dbc, floor) for name, f, dbc, floor in rows}, wanted
 
 
 # ---- known figures -----------------------------------------------------------
@@ -56,6 +56,24 @@ def test_named_tones_in_dbc(tmp_path):
     assert found[534.0][1] < -150
 
 
+def test_bins_beside_a_tone(tmp_path):
+    path = tmp_path / "chain_tone.dat"
+    write_chain_tone(path, TONES_A)
+
+    # a tone off the grid at 721.5 MHz sits in the bin beside 722 MHz
+    lines = path.read_text().splitlines()
+    table = np.loadtxt(lines[1:])
+    table[:, 2] += 4e-6 * np.cos(2 * np.pi * 721.5e6 * table[:, 0])
+    with open(path, "w") as handle:
+        handle.write(lines[0] + "\n")
+        np.savetxt(handle, table, fmt="% .10e")
+
+    found, _ = levels(path)
+    assert found[703.0][2] < -120
+    assert found[722.0][1] == pytest.approx(-45.0, abs=0.01)
+    assert found[722.0][2] == pytest.approx(20 * math.log10(4e-6 / WANTED), abs=0.05)
+
+
 def test_sum_products_are_not_swapped(tmp_path):
     path = tmp_path / "chain_tone.dat"
     write_chain_tone(path, [(703e6, -45.0, 0.0), (722e6, -55.0, 1.0)])
@@ -71,11 +89,11 @@ def test_strongest_others_are_named(tmp_path):
     others = rows[len(spurs.NAMED_TONES):]
 
     # the two unnamed tones come first, strongest first, then the floor
-    assert [(name, round(f / 1e6, 1)) for name, f, _ in others[:2]] == [("188 - 169", 19.0),
+    assert [(name, round(f / 1e6, 1)) for name, f, _, _ in others[:2]] == [("188 - 169", 19.0),
                                                                          ("LO + 188", 366.0)]
     assert others[0][2] == pytest.approx(-66.0, abs=0.01)
     assert others[1][2] == pytest.approx(-71.0, abs=0.01)
-    assert all(dbc < -120 for _, _, dbc in others[2:])
+    assert all(dbc < -120 for _, _, dbc, _ in others[2:])
 
 
 def test_settling_is_left_out_of_the_tones(tmp_path):
@@ -95,10 +113,10 @@ def test_settling_is_left_out_of_the_tones(tmp_path):
     assert others[0][0] == "2 x 188 - LO - 169"
     assert others[0][1] == pytest.approx(29e6)
     assert others[0][2] == pytest.approx(-63.0, abs=0.25)
-    assert all(f >= 3e6 for _, f, _ in others[:-1])
+    assert all(f >= 3e6 for _, f, _, _ in others[:-1])
 
     # the settling shows as the largest bin off the grid, near 0.5 MHz
-    name, f, dbc = others[-1]
+    name, f, dbc, _ = others[-1]
     assert name == "largest bin off the 1 MHz grid"
     assert f == pytest.approx(0.5e6)
     assert -70 < dbc < -30
@@ -119,6 +137,7 @@ def test_table_lists_every_named_tone(tmp_path):
     for name, _ in spurs.NAMED_TONES:
         assert f"| {name} |" in table
     assert "| 3 x LO + wanted | 722.0 | -45.0 |" in table
+    assert "| image | 9.0 | -62.0 |" in table
 
 
 # ---- refused runs ------------------------------------------------------------

@@ -1,0 +1,1097 @@
+===============================================
+wurquadmix 188 MHz to 10 MHz image-reject mixer
+===============================================
+
+1 Description
+=============
+
+wurquadmix is the second downconverter of a 2.4 GHz low-IF receiver on SKY130
+(sky130A, 1.8 V devices). It takes a 188 MHz first IF from a 100 ohm differential
+source to a 10 MHz second IF through a passive double-quadrature Weaver mixer, and
+its main figure is image rejection at IF2. The LO runs at 178 MHz on the low side,
+so the image of the wanted channel sits at 168 MHz.
+
+The IF1 amplifier is a cascode common-source pair with NMOS source followers. A
+two-stage RC polyphase filter turns its output into four phases, which 16 NMOS
+switches mix with a four-phase LO. Each switch is padded by a 500 ohm isolation
+resistor in front of it and by the 500 ohm resistors of the first IF2 polyphase
+stage behind it, so the conversion gain of each path is set by resistor ratios and
+the switch on-resistance enters only through its ratio to the padding. A matched
+I/Q pre-amplifier follows the first IF2 stage, four more polyphase stages reject
+the image sequence, and an output amplifier drives the load. The LO enters as four
+CMOS phases, each buffered by its own tapered inverter chain on the supply vddlo.
+
+The chain is shown below. Phase order is I+, Q+, I-, Q- everywhere, and LO_Q lags
+LO_I by 90 degrees. The mixer core with IF2 stage 1 is the drawn block.
+
+::
+
+            vdda                                                                        vdda
+             |                                                                           |
+   if1_p --+--[if1_amp]--+--[ppf_if1]==4==[mixer_core]==4==+==[if2_pre] I ==+==[ppf_if2]==+==[if2_amp]--> if2_p
+   if1_n --+  cascode CS |   2 stages,     16 switches,     |   CS pair,     |  stages    |   CS pair,      if2_n
+              + followers|   400 ohm       8 isolation R,   +==[if2_pre] Q ==+  2 to 5    |   followers
+                         |                 IF2 stage 1                                   +==[if2_term]
+                         |                 (drawn)                                          Q phases, copy
+   lo_ip lo_qp lo_in lo_qn --[lo_drv] x 4 --> switch gates                                  of if2_amp
+     (vddlo)                                          [bias_gm] constant-gm reference, nbias ncas ngate
+
+The wanted tone (IF1 above the LO) leaves the mixer with Q2 lagging I2, and the IF2
+filter passes that sequence. The image leaves with Q2 leading I2 and is rejected.
+Only the I phases are amplified to the output. The Q phases see an exact copy of the
+output amplifier and of its load (if2_term), so the last filter stage is loaded
+equally.
+
+2 Pins
+======
+
+The top cell is the subcircuit ``wurquadmix`` in ``spice/wurquadmix.spice``. Its
+pins are listed below in subcircuit order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - order
+     - pin
+     - direction
+     - description
+   * - 1, 2
+     - if1_p, if1_n
+     - in
+     - IF1 input, 188 MHz, ac-coupled on chip, high impedance
+   * - 3 to 6
+     - lo_ip, lo_qp, lo_in, lo_qn
+     - in
+     - four-phase LO at 178 MHz, CMOS levels on vddlo (section 6)
+   * - 7, 8
+     - if2_p, if2_n
+     - out
+     - IF2 output (the I phases), into 10 kohm in parallel with 2 pF across the pair
+   * - 9
+     - vdda
+     - supply
+     - amplifiers and bias, 1.62 to 1.98 V
+   * - 10
+     - vddlo
+     - supply
+     - LO drivers, kept apart from vdda so that switching current stays out of the bias
+   * - 11
+     - vss
+     - ground
+     - one ground and substrate
+
+Both supplies are tied to one supply in every testbench.
+
+3 Electrical characteristics
+============================
+
+3.1 Conditions and sources
+--------------------------
+
+The figures hold over a supply of 1.62 to 1.98 V and -40 to 105 C from a 100 ohm
+differential source, with the output loaded by 10 kohm and 2 pF. The three corners
+of the sign-off run are listed below. The crossed corners of ``doc/records.rst``
+section 3 add seven more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - devices
+     - supply (V)
+     - temperature (C)
+     - resistors and capacitors
+   * - tt
+     - typical
+     - 1.8
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - ff_hot
+     - ff
+     - 1.98
+     - 105
+     - low
+
+Every figure names the run that made it. The runs are listed below. All of them
+simulate the transistor chain with the drawn mixer core from its extracted netlist
+(capacitance only, parallel fingers merged) and every other block from its
+schematic, unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - command
+     - design state
+   * - CI 49ff787
+     - ``.ci/run``, which runs ``signoff run`` on ``signoff/wurquadmix.toml`` and
+       ``signoff/mixer_core.toml``
+     - commit 49ff787
+   * - edges
+     - ``make edges`` (LO edge bench and switch operating point, section 6)
+     - commit 7b0970f, circuit as at 49ff787
+   * - lo_quadrature
+     - ``make lo_quadrature`` (chain_tone at tt with the LO quadrature error moved,
+       section 6)
+     - commit 7b0970f, circuit as at 49ff787
+   * - spurs
+     - ``make spurs`` on the qdeg = 91 run of ``make lo_quadrature`` (section 5)
+     - commit 7b0970f, circuit as at 49ff787
+   * - crossings
+     - ``make crossings`` (``doc/records.rst`` section 3)
+     - commit f2ab7cf, the same circuit
+
+3.2 Specification rows
+----------------------
+
+The table below gives every row of the specification and the project's own rows.
+The limits are the specification's, from ``signoff/wurquadmix.limits.toml``, except
+noise_ss_hot and noise_ff_cold (``signoff/wurquadmix.toml``) and gain_spread
+(``signoff/mixer_core.toml``). The typical column is tt. Minimum and maximum are
+taken over tt, ss_cold and ff_hot. A row with one corner shows it in its own
+column. The model column holds the Python model's figure at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 9 7 8 8 8 8 8 6 16
+
+   * - row
+     - parameter
+     - limit
+     - unit
+     - typ (tt)
+     - ss_cold
+     - ff_hot
+     - min
+     - max
+     - model
+     - source
+   * - ir_tt
+     - image rejection at 10 MHz IF2, wanted 188 MHz and image 169 MHz at -30 dBm each
+     - >= 50
+     - dB
+     - 72.0
+     -
+     -
+     -
+     -
+     -
+     - CI 49ff787, extracted core
+   * - ir_corners
+     - the same at every corner, no mismatch
+     - >= 40
+     - dB
+     - 72.0
+     - 64.3
+     - 70.6
+     - 64.3
+     - 72.0
+     -
+     - CI 49ff787, extracted core
+   * - ir_mc
+     - the same, least of 8 fixed mismatch seeds, no trim
+     - >= 40
+     - dB
+     - 58.1
+     - 56.2
+     - 58.8
+     - 56.2
+     - 58.8
+     -
+     - CI 49ff787, extracted core
+   * - gain
+     - voltage gain, IF1 pins at 188 MHz to IF2 output at 10 MHz
+     - >= 0
+     - dB
+     - 10.22
+     - 7.69
+     - 12.18
+     - 7.69
+     - 12.18
+     -
+     - CI 49ff787, extracted core
+   * - idd
+     - supply current of vdda and vddlo, LO drivers included
+     - <= 12 at tt
+     - mA
+     - 11.17
+     - 7.92
+     - 16.24
+     - 7.92
+     - 16.24
+     -
+     - CI 49ff787, extracted core
+   * - if1_gain
+     - IF1 amplifier gain at 188 MHz, loaded by the chain, LO static
+     - 6 to 10
+     - dB
+     - 9.34
+     - 8.87
+     - 9.61
+     - 8.87
+     - 9.61
+     -
+     - CI 49ff787, extracted core
+   * - noise
+     - input-referred noise at 10 MHz, static-switch estimate
+     - <= 20
+     - nV/rtHz
+     - 14.2
+     - 14.7
+     - 13.9
+     - 13.9
+     - 14.7
+     -
+     - CI 49ff787, extracted core
+   * - noise_ss_hot
+     - the same at ss, 1.62 V, 105 C, passives high
+     - <= 20
+     - nV/rtHz
+     -
+     - 18.5
+     -
+     -
+     -
+     -
+     - CI 49ff787, extracted core
+   * - noise_ff_cold
+     - the same at ff, 1.98 V, -40 C, passives low
+     - <= 20
+     - nV/rtHz
+     -
+     -
+     - 11.1
+     -
+     -
+     -
+     - CI 49ff787, extracted core
+   * - iip3
+     - two-tone IIP3, 187 and 189 MHz, available power of the source
+     - >= -10
+     - dBm
+     - -6.53
+     -
+     -
+     -
+     -
+     -
+     - CI 49ff787, extracted core
+   * - startup
+     - reference current after a 1 ms supply ramp over its working value
+     - 0.95 to 1.05
+     -
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     -
+     - CI 49ff787, schematic (bias_gm alone)
+   * - gain_spread
+     - largest less smallest 10 MHz gain of the four mixer core outputs
+     - <= 0.15
+     - dB
+     - 0.0047
+     - 0.0040
+     - 0.0091
+     - 0.0040
+     - 0.0091
+     -
+     - CI 49ff787, extracted core alone
+   * - model_ir
+     - model against transistors on image rejection, tt, no mismatch
+     - <= 3
+     - dB
+     -
+     -
+     -
+     -
+     -
+     -
+     - model bench
+   * - model_band
+     - least image rejection over 5 to 15 MHz IF2, model, tt (stretch)
+     - >= 55
+     - dB
+     -
+     -
+     -
+     -
+     -
+     -
+     - model bench
+
+The model rows and the model column stay empty until the model bench has run,
+because the Python system model is not built yet (section 8). The idd row holds at
+tt only, and the other two corners are given for reference. noise_ss_hot is
+ss_cold taken to 105 C, and noise_ff_cold is ff_hot taken to -40 C.
+
+In the mismatch row the eight seeds read 58.1 to 83.7 dB at tt, 56.2 to 75.4 dB at
+ss_cold and 58.8 to 75.3 dB at ff_hot. A 100-seed record at tt and ff_hot is kept
+in ``doc/records.rst`` section 4.
+
+3.3 Limits of the figures
+-------------------------
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, and its
+devices make no noise in a transient run, so chain_noise runs .noise with the
+switches held static in each of the four states that have two adjacent LO phases
+on, and refers the mean output noise power to the input through the conversion gain
+of its own transient run. The estimate passes the IF1 side's 10 MHz noise at its
+static gain and counts the IF1 pair's flicker noise at 10 MHz, which the switching
+moves away. The IF1 amplifier's whole share was 3.3 nV/rtHz at tt in the CI run at
+f2ab7cf (the same circuit), and taking it out entirely would leave 13.8 nV/rtHz,
+so the over-count is at most about 0.4 nV/rtHz at tt. Noise folded down from the
+LO harmonics, which the static estimate leaves out, is not estimated here.
+
+Image rejection near 80 dB at the bench's tone pair sits on the simulator's
+numerical floor, which is -70 to -85 dBc near 9 MHz. chain_tone runs at reltol
+3e-4 to lower it, and figures above about 70 dB are good to a few dB only.
+
+3.4 Other figures of the sign-off run
+-------------------------------------
+
+The CI run at 49ff787 also printed the figures below, which no row limits. The IIP3
+shares are referred to the available power of the source and add as 1/P.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - image in the passing sequence at the mixer outputs (dBc)
+     - -86.1
+     - -87.6
+     - -71.0
+   * - IIP3 share of if1_amp (dBm)
+     - -1.29
+     -
+     -
+   * - IIP3 share of ppf_if1 with mixer_core (dBm)
+     - +11.8
+     -
+     -
+   * - IIP3 share of if2_pre (dBm)
+     - +0.04
+     -
+     -
+   * - IIP3 share of ppf_if2 stages 2 to 5 with if2_amp (dBm)
+     - -3.22
+     -
+     -
+
+4 Supply current
+================
+
+The supply current is given below at the three corners. The total is the mean
+current of both supplies over the chain_tone window, with both tones at -30 dBm.
+The LO driver share is the mean vddlo current of the LO edge bench, which runs the
+same chain with the tones off. The row limits the total at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - total, vdda and vddlo (mA)
+     - LO drivers, vddlo (mA)
+     - source
+   * - tt
+     - 11.17
+     - 2.06
+     - total CI 49ff787, drivers edges, extracted core
+   * - ss_cold
+     - 7.92
+     - 1.77
+     - total CI 49ff787, drivers edges, extracted core
+   * - ff_hot
+     - 16.24
+     - 2.55
+     - total CI 49ff787, drivers edges, extracted core
+   * - ss, 1.62 V, 105 C, passives high
+     - 10.75
+     - 1.90
+     - total crossings, drivers edges, extracted core
+
+The constant-gm reference sets every tail and follower current from one
+res_high_po resistor, so the analog current moves with the resistor and the
+transistor corner. The crossed corners give 7.77 to 14.52 mA (``doc/records.rst``
+section 3).
+
+5 Output spurs
+==============
+
+The tones at the IF2 output are listed below in dBc against the wanted 10 MHz
+output, from the standard chain_tone run at tt (run spurs, extracted core). The
+wanted output was 91.5 mV peak, differential. The list holds the LO and its
+harmonics, the sum products of the third LO harmonic with both input tones, the
+image, and the eight strongest other bins of the 1 MHz grid from 3 MHz to 2 GHz.
+Every product of the tones and the LO falls on that grid, so the larger of the two
+bins half a megahertz either side gives the floor that a tone must stand above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tone
+     - frequency (MHz)
+     - level (dBc)
+     - bins beside it (dBc)
+   * - LO
+     - 178
+     - -74.9
+     - -103.6
+   * - 2 x LO
+     - 356
+     - -113.7
+     - -114.3
+   * - 3 x LO
+     - 534
+     - -93.6
+     - -119.4
+   * - 4 x LO
+     - 712
+     - -125.0
+     - -121.3
+   * - 5 x LO
+     - 890
+     - -107.3
+     - -123.5
+   * - 6 x LO
+     - 1068
+     - -122.5
+     - -124.2
+   * - 3 x LO + image (169 MHz)
+     - 703
+     - -62.2
+     - -120.6
+   * - 3 x LO + wanted (188 MHz)
+     - 722
+     - -63.8
+     - -121.5
+   * - image
+     - 9
+     - -72.0
+     - -82.3
+   * - 2 x 188 - LO - 169
+     - 29
+     - -62.8
+     - -93.3
+   * - 3 x 188 - 3 x LO (third harmonic of the output)
+     - 30
+     - -62.8
+     - -97.1
+   * - 5 x LO - 169
+     - 721
+     - -71.3
+     - -121.6
+   * - 5 x LO - 188
+     - 702
+     - -74.9
+     - -120.6
+   * - LO + 169
+     - 347
+     - -77.2
+     - -114.5
+   * - no product
+     - 4
+     - -77.9
+     - -74.5
+   * - 3 x LO - 188
+     - 346
+     - -78.1
+     - -115.4
+   * - no product
+     - 5
+     - -78.7
+     - -78.6
+
+The 703 and 722 MHz products read -62.2 and -63.8 dBc. The first chain (schematic)
+read them at -34 dBc. The mixer core has since gained a 10 pF capacitor on each
+switch node, which makes a pole near 64 MHz with the two isolation resistors that
+are on at any instant (``doc/notes/if2_common_mode.rst``), and the pre-amplifier
+was added. The even LO harmonics do not stand above the bins beside them, so they
+lie under about -114 dBc. The 4 and 5 MHz bins match no product of the tones and
+the LO up to the orders searched (LO to 8, tones to 3 in all) and read the same as
+the bins beside them, so they are not tones. They, and the largest bin off the grid
+(-60.0 dBc at 0.5 MHz), come from the slow settling of the output's DC level over
+the window, which is also why the bins under 3 MHz are left out.
+
+The tones are read by ``model/spurs.py`` from the 2 us window of the run, sampled
+at 0.1 ns, in which every product of the tones and the LO completes whole cycles.
+Like the image, levels under about -80 dBc lie near the simulator's numerical floor
+(section 3.3) and say only that the tone is small.
+
+6 LO requirements
+=================
+
+6.1 Drive
+---------
+
+The LO requirements are listed below. The bench values are those of the chain
+testbenches (``benches/fixture.spice``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - requirement
+     - bench
+   * - frequency
+     - 178 MHz
+     - 178 MHz
+   * - phases
+     - four, on lo_ip, lo_qp, lo_in and lo_qn, with LO_Q lagging LO_I by 90 degrees
+     - LO_Q delayed by 91 degrees at the sources
+   * - levels
+     - CMOS, 0 V to vddlo
+     - 0 V to vdd
+   * - duty
+     - 50%
+     - 50%
+   * - edges at the pins
+     - the chain was verified with the edges in the bench column
+     - 100 ps trapezoid edges through 50 ohm, 80 ps from 10 to 90% at the pins
+   * - load of each pin
+     - the first inverter of lo_drv, P 6 um and N 2 um at L 0.15 um, near 10 fF
+     - 50 ohm source
+   * - quadrature error
+     - up to 21 degrees with image rejection above the typical row (section 6.3)
+     - 1 degree
+   * - start state
+     - two adjacent phases high at start, as in operation
+     - LO_I- and LO_Q- high at t = 0
+
+The LO drivers draw 2.06 mA from vddlo at tt (section 4). When the LO stops, the
+mixer side has no DC path and discharges over milliseconds. After a restart the
+output is within 1 dB of its final amplitude after 0.25 us at tt and 0.29 us at ss,
+1.62 V, 105 C (``doc/records.rst`` section 2).
+
+6.2 Edges at the switch gates
+-----------------------------
+
+The table below gives the LO at the switch gates (nets ``g_ip``, ``g_qp``, ``g_in``
+and ``g_qn`` of the top cell), from the LO edge bench with the tones off (run edges,
+extracted core). Rise and fall are 10 to 90% of the LO supply. The worst is the
+slowest edge of the four phases over eight LO periods, and the mean is the mean of
+the four phases' means. Duty is read at half the supply, and quadrature error is
+the lag of the Q phases' switching fundamental behind the I phases', less 90
+degrees, for the differential pairs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss, 1.62 V, 105 C, passives high
+   * - rise, worst (ps)
+     - 57.0
+     - 70.1
+     - 56.5
+     - 75.4
+   * - rise, mean (ps)
+     - 56.9
+     - 69.9
+     - 56.4
+     - 75.3
+   * - fall, worst (ps)
+     - 48.8
+     - 54.4
+     - 50.6
+     - 67.7
+   * - fall, mean (ps)
+     - 48.6
+     - 54.3
+     - 50.4
+     - 67.5
+   * - duty, every phase
+     - 0.4986
+     - 0.4985
+     - 0.4989
+     - 0.4972
+   * - quadrature error at the gates (degrees)
+     - 1.003
+     - 1.004
+     - 1.003
+     - 1.004
+   * - quadrature error at the pins (degrees)
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - pin to gate delay, mean (ps)
+     - 231
+     - 306
+     - 196
+     - 304
+   * - vddlo current (mA)
+     - 2.06
+     - 1.77
+     - 2.55
+     - 1.90
+
+The sources delay LO_Q by 91 degrees, so 1 degree of the gate error is the bench's
+own. The drivers add 0.003 to 0.004 degrees. The four drivers are identical
+schematics with no mismatch in this run, so that figure says only that their loads
+match. Duty is the same on the four phases to the four digits printed, and the +
+and - phase pairs agree within 0.001 degree.
+
+6.3 Quadrature error tolerated
+------------------------------
+
+In a double-quadrature mixer an LO quadrature error reaches the image only through
+its product with the IF1 filter's own I/Q error, so a large LO error costs little.
+The table below gives chain_tone at tt with the lag of LO_Q at the sources moved
+(run lo_quadrature, extracted core, no mismatch). The gates add 0.003 degrees to the
+source error (section 6.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO_Q lag at the sources, qdeg (degrees)
+     - 91
+     - 96
+     - 101
+     - 111
+   * - LO quadrature error (degrees)
+     - 1
+     - 6
+     - 11
+     - 21
+   * - image rejection, ir_db (dB)
+     - 72.0
+     - 69.1
+     - 63.4
+     - 57.0
+   * - wanted gain, gain_db (dB)
+     - 10.22
+     - 10.21
+     - 10.18
+     - 10.09
+   * - image in the passing sequence at the mixer outputs (dBc)
+     - -86.1
+     - -69.1
+     - -62.8
+     - -56.7
+   * - the same at the IF2 filter output (dBc)
+     - -82.0
+     - -69.3
+     - -62.9
+     - -56.6
+
+From 6 to 21 degrees the image at the mixer outputs rises by about 6 dB for each
+doubling of the error, as a product of the two errors would. At 1 degree the
+figure sits on the simulator's floor. With 21 degrees of LO error the rejection
+still meets the typical row by 7 dB. Errors beyond 21 degrees were not run.
+
+7 Typical curves
+================
+
+The figures below are produced from the runs named in their captions.
+
+.. figure:: ir_band.png
+
+   Image rejection against IF2 frequency over 5 to 15 MHz at tt with no mismatch,
+   from the Python model and from the transistor chain with the extracted mixer
+   core. The run and its commit are given with the band record in
+   ``doc/records.rst``.
+
+.. figure:: mc100_hist.png
+
+   Image rejection of the 100 mismatch seeds of ``make mc100`` at tt and ff_hot,
+   transistor chain, as a histogram. The mixer core netlist and the commit are
+   given with the record in ``doc/records.rst`` section 4.
+
+.. figure:: noise_blocks.png
+
+   Input-referred noise at 10 MHz by block at tt, ss_cold and ff_hot, from
+   chain_noise in the CI run, extracted mixer core. This is the static-switch
+   estimate of section 3.3.
+
+.. figure:: mixer_core_layout.png
+
+   mixer_core as drawn by ``layout/mixer_core.tcl``, generated from the GDS by
+   ``make picture``. Floorplan and matching are described in
+   ``doc/notes/mixer_core_layout.rst``.
+
+8 Verification status
+=====================
+
+8.1 Continuous integration
+--------------------------
+
+CI runs ``.ci/run`` on every landing. It installs pytest and numpy where they are
+missing and calls ``make test``, which runs the pytest tests of the measurement code
+and then ``signoff run`` on each configuration in ``signoff/``.
+``signoff/wurquadmix.toml`` is of kind models and judges the transistor chain on the
+specification's rows at tt, ss_cold and ff_hot, with eight fixed mismatch seeds at
+each corner for ir_mc, and the two crossed-corner noise rows. Its chain benches
+simulate the extracted mixer core. ``signoff/mixer_core.toml`` is of kind analog and
+runs DRC and LVS on the drawn mixer core and the gain_spread row on its extracted
+netlist. Two planted faults are built: startup_removed (circuit), which the startup
+row catches, and m5_gate_wrong_phase (layout), which LVS catches.
+
+The last CI run, at commit 49ff787, gave the figures of section 3, and every row
+that has a figure was met. model_ir has no figure, because its bench is not built,
+so the run cannot end in SIGNOFF PASS until it is.
+
+8.2 Records
+-----------
+
+The records kept outside CI are listed below with the commit of their design
+state. Each is a make target, and ``doc/records.rst`` gives its command and result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - record
+     - target
+     - commit
+     - mixer core
+   * - LO restart
+     - ``make restart``
+     - 9a6337b
+     - schematic, repeated on the extracted core
+   * - crossed corners
+     - ``make crossings``
+     - f2ab7cf
+     - extracted
+   * - headroom
+     - ``make headroom``
+     - 9a6337b
+     - schematic
+   * - 100 mismatch seeds at tt and ff_hot
+     - ``make mc100``
+     - given in ``doc/records.rst`` section 4
+     - given there
+   * - LO edges and switch operating point
+     - ``make edges``
+     - 7b0970f
+     - extracted
+   * - LO quadrature tolerance
+     - ``make lo_quadrature``
+     - 7b0970f
+     - extracted
+   * - output spurs
+     - ``make spurs``
+     - 7b0970f
+     - extracted
+
+8.3 Open items
+--------------
+
+The items below stand in ``signoff/pending``. No release can be cut while one does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - reason
+   * - wurquadmix:spec:model_ir
+     - The Python system model and the command bench that prints model.ir_delta_db
+       are not built, so the row has no figure.
+   * - system_model
+     - model/ holds the measurement code only. The system model that propagates
+       per-path gain and phase errors, polyphase tolerances and noise from the
+       block simulations is not written yet.
+   * - model_fault
+     - The planted circuit fault that must move a model figure needs the model.
+       The other circuit fault and the layout fault are built.
+   * - datasheet
+     - This document, with the porting note of section 9.
+
+The stretch row model_band gates nothing, so it does not stand in the list, and it
+has no figure yet for the same reason as model_ir.
+
+9 Porting note
+==============
+
+The design is a 1.8 V port of the 3.3 V, 0.6 um receiver in F. Behbahani et al.,
+"A 2.4-GHz Low-IF Receiver for Wideband WLAN in 0.6-um CMOS: Architecture and
+Front-End", IEEE Journal of Solid-State Circuits, 2000 (Sections IV-C to IV-E),
+here called the original. The architecture is kept: a double-quadrature passive
+mixer padded by polyphase and isolation resistors, a five-stage IF2 filter, and a
+second amplifier after the first IF2 stage. What changed, and why, is given below.
+
+9.1 Supply and headroom
+-----------------------
+
+The supply fell from 3.3 V to 1.62 to 1.98 V, and every bias level was set again.
+The original's source followers shift the IF1 signal to the 1.3 V that its
+switches need, and its inverters swing the switch gates to 3.3 V, which leaves
+2.0 V of gate-source voltage. Here the followers put the switch sources and drains
+at 0.40 to 0.65 V, and the LO drivers swing the gates to vddlo. The table below
+gives the levels from the LO edge bench and the threshold, overdrive and
+on-resistance of one switch (nfet_01v8, W 150 um, L 0.15 um) at that level from
+benches/switch_op.sp, both in run edges. The overdrive uses the threshold that the
+kit's model reports at that source level, body effect included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss, 1.62 V, 105 C
+   * - switch source and drain level (V)
+     - 0.592
+     - 0.494
+     - 0.649
+     - 0.400
+   * - gate-source voltage (V)
+     - 1.21
+     - 1.13
+     - 1.33
+     - 1.22
+   * - threshold (V)
+     - 0.818
+     - 0.873
+     - 0.757
+     - 0.754
+   * - overdrive (V)
+     - 0.390
+     - 0.253
+     - 0.574
+     - 0.466
+   * - on-resistance at Vds = 0 (ohm)
+     - 10.8
+     - 13.3
+     - 10.1
+     - 13.4
+
+The follower level is a compromise. A higher level would cost switch overdrive at
+ss_cold, where it is already the least, and a lower one would starve the IF1
+followers' current sinks. The switch width of 150 um keeps the on-resistance at 1.4%
+or less of the 1 kohm padding at every corner, against 1.1% in the original (70 ohm
+against 1 kohm and 5.6 kohm).
+
+The IF1 amplifier keeps the original's grounded-source cascode pair and NMOS
+followers (its Section IV-C), but the cascode leaves less room at 1.62 V. The foot
+resistor of the cascode bias line ncas was raised from 6.1 to 9.1 kohm, so that the
+input devices keep 126 mV of Vds - Vdsat at ss_cold with two -20 dBm tones
+(``doc/notes/headroom.rst``). The followers run at
+2 mA into a 400 ohm IF1 filter, twice the first chain's impedance, because their
+signal current into the filter set the chain's intercept.
+
+The original's IF2 amplifier is a 10 dB stage that drains 9.5 mA for its four
+differential amplifiers (its Section IV-E). Here the pre-amplifier after stage 1
+is a pair on a 0.8 mA shared tail with 67 ohm of res_high_po degeneration a side,
+one for the I phases and one for the Q phases, and it gives about 3 dB into stage 2.
+Every IF2 pair has a shared tail, because common mode at the gates of a
+grounded-source pair modulated its differential gain and limited the first chain's
+rejection (``doc/notes/if2_common_mode.rst``). The least margins of Vds -
+Vdsat, from ``make headroom`` on the schematic, are 152 mV for the if2_pre pair at
+ff, 1.62 V, 105 C, 176 mV for its tail at ss_cold and 204 mV for the output
+follower sinks at ss, 1.62 V, 105 C, against 100 mV asked.
+
+9.2 Inverter edge rate
+----------------------
+
+The original's switch drivers are CMOS inverters with 0.3 ns edges (its Section
+IV-D). Here each LO phase drives its switch gates through four tapered inverters
+(P/N of 6/2, 20/8, 90/24 and 260/75 um at L 0.15 um) into about 1.2 pF of gates and
+wiring. The edges at the switch gates are given in section 6.2 (run edges). The
+slowest are 57 ps at tt, 70 ps at ss_cold, 56 ps at ff_hot and 75 ps at ss,
+1.62 V, 105 C, all rising edges. The falling edges take 49 to 68 ps. The edges are
+therefore four to six times faster than the original's.
+
+9.3 LO ceiling
+--------------
+
+The original argues that padding protects the mixer gain from switch mismatch only
+while a switch is fully on. Through each LO edge the switch resistance climbs past
+the padding resistance, and for that time the path gain follows the switch itself.
+The shorter the edges are against the LO period, the better the padding works. With
+0.3 ns edges the original puts the limit for 60 dB of image rejection at a few
+hundred megahertz of LO, which is why its second conversion sits at 188 MHz.
+
+The argument is made quantitative here under these assumptions:
+
+- The gate moves linearly at the measured 10 to 90% slope up to the rail, so its
+  overdrive rises from zero to the full overdrive Vov in te = t(10-90) x Vov /
+  (0.8 x vddlo).
+- In triode the switch resistance is Ron x Vov / (Vgs - Vt), so it exceeds the
+  padding only near the threshold.
+- Each path conducts through a padding resistance Rpad in series with its switch,
+  and its gain follows the mean conductance over the period. Rpad is 1 kohm here
+  (isolation and stage-1 resistors) and 6.6 kohm in the original.
+- A switch differs from its partners by a fixed fraction d of its resistance.
+
+While the switch is fully on, for close to half the period, the path gain then
+moves by d x rho, with rho = Ron / Rpad. Integrating the same sensitivity through
+one edge gives as much as a further te x (ln(1/rho) - 1) of on-time. There are two
+edges a period, so the gain error is d x rho x (1 + f / fc) at an LO of f, with
+fc = 1 / (4 te (ln(1/rho) - 1)). At fc the edges double the gain error from a given
+switch mismatch, and half as much switch mismatch is tolerated. fc is taken as the
+LO ceiling. The original
+asks the mixer gains to match to 0.1% for 60 dB (its Section IV-D), so the switch
+mismatch tolerated at an LO of f is 0.1% / (rho (1 + f / fc)).
+
+The figures of both designs are given below, from the edges and the switch
+operating point of run edges and from the original's Section IV-D. The original
+does not give its switch threshold, so its overdrive is taken as 1 V (3.3 V gate,
+1.3 V source, about 1 V of threshold with body effect).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - original
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss, 1.62 V, 105 C
+   * - slowest edge, 10 to 90% (ps)
+     - 300
+     - 57
+     - 70
+     - 56
+     - 75
+   * - overdrive Vov (V)
+     - 1.0, taken
+     - 0.39
+     - 0.25
+     - 0.57
+     - 0.47
+   * - te (ps)
+     - 114
+     - 15
+     - 14
+     - 20
+     - 27
+   * - rho = Ron / Rpad (%)
+     - 1.06
+     - 1.08
+     - 1.33
+     - 1.01
+     - 1.34
+   * - LO ceiling fc (GHz)
+     - 0.62
+     - 4.6
+     - 5.5
+     - 3.4
+     - 2.8
+   * - switch mismatch tolerated for 0.1%, at 178 MHz (%)
+     - 7.3
+     - 8.9
+     - 7.3
+     - 9.4
+     - 7.0
+
+For the original the estimate gives 0.62 GHz, which agrees with its "a few hundred
+megahertz", and its 7.3% at 178 MHz agrees with its statement that the switches may
+mismatch by up to 8%. Here the ceiling is 2.8 GHz or more at every corner. The
+faster edges and the smaller overdrive both shorten the time in which a switch is
+not padded, so at 178 MHz the edges cost 3 to 6% of the tolerated mismatch against
+29% in the original. The LO could move well above 178 MHz before the edges limit
+the matching. The tolerated mismatch at ss_cold and at the slow hot corner is set
+by the higher on-resistance, not by the edges.
+
+Two effects lie outside the estimate. A threshold mismatch changes the resistance of
+a switch by a larger fraction near turn-on than when it is fully on, which makes
+the edges count for more than the fixed fraction d assumes. A timing mismatch of the
+edges moves the phase of the switching fundamental, which acts as LO quadrature
+error, and section 6.3 shows that the double-quadrature mixer tolerates that.
+
+9.4 Resistor matching
+---------------------
+
+The original pads its 70 ohm switches with 1 kohm isolation resistors and a 5.6 kohm
+polyphase resistor after the mixer, and asks the mixer gains and the I and Q
+amplifiers to match to 0.1% for 60 dB (its Sections IV-D and IV-E). It tapers the
+IF2 polyphase resistors upward toward the output and places its amplifiers in a
+common-centroid array with dummies. Those sections give no mismatch figure for its
+resistors.
+
+Here every resistor is res_high_po, drawn as parallel units of the widths that the
+kit's generators draw. Its mismatch is 2.06%/sqrt(W L) (W and L in um) on the body
+and 6.3%/sqrt(W) on the head, where the head is 58.8 ohm of each 5.73 um unit. A
+resistor of N units has the unit's sigma divided by sqrt(N), and a matched pair
+differs by sqrt(2) times the sigma of one resistor. The units of the signal path
+and the sigma of a matched pair are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - resistor
+     - value (ohm)
+     - unit, W x L (um)
+     - units
+     - sigma of a unit (%)
+     - sigma of a matched pair (%)
+   * - isolation and IF2 stage 1 (mixer_core)
+     - 500
+     - 5.73 x 34.025, 2 kohm
+     - 4
+     - 0.163
+     - 0.115
+   * - IF1 filter, both stages (ppf_if1)
+     - 400
+     - 5.73 x 69.33, 4 kohm
+     - 10
+     - 0.109
+     - 0.049
+   * - IF2 stage 2
+     - 700
+     - 5.73 x 35.79, 2.1 kohm
+     - 3
+     - 0.158
+     - 0.129
+   * - IF2 stage 3
+     - 1000
+     - 5.73 x 34.02, 2 kohm
+     - 2
+     - 0.163
+     - 0.163
+   * - IF2 stage 4
+     - 1400
+     - 5.73 x 48.15, 2.8 kohm
+     - 2
+     - 0.134
+     - 0.134
+   * - IF2 stage 5
+     - 2000
+     - 5.73 x 69.33, 4 kohm
+     - 2
+     - 0.109
+     - 0.109
+   * - if2_pre load
+     - 1800
+     - 5.73 x 30.49
+     - 1
+     - 0.174
+     - 0.245
+   * - if2_pre degeneration
+     - 67
+     - 5.73 x 5.78, 400 ohm
+     - 6
+     - 0.493
+     - 0.284
+   * - if2_amp and if2_term load
+     - 2000
+     - 5.73 x 34.02
+     - 1
+     - 0.163
+     - 0.230
+
+The padding pair here differs by 0.115%, about the 0.1% that the original asks of a
+whole path, but each path gain is a ratio of several resistors and capacitors, so
+one pair's mismatch reaches it only in part. The mixer core's 48 padding units sit
+in interdigitated rows with dummy ends, and the drawn core's four outputs agree
+within 0.0091 dB (0.1%) at every corner with no mismatch (gain_spread). The
+mismatch row reads 56.2 dB or more over its 24 seeds, and the 100-seed record is
+in ``doc/records.rst`` section 4.
+
+The pre-amplifier loads are single units of 175 um2, so their share of the I/Q gain
+error of the two pre-amplifiers is 0.25% rms. At that d the estimate
+9 dB + 20 log(2/d) of the README allows about 67 dB of rejection. The matching that sets the spread of the mismatch row lies
+behind the mixer, in the two pre-amplifiers and stages 2 to 5, as in the
+original's own placing of its second amplifier.
