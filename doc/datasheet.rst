@@ -141,7 +141,7 @@ schematic, unless the table says otherwise.
      - commit 7b0970f, circuit as at 49ff787
    * - spurs
      - ``make spurs`` on the qdeg = 91 run of ``make lo_quadrature`` (section 5)
-     - commit 7b0970f, circuit as at 49ff787
+     - commit 4ca36e0 on the run of 7b0970f, circuit as at 49ff787
    * - crossings
      - ``make crossings`` (``doc/records.rst`` section 3)
      - commit f2ab7cf, the same circuit
@@ -390,7 +390,7 @@ shares are referred to the available power of the source and add as 1/P.
 4 Supply current
 ================
 
-The supply current is given below at the three corners. The total is the mean
+The supply current is given below at the three corners and at the slow hot crossing. The total is the mean
 current of both supplies over the chain_tone window, with both tones at -30 dBm.
 The LO driver share is the mean vddlo current of the LO edge bench, which runs the
 same chain with the tones off. The row limits the total at tt only.
@@ -530,8 +530,8 @@ Like the image, levels under about -80 dBc lie near the simulator's numerical fl
 6 LO requirements
 =================
 
-6.1 Drive
----------
+6.1 LO inputs
+-------------
 
 The LO requirements are listed below. The bench values are those of the chain
 testbenches (``benches/fixture.spice``).
@@ -555,7 +555,7 @@ testbenches (``benches/fixture.spice``).
      - 50%
      - 50%
    * - edges at the pins
-     - the chain was verified with the edges in the bench column
+     - the chain's figures were taken with the edges in the bench column
      - 100 ps trapezoid edges through 50 ohm, 80 ps from 10 to 90% at the pins
    * - load of each pin
      - the first inverter of lo_drv, P 6 um and N 2 um at L 0.15 um, near 10 fF
@@ -781,7 +781,7 @@ state. Each is a make target, and ``doc/records.rst`` gives its command and resu
      - extracted
    * - output spurs
      - ``make spurs``
-     - 7b0970f
+     - 4ca36e0, on the lo_quadrature run of 7b0970f
      - extracted
 
 8.3 Open items

@@ -88,7 +88,8 @@ mixer core. The extracted core is also judged by the sign-off run (README sectio
      - crossed corners, on the extracted core
    * - 7b0970f
      - the circuit of f2ab7cf, with the LO edge and switch benches added
-     - LO edges, LO quadrature tolerance and output spurs, on the extracted core
+     - LO edges and LO quadrature tolerance, on the extracted core; the output
+       spurs of that run, tabulated at 4ca36e0
 
 2 LO restart
 ============
@@ -539,7 +540,8 @@ level in dBc against the wanted 10 MHz output. It lists the LO and its harmonics
 named by the lowest-order product that lands on it (LO to 8, tones to 3 in all),
 and the largest bin off the grid. Beside each level it gives the larger of the two
 off-grid bins next to it, which no product reaches, so a tone that does not stand
-above them is not resolved. The results at commit 7b0970f are given in
+above them is not resolved. The results of ``make spurs`` at commit 4ca36e0, on
+the qdeg = 91 run of ``make lo_quadrature`` at 7b0970f, are given in
 ``doc/datasheet.rst`` section 5. The 703 and 722 MHz products read -62.2 and
 -63.8 dBc. The largest bin off the grid read -60.0 dBc at 0.5 MHz, which is the
 slow settling of the output's DC level and not a tone, and which is why the bins
