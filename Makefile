@@ -117,7 +117,7 @@ SIM_FLAGS       ?=
 comma := ,
 space := $(subst ,, )
 
-.PHONY: restart crossings mc100 headroom edges lo_quadrature spurs
+.PHONY: restart crossings mc100 headroom edges edges_mismatch lo_quadrature spurs
 
 $(RECORDS_CONFIG): signoff/wurquadmix.toml benches/records.toml
 	@mkdir -p $(@D)
@@ -188,6 +188,23 @@ edges: setup netlists layout extract $(RECORDS_CONFIG)
 	done
 	$(PYTHON) -m model.records figures $(EDGE_CORNERS:%=build/edges/switch_%.txt) --names vth_v,vov_v,ron_ohm \
 	  --out build/switch.md
+
+# The LO drivers with mismatch: lo_edges at tt with signoff's fixed seeds.
+EDGE_SAMPLES  ?= 8
+EDGE_MC_FIGURES := gate_q_error_deg,gate_q_error_plus_deg,gate_q_error_minus_deg,driver_q_error_deg,\
+  gate_duty_min,gate_duty_max,gate_rise_worst_ps,gate_fall_worst_ps
+
+edges_mismatch: setup netlists layout extract $(RECORDS_CONFIG)
+	rm -rf build/edges_mismatch build/edges_mismatch.md
+	@mkdir -p build/edges_mismatch
+	signoff sim $(RECORDS_CONFIG) lo_edges --corner tt --samples $(EDGE_SAMPLES) -j $(RECORD_PAIRS) $(SIM_FLAGS) \
+	  --out build/edges_mismatch/tt > build/edges_mismatch/tt.log 2>&1 || true
+	for sample in $$(seq 1 $(EDGE_SAMPLES)); do \
+	  $(PYTHON) -m model.post lo_edges build/edges_mismatch/tt/spec/lo_edges/tt_sample_$$sample \
+	    > build/edges_mismatch/sample_$$sample.txt || exit 1; \
+	done
+	$(PYTHON) -m model.records figures $(addprefix build/edges_mismatch/sample_,$(addsuffix .txt,$(shell seq 1 $(EDGE_SAMPLES)))) \
+	  --names $(subst $(space),,$(EDGE_MC_FIGURES)) --out build/edges_mismatch.md
 
 # qdeg is the lag of LO_Q behind LO_I at the sources, so 91 is the standard bench.
 QDEG_VALUES   ?= 91 96 101 111

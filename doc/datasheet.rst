@@ -638,10 +638,40 @@ degrees, for the differential pairs.
      - 1.90
 
 The sources delay LO_Q by 91 degrees, so 1 degree of the gate error is the bench's
-own. The drivers add 0.003 to 0.004 degrees. The four drivers are identical
-schematics with no mismatch in this run, so that figure says only that their loads
-match. Duty is the same on the four phases to the four digits printed, and the +
-and - phase pairs agree within 0.001 degree.
+own. Without mismatch the drivers add 0.003 to 0.004 degrees, which says only that
+their loads match, and duty is the same on the four phases to the four digits
+printed.
+
+With mismatch the drivers add more. The same bench at tt with signoff's eight fixed
+mismatch seeds (``make edges_mismatch``, extracted core) gave the spread below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - least
+     - greatest
+   * - quadrature error at the gates, differential (degrees)
+     - 0.964
+     - 1.042
+   * - added by the drivers, differential (degrees)
+     - -0.036
+     - +0.042
+   * - quadrature error of the + and of the - phases (degrees)
+     - 0.912
+     - 1.065
+   * - duty, any phase
+     - 0.4980
+     - 0.4993
+   * - rise, worst (ps)
+     - 56.9
+     - 57.7
+   * - fall, worst (ps)
+     - 48.7
+     - 49.2
+
+The drivers' own quadrature error is under 0.1 degree in every seed, far inside the
+21 degrees of section 6.3.
 
 6.3 Quadrature error tolerated
 ------------------------------
@@ -774,6 +804,10 @@ state. Each is a make target, and ``doc/records.rst`` gives its command and resu
    * - LO edges and switch operating point
      - ``make edges``
      - 7b0970f
+     - extracted
+   * - LO edges with mismatch, 8 seeds at tt
+     - ``make edges_mismatch``
+     - the target of COMMIT on the circuit of 49ff787
      - extracted
    * - LO quadrature tolerance
      - ``make lo_quadrature``

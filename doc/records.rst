@@ -6,8 +6,8 @@ wurquadmix records outside CI
 =========
 
 Six records are kept beside the specification's rows: the LO restart, the crossed
-corners, 100 mismatch seeds, the LO edges at the switch gates, the LO quadrature
-tolerance and the output spurs. Each takes too long for CI or needs
+corners, 100 mismatch seeds, the LO edges at the switch gates (without and with
+mismatch), the LO quadrature tolerance and the output spurs. Each takes too long for CI or needs
 corners and benches that CI does not run, so each is a make target, and its result
 is kept here with the command that made it. The extra corners and the LO restart
 bench are defined in ``benches/records.toml``. make appends them to the cells and
@@ -44,6 +44,10 @@ every signoff sim of a record.
        switch_op at each at the switch level that lo_edges printed
      - EDGE_CORNERS, RECORD_PAIRS (2)
      - ``build/edges/``, ``build/edges.md``, ``build/switch.md``
+   * - ``make edges_mismatch``
+     - lo_edges at tt with EDGE_SAMPLES fixed mismatch seeds, RECORD_PAIRS at a time
+     - EDGE_SAMPLES (8), RECORD_PAIRS (2)
+     - ``build/edges_mismatch/``, ``build/edges_mismatch.md``
    * - ``make lo_quadrature``
      - chain_tone at tt with qdeg = 91, 96, 101 and 111, two at a time
      - QDEG_VALUES (``91 96 101 111``), RECORD_PAIRS (2)
@@ -472,7 +476,104 @@ core.
 The slowest edge at every corner is a rising one, and the slowest corner is ss,
 1.62 V, 105 C. The LO drivers are identical schematics with no mismatch in these
 runs, so the 0.003 to 0.004 degrees that they add says only that their loads
-match. A driver mismatch run was not made.
+match.
+
+5.3 Mismatch
+------------
+
+``make edges_mismatch`` runs lo_edges at tt with signoff's eight fixed mismatch
+seeds (EDGE_SAMPLES) and tabulates the figures of each seed in
+``build/edges_mismatch.md``. The table below gives the run with the target of
+commit COMMIT, on the circuit of 49ff787 with the extracted mixer core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - seed 1
+     - seed 2
+     - seed 3
+     - seed 4
+     - seed 5
+     - seed 6
+     - seed 7
+     - seed 8
+   * - gate_q_error_deg
+     - 0.996
+     - 1.023
+     - 0.964
+     - 1.042
+     - 1.001
+     - 1.035
+     - 1.002
+     - 0.991
+   * - gate_q_error_plus_deg
+     - 1.014
+     - 0.992
+     - 0.912
+     - 1.040
+     - 0.937
+     - 1.033
+     - 0.952
+     - 0.973
+   * - gate_q_error_minus_deg
+     - 0.978
+     - 1.055
+     - 1.016
+     - 1.044
+     - 1.065
+     - 1.036
+     - 1.052
+     - 1.009
+   * - driver_q_error_deg
+     - -0.004
+     - 0.024
+     - -0.036
+     - 0.042
+     - 0.001
+     - 0.035
+     - 0.002
+     - -0.009
+   * - gate_duty_min
+     - 0.4985
+     - 0.4981
+     - 0.4982
+     - 0.4980
+     - 0.4983
+     - 0.4984
+     - 0.4982
+     - 0.4984
+   * - gate_duty_max
+     - 0.4990
+     - 0.4993
+     - 0.4986
+     - 0.4989
+     - 0.4987
+     - 0.4991
+     - 0.4988
+     - 0.4986
+   * - gate_rise_worst_ps
+     - 57.7
+     - 57.4
+     - 57.0
+     - 57.0
+     - 57.1
+     - 57.0
+     - 56.9
+     - 57.3
+   * - gate_fall_worst_ps
+     - 49.2
+     - 49.1
+     - 48.7
+     - 48.8
+     - 48.9
+     - 48.7
+     - 48.7
+     - 49.0
+
+The drivers' mismatch moves the quadrature error of the differential pairs by
+0.042 degrees at most and that of single phases by 0.09 degrees, against the
+21 degrees that left 57 dB of rejection in section 6.
 
 6 LO quadrature tolerance
 =========================
