@@ -807,7 +807,7 @@ state. Each is a make target, and ``doc/records.rst`` gives its command and resu
      - extracted
    * - LO edges with mismatch, 8 seeds at tt
      - ``make edges_mismatch``
-     - the target of COMMIT on the circuit of 49ff787
+     - the target of 373d2ba on the circuit of 49ff787
      - extracted
    * - LO quadrature tolerance
      - ``make lo_quadrature``

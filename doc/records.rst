@@ -484,7 +484,7 @@ match.
 ``make edges_mismatch`` runs lo_edges at tt with signoff's eight fixed mismatch
 seeds (EDGE_SAMPLES) and tabulates the figures of each seed in
 ``build/edges_mismatch.md``. The table below gives the run with the target of
-commit COMMIT, on the circuit of 49ff787 with the extracted mixer core.
+commit 373d2ba, on the circuit of 49ff787 with the extracted mixer core.
 
 .. list-table::
    :header-rows: 1
