@@ -214,11 +214,14 @@ def crossings(t, x, level, t0, t1):
     return times[inside & rising], times[inside & ~rising]
 
 
-def switching_fundamental(t, x, level, f, t0, t1):
-    """Duty and first Fourier coefficient c1 = <s(t) exp(-j 2 pi f t)> of the
-    0/1 waveform s that is 1 while x is above level, over whole periods."""
+def switching_coefficient(t, x, level, f, t0, t1, harmonic=1):
+    """Duty and Fourier coefficient c_n = <s(t) exp(-j 2 pi n f t)> of the 0/1
+    waveform s that is 1 while x is above level, over whole periods. c_0 is
+    the duty itself."""
     if not (math.isfinite(f) and f > 0):
         raise MeasureError(f"switching frequency {f!r} Hz must be finite and positive")
+    if isinstance(harmonic, bool) or not isinstance(harmonic, (int, np.integer)) or harmonic < 0:
+        raise MeasureError(f"harmonic {harmonic!r} must be a whole number, 0 or more")
     periods = f * (t1 - t0)
     if round(periods) < 1 or abs(periods - round(periods)) > WHOLE_CYCLE_TOLERANCE * periods:
         raise MeasureError(f"window [{t0:g}, {t1:g}] s holds {periods:.6f} periods of "
@@ -240,10 +243,18 @@ def switching_fundamental(t, x, level, f, t0, t1):
     if np.any(stops <= starts):
         raise MeasureError("rising and falling crossings do not alternate")
 
-    omega = 2 * np.pi * f
-    duty  = float(np.sum(stops - starts) / (t1 - t0))
-    c1    = np.sum(np.exp(-1j * omega * starts) - np.exp(-1j * omega * stops)) / (1j * omega * (t1 - t0))
-    return duty, complex(c1)
+    duty = float(np.sum(stops - starts) / (t1 - t0))
+    if harmonic == 0:
+        return duty, complex(duty)
+    omega = 2 * np.pi * f * harmonic
+    coefficient = np.sum(np.exp(-1j * omega * starts) - np.exp(-1j * omega * stops)) / (1j * omega * (t1 - t0))
+    return duty, complex(coefficient)
+
+
+def switching_fundamental(t, x, level, f, t0, t1):
+    """Duty and first Fourier coefficient c1 of the switching waveform, as
+    switching_coefficient gives them for the first harmonic."""
+    return switching_coefficient(t, x, level, f, t0, t1, harmonic=1)
 
 
 # ---- settling ----------------------------------------------------------------

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from model.measure import (MeasureError, amplitude, available_power_dbm, crossings, db, drift,
-                           switching_fundamental,
+                           switching_coefficient, switching_fundamental,
                            gain_db, image_rejection_db, image_sequence_dbc, iip3_dbm,
                            iip3_inverse_mw, iip3_shares, input_referred_noise,
                            passing_sequence, peak_to_peak, phase_lag_deg, phasor, read_wrdata,
@@ -572,3 +572,59 @@ def test_switching_fundamental_refuses_part_period():
     t, x = lo_gate(0.5, 0.3e-9)
     with pytest.raises(MeasureError, match="whole number"):
         switching_fundamental(t, x, 0.9, LO_TEST_HZ, 0, 10.5 / LO_TEST_HZ)
+
+
+@pytest.mark.parametrize("harmonic", [1, 2, 3, 4, 5, 7])
+def test_switching_coefficient_of_half_duty_square(harmonic):
+    # 1 / (n pi) at odd n and nothing at even n
+    t, x = lo_gate(0.5, 0.0)
+    period = 1 / LO_TEST_HZ
+    duty, coefficient = switching_coefficient(t, x, 0.9, LO_TEST_HZ, 4 * period, 14 * period, harmonic)
+    expected = 1 / (harmonic * np.pi) if harmonic % 2 else 0.0
+    assert duty == pytest.approx(0.5, abs=1e-4)
+    assert abs(coefficient) == pytest.approx(expected, abs=2e-4)
+
+
+@pytest.mark.parametrize("harmonic", [2, 3, 5])
+def test_switching_coefficient_of_thirty_percent_duty(harmonic):
+    delay = 0.4e-9
+    t, x = lo_gate(0.3, delay)
+    period = 1 / LO_TEST_HZ
+    coefficient = switching_coefficient(t, x, 0.9, LO_TEST_HZ, 4 * period, 14 * period, harmonic)[1]
+    expected = (np.sin(np.pi * harmonic * 0.3) / (np.pi * harmonic) * np.exp(-1j * np.pi * harmonic * 0.3)
+                * np.exp(-2j * np.pi * harmonic * LO_TEST_HZ * delay))
+    assert abs(coefficient - expected) < 1e-3 * abs(expected)
+
+
+def test_switching_coefficient_zero_is_the_duty():
+    t, x = lo_gate(0.3, 0.2e-9)
+    period = 1 / LO_TEST_HZ
+    duty, coefficient = switching_coefficient(t, x, 0.9, LO_TEST_HZ, 4 * period, 14 * period, 0)
+    assert coefficient == pytest.approx(duty)
+    assert duty == pytest.approx(0.3, abs=1e-4)
+
+
+@pytest.mark.parametrize("harmonic", [1, 3, 5])
+def test_switching_coefficient_delay_lags_by_n_times(harmonic):
+    # a delay of a twentieth of a period lags the n-th harmonic by n x 18 degrees
+    period = 1 / LO_TEST_HZ
+    t, early = lo_gate(0.5, 0.2e-9)
+    t, late  = lo_gate(0.5, 0.2e-9 + period / 20)
+    c_early = switching_coefficient(t, early, 0.9, LO_TEST_HZ, 4 * period, 14 * period, harmonic)[1]
+    c_late  = switching_coefficient(t, late, 0.9, LO_TEST_HZ, 4 * period, 14 * period, harmonic)[1]
+    assert phase_lag_deg(c_early, c_late) == pytest.approx(18 * harmonic, abs=0.1)
+
+
+def test_switching_fundamental_is_the_first_coefficient():
+    t, x = lo_gate(0.3, 0.7e-9)
+    period = 1 / LO_TEST_HZ
+    assert (switching_fundamental(t, x, 0.9, LO_TEST_HZ, 4 * period, 14 * period)
+            == switching_coefficient(t, x, 0.9, LO_TEST_HZ, 4 * period, 14 * period, 1))
+
+
+@pytest.mark.parametrize("harmonic", [-1, 1.5, True])
+def test_switching_coefficient_refuses_bad_harmonic(harmonic):
+    t, x = lo_gate(0.5, 0.3e-9)
+    period = 1 / LO_TEST_HZ
+    with pytest.raises(MeasureError, match="harmonic"):
+        switching_coefficient(t, x, 0.9, LO_TEST_HZ, 4 * period, 14 * period, harmonic)
