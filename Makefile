@@ -99,7 +99,7 @@ review: setup netlists layout extract
 	signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 --at start=1
 	signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 --at qdeg=271
 
-# ---- records outside CI: LO restart, crossed corners, 100 seeds ----------------
+# ---- records outside CI: LO restart, crossed corners, 100 seeds, folded noise -
 # CI runs every signoff/*.toml, so the extra corners and the restart bench live in
 # a scratch configuration under build/. signoff sim exits 1 when a row is missed,
 # which is a result here, so each record checks its runs through its table reader.
@@ -112,12 +112,14 @@ CROSS_CORNERS   ?= $(shell awk '/^\[/ { corner = ($$0 == "[[corner]]") } corner 
 CROSS_BENCHES   ?= if1_gain bias_startup chain_tone chain_noise
 MC_CORNERS      ?= tt ff_hot
 SAMPLES         ?= 100
+NOISE_CORNERS   ?= tt ss_cold ff_hot
+NOISE_JOBS      ?= 2
 SIM_FLAGS       ?=
 
 comma := ,
 space := $(subst ,, )
 
-.PHONY: restart crossings mc100 headroom
+.PHONY: restart crossings mc100 headroom model_noise
 
 $(RECORDS_CONFIG): signoff/wurquadmix.toml benches/records.toml
 	@mkdir -p $(@D)
@@ -156,3 +158,14 @@ headroom: setup netlists layout extract $(RECORDS_CONFIG)
 	signoff sim $(RECORDS_CONFIG) headroom_if1 --schematic --corner ss_cold --out build/headroom/if1
 	signoff sim $(RECORDS_CONFIG) headroom_if2 --schematic --corner ss_1v62_105c_high,ff_1v62_105c_low \
 	  -j 1 --out build/headroom/if2
+
+# The folded noise estimate of model_noise, two corners at a time, because each
+# run holds one ngspice at a time and the run beside it may be a long record.
+model_noise: setup netlists layout extract $(RECORDS_CONFIG)
+	rm -rf build/model_noise build/model_noise.md
+	@mkdir -p build/model_noise
+	for corner in $(NOISE_CORNERS); do echo $$corner; done | \
+	  xargs -P $(NOISE_JOBS) -L 1 sh -c 'signoff sim $(RECORDS_CONFIG) model_noise --corner $$0 --samples 0 -j 1 \
+	    $(SIM_FLAGS) --out build/model_noise/$$0 > build/model_noise/$$0.log 2>&1 || true'
+	@cat build/model_noise/*.log
+	$(PYTHON) -m model.records noise $(addprefix build/model_noise/,$(NOISE_CORNERS)) --out build/model_noise.md

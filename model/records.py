@@ -11,6 +11,7 @@ import tomllib
 from pathlib import Path
 
 from model.measure import MeasureError, read_text, to_number
+from model.post import read_printout
 
 
 # ---- figures of the crossed corners -------------------------------------------
@@ -138,6 +139,66 @@ def mismatch_table(folders, samples):
     return "\n".join(lines) + "\n"
 
 
+# ---- folded noise --------------------------------------------------------------
+
+# Figures of the model_noise bench in table order. Noise is input-referred at
+# the IF1 pins, and the two pin densities are the IF1 side's own.
+NOISE_FIGURES = (
+    # name                    words                                                 format
+    ("static_nv",             "static estimate, as chain_noise (nV/rtHz)",          "{:.2f}"),
+    ("static_if1_side_nv",    "IF1 side in the static estimate (nV/rtHz)",          "{:.2f}"),
+    ("fold_h0_nv",            "IF1 side at 10 MHz, LO running (nV/rtHz)",           "{:.2g}"),
+    ("fold_fundamental_nv",   "IF1 side folded at 168 and 188 MHz (nV/rtHz)",       "{:.2f}"),
+    ("fold_harmonics_nv",     "IF1 side folded by harmonics 3 to 7 (nV/rtHz)",      "{:.2f}"),
+    ("fold_nv",               "IF1 side folded, all bands (nV/rtHz)",               "{:.2f}"),
+    ("back_end_nv",           "back end, static listing (nV/rtHz)",                 "{:.2f}"),
+    ("model_nv",              "model total (nV/rtHz)",                              "{:.2f}"),
+    ("model_ppf1_bound_nv",   "model total, ppf_if1 at its bound (nV/rtHz)",        "{:.2f}"),
+    ("ppf1_static_nv",        "ppf_if1 in the static estimate (nV/rtHz)",           "{:.2f}"),
+    ("ppf1_fold_nv",          "ppf_if1 folded as if at the pins (nV/rtHz)",         "{:.2f}"),
+    ("ppf1_bound_nv",         "ppf_if1 folded, any I/Q correlation (nV/rtHz)",      "{:.2f}"),
+    ("pins_10mhz_nv",         "IF1 side at the pins, 10 MHz (nV/rtHz)",             "{:.2f}"),
+    ("pins_188mhz_nv",        "IF1 side at the pins, 188 MHz (nV/rtHz)",            "{:.2f}"),
+    ("if1_static_gain_ratio", "static gain of the IF1 side over the conversion gain", "{:.2f}"),
+    ("conv_gain_db",          "conversion gain, transient (dB)",                    "{:.2f}"),
+    ("model_gain_db",         "conversion gain, model (dB)",                        "{:.2f}"),
+)
+LO_MHZ        = 178
+NOISE_IF2_MHZ = 10
+NOISE_BANDS   = ("fold_h1_below_nv", "fold_h1_above_nv", "fold_h3_below_nv", "fold_h3_above_nv",
+                 "fold_h5_below_nv", "fold_h5_above_nv", "fold_h7_below_nv", "fold_h7_above_nv")
+
+
+def noise_figures(folder):
+    """Printed figures of one model_noise run folder, named after its corner."""
+    corner = Path(folder).name
+    path = Path(folder) / "spec" / "model_noise" / corner / "command.log"
+    values = read_printout(path)
+    wanted = [name for name, _, _ in NOISE_FIGURES] + list(NOISE_BANDS)
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return corner, values
+
+
+def noise_table(folders):
+    """Markdown table of the folded noise, one column a corner."""
+    if not folders:
+        raise MeasureError("no run folder given")
+    runs = [noise_figures(folder) for folder in folders]
+    lines = ["| figure | " + " | ".join(corner for corner, _ in runs) + " |",
+             "|---" * (len(runs) + 1) + "|"]
+    for name, words, style in NOISE_FIGURES:
+        lines.append(f"| {words} | " + " | ".join(style.format(values[name]) for _, values in runs) + " |")
+    for name in NOISE_BANDS:
+        harmonic, side = name.split("_")[1:3]
+        harmonic = int(harmonic[1:])
+        band_mhz = harmonic * LO_MHZ + (NOISE_IF2_MHZ if side == "above" else -NOISE_IF2_MHZ)
+        words = f"IF1 side folded at {band_mhz:g} MHz, harmonic {harmonic} (nV/rtHz)"
+        lines.append(f"| {words} | " + " | ".join(f"{values[name]:.3f}" for _, values in runs) + " |")
+    return "\n".join(lines) + "\n"
+
+
 # ---- command line ------------------------------------------------------------
 
 def main(argv=None):
@@ -156,6 +217,10 @@ def main(argv=None):
     mismatch.add_argument("folders", nargs="+", help="run folders, each named after its corner")
     mismatch.add_argument("--samples", type=int, required=True)
     mismatch.add_argument("--out", help="write the table here as well")
+
+    folded = commands.add_parser("noise", help="table of the model_noise runs")
+    folded.add_argument("folders", nargs="+", help="run folders, each named after its corner")
+    folded.add_argument("--out", help="write the table here as well")
     arguments = parser.parse_args(argv)
 
     try:
@@ -163,8 +228,10 @@ def main(argv=None):
             table = crossing_table(arguments.folder, [name for name in arguments.corners.split(",") if name],
                                    [name for name in arguments.benches.split(",") if name],
                                    read_corners(arguments.definitions))
-        else:
+        elif arguments.command == "mismatch":
             table = mismatch_table(arguments.folders, arguments.samples)
+        else:
+            table = noise_table(arguments.folders)
     except MeasureError as error:
         print(f"records {arguments.command}: {error}", file=sys.stderr)
         return 1

@@ -232,3 +232,65 @@ def test_main_fails_on_short_mismatch_run(tmp_path, capsys):
     assert code != 0
     assert captured.out == ""
     assert "2 samples of ir_mc at tt, not 3" in captured.err
+
+
+# ---- folded noise --------------------------------------------------------------
+
+def write_noise_run(folder, corner, offset=0.0, drop=None):
+    names = [name for name, _, _ in records.NOISE_FIGURES] + list(records.NOISE_BANDS)
+    lines = [f"{name} = {index + offset:.6g}" for index, name in enumerate(names) if name != drop]
+    path = folder / corner / "spec" / "model_noise" / corner / "command.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return folder / corner
+
+
+def test_noise_table_known_answer(tmp_path):
+    folders = [write_noise_run(tmp_path, "tt"), write_noise_run(tmp_path, "ff_hot", offset=0.5)]
+    lines = records.noise_table(folders).splitlines()
+    assert lines[0] == "| figure | tt | ff_hot |"
+    assert lines[2] == "| static estimate, as chain_noise (nV/rtHz) | 0.00 | 0.50 |"
+    assert lines[9] == "| model total (nV/rtHz) | 7.00 | 7.50 |"
+    assert lines[-8] == "| IF1 side folded at 168 MHz, harmonic 1 (nV/rtHz) | 17.000 | 17.500 |"
+    assert lines[-5] == "| IF1 side folded at 544 MHz, harmonic 3 (nV/rtHz) | 20.000 | 20.500 |"
+    assert len(lines) == 2 + len(records.NOISE_FIGURES) + len(records.NOISE_BANDS)
+
+
+def test_noise_table_refuses_missing_figure(tmp_path):
+    folder = write_noise_run(tmp_path, "tt", drop="fold_h5_above_nv")
+    with pytest.raises(MeasureError, match="no fold_h5_above_nv"):
+        records.noise_table([folder])
+
+
+def test_noise_table_refuses_missing_run(tmp_path):
+    with pytest.raises(MeasureError, match="command.log: no such file"):
+        records.noise_table([tmp_path / "ss_cold"])
+
+
+def test_noise_table_refuses_garbled_log(tmp_path):
+    folder = write_noise_run(tmp_path, "tt")
+    log = folder / "spec" / "model_noise" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("model_nv = 7", "model_nv: 7"))
+    with pytest.raises(MeasureError, match="expected 'name = value'"):
+        records.noise_table([folder])
+
+
+def test_main_writes_noise_table(tmp_path, capsys):
+    folders = [str(write_noise_run(tmp_path, corner)) for corner in ("tt", "ss_cold", "ff_hot")]
+    out = tmp_path / "model_noise.md"
+    code = records.main(["noise", *folders, "--out", str(out)])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    assert captured.out == out.read_text()
+    assert captured.out.splitlines()[0] == "| figure | tt | ss_cold | ff_hot |"
+
+
+def test_main_fails_on_missing_noise_run(tmp_path, capsys):
+    out = tmp_path / "model_noise.md"
+    code = records.main(["noise", str(write_noise_run(tmp_path, "tt")), str(tmp_path / "ff_hot"),
+                         "--out", str(out)])
+    captured = capsys.readouterr()
+    assert code != 0
+    assert captured.out == ""
+    assert "no such file" in captured.err
+    assert not out.exists()
