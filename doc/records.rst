@@ -5,11 +5,12 @@ wurquadmix records outside CI
 1 Records
 =========
 
-Three records are kept beside the specification's rows: the LO restart, the
-crossed corners and 100 mismatch seeds. Each takes too long for CI or needs
-corners and benches that CI does not run, so each is a make target, and its result
-is kept here with the command that made it. The extra corners and the LO restart
-bench are defined in ``benches/records.toml``. make appends them to the cells and
+Four records are kept beside the specification's rows: the LO restart, the
+crossed corners, 100 mismatch seeds and the noise folded by the LO harmonics. Each
+takes too long for CI or needs corners and benches that CI does not run, so each is
+a make target, and its result is kept here with the command that made it. The extra
+corners, the LO restart bench and the folded-noise bench are defined in
+``benches/records.toml``. make appends them to the cells and
 benches of ``signoff/wurquadmix.toml`` (without its faults) and the locked limits in
 the scratch configuration ``build/crossings.toml``, so no configuration under
 ``signoff/`` carries them.
@@ -38,6 +39,10 @@ every signoff sim of a record.
      - chain_tone with 100 mismatch samples at tt and at ff_hot
      - SAMPLES (100), MC_CORNERS (``tt ff_hot``), RECORD_JOBS
      - ``build/mc100/``, ``build/mc100.md``
+   * - ``make model_noise``
+     - model_noise at tt, ss_cold and ff_hot, each in its own run folder
+     - NOISE_CORNERS (``tt ss_cold ff_hot``), NOISE_JOBS (2)
+     - ``build/model_noise/``, ``build/model_noise.md``
 
 A missed row is a result of a record, not an error, so the targets carry on past
 it and print the rows of every run. A run that gives no value fails the target,
@@ -68,6 +73,9 @@ mixer core. The extracted core is also judged by the sign-off run (README sectio
      - if2_pre degeneration 67 ohm a side (doc/notes/noise_crossing.rst), about
        1.2 dB more gain
      - crossed corners, on the extracted core
+   * - 3328413
+     - as f2ab7cf, with the folded-noise bench added
+     - folded noise, on the extracted core
 
 2 LO restart
 ============
@@ -344,3 +352,141 @@ the simulator's numerical floor, so that one says only that the image nearly
 cancelled in that draw. The sign-off run's ir_mc draws its eight seeds on the
 extracted mixer core, whose devices differ from the schematic's, so its samples do
 not repeat these (README section 2.2).
+
+5 Folded noise
+==============
+
+5.1 Bench
+---------
+
+The noise row's figure holds the LO switches static, so it passes the IF1 side's
+own 10 MHz noise (the 100 ohm source, if1_amp with its input pair's flicker noise,
+ppf_if1) at the switches' static gain. In operation the switches move that noise
+to 168 and 188 MHz, and they fold the IF1 side's noise at n x 178 +- 10 MHz down
+to 10 MHz, which the static figure leaves out. The command bench ``model_noise``
+estimates both with the system model.
+
+The bench runs the model's block simulations and, in each of the four static LO
+states, a .noise of the chain output at 10 MHz with its device listing, and a
+.noise of the I1 and Q1 pairs of the IF1 filter and an .ac at 10 MHz and at each
+band of the 1st, 3rd, 5th and 7th LO harmonics. The IF1 side is referred to the
+pins as the density P_I1 / |H_I1|^2, averaged over the states. Each band reaches
+10 MHz through the n-th Fourier coefficient of the switch on-times, read at the
+switch gates with the LO running, and through the model's mixer paths and IF2
+blocks. The blocks behind the switches are taken from the static listing. One
+transient of the chain, with 188 and 522 MHz tones at -30 dBm, gives the
+conversion gain that every figure is referred through, as in chain_noise. Its
+522 MHz tone lands at 12 MHz through the 3rd harmonic and checks the model's
+harmonic path against the transistors. The assumptions are given in the docstring
+of ``model.noise.estimate``. ppf_if1's own resistors do not feed the mixer as a
+signal at the pins does, so their folded noise is also given at the bound of any
+correlation between its I1 and Q1 parts.
+
+``make model_noise`` runs ``signoff sim build/crossings.toml model_noise --corner
+CORNER --samples 0 -j 1 --out build/model_noise/CORNER`` at the three corners, two
+at a time, and ``python3 -m model.records noise`` writes ``build/model_noise.md``
+from the printed figures. One run takes about 4 minutes of one ngspice thread.
+
+5.2 Results
+-----------
+
+The table below gives the runs of ``make model_noise`` at commit 3328413. Every
+figure comes from the model with block runs on the schematic blocks and the
+extracted mixer core, is referred to the IF1 pins through the transient
+conversion gain and is an estimate (nV/rtHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - static estimate, the method of chain_noise
+     - 14.24
+     - 14.80
+     - 13.95
+   * - IF1 side in the static estimate
+     - 3.75
+     - 3.43
+     - 4.06
+   * - IF1 side at 10 MHz with the LO running
+     - < 0.0001
+     - < 0.0001
+     - < 0.0001
+   * - IF1 side folded at 168 and 188 MHz
+     - 3.23
+     - 2.99
+     - 3.41
+   * - IF1 side folded by the 3rd to 7th harmonics
+     - 0.56
+     - 0.50
+     - 0.62
+   * - IF1 side, all bands
+     - 3.28
+     - 3.03
+     - 3.47
+   * - blocks behind the switches, static listing
+     - 13.73
+     - 14.40
+     - 13.34
+   * - model total
+     - 14.12
+     - 14.71
+     - 13.79
+   * - model total, ppf_if1 at its bound
+     - 14.13
+     - 14.72
+     - 13.79
+
+The static states pass the IF1 side's 10 MHz noise at 0.87 of the conversion gain
+at every corner. With the LO running, the model leaves less than 0.0001 nV/rtHz
+of it at 10 MHz, and the band at 188 MHz takes its place. Its density at the pins is lower (3.33
+against 4.29 nV/rtHz at tt), because the flicker noise of the if1_amp pair is gone
+at 188 MHz, and the band at 168 MHz lands in the rejected sequence. The static
+estimate therefore over-counts the IF1 side by 0.51, 0.45 and 0.65 nV/rtHz at tt,
+ss_cold and ff_hot against the fundamental's fold.
+
+The harmonics add 3.0%, 2.8% and 3.4% of the fundamental's power. The band above
+the 5th harmonic (900 MHz) gives the most, 0.49, 0.39 and 0.58 nV/rtHz. The 3rd
+and 7th harmonics turn the other way round, so they pass only the part of the
+IF1 filter output in the rejected sequence, which its I/Q imbalance far above its
+poles leaves, and their bands below the harmonic give 0.13 to 0.28 nV/rtHz.
+Harmonics above the 7th are left out.
+
+The model's total is 0.09 to 0.16 nV/rtHz under the static estimate at every
+corner and leaves 5.3 nV/rtHz or more to the specification's 20 nV/rtHz. The
+blocks behind the switches make almost all of it. ppf_if1 reads 1.17 to 1.29
+nV/rtHz folded as if at the pins, about its static share (1.14 to 1.30), and at
+most 1.37 at its bound, which moves the total by 0.01 nV/rtHz or less.
+
+The gains that check the model are given below, from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (dB)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - conversion gain, 188 MHz to 10 MHz, transient
+     - 10.16
+     - 7.64
+     - 12.21
+   * - the same, model
+     - 9.90
+     - 7.59
+     - 11.63
+   * - 522 MHz to 12 MHz through the 3rd harmonic, transient
+     - -13.49
+     - -14.21
+     - -14.71
+   * - the same, model
+     - -13.56
+     - -13.85
+     - -15.39
+
+The model follows the transistors through the 3rd harmonic to 0.7 dB. Its
+fundamental reads 0.59 dB under the transient at ff_hot, so its fold at 188 MHz is
+6.5% low there. Taking the transient gain for that band as well would raise the
+total by 0.06 nV/rtHz at ff_hot and by 0.02 or less at the other corners.

@@ -162,6 +162,8 @@ NOISE_FIGURES = (
     ("if1_static_gain_ratio", "static gain of the IF1 side over the conversion gain", "{:.2f}"),
     ("conv_gain_db",          "conversion gain, transient (dB)",                    "{:.2f}"),
     ("model_gain_db",         "conversion gain, model (dB)",                        "{:.2f}"),
+    ("h3_check_chain_db",     "522 MHz to 12 MHz, transient (dB)",                  "{:.2f}"),
+    ("h3_check_model_db",     "522 MHz to 12 MHz, model (dB)",                      "{:.2f}"),
 )
 LO_MHZ        = 178
 NOISE_IF2_MHZ = 10

@@ -251,8 +251,8 @@ def test_noise_table_known_answer(tmp_path):
     assert lines[0] == "| figure | tt | ff_hot |"
     assert lines[2] == "| static estimate, as chain_noise (nV/rtHz) | 0.00 | 0.50 |"
     assert lines[9] == "| model total (nV/rtHz) | 7.00 | 7.50 |"
-    assert lines[-8] == "| IF1 side folded at 168 MHz, harmonic 1 (nV/rtHz) | 17.000 | 17.500 |"
-    assert lines[-5] == "| IF1 side folded at 544 MHz, harmonic 3 (nV/rtHz) | 20.000 | 20.500 |"
+    assert lines[-8] == "| IF1 side folded at 168 MHz, harmonic 1 (nV/rtHz) | 19.000 | 19.500 |"
+    assert lines[-5] == "| IF1 side folded at 544 MHz, harmonic 3 (nV/rtHz) | 22.000 | 22.500 |"
     assert len(lines) == 2 + len(records.NOISE_FIGURES) + len(records.NOISE_BANDS)
 
 
