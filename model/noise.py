@@ -149,7 +149,9 @@ def estimate(blocks, coefficients, runs, harmonics=HARMONICS):
       source and for if1_amp, whose noise enters ahead of ppf_if1 as a signal
       does. ppf_if1's own resistors do not, so their part is also given at
       the bound of any correlation between its I1 and Q1 noise
-      (ppf1_bound_nv), beside its share of the static listing.
+      (ppf1_bound_nv), beside its share of the static listing. The bound
+      counts the differential parts only, taking their common mode as
+      rejected by the balanced mixer.
     - The IF1 filter is loaded as in the static states, and the mean over the
       four states stands for the switching load.
     - The switches are ideal on-times, on while the gate is above vdd/2, with
@@ -159,14 +161,14 @@ def estimate(blocks, coefficients, runs, harmonics=HARMONICS):
       transfers of system.Blocks at 10 MHz, the same for every harmonic.
     - Harmonic 0 is the IF1 side's own 10 MHz noise passed at the switches'
       duty, which is what operation leaves of the static count. Even
-      harmonics cancel in the balanced mixer as harmonic 0 does, and odd
-      ones above the 7th are left out. With a flat front end and no
+      harmonics are taken to cancel in the balanced mixer as harmonic 0
+      does, and odd ones above the 7th are left out. With a flat front end and no
       quadrature they would add about 6% of the fundamental's power.
     - The back end (the mixer's own resistors and switches, if2_pre, stages
       2 to 5, if2_amp, if2_term, bias, LO drivers, load) reaches the output
       at 10 MHz without translation and is taken at its static weight, as
       chain_noise takes it. Bias noise that reaches the output through
-      if1_amp is counted there.
+      if1_amp is counted with the back end as well.
     - Bands are uncorrelated, so their powers add.
     - Every figure is referred to the pins through the chain's transient
       conversion gain, as chain_noise does. The result is an estimate.
