@@ -175,6 +175,24 @@ model_band: setup netlists layout extract
 	@for corner in $(MODEL_CORNERS); do test -s build/model/$$corner/spec/model/$$corner/model_band.csv || \
 	  { echo "no model_band.csv at $$corner"; exit 1; }; done
 
+# The model bench with signoff's fixed mismatch seeds at tt. Each sample's block
+# runs and its own chain run share that sample's mismatch.
+MODEL_SAMPLES ?= 8
+MODEL_MC_FIGURES := ir_db,chain_ir_db,ir_delta_db,bench_ir_db,pre_iq_gain_pct,mix_image_dbc,filter_image_dbc
+
+.PHONY: model_mc
+
+model_mc: setup netlists layout extract
+	rm -rf build/model_mc build/model_mc.md
+	@mkdir -p build/model_mc
+	signoff sim signoff/wurquadmix.toml model --corner tt --samples $(MODEL_SAMPLES) -j $(RECORD_PAIRS) $(SIM_FLAGS) \
+	  --out build/model_mc/tt > build/model_mc/tt.log 2>&1 || true
+	for sample in $$(seq 1 $(MODEL_SAMPLES)); do \
+	  cp build/model_mc/tt/spec/model/tt_sample_$$sample/command.log build/model_mc/sample_$$sample.txt || exit 1; \
+	done
+	$(PYTHON) -m model.records figures $(addprefix build/model_mc/sample_,$(addsuffix .txt,$(shell seq 1 $(MODEL_SAMPLES)))) \
+	  --names $(MODEL_MC_FIGURES) --out build/model_mc.md
+
 # ---- LO edges, LO quadrature tolerance and output spurs -------------------------
 # Each run's figures are printed again by model.post into a file named after the
 # run, and model.records tabulates the files, which fails on a run that gave none.
