@@ -74,21 +74,21 @@ only, parallel fingers merged, section 3) with the other blocks as schematics. T
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors
 high) and ff_hot (ff, 1.98 V, 105 C, low).
 
-| row | figure | limit | tt | ss_cold | ff_hot | source | status |
-|---|---|---|---|---|---|---|---|
-| ir_tt | image rejection, 10 MHz IF2 (dB) | >= 50 | 72.0 | | | extracted core | met |
-| ir_corners | image rejection (dB) | >= 40 | 72.0 | 64.3 | 70.6 | extracted core | met |
-| ir_mc | image rejection, least of 8 mismatch seeds (dB) | >= 40 | 58.1 | 56.2 | 58.8 | extracted core | met |
-| gain | IF1 pins to IF2 output, into 10 kohm and 2 pF (dB) | >= 0 | 10.22 | 7.69 | 12.18 | extracted core | met |
-| idd | supply current, LO drivers included (mA) | <= 12 | 11.17 | 7.92 | 16.24 | extracted core | met (row at tt) |
-| if1_gain | IF1 amplifier gain, loaded (dB) | 6 to 10 | 9.34 | 8.87 | 9.61 | extracted core | met |
-| noise | input-referred at 10 MHz, estimate (nV/rtHz) | <= 20 | 14.2 | 14.7 | 13.9 | extracted core | met |
-| noise_ss_hot | the same at ss, 1.62 V, 105 C, passives high | <= 20 | | 18.5 | | extracted core | met (own row) |
-| noise_ff_cold | the same at ff, 1.98 V, -40 C, passives low | <= 20 | | | 11.1 | extracted core | met (own row) |
-| iip3 | two-tone IIP3, 187 and 189 MHz (dBm) | >= -10 | -6.53 | | | extracted core | met |
-| startup | reference current ratio after a supply ramp | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic (bias_gm alone) | met |
-| model_ir | model against transistors (dB) | <= 3 | | | | | model not built |
-| model_band | model, 5 to 15 MHz, stretch (dB) | >= 55 | | | | | model not built |
+| row | figure | limit | tt | ss_cold | ff_hot | source | status | model (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|---|---|---|---|
+| ir_tt | image rejection, 10 MHz IF2 (dB) | >= 50 | 72.0 | | | extracted core | met | 75.2 |
+| ir_corners | image rejection (dB) | >= 40 | 72.0 | 64.3 | 70.6 | extracted core | met | 75.2 / 66.4 / 70.4 |
+| ir_mc | image rejection, least of 8 mismatch seeds (dB) | >= 40 | 58.1 | 56.2 | 58.8 | extracted core | met | |
+| gain | IF1 pins to IF2 output, into 10 kohm and 2 pF (dB) | >= 0 | 10.22 | 7.69 | 12.18 | extracted core | met | 9.90 / 7.59 / 11.63 |
+| idd | supply current, LO drivers included (mA) | <= 12 | 11.17 | 7.92 | 16.24 | extracted core | met (row at tt) | |
+| if1_gain | IF1 amplifier gain, loaded (dB) | 6 to 10 | 9.34 | 8.87 | 9.61 | extracted core | met | |
+| noise | input-referred at 10 MHz, estimate (nV/rtHz) | <= 20 | 14.2 | 14.7 | 13.9 | extracted core | met | 14.1 / 14.7 / 13.8 |
+| noise_ss_hot | the same at ss, 1.62 V, 105 C, passives high | <= 20 | | 18.5 | | extracted core | met (own row) | |
+| noise_ff_cold | the same at ff, 1.98 V, -40 C, passives low | <= 20 | | | 11.1 | extracted core | met (own row) | |
+| iip3 | two-tone IIP3, 187 and 189 MHz (dBm) | >= -10 | -6.53 | | | extracted core | met | |
+| startup | reference current ratio after a supply ramp | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic (bias_gm alone) | met | |
+| model_ir | model against transistors, 192 and 163 MHz (dB) | <= 3 | 1.20 | | | model and extracted core | met | 1.20 / 1.01 / 1.47 |
+| model_band | model, 5 to 15 MHz, stretch (dB) | >= 55 | 64.5 | | | model | met (stretch) | 64.5 / 62.3 / 61.1 |
 
 The two own rows hold crossed corners at which a figure once failed (doc/records.rst
 section 3). The same run printed the figures below, which no row limits. The IIP3
@@ -147,6 +147,61 @@ mult = 20, so its mismatch term uses the area of the whole switch. The if2_pre
 loads are single units, and its input devices single instances of W 200 um, so
 neither is affected.
 
+### 2.3 System model
+
+`model/system.py` writes the chain as phasor transfers per phase. The IF1
+amplifier and filter give the four IF1 phases per volt at the pins. Each switch
+multiplies its IF1 phase by its on-time, whose first Fourier coefficient c1 is read
+at the switch gate with the LO running, so a tone above the LO lands at IF2 through
+conj(c1) and the image below it through c1 with its phasor conjugated. The mixer
+paths are 2 x 4 matrices from the IF1 filter outputs to the stage-1 outputs, one
+for each static LO state, split into one matrix per LO phase. if2_pre, stages 2 to
+5 and the output amplifier are 2 x 2 (I, Q) transfers. Every matrix comes from the
+block runs of `model/blocks.py` at the same corner: .ac of the whole chain in each
+of the four static LO states, with ac-only current injections at the IF1 filter
+outputs and at the stage-1 outputs, so every block keeps its real source and load.
+A single mis-sized element therefore shows up in the model as it does on the
+transistors.
+
+The command bench `model` (`python3 -m model.bench`) runs those block simulations
+through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, evaluates the model, and runs one
+chain transient of its own at 192 and 163 MHz (+14 and -15 MHz), where the image is
+rejected about 10 dB less than at the bench's 10 and 9 MHz pair and the figure stays
+clear of the solver's floor. In a check with ngspice run directly (without the
+kit's HSPICE compatibility mode that signoff selects, so about 1 dB apart in gain),
+the rejection at that pair moved by 0.01 dB between reltol 3e-4 and 1e-4, so the
+bench keeps chain_tone's 3e-4. The model is evaluated at exactly that pair, and
+model_ir is the difference. One run takes 201 s of CPU time at tt, of which about
+60 s are the block runs. Its figures at tt, ss_cold and ff_hot are below (model
+band record, `make model_band`, commit 175b42e, the tt run repeated at e795335).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| image rejection at 192 / 163 MHz, model (dB) | 64.9 | 77.9 | 65.4 |
+| the same, transistors (dB) | 66.1 | 78.9 | 63.9 |
+| difference (dB) | 1.20 | 1.01 | 1.47 |
+| image rejection at 188 / 169 MHz, model (dB) | 75.2 | 66.4 | 70.4 |
+| least image rejection, 5 to 15 MHz, model (dB) | 64.5 | 62.3 | 61.1 |
+| conversion gain at 10 MHz, model (dB) | 9.90 | 7.59 | 11.63 |
+| image in the passing sequence at the stage-1 outputs, model (dBc) | -86.2 | -88.6 | -74.2 |
+| LO quadrature error at the switch gates (degrees) | 1.003 | 1.004 | 1.003 |
+
+At the bench's own pair the model reads 75.2, 66.4 and 70.4 dB where chain_tone reads
+72.0, 64.3 and 70.6 dB, and the image in the passing sequence at the stage-1
+outputs agrees to 0.1 dB at tt (-86.2 against -86.1 dBc). The planted fault
+ppf_if2_cap_decade enters the capacitor of IF2 stage 3 a decade low. With it,
+chain_tone reads 44.3 dB at tt and the model 45.0 dB at the same pair, and at the
+band-edge pair the model reads 56.8 dB against the chain's 56.1 dB. The model's
+least rejection over the band falls from 64.5 to 45.4 dB. The figures with the
+fault come from `signoff sim` runs at tt on a patched copy of commit 019817a.
+
+`make model_noise` adds the noise that the static estimate cannot see: with the LO
+running, the IF1 side's own 10 MHz noise (3.75 nV/rtHz of the 14.24 at tt, with the
+IF1 pair's flicker noise) leaves the band, and its noise near 178 MHz and the odd
+LO harmonics folds in instead. The model's total is 14.1, 14.7 and 13.8 nV/rtHz at
+the three corners, 0.1 to 0.16 below the static estimate (doc/records.rst
+section 8).
+
 ## 3 Layout
 
 mixer_core is drawn by one Magic script, layout/mixer_core.tcl, from the PDK's
@@ -197,7 +252,7 @@ The repository is laid out as follows.
 | `spice/` | hand-written levels: ppf_if1, ppf_if2 and the top cell wurquadmix |
 | `layout/` | the Magic script of mixer_core and the script of its picture |
 | `benches/` | ngspice testbenches, their shared fixture, and the corners and benches of the records |
-| `model/` | measurement code (`measure.py`), bench post-processing (`post.py`), record tables (`records.py`) and the finger merge of the extracted core (`fingers.py`) |
+| `model/` | measurement code (`measure.py`), bench post-processing (`post.py`), record tables (`records.py`), the finger merge of the extracted core (`fingers.py`), the spur table (`spurs.py`), the system model (`system.py`), its block runs (`blocks.py`) and command bench (`bench.py`), the folded noise of the model (`noise.py`, `noise_bench.py`) and the datasheet plots (`plots.py`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, their input cases, and the planted faults |
 | `doc/` | design review, records, design notes, layout picture |
