@@ -111,13 +111,15 @@ RESTART_CORNERS ?= tt,ss_1v62_105c_high
 CROSS_CORNERS   ?= $(shell awk '/^\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' benches/records.toml)
 CROSS_BENCHES   ?= if1_gain bias_startup chain_tone chain_noise
 MC_CORNERS      ?= tt ff_hot
+BAND_CORNERS    ?= tt ss_cold ff_hot
+BAND_PAIRS      ?= 5:6 6:7 7:8 8:9 9:10 10:11 11:12 12:13 13:14 14:15 15:5
 SAMPLES         ?= 100
 SIM_FLAGS       ?=
 
 comma := ,
 space := $(subst ,, )
 
-.PHONY: restart crossings mc100 headroom
+.PHONY: restart crossings mc100 headroom band
 
 $(RECORDS_CONFIG): signoff/wurquadmix.toml benches/records.toml
 	@mkdir -p $(@D)
@@ -156,3 +158,16 @@ headroom: setup netlists layout extract $(RECORDS_CONFIG)
 	signoff sim $(RECORDS_CONFIG) headroom_if1 --schematic --corner ss_cold --out build/headroom/if1
 	signoff sim $(RECORDS_CONFIG) headroom_if2 --schematic --corner ss_1v62_105c_high,ff_1v62_105c_low \
 	  -j 1 --out build/headroom/if2
+
+# Image rejection over 5 to 15 MHz on transistors. A pair W:I puts the wanted tone
+# at +W MHz and the image at -I MHz, so every IF2 frequency is read once on each
+# side. signoff sim takes one parameter an --at, since commas make a sweep.
+band: setup netlists layout extract $(RECORDS_CONFIG)
+	rm -rf build/band build/band.csv build/band.md
+	@mkdir -p build/band
+	for corner in $(BAND_CORNERS); do for pair in $(BAND_PAIRS); do echo $$corner $$pair; done; done | \
+	  xargs -P $(RECORD_JOBS) -L 1 sh -c 'wanted=$${1%:*}; image=$${1#*:}; run=build/band/$$0/w$${wanted}_i$${image}; \
+	    mkdir -p $$run && signoff sim $(RECORDS_CONFIG) chain_band --corner $$0 --samples 0 -j 1 $(SIM_FLAGS) \
+	    --at ft1=$$((178 + wanted))e6 --at ft2=$$((178 - image))e6 --out $$run > $$run.log 2>&1 || true'
+	$(PYTHON) -m model.records band build/band --corners $(subst $(space),$(comma),$(strip $(BAND_CORNERS))) \
+	  --csv build/band.csv --out build/band.md

@@ -186,6 +186,24 @@ def tone_pair(data, wanted_in_hz, image_in_hz, lo_hz=LO_HZ):
             "ir_db":          image_rejection_db(vout_wanted, vin_wanted, vout_image, vin_image)}
 
 
+def tone_from_environment(name, grid_hz=1e6):
+    """A tone frequency in Hz from the parameter that signoff sim --at passes
+    to the post as SIGNOFF_<NAME>."""
+    variable = f"SIGNOFF_{name.upper()}"
+    text = os.environ.get(variable)
+    if text is None or not text.strip():
+        raise MeasureError(f"{variable} is not set (run the bench with --at {name}=...)")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{variable} = {text!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise MeasureError(f"{variable} = {text!r} is not a positive frequency")
+    if abs(value / grid_hz - round(value / grid_hz)) > 1e-9 * value / grid_hz:
+        raise MeasureError(f"{variable} = {value:g} Hz is off the {grid_hz / 1e6:g} MHz grid")
+    return value
+
+
 # ---- benches -----------------------------------------------------------------
 
 def chain_tone(folder):
@@ -233,6 +251,28 @@ def chain_tone(folder):
             ("ncas_ripple_mv",   ncas_mv),
             ("mix_image_dbc",    sequence["mix"]),
             ("filter_image_dbc", sequence["filter"])]
+
+
+def chain_band(folder):
+    wanted_in_hz = tone_from_environment("ft1")
+    image_in_hz  = tone_from_environment("ft2")
+    path = folder / "chain_tone.dat"
+    data = load(path, ("vin", "vout"))
+
+    # A tone that never reached the deck would still give a gain, read off a bin
+    # that holds only leakage, so both must carry a fair share of the input.
+    peak = peak_to_peak(data["time"], data["vin"], WINDOW_START_S, WINDOW_STOP_S) / 2
+    for f in (wanted_in_hz, image_in_hz):
+        if not abs(tone(data, "vin", f)) > 0.25 * peak:
+            raise MeasureError(f"{path}: no input tone at {f / 1e6:g} MHz "
+                               "(was ft1 or ft2 passed to the deck?)")
+    pair = tone_pair(data, wanted_in_hz, image_in_hz)
+
+    # The image lands in the negative sequence, so its IF2 frequency is printed negative.
+    return [("wanted_gain_db", pair["wanted_gain_db"]),
+            ("image_gain_db",  pair["image_gain_db"]),
+            ("wanted_if2_mhz", (wanted_in_hz - LO_HZ) / 1e6),
+            ("image_if2_mhz",  (image_in_hz - LO_HZ) / 1e6)]
 
 
 def lo_restart(folder):
@@ -352,7 +392,7 @@ def chain_noise(folder):
 
 
 BENCHES = {"chain_tone": chain_tone, "chain_2tone": chain_2tone, "chain_noise": chain_noise,
-           "lo_restart": lo_restart}
+           "lo_restart": lo_restart, "chain_band": chain_band}
 
 
 # ---- command line ------------------------------------------------------------

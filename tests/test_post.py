@@ -590,3 +590,118 @@ def test_tone_pair_refuses_tones_on_one_side():
 def test_tone_pair_refuses_one_bin():
     with pytest.raises(post.MeasureError, match="both land"):
         post.tone_pair(band_edge_data(), 192e6, 164e6)
+
+
+# ---- chain_band --------------------------------------------------------------
+
+BAND_FIGURES = ["wanted_gain_db", "image_gain_db", "wanted_if2_mhz", "image_if2_mhz"]
+
+
+def write_band(folder, **options):
+    data = band_edge_data(**options)
+    write_wrdata(folder / "chain_tone.dat", {name: data[name] for name in ("vin", "vout")})
+
+
+@pytest.fixture
+def band_tones(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FT1", "192000000.0")
+    monkeypatch.setenv("SIGNOFF_FT2", "163000000.0")
+    return monkeypatch
+
+
+def test_chain_band_known_figures(capsys, tmp_path, band_tones):
+    write_band(tmp_path)
+    code, out, err = run_post(capsys, "chain_band", tmp_path)
+    assert code == 0, err
+    figures = parse_figures(out)
+    assert list(figures) == BAND_FIGURES
+    assert figures["wanted_gain_db"] == pytest.approx(8.0, abs=0.01)
+    assert figures["image_gain_db"] == pytest.approx(-55.0, abs=0.05)
+    assert figures["wanted_if2_mhz"] == 14.0
+    assert figures["image_if2_mhz"] == -15.0
+
+
+def test_chain_band_keeps_wanted_and_image_apart(capsys, tmp_path, band_tones):
+    write_band(tmp_path, wanted_gain_db=-50.0, image_gain_db=6.0)
+    code, out, err = run_post(capsys, "chain_band", tmp_path)
+    assert code == 0, err
+    figures = parse_figures(out)
+    assert figures["wanted_gain_db"] == pytest.approx(-50.0, abs=0.05)
+    assert figures["image_gain_db"] == pytest.approx(6.0, abs=0.01)
+
+
+def test_chain_band_reads_other_pair(capsys, tmp_path, monkeypatch):
+    # wanted +10 MHz, image -9 MHz: the tones of chain_tone itself
+    write_chain_tone(tmp_path, image_rejection_db=61.0)
+    monkeypatch.setenv("SIGNOFF_FT1", "188e6")
+    monkeypatch.setenv("SIGNOFF_FT2", "169e6")
+    code, out, err = run_post(capsys, "chain_band", tmp_path)
+    assert code == 0, err
+    figures = parse_figures(out)
+    assert figures["wanted_gain_db"] == pytest.approx(20 * math.log10(2.0), abs=0.01)
+    assert figures["wanted_gain_db"] - figures["image_gain_db"] == pytest.approx(61.0, abs=0.05)
+    assert (figures["wanted_if2_mhz"], figures["image_if2_mhz"]) == (10.0, -9.0)
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_FT1", "SIGNOFF_FT2"])
+def test_chain_band_refuses_missing_tone(capsys, tmp_path, band_tones, name):
+    write_band(tmp_path)
+    band_tones.delenv(name)
+    assert_refused(capsys, "chain_band", tmp_path, f"{name} is not set")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("",           "is not set"),
+    ("192 MHz",    "is not a number"),
+    ("192meg",     "is not a number"),
+    ("nan",        "is not a positive frequency"),
+    ("-192e6",     "is not a positive frequency"),
+    ("192.5e6",    "off the 1 MHz grid"),
+])
+@pytest.mark.parametrize("name", ["SIGNOFF_FT1", "SIGNOFF_FT2"])
+def test_chain_band_refuses_garbled_tone(capsys, tmp_path, band_tones, name, text, message):
+    write_band(tmp_path)
+    band_tones.setenv(name, text)
+    assert_refused(capsys, "chain_band", tmp_path, f"{name} ")
+    assert_refused(capsys, "chain_band", tmp_path, message)
+
+
+def test_chain_band_refuses_swapped_tones(capsys, tmp_path, band_tones):
+    write_band(tmp_path)
+    band_tones.setenv("SIGNOFF_FT1", "163e6")
+    band_tones.setenv("SIGNOFF_FT2", "192e6")
+    assert_refused(capsys, "chain_band", tmp_path, "do not straddle the LO")
+
+
+def test_chain_band_refuses_missing_file(capsys, tmp_path, band_tones):
+    assert_refused(capsys, "chain_band", tmp_path, "chain_tone.dat: no such file")
+
+
+def test_chain_band_refuses_missing_column(capsys, tmp_path, band_tones):
+    data = band_edge_data()
+    write_wrdata(tmp_path / "chain_tone.dat", {"vin": data["vin"]})
+    assert_refused(capsys, "chain_band", tmp_path, "no column vout")
+
+
+@pytest.mark.parametrize("case", ["garbled.dat", "truncated.dat", "empty.dat"])
+def test_chain_band_refuses_bad_file(capsys, tmp_path, band_tones, case):
+    shutil.copy(CASES / case, tmp_path / "chain_tone.dat")
+    code, out, err = run_post(capsys, "chain_band", tmp_path)
+    assert code != 0
+    assert out == ""
+    assert "chain_tone.dat" in err
+
+
+def test_module_band_reads_environment(tmp_path):
+    write_band(tmp_path)
+    environment = plain_environment()
+    environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_FT1="192000000.0", SIGNOFF_FT2="163000000.0")
+    result = run_module(["chain_band"], environment)
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout)["image_if2_mhz"] == -15.0
+
+    del environment["SIGNOFF_FT2"]
+    result = run_module(["chain_band"], environment)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "SIGNOFF_FT2 is not set" in result.stderr
