@@ -11,6 +11,7 @@ import tomllib
 from pathlib import Path
 
 from model.measure import MeasureError, read_text, to_number
+from model.post import read_printout
 
 
 # ---- figures of the crossed corners -------------------------------------------
@@ -138,6 +139,81 @@ def mismatch_table(folders, samples):
     return "\n".join(lines) + "\n"
 
 
+# ---- image rejection over the band --------------------------------------------
+
+# Each chain_band run holds a wanted tone at +W MHz and an image at -I MHz.
+# Every IF2 frequency of the band is covered once on each side.
+BAND_MHZ     = range(5, 16)
+BAND_PAIRS   = tuple((f, f + 1) for f in BAND_MHZ[:-1]) + ((BAND_MHZ[-1], BAND_MHZ[0]),)
+BAND_FIGURES = ("wanted_gain_db", "image_gain_db", "wanted_if2_mhz", "image_if2_mhz")
+BAND_COLUMNS = ("corner", "f_mhz", "wanted_gain_db", "image_gain_db", "ir_db")
+
+
+def pair_folder(wanted, image):
+    return f"w{wanted}_i{image}"
+
+
+def read_band_run(folder, wanted, image):
+    """Wanted and image gains of one chain_band run. chain_band has no row, so
+    signoff's values.csv holds none of its figures, and they are read from the
+    post's printout in the run folder."""
+    runs = sorted((Path(folder) / "spec" / "chain_band").glob("*/post.log"))
+    if len(runs) != 1:
+        raise MeasureError(f"{folder}: {len(runs)} chain_band runs, where 1 is needed")
+    path = runs[0]
+    figures = read_printout(path)
+    missing = [name for name in BAND_FIGURES if name not in figures]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    if (figures["wanted_if2_mhz"], figures["image_if2_mhz"]) != (wanted, -image):
+        raise MeasureError(f"{path}: tones at {figures['wanted_if2_mhz']:g} and "
+                           f"{figures['image_if2_mhz']:g} MHz, not {wanted} and {-image}")
+    return figures["wanted_gain_db"], figures["image_gain_db"]
+
+
+def band_rows(folder, corners):
+    """IR(f) = wanted gain at +f less image gain at -f, for each corner and f.
+    Each run is read from FOLDER/CORNER/wW_iI."""
+    if not corners:
+        raise MeasureError("no corner given")
+    rows = []
+    for corner in corners:
+        wanted_db, image_db = {}, {}
+        for wanted, image in BAND_PAIRS:
+            wanted_db[wanted], image_db[image] = read_band_run(
+                Path(folder) / corner / pair_folder(wanted, image), wanted, image)
+        for f in BAND_MHZ:
+            rows.append({"corner": corner, "f_mhz": f, "wanted_gain_db": wanted_db[f],
+                         "image_gain_db": image_db[f], "ir_db": wanted_db[f] - image_db[f]})
+    return rows
+
+
+def band_csv(rows):
+    lines = [",".join(BAND_COLUMNS)]
+    for row in rows:
+        lines.append(f"{row['corner']},{row['f_mhz']},{row['wanted_gain_db']:.3f},"
+                     f"{row['image_gain_db']:.3f},{row['ir_db']:.3f}")
+    return "\n".join(lines) + "\n"
+
+
+def band_table(rows):
+    """Markdown table, one line a frequency, image rejection and wanted gain
+    at each corner, with the least rejection of each corner last."""
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    by_place = {(row["corner"], row["f_mhz"]): row for row in rows}
+    heads = (["f (MHz)"] + [f"{corner} ir_db (dB)" for corner in corners]
+             + [f"{corner} wanted_gain_db (dB)" for corner in corners])
+    lines = ["| " + " | ".join(heads) + " |", "|---" * len(heads) + "|"]
+    for f in BAND_MHZ:
+        cells = ([f"{f}"] + [f"{by_place[(corner, f)]['ir_db']:.1f}" for corner in corners]
+                 + [f"{by_place[(corner, f)]['wanted_gain_db']:.2f}" for corner in corners])
+        lines.append("| " + " | ".join(cells) + " |")
+    least = [min(by_place[(corner, f)]["ir_db"] for f in BAND_MHZ) for corner in corners]
+    lines.append("| least | " + " | ".join(f"{value:.1f}" for value in least)
+                 + " |" * len(corners) + " |")
+    return "\n".join(lines) + "\n"
+
+
 # ---- command line ------------------------------------------------------------
 
 def main(argv=None):
@@ -156,10 +232,20 @@ def main(argv=None):
     mismatch.add_argument("folders", nargs="+", help="run folders, each named after its corner")
     mismatch.add_argument("--samples", type=int, required=True)
     mismatch.add_argument("--out", help="write the table here as well")
+    band = commands.add_parser("band", help="image rejection over 5 to 15 MHz")
+    band.add_argument("folder", help="folder of CORNER/wW_iI run folders")
+    band.add_argument("--corners", required=True, help="corner names, with commas between them")
+    band.add_argument("--csv", help="write the rows here as CSV")
+    band.add_argument("--out", help="write the table here as well")
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.command == "crossings":
+        if arguments.command == "band":
+            rows  = band_rows(arguments.folder, [name for name in arguments.corners.split(",") if name])
+            table = band_table(rows)
+            if arguments.csv:
+                Path(arguments.csv).write_text(band_csv(rows))
+        elif arguments.command == "crossings":
             table = crossing_table(arguments.folder, [name for name in arguments.corners.split(",") if name],
                                    [name for name in arguments.benches.split(",") if name],
                                    read_corners(arguments.definitions))

@@ -705,3 +705,10 @@ def test_module_band_reads_environment(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "SIGNOFF_FT2 is not set" in result.stderr
+
+
+def test_chain_band_refuses_tone_absent_from_input(capsys, tmp_path, band_tones):
+    # the deck ran at its own 188 MHz, not at the 192 MHz asked for
+    write_chain_tone(tmp_path)
+    band_tones.setenv("SIGNOFF_FT2", "169e6")
+    assert_refused(capsys, "chain_band", tmp_path, "no input tone at 192 MHz")

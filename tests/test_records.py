@@ -2,6 +2,7 @@
 #  test_records.py  --  crossed-corner and mismatch tables of model.records
 # ==============================================================================
 
+import shutil
 import statistics
 
 import pytest
@@ -232,3 +233,134 @@ def test_main_fails_on_short_mismatch_run(tmp_path, capsys):
     assert code != 0
     assert captured.out == ""
     assert "2 samples of ir_mc at tt, not 3" in captured.err
+
+
+# ---- image rejection over the band --------------------------------------------
+
+def band_gains(corner):
+    """Wanted gain at +f and image gain at -f of a synthetic corner. At ss_cold
+    the image at -9 MHz stands 20 dB higher, so its least rejection is at 9 MHz."""
+    if corner == "tt":
+        return (lambda f: 8.0 + 0.1 * f), (lambda f: -50.0 - f)
+    return (lambda f: 6.5 + 0.1 * f), (lambda f: -47.0 - f + 20.0 * (f == 9))
+
+
+def write_band_run(folder, corner, wanted, image, text=None, where=None):
+    wanted_gain, image_gain = band_gains(corner)
+    if text is None:
+        text = (f"wanted_gain_db = {wanted_gain(wanted):.6g}\nimage_gain_db = {image_gain(image):.6g}\n"
+                f"wanted_if2_mhz = {wanted}\nimage_if2_mhz = {-image}\n")
+    where = where or f"{corner}_ft1_{(178 + wanted) * 1e6}_ft2_{(178 - image) * 1e6}"
+    path = folder / corner / f"w{wanted}_i{image}" / "spec" / "chain_band" / where / "post.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def write_band(folder, corners=("tt", "ss_cold")):
+    for corner in corners:
+        for wanted, image in records.BAND_PAIRS:
+            write_band_run(folder, corner, wanted, image)
+
+
+def test_band_pairs_cover_each_side_once():
+    assert len(records.BAND_PAIRS) == 11
+    assert sorted(wanted for wanted, _ in records.BAND_PAIRS) == list(range(5, 16))
+    assert sorted(image for _, image in records.BAND_PAIRS) == list(range(5, 16))
+    assert all(wanted != image for wanted, image in records.BAND_PAIRS)
+
+
+def test_band_known_answer(tmp_path):
+    write_band(tmp_path)
+    rows = records.band_rows(tmp_path, ["tt", "ss_cold"])
+    lines = records.band_csv(rows).splitlines()
+    assert lines[0] == "corner,f_mhz,wanted_gain_db,image_gain_db,ir_db"
+    assert len(lines) == 1 + 2 * 11
+    assert lines[1] == "tt,5,8.500,-55.000,63.500"
+    assert lines[2] == "tt,6,8.600,-56.000,64.600"
+    assert lines[11] == "tt,15,9.500,-65.000,74.500"
+    assert lines[12] == "ss_cold,5,7.000,-52.000,59.000"
+    assert lines[16] == "ss_cold,9,7.400,-36.000,43.400"
+
+    table = records.band_table(rows).splitlines()
+    assert table[0] == ("| f (MHz) | tt ir_db (dB) | ss_cold ir_db (dB) | tt wanted_gain_db (dB) "
+                        "| ss_cold wanted_gain_db (dB) |")
+    assert table[2] == "| 5 | 63.5 | 59.0 | 8.50 | 7.00 |"
+    assert table[6] == "| 9 | 67.9 | 43.4 | 8.90 | 7.40 |"
+    assert table[-1] == "| least | 63.5 | 43.4 | | |"
+
+
+def test_band_corner_order_follows_request(tmp_path):
+    write_band(tmp_path)
+    table = records.band_table(records.band_rows(tmp_path, ["ss_cold", "tt"])).splitlines()
+    assert table[2] == "| 5 | 59.0 | 63.5 | 7.00 | 8.50 |"
+    assert table[-1] == "| least | 43.4 | 63.5 | | |"
+
+
+def test_band_refuses_missing_run(tmp_path):
+    write_band(tmp_path)
+    shutil.rmtree(tmp_path / "ss_cold" / "w15_i5")
+    with pytest.raises(MeasureError, match="w15_i5: 0 chain_band runs"):
+        records.band_rows(tmp_path, ["tt", "ss_cold"])
+
+
+def test_band_refuses_missing_corner(tmp_path):
+    write_band(tmp_path, corners=("tt",))
+    with pytest.raises(MeasureError, match="0 chain_band runs"):
+        records.band_rows(tmp_path, ["tt", "ff_hot"])
+
+
+def test_band_refuses_two_runs_in_one_folder(tmp_path):
+    write_band(tmp_path)
+    write_band_run(tmp_path, "tt", 9, 10, where="tt_ft1_187e6_ft2_168e6_again")
+    with pytest.raises(MeasureError, match="w9_i10: 2 chain_band runs"):
+        records.band_rows(tmp_path, ["tt"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("wanted_gain_db = 8.5\nwanted_if2_mhz = 5\nimage_if2_mhz = -6\n", "no image_gain_db"),
+    ("post chain_band: SIGNOFF_FT2 is not set\n",                        "expected 'name = value'"),
+    ("wanted_gain_db = 8.5x\nimage_gain_db = -56\nwanted_if2_mhz = 5\nimage_if2_mhz = -6\n",
+     "is not a number"),
+    ("wanted_gain_db = nan\nimage_gain_db = -56\nwanted_if2_mhz = 5\nimage_if2_mhz = -6\n",
+     "is not finite"),
+    ("wanted_gain_db = 8.5\nimage_gain_db = -56\nwanted_if2_mhz = 6\nimage_if2_mhz = -6\n",
+     "not 5 and -6"),
+    ("wanted_gain_db = 8.5\nimage_gain_db = -56\nwanted_if2_mhz = 5\nimage_if2_mhz = 6\n",
+     "not 5 and -6"),
+    ("", "empty file"),
+])
+def test_band_refuses_bad_run(tmp_path, text, message):
+    write_band(tmp_path)
+    for path in (tmp_path / "tt" / "w5_i6").rglob("post.log"):
+        path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        records.band_rows(tmp_path, ["tt"])
+
+
+def test_band_refuses_no_corner(tmp_path):
+    with pytest.raises(MeasureError, match="no corner given"):
+        records.band_rows(tmp_path, [])
+
+
+def test_main_writes_band_files(tmp_path, capsys):
+    write_band(tmp_path)
+    csv_path, table_path = tmp_path / "band.csv", tmp_path / "band.md"
+    code = records.main(["band", str(tmp_path), "--corners", "tt,ss_cold",
+                         "--csv", str(csv_path), "--out", str(table_path)])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    assert captured.out == table_path.read_text()
+    assert csv_path.read_text().splitlines()[16] == "ss_cold,9,7.400,-36.000,43.400"
+
+
+def test_main_band_fails_on_missing_run(tmp_path, capsys):
+    write_band(tmp_path, corners=("tt",))
+    csv_path, table_path = tmp_path / "band.csv", tmp_path / "band.md"
+    code = records.main(["band", str(tmp_path), "--corners", "tt,ss_cold",
+                         "--csv", str(csv_path), "--out", str(table_path)])
+    captured = capsys.readouterr()
+    assert code != 0
+    assert captured.out == ""
+    assert "0 chain_band runs" in captured.err
+    assert not csv_path.exists() and not table_path.exists()
