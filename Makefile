@@ -119,7 +119,7 @@ SIM_FLAGS       ?=
 comma := ,
 space := $(subst ,, )
 
-.PHONY: restart crossings mc100 headroom band
+.PHONY: restart crossings mc100 headroom band noise_blocks plots plot_setup plot_band plot_mc100 plot_noise
 
 $(RECORDS_CONFIG): signoff/wurquadmix.toml benches/records.toml
 	@mkdir -p $(@D)
@@ -171,3 +171,49 @@ band: setup netlists layout extract $(RECORDS_CONFIG)
 	    --at ft1=$$((178 + wanted))e6 --at ft2=$$((178 - image))e6 --out $$run > $$run.log 2>&1 || true'
 	$(PYTHON) -m model.records band build/band --corners $(subst $(space),$(comma),$(strip $(BAND_CORNERS))) \
 	  --csv build/band.csv --out build/band.md
+
+# chain_noise alone at each corner, for the noise by block. The main configuration's
+# crossed-corner rows would add runs at other temperatures, so a scratch copy
+# without rows or faults leaves the locked noise row alone to call the bench.
+NOISE_CONFIG   := build/noise.toml
+NOISE_CORNERS  ?= tt ss_cold ff_hot
+NOISE_JOBS     ?= 2
+
+$(NOISE_CONFIG): signoff/wurquadmix.toml
+	@mkdir -p $(@D)
+	{ echo 'include = "signoff/wurquadmix.limits.toml"'; \
+	  awk '/^\[/ { skip = ($$0 == "[[fault]]" || $$0 == "[[spec]]") } /^include[ \t]*=/ { next } !skip' \
+	  signoff/wurquadmix.toml; } > $@
+	signoff validate $@ || { rm -f $@; exit 1; }
+
+noise_blocks: setup netlists layout extract $(NOISE_CONFIG)
+	rm -rf build/noise
+	@mkdir -p build/noise
+	for corner in $(NOISE_CORNERS); do echo $$corner; done | \
+	  xargs -P $(NOISE_JOBS) -L 1 sh -c 'signoff sim $(NOISE_CONFIG) chain_noise --corner $$0 --samples 0 -j 1 \
+	    $(SIM_FLAGS) --out build/noise/$$0 > build/noise/$$0.log 2>&1 || true'
+	@grep -h '^row ' build/noise/*.log || true
+
+# ---- datasheet plots from the recorded runs -------------------------------------
+# No simulation runs here. Each plot reads its record and fails naming a missing
+# file. PLOTS picks some of them (make plots PLOTS=band).
+
+PLOTS        ?= band mc100 noise
+PLOT_CORNERS := $(subst $(space),$(comma),$(strip $(BAND_CORNERS)))
+
+plots: $(addprefix plot_,$(PLOTS))
+
+plot_setup:
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+
+plot_band: plot_setup
+	$(PYTHON) -m model.plots band build/band.csv --runs build/band --model build/model \
+	  --corners $(PLOT_CORNERS) --out doc/ir_band.png
+
+plot_mc100: plot_setup
+	$(PYTHON) -m model.plots mc100 build/mc100 --corners $(subst $(space),$(comma),$(strip $(MC_CORNERS))) \
+	  --samples $(SAMPLES) --out doc/mc100_hist.png
+
+plot_noise: plot_setup
+	$(PYTHON) -m model.plots noise build/noise --corners $(subst $(space),$(comma),$(strip $(NOISE_CORNERS))) \
+	  --out doc/noise_blocks.png
