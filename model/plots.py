@@ -206,8 +206,13 @@ def plot_band(transistors, model, corners, description, out):
     axes.axhline(BAND_STRETCH_DB, color="black", linestyle="--", linewidth=1)
     axes.text(band[-1], BAND_STRETCH_DB, f"{BAND_STRETCH_DB:g} dB stretch limit",
               ha="right", va="bottom", fontsize=8)
-    low = min(min(values) for values in list(transistors.values()) + list(model.values()))
-    axes.set_ylim(min(low, BAND_STRETCH_DB) - 5, None)
+    curves = list(transistors.values()) + list(model.values())
+    low  = min(min(min(values) for values in curves), BAND_STRETCH_DB) - 5
+    high = max(max(max(values) for values in curves), FLOOR_DB) + 5
+    axes.axhspan(FLOOR_DB, high, color="0.9", zorder=0)
+    axes.text(band[0], high - 0.5, "transistors near the simulator's floor, good to a few dB",
+              ha="left", va="top", fontsize=7, color="0.3")
+    axes.set_ylim(low, high)
     axes.set_xticks(band)
     axes.set_xlabel("IF2 frequency (MHz)")
     axes.set_ylabel("image rejection (dB)")
