@@ -364,3 +364,14 @@ def test_main_band_fails_on_missing_run(tmp_path, capsys):
     assert captured.out == ""
     assert "0 chain_band runs" in captured.err
     assert not csv_path.exists() and not table_path.exists()
+
+
+@pytest.mark.parametrize("wanted, image, least", [(15, 5, "54.5"), (5, 6, "43.5"), (14, 15, "53.4")])
+def test_band_least_found_anywhere(tmp_path, wanted, image, least):
+    write_band(tmp_path, corners=("tt",))
+    # take 20 dB off one run's wanted gain, the first, the last or one between
+    path = next((tmp_path / "tt" / f"w{wanted}_i{image}").rglob("post.log"))
+    gain = 8.0 + 0.1 * wanted
+    path.write_text(path.read_text().replace(f"wanted_gain_db = {gain:.6g}", f"wanted_gain_db = {gain - 20:.6g}"))
+    table = records.band_table(records.band_rows(tmp_path, ["tt"])).splitlines()
+    assert table[-1] == f"| least | {least} | |"
