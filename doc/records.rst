@@ -5,10 +5,11 @@ wurquadmix records outside CI
 1 Records
 =========
 
-Three records are kept beside the specification's rows: the LO restart, the
-crossed corners and 100 mismatch seeds. Each takes too long for CI or needs
-corners and benches that CI does not run, so each is a make target, and its result
-is kept here with the command that made it. The extra corners and the LO restart
+Five records are kept beside the specification's rows: the LO restart, the
+crossed corners, 100 mismatch seeds, image rejection over the band on transistors
+and the noise by block. Each takes too long for CI or needs corners and benches
+that CI does not run, so each is a make target, and its result is kept here with
+the command that made it. The extra corners and the LO restart
 bench are defined in ``benches/records.toml``. make appends them to the cells and
 benches of ``signoff/wurquadmix.toml`` (without its faults) and the locked limits in
 the scratch configuration ``build/crossings.toml``, so no configuration under
@@ -38,6 +39,15 @@ every signoff sim of a record.
      - chain_tone with 100 mismatch samples at tt and at ff_hot
      - SAMPLES (100), MC_CORNERS (``tt ff_hot``), RECORD_JOBS
      - ``build/mc100/``, ``build/mc100.md``
+   * - ``make band``
+     - chain_band, 11 tone pairs at each of tt, ss_cold and ff_hot, each in its
+       own run folder
+     - BAND_CORNERS (``tt ss_cold ff_hot``), BAND_PAIRS (all 11), RECORD_JOBS
+     - ``build/band/``, ``build/band.csv``, ``build/band.md``
+   * - ``make noise_blocks``
+     - chain_noise at tt, ss_cold and ff_hot
+     - NOISE_CORNERS (``tt ss_cold ff_hot``), NOISE_JOBS (2)
+     - ``build/noise/``
 
 A missed row is a result of a record, not an error, so the targets carry on past
 it and print the rows of every run. A run that gives no value fails the target,
@@ -344,3 +354,172 @@ the simulator's numerical floor, so that one says only that the image nearly
 cancelled in that draw. The sign-off run's ir_mc draws its eight seeds on the
 extracted mixer core, whose devices differ from the schematic's, so its samples do
 not repeat these (README section 2.2).
+
+5 Image rejection over the band
+===============================
+
+5.1 Bench
+---------
+
+chain_band is the deck ``benches/chain_tone.sp`` with its two tones moved by
+``signoff sim --at``. ft1 is the wanted tone above the 178 MHz LO and ft2 the
+image below it, both on the 1 MHz grid and at -30 dBm each, as in chain_tone. Each
+``--at`` carries one parameter, because signoff reads a comma as a sweep of that
+parameter, so a run is given as ``--at ft1=192e6 --at ft2=163e6``.
+
+``python3 -m model.post chain_band`` takes the tone frequencies from SIGNOFF_FT1
+and SIGNOFF_FT2 and prints the wanted and image conversion gains (wanted_gain_db,
+image_gain_db) with the two IF2 frequencies in MHz (wanted_if2_mhz, and
+image_if2_mhz as a negative frequency). It refuses a run in which either parameter
+is missing, not a number or off the grid, and one in which either tone is absent
+from the IF1 pins, because a tone left at the deck's own frequency would still give
+a gain read off an empty bin.
+
+The two tones of one run must fall on different IF2 bins, so a run cannot give the
+wanted and image gains at the same frequency. ``make band`` runs the 11 pairs given
+below at each corner, so that every IF2 frequency from 5 to 15 MHz is read once as
+a wanted tone and once as an image. Each run has its own folder
+``build/band/CORNER/wW_iI``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run folder
+     - wanted tone in (MHz)
+     - wanted at IF2 (MHz)
+     - image tone in (MHz)
+     - image at IF2 (MHz)
+   * - ``wF_iF+1``, F = 5 to 14
+     - 178 + F
+     - +F
+     - 177 - F
+     - -(F + 1)
+   * - ``w15_i5``
+     - 193
+     - +15
+     - 173
+     - -5
+
+The image rejection at F is the wanted gain at +F less the image gain at -F, taken
+from two runs. ``python3 -m model.records band`` writes it with both gains to
+``build/band.csv`` (columns corner, f_mhz, wanted_gain_db, image_gain_db, ir_db) and
+as a table to ``build/band.md``. chain_band has no row, so signoff's
+``spec/values.csv`` holds none of its figures, and the reader takes them from the
+post's printout in each run folder (``spec/chain_band/*/post.log``). It refuses a
+missing run, a printout with a missing or garbled figure, and a run whose IF2
+frequencies do not match its folder.
+
+5.2 Results
+-----------
+
+The table below gives ``make band RECORD_JOBS=2`` at commit 8e3c4aa, on the
+extracted mixer core, with no mismatch. The design files are those of commit
+f2ab7cf. The wanted gain is that of the +F run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IF2 (MHz)
+     - IR tt (dB)
+     - IR ss_cold (dB)
+     - IR ff_hot (dB)
+     - gain tt (dB)
+     - gain ss_cold (dB)
+     - gain ff_hot (dB)
+   * - 5
+     - 63.8
+     - 64.3
+     - 60.3
+     - 13.65
+     - 11.22
+     - 15.49
+   * - 6
+     - 68.2
+     - 65.5
+     - 59.5
+     - 12.82
+     - 10.36
+     - 14.70
+   * - 7
+     - 64.6
+     - 81.9
+     - 72.1
+     - 12.08
+     - 9.59
+     - 13.98
+   * - 8
+     - 71.2
+     - 69.1
+     - 71.0
+     - 11.40
+     - 8.90
+     - 13.33
+   * - 9
+     - 77.8
+     - 67.0
+     - 70.3
+     - 10.79
+     - 8.27
+     - 12.73
+   * - 10
+     - 67.6
+     - 70.8
+     - 79.6
+     - 10.22
+     - 7.70
+     - 12.18
+   * - 11
+     - 66.1
+     - 72.7
+     - 71.0
+     - 9.70
+     - 7.17
+     - 11.67
+   * - 12
+     - 68.8
+     - 66.6
+     - 64.9
+     - 9.21
+     - 6.68
+     - 11.19
+   * - 13
+     - 76.6
+     - 63.9
+     - 62.4
+     - 8.76
+     - 6.23
+     - 10.74
+   * - 14
+     - 70.9
+     - 66.3
+     - 62.1
+     - 8.34
+     - 5.81
+     - 10.32
+   * - 15
+     - 65.7
+     - 78.5
+     - 63.5
+     - 7.93
+     - 5.40
+     - 9.92
+   * - least
+     - 63.8
+     - 63.9
+     - 59.5
+     -
+     -
+     -
+
+Every figure is above 55 dB, the stretch figure of the row model_band, which
+judges the model and not these runs. The least is 59.5 dB at ff_hot and 6 MHz,
+against 63.8 dB at tt and 63.9 dB at ss_cold, both at 5 MHz or 13 MHz. The wanted
+gain falls by about 5.7 dB from 5 to 15 MHz at every corner.
+
+chain_tone runs at reltol 3e-4, whose numerical floor is near -72 to -85 dBc, so
+figures above about 70 dB are good to a few dB only. The steps of 10 dB or more
+between neighbouring frequencies (tt at 9 and 13 MHz, ss_cold at 7 and 15 MHz,
+ff_hot at 10 MHz) are image gains on that floor. At the bench's own pair (wanted
++10 MHz, image -9 MHz) this record gives 77.2, 66.4 and 69.7 dB at tt, ss_cold and
+ff_hot from two runs each, where chain_tone, with both tones in one run, read 72.0,
+64.3 and 70.6 dB in the sign-off run at commit f2ab7cf (README section 2).
