@@ -513,7 +513,7 @@ f2ab7cf. The wanted gain is that of the +F run.
 
 Every figure is above 55 dB, the stretch figure of the row model_band, which
 judges the model and not these runs. The least is 59.5 dB at ff_hot and 6 MHz,
-against 63.8 dB at tt and 63.9 dB at ss_cold, both at 5 MHz or 13 MHz. The wanted
+against 63.8 dB at tt (5 MHz) and 63.9 dB at ss_cold (13 MHz). The wanted
 gain falls by about 5.7 dB from 5 to 15 MHz at every corner.
 
 chain_tone runs at reltol 3e-4, whose numerical floor is near -72 to -85 dBc, so
@@ -523,3 +523,119 @@ ff_hot at 10 MHz) are image gains on that floor. At the bench's own pair (wanted
 +10 MHz, image -9 MHz) this record gives 77.2, 66.4 and 69.7 dB at tt, ss_cold and
 ff_hot from two runs each, where chain_tone, with both tones in one run, read 72.0,
 64.3 and 70.6 dB in the sign-off run at commit f2ab7cf (README section 2).
+
+6 Noise by block
+================
+
+``make noise_blocks`` runs chain_noise with no mismatch samples at tt, ss_cold and
+ff_hot, two at a time, each into ``build/noise/CORNER``. It uses the scratch
+configuration ``build/noise.toml``, a copy of ``signoff/wurquadmix.toml`` without
+its faults and its own rows, so that the crossed-corner noise rows do not add runs
+at other temperatures. The locked noise row still judges vn_in_nv at each corner.
+The block shares are the ``*_share_nv`` figures that ``python3 -m model.post
+chain_noise`` prints. They are not rows, so they are read from the post's printout in
+each run folder. Every figure is the static-switch estimate: .noise in each of the
+four static LO states, referred to the IF1 pins through the bench's own transient
+conversion gain. The shares add up in power to vn_in_nv.
+
+The table below gives ``make noise_blocks`` at commit 8e3c4aa, on the extracted
+mixer core (design files of commit f2ab7cf), in nV/rtHz referred to the IF1 pins.
+Shares under 0.01 nV/rtHz are given as 0.00.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - tt
+     - ss_cold
+     - ff_hot
+   * - if1 (if1_amp)
+     - 3.34
+     - 3.06
+     - 3.62
+   * - ppf1 (ppf_if1)
+     - 1.22
+     - 1.13
+     - 1.29
+   * - mix (mixer_core)
+     - 3.82
+     - 3.60
+     - 4.07
+   * - pre (if2_pre, I and Q)
+     - 6.67
+     - 6.44
+     - 6.96
+   * - ppf2 (ppf_if2, stages 2 to 5)
+     - 7.38
+     - 7.71
+     - 7.06
+   * - if2 (if2_amp)
+     - 8.57
+     - 9.49
+     - 7.89
+   * - term (if2_term)
+     - 0.00
+     - 0.00
+     - 0.00
+   * - bias (bias_gm)
+     - 0.00
+     - 0.00
+     - 0.00
+   * - lo (lo_drv and the LO source resistors)
+     - 0.00
+     - 0.00
+     - 0.00
+   * - source (100 ohm IF1 source)
+     - 1.13
+     - 0.99
+     - 1.27
+   * - load (10 kohm IF2 load)
+     - 0.25
+     - 0.34
+     - 0.18
+   * - vn_in_nv, in all
+     - 14.18
+     - 14.68
+     - 13.92
+
+The IF2 output amplifier, IF2 stages 2 to 5 and the pre-amplifier give most of the
+noise at every corner, and ss_cold reads the most in all (14.68 nV/rtHz against the
+specification's 20). if2_term, bias_gm and the LO drivers with their source resistors each give
+less than 0.01 nV/rtHz.
+
+7 Datasheet plots
+=================
+
+``make plots`` draws the plots below with ``model/plots.py`` from recorded runs
+only, and runs no simulation. It installs matplotlib with pip when it is missing.
+CI does not install matplotlib, so the three drawing tests in
+``tests/test_plots.py`` are skipped there, while the readers of the recorded files
+are tested in full. Each plot fails when a file it reads is missing, and names it.
+``make plots PLOTS=band`` (or ``mc100``, ``noise``) draws one of them. Each PNG
+carries a footer line and a PNG Description that give the generator, the runs, the
+corners and the mixer core, which is read from the ``cells.spice`` that signoff
+writes into every run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - shows
+     - drawn from
+   * - ``doc/ir_band.png``
+     - image rejection from 5 to 15 MHz at tt, ss_cold and ff_hot, the transistors
+       as markers and the model as a line per corner, with the 55 dB stretch figure
+     - ``build/band.csv`` (``make band``) and
+       ``build/model/CORNER/spec/model/CORNER/model_band.csv`` (``make model_band``)
+   * - ``doc/mc100_hist.png``
+     - histogram of chain_tone ir_db over the 100 mismatch seeds at tt and ff_hot,
+       with the 40 dB limit of the mismatch row
+     - ``build/mc100/CORNER/spec/values.csv`` (``make mc100``)
+   * - ``doc/noise_blocks.png``
+     - input-referred noise by block at tt, ss_cold and ff_hot, the static-switch
+       estimate
+     - ``build/noise/CORNER`` (``make noise_blocks``)
+
+``doc/noise_blocks.png`` was drawn from the runs of section 6. The other two need
+the model curves and the 100-seed runs in ``build/``, and ``make plots`` stops
+at the first of them that is missing.
