@@ -161,7 +161,7 @@ headroom: setup netlists layout extract $(RECORDS_CONFIG)
 
 # Image rejection over 5 to 15 MHz on transistors. A pair W:I puts the wanted tone
 # at +W MHz and the image at -I MHz, so every IF2 frequency is read once on each
-# side. signoff sim takes one parameter an --at, since commas make a sweep.
+# side. Each --at carries one parameter, because signoff reads a comma as a sweep.
 band: setup netlists layout extract $(RECORDS_CONFIG)
 	rm -rf build/band build/band.csv build/band.md
 	@mkdir -p build/band
@@ -173,8 +173,8 @@ band: setup netlists layout extract $(RECORDS_CONFIG)
 	  --csv build/band.csv --out build/band.md
 
 # chain_noise alone at each corner, for the noise by block. The main configuration's
-# crossed-corner rows would add runs at other temperatures, so a scratch copy
-# without rows or faults leaves the locked noise row alone to call the bench.
+# crossed-corner rows would add runs at other temperatures, so the scratch copy
+# keeps only the locked rows, and of those only the noise row calls the bench.
 NOISE_CONFIG   := build/noise.toml
 NOISE_CORNERS  ?= tt ss_cold ff_hot
 NOISE_JOBS     ?= 2
@@ -193,6 +193,8 @@ noise_blocks: setup netlists layout extract $(NOISE_CONFIG)
 	  xargs -P $(NOISE_JOBS) -L 1 sh -c 'signoff sim $(NOISE_CONFIG) chain_noise --corner $$0 --samples 0 -j 1 \
 	    $(SIM_FLAGS) --out build/noise/$$0 > build/noise/$$0.log 2>&1 || true'
 	@grep -h '^row ' build/noise/*.log || true
+	@for corner in $(NOISE_CORNERS); do grep -q "^chain_noise $$corner: vn_in_nv=" build/noise/$$corner.log || \
+	  { echo "chain_noise at $$corner gave no figures (see build/noise/$$corner.log)"; exit 1; }; done
 
 # ---- datasheet plots from the recorded runs -------------------------------------
 # No simulation runs here. Each plot reads its record and fails naming a missing
