@@ -412,8 +412,9 @@ frequencies do not match its folder.
 5.2 Results
 -----------
 
-The table below gives ``make band RECORD_JOBS=2`` at commit 8e3c4aa, on the
-extracted mixer core, with no mismatch. The design files are those of commit
+The table below gives ``make band RECORD_JOBS=2``, started at commit 8e3c4aa, on
+the extracted mixer core, with no mismatch. Its table step ran with
+``model/records.py`` as of commit d3c9f61. The design files are those of commit
 f2ab7cf. The wanted gain is that of the +F run.
 
 .. list-table::
@@ -538,7 +539,7 @@ each run folder. Every figure is the static-switch estimate: .noise in each of t
 four static LO states, referred to the IF1 pins through the bench's own transient
 conversion gain. The shares add up in power to vn_in_nv.
 
-The table below gives ``make noise_blocks`` at commit 8e3c4aa, on the extracted
+The table below gives ``make noise_blocks`` at commit 1a8324d, on the extracted
 mixer core (design files of commit f2ab7cf), in nV/rtHz referred to the IF1 pins.
 Shares under 0.01 nV/rtHz are given as 0.00.
 
