@@ -111,6 +111,8 @@ RESTART_CORNERS ?= tt,ss_1v62_105c_high
 CROSS_CORNERS   ?= $(shell awk '/^\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' benches/records.toml)
 CROSS_BENCHES   ?= if1_gain bias_startup chain_tone chain_noise
 MC_CORNERS      ?= tt ff_hot
+BAND_CORNERS    ?= tt ss_cold ff_hot
+BAND_PAIRS      ?= 5:6 6:7 7:8 8:9 9:10 10:11 11:12 12:13 13:14 14:15 15:5
 SAMPLES         ?= 100
 NOISE_CORNERS   ?= tt ss_cold ff_hot
 NOISE_JOBS      ?= 2
@@ -120,6 +122,7 @@ comma := ,
 space := $(subst ,, )
 
 .PHONY: restart crossings mc100 headroom edges edges_mismatch lo_quadrature spurs model_noise
+.PHONY: band noise_blocks plots plot_setup plot_band plot_mc100 plot_noise
 
 $(RECORDS_CONFIG): signoff/wurquadmix.toml benches/records.toml
 	@mkdir -p $(@D)
@@ -274,3 +277,61 @@ model_noise: setup netlists layout extract $(RECORDS_CONFIG)
 	    $(SIM_FLAGS) --out build/model_noise/$$0 > build/model_noise/$$0.log 2>&1 || true'
 	@cat build/model_noise/*.log
 	$(PYTHON) -m model.records noise $(addprefix build/model_noise/,$(NOISE_CORNERS)) --out build/model_noise.md
+# Image rejection over 5 to 15 MHz on transistors. A pair W:I puts the wanted tone
+# at +W MHz and the image at -I MHz, so every IF2 frequency is read once on each
+# side. Each --at carries one parameter, because signoff reads a comma as a sweep.
+band: setup netlists layout extract $(RECORDS_CONFIG)
+	rm -rf build/band build/band.csv build/band.md
+	@mkdir -p build/band
+	for corner in $(BAND_CORNERS); do for pair in $(BAND_PAIRS); do echo $$corner $$pair; done; done | \
+	  xargs -P $(RECORD_JOBS) -L 1 sh -c 'wanted=$${1%:*}; image=$${1#*:}; run=build/band/$$0/w$${wanted}_i$${image}; \
+	    mkdir -p $$run && signoff sim $(RECORDS_CONFIG) chain_band --corner $$0 --samples 0 -j 1 $(SIM_FLAGS) \
+	    --at ft1=$$((178 + wanted))e6 --at ft2=$$((178 - image))e6 --out $$run > $$run.log 2>&1 || true'
+	$(PYTHON) -m model.records band build/band --corners $(subst $(space),$(comma),$(strip $(BAND_CORNERS))) \
+	  --csv build/band.csv --out build/band.md
+
+# chain_noise alone at each corner, for the noise by block. The main configuration's
+# crossed-corner rows would add runs at other temperatures, so the scratch copy
+# keeps only the locked rows, and of those only the noise row calls the bench.
+NOISE_CONFIG   := build/noise.toml
+
+$(NOISE_CONFIG): signoff/wurquadmix.toml
+	@mkdir -p $(@D)
+	{ echo 'include = "signoff/wurquadmix.limits.toml"'; \
+	  awk '/^\[/ { skip = ($$0 == "[[fault]]" || $$0 == "[[spec]]") } /^include[ \t]*=/ { next } !skip' \
+	  signoff/wurquadmix.toml; } > $@
+	signoff validate $@ || { rm -f $@; exit 1; }
+
+noise_blocks: setup netlists layout extract $(NOISE_CONFIG)
+	rm -rf build/noise
+	@mkdir -p build/noise
+	for corner in $(NOISE_CORNERS); do echo $$corner; done | \
+	  xargs -P $(NOISE_JOBS) -L 1 sh -c 'signoff sim $(NOISE_CONFIG) chain_noise --corner $$0 --samples 0 -j 1 \
+	    $(SIM_FLAGS) --out build/noise/$$0 > build/noise/$$0.log 2>&1 || true'
+	@grep -h '^row ' build/noise/*.log || true
+	@for corner in $(NOISE_CORNERS); do grep -q "^chain_noise $$corner: vn_in_nv=" build/noise/$$corner.log || \
+	  { echo "chain_noise at $$corner gave no figures (see build/noise/$$corner.log)"; exit 1; }; done
+
+# ---- datasheet plots from the recorded runs -------------------------------------
+# No simulation runs here. Each plot reads its record and fails naming a missing
+# file. PLOTS picks some of them (make plots PLOTS=band).
+
+PLOTS        ?= band mc100 noise
+PLOT_CORNERS := $(subst $(space),$(comma),$(strip $(BAND_CORNERS)))
+
+plots: $(addprefix plot_,$(PLOTS))
+
+plot_setup:
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+
+plot_band: plot_setup
+	$(PYTHON) -m model.plots band build/band.csv --runs build/band --model build/model \
+	  --corners $(PLOT_CORNERS) --out doc/ir_band.png
+
+plot_mc100: plot_setup
+	$(PYTHON) -m model.plots mc100 build/mc100 --corners $(subst $(space),$(comma),$(strip $(MC_CORNERS))) \
+	  --samples $(SAMPLES) --out doc/mc100_hist.png
+
+plot_noise: plot_setup
+	$(PYTHON) -m model.plots noise build/noise --corners $(subst $(space),$(comma),$(strip $(NOISE_CORNERS))) \
+	  --out doc/noise_blocks.png

@@ -5,13 +5,15 @@ wurquadmix records outside CI
 1 Records
 =========
 
-Seven records are kept beside the specification's rows: the LO restart, the
+Nine records are kept beside the specification's rows: the LO restart, the
 crossed corners, 100 mismatch seeds, the LO edges at the switch gates (without and
-with mismatch), the LO quadrature tolerance, the output spurs and the noise folded
-by the LO harmonics. Each takes too long for CI or needs corners and benches that
-CI does not run, so each is a make target, and its result is kept here with the
-command that made it. The extra corners, the LO restart bench and the
-folded-noise bench are defined in ``benches/records.toml``. make appends them to the cells and
+with mismatch), the LO quadrature tolerance, the output spurs, the noise folded by
+the LO harmonics, image rejection over the band on transistors and the noise by
+block, with the system model's own runs beside them. Each takes too long for CI or
+needs corners and benches that CI does not run, so each is a make target, and its
+result is kept here with the command that made it. The extra corners, the LO
+restart bench, the folded-noise bench and the band bench are defined in
+``benches/records.toml``. make appends them to the cells and
 benches of ``signoff/wurquadmix.toml`` (without its faults) and the locked limits in
 the scratch configuration ``build/crossings.toml``, so no configuration under
 ``signoff/`` carries them.
@@ -62,6 +64,27 @@ every signoff sim of a record.
      - model_noise at tt, ss_cold and ff_hot, each in its own run folder
      - NOISE_CORNERS (``tt ss_cold ff_hot``), NOISE_JOBS (2)
      - ``build/model_noise/``, ``build/model_noise.md``
+   * - ``make band``
+     - chain_band, 11 tone pairs at each of tt, ss_cold and ff_hot, each in its
+       own run folder
+     - BAND_CORNERS (``tt ss_cold ff_hot``), BAND_PAIRS (all 11), RECORD_JOBS
+     - ``build/band/``, ``build/band.csv``, ``build/band.md``
+   * - ``make noise_blocks``
+     - chain_noise at tt, ss_cold and ff_hot
+     - NOISE_CORNERS (``tt ss_cold ff_hot``), NOISE_JOBS (2)
+     - ``build/noise/``
+   * - ``make plots``
+     - no simulation; draws the datasheet plots from the runs above (section 11)
+     - PLOTS (``band mc100 noise``)
+     - ``doc/ir_band.png``, ``doc/mc100_hist.png``, ``doc/noise_blocks.png``
+   * - ``make model_band``
+     - the model bench at tt, ss_cold and ff_hot, each in its own run folder
+     - MODEL_CORNERS (``tt ss_cold ff_hot``), RECORD_JOBS
+     - ``build/model/``
+   * - ``make model_mc``
+     - the model bench at tt with MODEL_SAMPLES fixed mismatch seeds
+     - MODEL_SAMPLES (8), RECORD_PAIRS (2)
+     - ``build/model_mc/``, ``build/model_mc.md``
 
 A missed row is a result of a record, not an error, so the targets carry on past
 it and print the rows of every run. A run that gives no value fails the target,
@@ -794,3 +817,289 @@ The model follows the transistors through the 3rd harmonic to 0.7 dB. Its
 fundamental reads 0.59 dB under the transient at ff_hot, so its fold at 188 MHz is
 6.5% low there. Taking the transient gain for that band as well would raise the
 total by 0.06 nV/rtHz at ff_hot and by 0.02 or less at the other corners.
+
+9 Image rejection over the band
+===============================
+
+9.1 Bench
+---------
+
+chain_band is the deck ``benches/chain_tone.sp`` with its two tones moved by
+``signoff sim --at``. ft1 is the wanted tone above the 178 MHz LO and ft2 the
+image below it, both on the 1 MHz grid and at -30 dBm each, as in chain_tone. Each
+``--at`` carries one parameter, because signoff reads a comma as a sweep of that
+parameter, so a run is given as ``--at ft1=192e6 --at ft2=163e6``.
+
+``python3 -m model.post chain_band`` takes the tone frequencies from SIGNOFF_FT1
+and SIGNOFF_FT2 and prints the wanted and image conversion gains (wanted_gain_db,
+image_gain_db) with the two IF2 frequencies in MHz (wanted_if2_mhz, and
+image_if2_mhz as a negative frequency). It refuses a run in which either parameter
+is missing, not a number or off the grid, and one in which either tone is absent
+from the IF1 pins, because a tone left at the deck's own frequency would still give
+a gain read off an empty bin.
+
+The two tones of one run must fall on different IF2 bins, so a run cannot give the
+wanted and image gains at the same frequency. ``make band`` runs the 11 pairs given
+below at each corner, so that every IF2 frequency from 5 to 15 MHz is read once as
+a wanted tone and once as an image. Each run has its own folder
+``build/band/CORNER/wW_iI``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run folder
+     - wanted tone in (MHz)
+     - wanted at IF2 (MHz)
+     - image tone in (MHz)
+     - image at IF2 (MHz)
+   * - ``wF_iF+1``, F = 5 to 14
+     - 178 + F
+     - +F
+     - 177 - F
+     - -(F + 1)
+   * - ``w15_i5``
+     - 193
+     - +15
+     - 173
+     - -5
+
+The image rejection at F is the wanted gain at +F less the image gain at -F, taken
+from two runs. ``python3 -m model.records band`` writes it with both gains to
+``build/band.csv`` (columns corner, f_mhz, wanted_gain_db, image_gain_db, ir_db) and
+as a table to ``build/band.md``. chain_band has no row, so signoff's
+``spec/values.csv`` holds none of its figures, and the reader takes them from the
+post's printout in each run folder (``spec/chain_band/*/post.log``). It refuses a
+missing run, a printout with a missing or garbled figure, and a run whose IF2
+frequencies do not match its folder.
+
+9.2 Results
+-----------
+
+The table below gives ``make band RECORD_JOBS=2``, started at commit 8e3c4aa, on
+the extracted mixer core, with no mismatch. Its table step ran with
+``model/records.py`` as of commit d3c9f61. The design files are those of commit
+f2ab7cf. The wanted gain is that of the +F run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IF2 (MHz)
+     - IR tt (dB)
+     - IR ss_cold (dB)
+     - IR ff_hot (dB)
+     - gain tt (dB)
+     - gain ss_cold (dB)
+     - gain ff_hot (dB)
+   * - 5
+     - 63.8
+     - 64.3
+     - 60.3
+     - 13.65
+     - 11.22
+     - 15.49
+   * - 6
+     - 68.2
+     - 65.5
+     - 59.5
+     - 12.82
+     - 10.36
+     - 14.70
+   * - 7
+     - 64.6
+     - 81.9
+     - 72.1
+     - 12.08
+     - 9.59
+     - 13.98
+   * - 8
+     - 71.2
+     - 69.1
+     - 71.0
+     - 11.40
+     - 8.90
+     - 13.33
+   * - 9
+     - 77.8
+     - 67.0
+     - 70.3
+     - 10.79
+     - 8.27
+     - 12.73
+   * - 10
+     - 67.6
+     - 70.8
+     - 79.6
+     - 10.22
+     - 7.70
+     - 12.18
+   * - 11
+     - 66.1
+     - 72.7
+     - 71.0
+     - 9.70
+     - 7.17
+     - 11.67
+   * - 12
+     - 68.8
+     - 66.6
+     - 64.9
+     - 9.21
+     - 6.68
+     - 11.19
+   * - 13
+     - 76.6
+     - 63.9
+     - 62.4
+     - 8.76
+     - 6.23
+     - 10.74
+   * - 14
+     - 70.9
+     - 66.3
+     - 62.1
+     - 8.34
+     - 5.81
+     - 10.32
+   * - 15
+     - 65.7
+     - 78.5
+     - 63.5
+     - 7.93
+     - 5.40
+     - 9.92
+   * - least
+     - 63.8
+     - 63.9
+     - 59.5
+     -
+     -
+     -
+
+Every figure is above 55 dB, the stretch figure of the row model_band, which
+judges the model and not these runs. The least is 59.5 dB at ff_hot and 6 MHz,
+against 63.8 dB at tt (5 MHz) and 63.9 dB at ss_cold (13 MHz). The wanted
+gain falls by about 5.7 dB from 5 to 15 MHz at every corner.
+
+chain_tone runs at reltol 3e-4, whose numerical floor is near -72 to -85 dBc, so
+figures above about 70 dB are good to a few dB only. The steps of 10 dB or more
+between neighbouring frequencies (tt at 9 and 13 MHz, ss_cold at 7 and 15 MHz,
+ff_hot at 10 MHz) are image gains on that floor. At the bench's own pair (wanted
++10 MHz, image -9 MHz) this record gives 77.2, 66.4 and 69.7 dB at tt, ss_cold and
+ff_hot from two runs each, where chain_tone, with both tones in one run, read 72.0,
+64.3 and 70.6 dB in the sign-off run at commit f2ab7cf (README section 2).
+
+10 Noise by block
+=================
+
+``make noise_blocks`` runs chain_noise with no mismatch samples at tt, ss_cold and
+ff_hot, two at a time, each into ``build/noise/CORNER``. It uses the scratch
+configuration ``build/noise.toml``, a copy of ``signoff/wurquadmix.toml`` without
+its faults and its own rows, so that the crossed-corner noise rows do not add runs
+at other temperatures. The locked noise row still judges vn_in_nv at each corner.
+The block shares are the ``*_share_nv`` figures that ``python3 -m model.post
+chain_noise`` prints. They are not rows, so they are read from the post's printout in
+each run folder. Every figure is the static-switch estimate: .noise in each of the
+four static LO states, referred to the IF1 pins through the bench's own transient
+conversion gain. The shares add up in power to vn_in_nv.
+
+The table below gives ``make noise_blocks`` at commit 1a8324d, on the extracted
+mixer core (design files of commit f2ab7cf), in nV/rtHz referred to the IF1 pins.
+Shares under 0.01 nV/rtHz are given as 0.00.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - tt
+     - ss_cold
+     - ff_hot
+   * - if1 (if1_amp)
+     - 3.34
+     - 3.06
+     - 3.62
+   * - ppf1 (ppf_if1)
+     - 1.22
+     - 1.13
+     - 1.29
+   * - mix (mixer_core)
+     - 3.82
+     - 3.60
+     - 4.07
+   * - pre (if2_pre, I and Q)
+     - 6.67
+     - 6.44
+     - 6.96
+   * - ppf2 (ppf_if2, stages 2 to 5)
+     - 7.38
+     - 7.71
+     - 7.06
+   * - if2 (if2_amp)
+     - 8.57
+     - 9.49
+     - 7.89
+   * - term (if2_term)
+     - 0.00
+     - 0.00
+     - 0.00
+   * - bias (bias_gm)
+     - 0.00
+     - 0.00
+     - 0.00
+   * - lo (lo_drv and the LO source resistors)
+     - 0.00
+     - 0.00
+     - 0.00
+   * - source (100 ohm IF1 source)
+     - 1.13
+     - 0.99
+     - 1.27
+   * - load (10 kohm IF2 load)
+     - 0.25
+     - 0.34
+     - 0.18
+   * - vn_in_nv, in all
+     - 14.18
+     - 14.68
+     - 13.92
+
+The IF2 output amplifier, IF2 stages 2 to 5 and the pre-amplifier give most of the
+noise at every corner, and ss_cold reads the most in all (14.68 nV/rtHz against the
+specification's 20). if2_term, bias_gm and the LO drivers with their source resistors each give
+less than 0.01 nV/rtHz.
+
+11 Datasheet plots
+==================
+
+``make plots`` draws the plots below with ``model/plots.py`` from recorded runs
+only, and runs no simulation. It installs matplotlib with pip when it is missing.
+CI does not install matplotlib, so the three drawing tests in
+``tests/test_plots.py`` are skipped there, while the readers of the recorded files
+are tested in full. Each plot fails when a file it reads is missing, and names it.
+``make plots PLOTS=band`` (or ``mc100``, ``noise``) draws one of them. Each PNG
+carries a footer line and a PNG Description that give the generator, the runs, the
+corners and the mixer core, which is read from the ``cells.spice`` that signoff
+writes into every run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - shows
+     - drawn from
+   * - ``doc/ir_band.png``
+     - image rejection from 5 to 15 MHz at tt, ss_cold and ff_hot, the transistors
+       as markers and the model as a line per corner, with the 55 dB stretch figure
+     - ``build/band.csv`` (``make band``) and
+       ``build/model/CORNER/spec/model/CORNER/model_band.csv`` (``make model_band``)
+   * - ``doc/mc100_hist.png``
+     - histogram of chain_tone ir_db over the 100 mismatch seeds at tt and ff_hot,
+       with the 40 dB limit of the mismatch row
+     - ``build/mc100/CORNER/spec/values.csv`` (``make mc100``)
+   * - ``doc/noise_blocks.png``
+     - input-referred noise by block at tt, ss_cold and ff_hot, the static-switch
+       estimate
+     - ``build/noise/CORNER`` (``make noise_blocks``)
+
+``doc/noise_blocks.png`` was drawn from the runs of section 10. The other two need
+the model curves and the 100-seed runs in ``build/``, and ``make plots`` stops
+at the first of them that is missing.
