@@ -24,7 +24,7 @@ build/.setup:
 	@mkdir -p build
 	@for tool in ngspice xschem magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
-	$(PYTHON) -c 'import pytest, numpy' 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy
+	$(PYTHON) -c 'import pytest, numpy, matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy matplotlib
 	touch $@
 
 # ---- netlists from xschem ------------------------------------------------------

@@ -280,7 +280,10 @@ def band_command(arguments):
     corners = names(arguments.corners)
     transistors = read_band_csv(arguments.table, corners)
     model = {corner: read_model_band(model_band_path(arguments.model, corner)) for corner in corners}
-    source = mixer_core_source([Path(arguments.runs) / corner for corner in corners])
+    pairs = [folder for corner in corners for folder in sorted((Path(arguments.runs) / corner).glob("w*_i*/"))]
+    if not pairs:
+        raise MeasureError(f"{arguments.runs}: no chain_band run folder")
+    source = mixer_core_source(pairs)
     plot_band(transistors, model, corners,
               f"{arguments.table} (make band, chain_band at {', '.join(corners)}, {source}) and "
               f"{model_band_path(arguments.model, 'CORNER')} (make model_band, the model)",

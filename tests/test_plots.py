@@ -2,7 +2,6 @@
 #  test_plots.py  --  readers and drawing of model.plots
 # ==============================================================================
 
-import importlib.util
 import shutil
 from pathlib import Path
 
@@ -16,10 +15,6 @@ CASES   = Path(__file__).parent / "cases"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 BLOCKS  = ["if1", "ppf1", "mix", "pre", "ppf2", "if2", "term", "bias", "lo", "source", "load"]
 
-NO_MATPLOTLIB = importlib.util.find_spec("matplotlib") is None
-needs_matplotlib = pytest.mark.skipif(
-    NO_MATPLOTLIB, reason="matplotlib is not installed (make plots installs it); "
-                          "the readers are tested without it")
 
 
 # ---- recorded runs laid out as make leaves them --------------------------------
@@ -50,6 +45,13 @@ def write_cells(folder, bench, where, case="cells_extracted.spice"):
 def write_band_runs(folder, corners=CORNERS, case="cells_extracted.spice"):
     for corner in corners:
         write_cells(folder / corner, "chain_band", f"{corner}_ft1_183000000.0_ft2_172000000.0", case)
+
+
+def write_band_pair_runs(folder, corners=CORNERS):
+    """The layout of make band: one folder a tone pair under each corner."""
+    for corner in corners:
+        write_cells(folder / corner / "w5_i6", "chain_band", f"{corner}_ft1_183000000.0_ft2_172000000.0",
+                    "cells_extracted.spice")
 
 
 def write_mismatch_runs(folder):
@@ -274,7 +276,7 @@ def band_arguments(folder):
 
 
 def test_main_band_names_missing_model_file(tmp_path, capsys):
-    write_band_runs(tmp_path / "band")
+    write_band_pair_runs(tmp_path / "band")
     write_model_runs(tmp_path / "model", ["tt", "ss_cold"])
     assert plots.main(band_arguments(tmp_path)) != 0
     captured = capsys.readouterr()
@@ -287,6 +289,13 @@ def test_main_mc100_names_missing_run(tmp_path, capsys):
                        "--out", str(tmp_path / "mc100_hist.png")])
     assert code != 0
     assert "mc100/tt/spec/values.csv: no such file" in capsys.readouterr().err
+
+
+def test_main_band_refuses_runs_without_pair_folders(tmp_path, capsys):
+    write_band_runs(tmp_path / "band")
+    write_model_runs(tmp_path / "model")
+    assert plots.main(band_arguments(tmp_path)) != 0
+    assert "no chain_band run folder" in capsys.readouterr().err
 
 
 def test_main_refuses_no_corner(tmp_path, capsys):
@@ -310,15 +319,13 @@ def assert_png(path, words):
         assert word in description
 
 
-@needs_matplotlib
 def test_draw_band(tmp_path, capsys):
-    write_band_runs(tmp_path / "band")
+    write_band_pair_runs(tmp_path / "band")
     write_model_runs(tmp_path / "model")
     assert plots.main(band_arguments(tmp_path)) == 0, capsys.readouterr().err
     assert_png(tmp_path / "ir_band.png", ["tt, ss_cold, ff_hot", "extracted mixer core", "model"])
 
 
-@needs_matplotlib
 def test_draw_mismatch(tmp_path, capsys):
     write_mismatch_runs(tmp_path / "mc100")
     code = plots.main(["mc100", str(tmp_path / "mc100"), "--corners", "tt,ff_hot", "--samples", "5",
@@ -327,7 +334,6 @@ def test_draw_mismatch(tmp_path, capsys):
     assert_png(tmp_path / "mc100_hist.png", ["5 mismatch seeds at tt, ff_hot", "extracted mixer core"])
 
 
-@needs_matplotlib
 def test_draw_noise(tmp_path, capsys):
     write_noise_runs(tmp_path / "noise")
     code = plots.main(["noise", str(tmp_path / "noise"), "--corners", ",".join(CORNERS),
