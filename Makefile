@@ -267,6 +267,7 @@ SPUR_RUN      ?= build/lo_quadrature/qdeg_91/spec/chain_tone/tt_qdeg_91.0
 
 spurs: setup
 	$(PYTHON) -m model.spurs $(SPUR_RUN)/chain_tone.dat --out build/spurs.md
+
 # The folded noise estimate of model_noise, two corners at a time, because each
 # run holds one ngspice at a time and the run beside it may be a long record.
 model_noise: setup netlists layout extract $(RECORDS_CONFIG)
@@ -277,6 +278,7 @@ model_noise: setup netlists layout extract $(RECORDS_CONFIG)
 	    $(SIM_FLAGS) --out build/model_noise/$$0 > build/model_noise/$$0.log 2>&1 || true'
 	@cat build/model_noise/*.log
 	$(PYTHON) -m model.records noise $(addprefix build/model_noise/,$(NOISE_CORNERS)) --out build/model_noise.md
+
 # Image rejection over 5 to 15 MHz on transistors. A pair W:I puts the wanted tone
 # at +W MHz and the image at -I MHz, so every IF2 frequency is read once on each
 # side. Each --at carries one parameter, because signoff reads a comma as a sweep.

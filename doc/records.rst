@@ -1103,3 +1103,150 @@ writes into every run folder.
 ``doc/noise_blocks.png`` was drawn from the runs of section 10. The other two need
 the model curves and the 100-seed runs in ``build/``, and ``make plots`` stops
 at the first of them that is missing.
+
+12 System model
+===============
+
+12.1 Three corners
+------------------
+
+``make model_band`` runs the model bench (``python3 -m model.bench``, the command
+bench ``model`` of ``signoff/wurquadmix.toml``) at tt, ss_cold and ff_hot, each
+with its block runs, its band curve (``model_band.csv``) and its own chain run at
+192 and 163 MHz. The table below gives the run at commit 175b42e for ss_cold and
+ff_hot and the tt run repeated at e795335 with the same model and circuit. The
+block runs are on the schematic blocks and the extracted mixer core, and the chain
+figures are transistor figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - image rejection at 192 / 163 MHz, model (dB)
+     - 64.9
+     - 77.9
+     - 65.4
+   * - the same, the bench's own chain run (dB)
+     - 66.1
+     - 78.9
+     - 63.9
+   * - difference, model_ir (dB)
+     - 1.20
+     - 1.01
+     - 1.47
+   * - image rejection at 188 / 169 MHz, model (dB)
+     - 75.2
+     - 66.4
+     - 70.4
+   * - least image rejection over 5 to 15 MHz, model (dB)
+     - 64.5
+     - 62.3
+     - 61.1
+   * - wanted gain at 192 MHz, model / chain (dB)
+     - 8.08 / 8.34
+     - 5.73 / 5.81
+     - 9.88 / 10.32
+   * - conversion gain at 188 MHz, model (dB)
+     - 9.90
+     - 7.59
+     - 11.63
+   * - IF1 filter I/Q error at 188 MHz, gain (dB) and phase (degrees)
+     - -0.002, +0.19
+     - -0.002, -1.40
+     - -0.002, -1.16
+   * - LO quadrature error at the switch gates (degrees)
+     - 1.003
+     - 1.004
+     - 1.003
+   * - image in the passing sequence at the stage-1 outputs, model (dBc)
+     - -86.2
+     - -88.6
+     - -74.2
+   * - IF2 stages 2 to 5, passing over rejected sequence at 9 MHz (dB)
+     - 65.7
+     - 55.1
+     - 59.6
+
+The model follows the transistors within 1.5 dB at the band-edge pair at every
+corner. At ss_cold that pair sits near 78 dB, where the solver's floor starts to
+count, so the row is judged at tt only, as the specification asks. At the bench's
+own 10 and 9 MHz pair, which sits on that floor, the model reads 75.2, 66.4 and
+70.4 dB against chain_tone's 72.0, 64.3 and 70.6 dB. The band curves are drawn with
+the transistor points of section 9 in ``doc/ir_band.png``. One run of the bench
+takes 201 s of CPU time at tt (``/usr/bin/time``), about 60 s of it in the block
+runs.
+
+12.2 Mismatch
+-------------
+
+``make model_mc`` runs the model bench at tt with signoff's eight fixed mismatch
+seeds. Within one sample the block runs and the bench's own chain run carry the
+same mismatch, so the model is compared with the transistors draw by draw. The
+table below gives the run at commit bb31f52, extracted mixer core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - image rejection at 192 / 163 MHz, model (dB)
+     - 62.7
+     - 63.4
+     - 64.4
+     - 60.1
+     - 76.3
+     - 63.2
+     - 68.2
+     - 67.4
+   * - the same, the bench's own chain run (dB)
+     - 63.2
+     - 62.5
+     - 63.4
+     - 60.2
+     - 75.6
+     - 65.1
+     - 69.8
+     - 71.5
+   * - difference (dB)
+     - 0.50
+     - 0.93
+     - 1.01
+     - 0.12
+     - 0.74
+     - 1.93
+     - 1.54
+     - 4.13
+   * - image rejection at 188 / 169 MHz, model (dB)
+     - 66.0
+     - 82.9
+     - 73.6
+     - 63.3
+     - 58.2
+     - 66.6
+     - 65.3
+     - 69.1
+   * - if2_pre Q-path gain over I-path gain, less one (%)
+     - -0.33
+     - +0.03
+     - +0.06
+     - -0.29
+     - +0.48
+     - -0.34
+     - +0.05
+     - -0.24
+
+Seven of the eight draws agree within 2 dB. In the eighth the chain reads 71.5 dB,
+above the 70 dB where the solver's floor leaves a figure good to a few dB only, and
+the model 67.4 dB. The pre-amplifier's I/Q gain error is the largest per-path
+error in these draws, within the 0.5% rms that the budget sets for it. The
+model_ir row itself is judged without mismatch.

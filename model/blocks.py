@@ -2,7 +2,6 @@
 #  blocks.py  --  block simulations that feed the system model
 # ==============================================================================
 
-import math
 import subprocess
 from pathlib import Path
 

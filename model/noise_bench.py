@@ -2,14 +2,12 @@
 #  noise_bench.py  --  model_noise bench: noise runs and the folded estimate
 # ==============================================================================
 
-import math
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from model import blocks, noise, post, system
-from model.bench import environment
+from model.cli import print_figures, signoff_run
 from model.measure import MeasureError, gain_db, read_wrdata, switching_coefficient
 
 
@@ -121,11 +119,8 @@ def model_check_db(model, coefficients, runs):
 # ---- command line ------------------------------------------------------------
 
 def main():
-    try:
-        folder  = Path(environment("SIGNOFF_DIR"))
-        header  = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        vdd     = float(environment("SIGNOFF_VDD"))
+    def compute():
+        folder, header, netlist, vdd = signoff_run()
 
         # block runs of the model, the noise runs, and the chain's gain
         blocks.simulate(folder, header, netlist)
@@ -142,16 +137,9 @@ def main():
         figures      = noise.estimate(model, coefficients, runs) + [
             ("h3_check_chain_db", check), ("h3_check_model_db", predicted),
             ("h3_check_delta_db", predicted - check)]
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is {value}")
-    except MeasureError as error:
-        print(f"model_noise: {error}", file=sys.stderr)
-        return 1
+        return figures
 
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("model_noise", compute)
 
 
 if __name__ == "__main__":

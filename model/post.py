@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model.cli import print_figures
 from model.measure import (MeasureError, available_power_dbm, db, drift, edge_times, gain_db,
                            image_rejection_db, image_sequence_dbc, iip3_dbm, iip3_shares,
                            input_referred_noise, peak_to_peak, phase_lag_deg, phasor,
@@ -490,25 +491,16 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
 
-    # Collect every figure before printing any, so a failed run leaves stdout empty.
-    try:
+    def compute():
         folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise MeasureError("no run folder: give FOLDER or set SIGNOFF_DIR")
         folder = Path(folder)
         if not folder.is_dir():
             raise MeasureError(f"{folder}: no such run folder")
-        figures = BENCHES[arguments.bench](folder)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is {value}")
-    except MeasureError as error:
-        print(f"post {arguments.bench}: {error}", file=sys.stderr)
-        return 1
+        return BENCHES[arguments.bench](folder)
 
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(f"post {arguments.bench}", compute)
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from model.cli import print_table
 from model.measure import MeasureError, read_text, to_number
 from model.post import read_printout
 
@@ -335,30 +336,24 @@ def main(argv=None):
     folded.add_argument("--out", help="write the table here as well")
     arguments = parser.parse_args(argv)
 
-    try:
+    def compute():
         if arguments.command == "band":
             rows  = band_rows(arguments.folder, [name for name in arguments.corners.split(",") if name])
-            table = band_table(rows)
             if arguments.csv:
                 Path(arguments.csv).write_text(band_csv(rows))
+            return band_table(rows)
         elif arguments.command == "figures":
-            table = figure_table(arguments.files, [name for name in arguments.names.split(",") if name])
+            return figure_table(arguments.files, [name for name in arguments.names.split(",") if name])
         elif arguments.command == "crossings":
-            table = crossing_table(arguments.folder, [name for name in arguments.corners.split(",") if name],
-                                   [name for name in arguments.benches.split(",") if name],
-                                   read_corners(arguments.definitions))
+            return crossing_table(arguments.folder, [name for name in arguments.corners.split(",") if name],
+                                  [name for name in arguments.benches.split(",") if name],
+                                  read_corners(arguments.definitions))
         elif arguments.command == "mismatch":
-            table = mismatch_table(arguments.folders, arguments.samples)
+            return mismatch_table(arguments.folders, arguments.samples)
         else:
-            table = noise_table(arguments.folders)
-    except MeasureError as error:
-        print(f"records {arguments.command}: {error}", file=sys.stderr)
-        return 1
+            return noise_table(arguments.folders)
 
-    if arguments.out:
-        Path(arguments.out).write_text(table)
-    print(table, end="")
-    return 0
+    return print_table(f"records {arguments.command}", compute, arguments.out)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model.cli import print_table
 from model.measure import MeasureError, db, line_spectrum, phasor
 from model.post import (IMAGE_IN_HZ, IMAGE_OUT_HZ, LO_HZ, WANTED_IN_HZ, WANTED_OUT_HZ,
                         WINDOW_START_S, WINDOW_STOP_S, load)
@@ -147,15 +148,7 @@ def main(argv=None):
     parser.add_argument("data", help="chain_tone.dat of one run")
     parser.add_argument("--out", help="write the table here as well")
     arguments = parser.parse_args(argv)
-    try:
-        table = spur_table(Path(arguments.data))
-    except MeasureError as error:
-        print(f"spurs: {error}", file=sys.stderr)
-        return 1
-    if arguments.out:
-        Path(arguments.out).write_text(table)
-    print(table, end="")
-    return 0
+    return print_table("spurs", lambda: spur_table(Path(arguments.data)), arguments.out)
 
 
 if __name__ == "__main__":

@@ -252,7 +252,7 @@ The repository is laid out as follows.
 | `spice/` | hand-written levels: ppf_if1, ppf_if2 and the top cell wurquadmix |
 | `layout/` | the Magic script of mixer_core and the script of its picture |
 | `benches/` | ngspice testbenches, their shared fixture, and the corners and benches of the records |
-| `model/` | measurement code (`measure.py`), bench post-processing (`post.py`), record tables (`records.py`), the finger merge of the extracted core (`fingers.py`), the spur table (`spurs.py`), the system model (`system.py`), its block runs (`blocks.py`) and command bench (`bench.py`), the folded noise of the model (`noise.py`, `noise_bench.py`) and the datasheet plots (`plots.py`) |
+| `model/` | measurement code (`measure.py`), bench post-processing (`post.py`), record tables (`records.py`), the finger merge of the extracted core (`fingers.py`), the spur table (`spurs.py`), the system model (`system.py`), its block runs (`blocks.py`) and command bench (`bench.py`), the folded noise of the model (`noise.py`, `noise_bench.py`) the datasheet plots (`plots.py`) and the command-line ends they share (`cli.py`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, their input cases, and the planted faults |
 | `doc/` | design review, records, design notes, layout picture |
