@@ -145,9 +145,9 @@ schematic, unless the table says otherwise.
    * - crossings
      - ``make crossings`` (``doc/records.rst`` section 3)
      - commit f2ab7cf, the same circuit
-   * - CI ee51e43
+   * - CI 8dfd12e
      - ``.ci/run`` with the model bench and the second circuit fault added
-     - commit ee51e43, circuit as at 49ff787
+     - commit 8dfd12e, circuit as at 49ff787
    * - model_band
      - ``make model_band`` (the model bench at the three corners)
      - commit 175b42e, circuit as at 49ff787
@@ -325,7 +325,7 @@ column. The model column holds the Python model's figure at tt.
      - 1.01
      - 1.47
      - 1.20
-     - model bench in CI ee51e43 at tt, make model_band at ss_cold and ff_hot
+     - model bench in CI 8dfd12e at tt, make model_band at ss_cold and ff_hot
    * - model_band
      - least image rejection over 5 to 15 MHz IF2, model, tt (stretch)
      - >= 55
@@ -336,10 +336,10 @@ column. The model column holds the Python model's figure at tt.
      - 61.1
      - 64.5
      - 64.5
-     - model bench in CI ee51e43 at tt, make model_band at ss_cold and ff_hot
+     - model bench in CI 8dfd12e at tt, make model_band at ss_cold and ff_hot
 
 The model column holds the system model's figure at tt from the model bench of
-the CI run at ee51e43: image rejection at the bench's own 188 and 169 MHz pair, the
+the CI run at 8dfd12e: image rejection at the bench's own 188 and 169 MHz pair, the
 conversion gain at 10 MHz, and for noise the model's folded estimate of
 ``make model_noise`` (``doc/records.rst`` section 8). model_ir compares the model
 with the bench's own chain run at 192 and 163 MHz (+14 and -15 MHz), where the image
@@ -364,10 +364,15 @@ switches held static in each of the four states that have two adjacent LO phases
 on, and refers the mean output noise power to the input through the conversion gain
 of its own transient run. The estimate passes the IF1 side's 10 MHz noise at its
 static gain and counts the IF1 pair's flicker noise at 10 MHz, which the switching
-moves away. The IF1 amplifier's whole share was 3.3 nV/rtHz at tt in the CI run at
-f2ab7cf (the same circuit), and taking it out entirely would leave 13.8 nV/rtHz,
-so the over-count is at most about 0.4 nV/rtHz at tt. Noise folded down from the
-LO harmonics, which the static estimate leaves out, is not estimated here.
+moves away, and it leaves out the IF1 side's noise near the LO and its odd
+harmonics, which the switches fold down to 10 MHz. The system model estimates both
+(run model_noise, ``doc/records.rst`` section 8). With the LO running, the IF1
+side's 10 MHz share of the static figure (3.75 nV/rtHz at tt) leaves the band, and
+3.28 nV/rtHz folds in from 168 and 188 MHz and the 3rd to 7th harmonics, 0.56 of it
+from the harmonics. The model's total is 14.1, 14.7 and 13.8 nV/rtHz at tt,
+ss_cold and ff_hot, 0.09 to 0.16 nV/rtHz under the static figure, so the estimate
+over-counts slightly at every corner. The model's figure is an estimate too: it
+takes the switches as ideal on-times and refers the IF1 side to the pins.
 
 Image rejection near 80 dB at the bench's tone pair sits on the simulator's
 numerical floor, which is -70 to -85 dBc near 9 MHz. chain_tone runs at reltol
@@ -779,20 +784,28 @@ The figures below are produced from the runs named in their captions.
 8.1 Continuous integration
 --------------------------
 
-CI runs ``.ci/run`` on every landing. It installs pytest and numpy where they are
-missing and calls ``make test``, which runs the pytest tests of the measurement code
-and then ``signoff run`` on each configuration in ``signoff/``.
-``signoff/wurquadmix.toml`` is of kind models and judges the transistor chain on the
-specification's rows at tt, ss_cold and ff_hot, with eight fixed mismatch seeds at
-each corner for ir_mc, and the two crossed-corner noise rows. Its chain benches
-simulate the extracted mixer core. ``signoff/mixer_core.toml`` is of kind analog and
-runs DRC and LVS on the drawn mixer core and the gain_spread row on its extracted
-netlist. Two planted faults are built: startup_removed (circuit), which the startup
-row catches, and m5_gate_wrong_phase (layout), which LVS catches.
+CI runs ``.ci/run`` on every landing. It installs pytest, numpy and matplotlib where
+they are missing and calls ``make test``, which runs the pytest tests of the
+measurement code and the model and then ``signoff run`` on each configuration in
+``signoff/``. ``signoff/wurquadmix.toml`` is of kind models and judges the
+transistor chain on the specification's rows at tt, ss_cold and ff_hot, with eight
+fixed mismatch seeds at each corner for ir_mc, the two crossed-corner noise rows,
+and the model rows through the command bench ``model``. Its chain benches simulate
+the extracted mixer core. ``signoff/mixer_core.toml`` is of kind analog and runs DRC
+and LVS on the drawn mixer core and the gain_spread row on its extracted netlist.
+Three planted faults are built: startup_removed (circuit), which the startup row
+catches, ppf_if2_cap_decade (circuit, the capacitor of IF2 stage 3 entered a decade
+low), which ir_tt catches and which moves the model's figures with it, and
+m5_gate_wrong_phase (layout), which LVS catches.
 
-The last CI run, at commit 49ff787, gave the figures of section 3, and every row
-that has a figure was met. model_ir has no figure, because its bench is not built,
-so the run cannot end in SIGNOFF PASS until it is.
+The last CI run, at commit 8dfd12e on a clean clone, ran 512 pytest tests, all
+passing, and both configurations ended in SIGNOFF PASS. Its transistor figures
+equal those of the run at 49ff787 given in section 3, the circuit being the same.
+The model bench read model_ir 1.20 dB and model_band 64.5 dB. With
+ppf_if2_cap_decade, ir_tt read 44.3 dB at tt, and the model bench on the same
+patched copy (a separate ``signoff sim`` run) read 45.0 dB at the same pair and
+45.4 dB as its least over the band. The run took 21 min of wall time and 88 min of
+CPU time on 8 cores, while a 100-seed record ran beside it on four.
 
 8.2 Records
 -----------

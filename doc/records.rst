@@ -1235,6 +1235,15 @@ table below gives the run at commit bb31f52, extracted mixer core.
      - 66.6
      - 65.3
      - 69.1
+   * - chain_tone at 188 / 169 MHz, the same seed in CI 8dfd12e (ir_mc, dB)
+     - 65.1
+     - 83.7
+     - 79.7
+     - 62.5
+     - 58.1
+     - 66.4
+     - 63.9
+     - 73.1
    * - if2_pre Q-path gain over I-path gain, less one (%)
      - -0.33
      - +0.03
@@ -1245,7 +1254,11 @@ table below gives the run at commit bb31f52, extracted mixer core.
      - +0.05
      - -0.24
 
-Seven of the eight draws agree within 2 dB. In the eighth the chain reads 71.5 dB,
+The sign-off run's ir_mc row draws the same eight seeds in chain_tone, and the
+model's figure at the bench's own pair follows it seed by seed: within 1.4 dB in six
+draws, and 4.0 and 6.1 dB apart in the two draws where chain_tone reads 73 and
+80 dB, on the solver's floor. At the band-edge pair seven of the eight draws agree
+within 2 dB. In the eighth the chain reads 71.5 dB,
 above the 70 dB where the solver's floor leaves a figure good to a few dB only, and
 the model 67.4 dB. The pre-amplifier's I/Q gain error is the largest per-path
 error in these draws, within the 0.5% rms that the budget sets for it. The
