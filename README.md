@@ -68,11 +68,15 @@ supply in every testbench.
 ## 2 Results
 
 The table below gives the figures of the specification's rows as printed by
-`signoff run signoff/wurquadmix.toml` in a CI run of `.ci/run` on a clean clone at
-commit f2ab7cf. Every chain bench simulated the extracted mixer core (capacitance
-only, parallel fingers merged, section 3) with the other blocks as schematics. The
-corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors
-high) and ff_hot (ff, 1.98 V, 105 C, low).
+`signoff run signoff/wurquadmix.toml` in the CI run of `.ci/run` on a clean clone at
+commit 8dfd12e, which ended in SIGNOFF PASS. Its transistor figures equal those of
+the earlier run at f2ab7cf, the circuit being the same. Every chain bench simulated
+the extracted mixer core (capacitance only, parallel fingers merged, section 3) with
+the other blocks as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C, low).
+The model column gives the system model's figures (section 2.3): tt from the same
+CI run, ss_cold and ff_hot from `make model_band`, and the noise from
+`make model_noise`, the model's estimate with the LO running.
 
 | row | figure | limit | tt | ss_cold | ff_hot | source | status | model (tt / ss_cold / ff_hot) |
 |---|---|---|---|---|---|---|---|---|
@@ -224,7 +228,7 @@ cell.
 
 The project needs these tools, which the `chip` machine image provides: ngspice,
 xschem, Magic, KLayout, the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`),
-Python 3 with numpy and pytest (installed by the Makefile when missing), and
+Python 3 with numpy, pytest and matplotlib (installed by the Makefile when missing), and
 `signoff`, the sign-off command. Only a `signoff run` whose last line is `SIGNOFF
 PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
@@ -239,8 +243,9 @@ make test     # pytest of the measurement code, then signoff run on each configu
 `make test` ends by printing `signoff/pending`. CI runs `.ci/run`, which installs
 what is missing and calls `make test`. One chain_tone run (3 us of transient, one ngspice
 thread) takes about 163 s of CPU time at tt on the extracted core and 114 to 132 s
-on the schematic. The CI run above took 18 min 54 s of wall time and 93 min of CPU
-time on 8 cores, while a record ran three more simulations beside it.
+on the schematic, and one run of the model bench 201 s. The CI run above took
+21 min of wall time and 88 min of CPU time on 8 cores, while a 100-seed record ran
+four more simulations beside it.
 
 ## 5 Files
 
