@@ -228,10 +228,10 @@ cell.
 
 The project needs these tools, which the `chip` machine image provides: ngspice,
 xschem, Magic, KLayout, the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`),
-Python 3 with numpy, pytest and matplotlib (installed by the Makefile when missing), and
-`signoff`, the sign-off command. Only a `signoff run` whose last line is `SIGNOFF
-PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
-`signoff/pending`.
+Python 3 with numpy, pytest and matplotlib (installed by the Makefile when
+missing), and `signoff`, the sign-off command. Only a `signoff run` whose last line
+is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
+listed in `signoff/pending`.
 
 Two commands do all the set-up and the work on a fresh machine:
 
