@@ -352,8 +352,10 @@ reference. noise_ss_hot is
 ss_cold taken to 105 C, and noise_ff_cold is ff_hot taken to -40 C.
 
 In the mismatch row the eight seeds read 58.1 to 83.7 dB at tt, 56.2 to 75.4 dB at
-ss_cold and 58.8 to 75.3 dB at ff_hot. A 100-seed record at tt and ff_hot is kept
-in ``doc/records.rst`` section 4.
+ss_cold and 58.8 to 75.3 dB at ff_hot. The 100-seed record (``make mc100`` at
+49ff787, extracted core, ``doc/records.rst`` section 4) reads a least of 54.6 and
+56.5 dB, a mean of 66.5 and 65.0 dB and a sigma of 6.65 and 5.47 dB at tt and
+ff_hot.
 
 3.3 Limits of the figures
 -------------------------
@@ -834,8 +836,8 @@ state. Each is a make target, and ``doc/records.rst`` gives its command and resu
      - schematic
    * - 100 mismatch seeds at tt and ff_hot
      - ``make mc100``
-     - given in ``doc/records.rst`` section 4
-     - given there
+     - 49ff787
+     - extracted
    * - LO edges and switch operating point
      - ``make edges``
      - 7b0970f
@@ -1159,11 +1161,12 @@ whole path, but each path gain is a ratio of several resistors and capacitors, s
 one pair's mismatch reaches it only in part. The mixer core's 48 padding units sit
 in interdigitated rows with dummy ends, and the drawn core's four outputs agree
 within 0.0091 dB (0.1%) at every corner with no mismatch (gain_spread). The
-mismatch row reads 56.2 dB or more over its 24 seeds, and the 100-seed record is
-in ``doc/records.rst`` section 4.
+mismatch row reads 56.2 dB or more over its 24 seeds, and the 100-seed record
+54.6 dB or more over 200 (``doc/records.rst`` section 4).
 
 The pre-amplifier loads are single units of 175 um2, so their share of the I/Q gain
 error of the two pre-amplifiers is 0.25% rms. At that d the estimate
-9 dB + 20 log(2/d) of the README allows about 67 dB of rejection. The matching that sets the spread of the mismatch row lies
-behind the mixer, in the two pre-amplifiers and stages 2 to 5, as in the
-original's own placing of its second amplifier.
+9 dB + 20 log(2/d) of the README allows about 67 dB of rejection. The matching
+that sets the spread of the mismatch row lies behind the mixer, in the two
+pre-amplifiers and stages 2 to 5, as in the original's own placing of its second
+amplifier.

@@ -94,12 +94,12 @@ with ``python3 -m model.post`` into a file named after the run, and
 ``python3 -m model.records figures`` tabulates those files, so a run that printed
 nothing fails the target too.
 
-The records of the chain with the IF2 pre-amplifier were run at three states of
-the design, given below. The LO restart and the 100 seeds were run on the
-schematic mixer core, with ``SIM_FLAGS=--schematic``, because they hold hundreds
-of microseconds of chain transient. The crossed corners were run on the extracted
-mixer core. The extracted core is also judged by the sign-off run (README section
-2).
+The records of the chain with the IF2 pre-amplifier were run at the commits given
+below. The circuit has not changed since f2ab7cf, so the later commits add benches,
+the model and records only. The LO restart was run on the schematic mixer core
+with ``SIM_FLAGS=--schematic`` and repeated on the extracted core. Every later record
+was run on the extracted mixer core, which the sign-off run also judges (README
+section 2).
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ mixer core. The extracted core is also judged by the sign-off run (README sectio
      - records
    * - 023d8dc
      - IF2 gate bias branch at 15 uA, if2_pre degeneration 100 ohm a side
-     - 100 seeds; the first crossed corners, on the schematic core
+     - the first 100 seeds and crossed corners, on the schematic core
    * - 9a6337b
      - IF2 gate bias branch scaled to 90 uA at the same voltage (the operating
        point moved by 0.5 mV or less)
@@ -118,6 +118,9 @@ mixer core. The extracted core is also judged by the sign-off run (README sectio
      - if2_pre degeneration 67 ohm a side (doc/notes/noise_crossing.rst), about
        1.2 dB more gain
      - crossed corners, on the extracted core
+   * - 49ff787
+     - the circuit of f2ab7cf
+     - 100 seeds, on the extracted core
    * - 7b0970f
      - the circuit of f2ab7cf, with the LO edge and switch benches added
      - LO edges and LO quadrature tolerance, on the extracted core; the output
@@ -373,8 +376,9 @@ values, and refuses a run with fewer or more samples than SAMPLES. Sigma is the
 sample standard deviation (divided by N - 1). The plain run at each corner that
 the other chain_tone rows add is not counted.
 
-The table below gives ``make mc100 SIM_FLAGS=--schematic RECORD_JOBS=3`` at commit
-023d8dc, on the schematic, with 100 samples at each corner.
+The table below gives ``make mc100 RECORD_JOBS=2`` at commit 49ff787, on the
+extracted mixer core, with 100 samples at each corner. The histogram is
+``doc/mc100_hist.png`` (``make plots PLOTS=mc100``).
 
 .. list-table::
    :header-rows: 1
@@ -384,23 +388,29 @@ The table below gives ``make mc100 SIM_FLAGS=--schematic RECORD_JOBS=3`` at comm
      - least ir_db (dB)
      - mean ir_db (dB)
      - sigma (dB)
+     - greatest ir_db (dB)
    * - tt
      - 100
-     - 53.6
-     - 66.0
-     - 7.11
+     - 54.6
+     - 66.5
+     - 6.65
+     - 83.7
    * - ff_hot
      - 100
-     - 53.3
-     - 65.9
-     - 6.41
+     - 56.5
+     - 65.0
+     - 5.47
+     - 79.9
 
-Every sample meets the 40 dB of the mismatch row, with 13 dB to spare at the
-least one. The highest sample read 99.5 dB at tt. Figures above about 70 dB sit on
-the simulator's numerical floor, so that one says only that the image nearly
-cancelled in that draw. The sign-off run's ir_mc draws its eight seeds on the
-extracted mixer core, whose devices differ from the schematic's, so its samples do
-not repeat these (README section 2.2).
+Every sample meets the 40 dB of the mismatch row, with 14.6 dB to spare at the
+least one (tt, seed 45). Figures above about 70 dB sit on the simulator's numerical
+floor and say only that the image nearly cancelled in that draw. The first eight
+seeds are those of the sign-off run's ir_mc, and they read the same here.
+
+An earlier run of the same target, ``make mc100 SIM_FLAGS=--schematic
+RECORD_JOBS=3`` at commit 023d8dc on the schematic core, before the ngate line and
+the lighter if2_pre degeneration, read a least of 53.6 and 53.3 dB, a mean of 66.0
+and 65.9 dB and a sigma of 7.11 and 6.41 dB at tt and ff_hot.
 
 5 LO edges at the switch gates
 ==============================

@@ -137,8 +137,9 @@ extracted core. In the CI run above the seeds read 58.1 to 83.7 dB at tt, 56.2 t
 by only about 9 dB at 9 MHz, so an I/Q gain error d of if2_pre turns the image into
 the wanted sequence at d/2 of its amplitude, which by that estimate allows about
 9 dB + 20 log(2/d) of rejection (55 dB at d = 1%). `make mc100` runs 100 seeds
-at tt and ff_hot. On the schematic core, before the degeneration change, their
-least was 53.6 and 53.3 dB (doc/records.rst).
+at tt and ff_hot. On the extracted core at 49ff787 their least was 54.6 and
+56.5 dB, their mean 66.5 and 65.0 dB and their sigma 6.65 and 5.47 dB
+(doc/records.rst section 4, doc/mc100_hist.png).
 
 Devices written with m = N share one mismatch draw, and resistors written with
 mult = N have their sigma divided by the square root of N. The resistors are written
