@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.measure import MeasureError, read_text, read_wrdata, switching_fundamental, to_number
+from model.measure import MeasureError, read_text, read_wrdata, switching_coefficient, to_number
 from model.system import PHASES, STATES, Blocks
 
 
@@ -211,20 +211,29 @@ def state_transfers(folder, state):
             "amp": transfer(output, filt)[:, 0, :]}
 
 
-def lo_coefficients(folder, vdd):
-    """Duty and first Fourier coefficient of each switch's on-time, with the
-    switch taken as on while its gate is above half the supply."""
+def switch_coefficients(folder, vdd, harmonics):
+    """Duty of each switch's on-time and its Fourier coefficient c_n for each
+    harmonic n, in phase order, with the switch taken as on while its gate is
+    above half the supply."""
     data = read_wrdata(folder / "lo_gates.dat")
     t0, t1 = LO_SETTLE * LO_PERIOD_S, (LO_SETTLE + LO_PERIODS) * LO_PERIOD_S
-    duty, c1 = [], []
+    duty, coefficients = [], {harmonic: [] for harmonic in harmonics}
     for node in GATE_NODES:
         column = f"v({node})"
         if column not in data:
             raise MeasureError(f"lo_gates.dat: no column {column}")
-        share, coefficient = switching_fundamental(data["time"], data[column], vdd / 2, LO_HZ, t0, t1)
+        for harmonic in harmonics:
+            share, coefficient = switching_coefficient(data["time"], data[column], vdd / 2, LO_HZ,
+                                                       t0, t1, harmonic)
+            coefficients[harmonic].append(coefficient)
         duty.append(share)
-        c1.append(coefficient)
-    return np.array(duty), np.array(c1)
+    return np.array(duty), {harmonic: np.array(row) for harmonic, row in coefficients.items()}
+
+
+def lo_coefficients(folder, vdd):
+    """Duty and first Fourier coefficient of each switch's on-time."""
+    duty, coefficients = switch_coefficients(folder, vdd, (1,))
+    return duty, coefficients[1]
 
 
 def collect(folder, vdd):

@@ -8,7 +8,7 @@ import numpy as np
 
 from model import blocks, noise, post, system
 from model.cli import print_figures, signoff_run
-from model.measure import MeasureError, gain_db, read_wrdata, switching_coefficient
+from model.measure import MeasureError, gain_db
 
 
 # The conversion gain is taken as chain_noise takes it, from a transient with
@@ -53,22 +53,8 @@ def fold_deck(header, netlist, state):
 # ---- reading -----------------------------------------------------------------
 
 def lo_harmonics(folder, vdd, harmonics=noise.HARMONICS):
-    """c_n of each switch's on-time, in phase order, by harmonic, with the
-    switch on while its gate is above half the supply."""
-    data = read_wrdata(folder / "lo_gates.dat")
-    t0 = blocks.LO_SETTLE * blocks.LO_PERIOD_S
-    t1 = (blocks.LO_SETTLE + blocks.LO_PERIODS) * blocks.LO_PERIOD_S
-    coefficients = {}
-    for harmonic in harmonics:
-        row = []
-        for node in blocks.GATE_NODES:
-            column = f"v({node})"
-            if column not in data:
-                raise MeasureError(f"lo_gates.dat: no column {column}")
-            row.append(switching_coefficient(data["time"], data[column], vdd / 2, blocks.LO_HZ,
-                                             t0, t1, harmonic)[1])
-        coefficients[harmonic] = np.array(row)
-    return coefficients
+    """c_n of each switch's on-time, in phase order, by harmonic."""
+    return blocks.switch_coefficients(folder, vdd, harmonics)[1]
 
 
 def read_runs(folder, gain):
