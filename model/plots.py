@@ -10,7 +10,7 @@ from pathlib import Path
 
 from model.measure import MeasureError, read_text, to_number
 from model.post import NOISE_BLOCKS, read_printout
-from model.records import BAND_MHZ, MISMATCH_ROW, SAMPLE_WHERE, read_values
+from model.records import BAND_MHZ, mismatch_samples
 
 
 # ---- limits and layout -------------------------------------------------------
@@ -106,18 +106,6 @@ def read_model_band(path):
 
 
 # ---- signoff runs --------------------------------------------------------------
-
-def mismatch_samples(path, corner, samples):
-    """Every ir_mc sample at one corner of a signoff values.csv."""
-    found = {}
-    for (row, where), value in read_values(path).items():
-        match = SAMPLE_WHERE.fullmatch(where)
-        if row == MISMATCH_ROW and match and match.group(1) == corner:
-            found[int(match.group(2))] = value
-    if len(found) != samples:
-        raise MeasureError(f"{path}: {len(found)} samples of {MISMATCH_ROW} at {corner}, not {samples}")
-    return [found[index] for index in sorted(found)]
-
 
 def one_run(folder, bench):
     """The one run folder of BENCH under a signoff sim output folder."""

@@ -114,19 +114,24 @@ def crossing_table(folder, corners, benches, definitions):
 
 # ---- mismatch samples --------------------------------------------------------
 
-def mismatch_summary(path, corner, samples):
-    """Count, least, mean and sample sigma of the mismatch row at one corner."""
-    values = read_values(path)
+def mismatch_samples(path, corner, samples):
+    """Every sample of the mismatch row at one corner of a signoff values.csv,
+    in seed order."""
     found = {}
-    for (row, where), value in values.items():
+    for (row, where), value in read_values(path).items():
         match = SAMPLE_WHERE.fullmatch(where)
         if row == MISMATCH_ROW and match and match.group(1) == corner:
             found[int(match.group(2))] = value
     if len(found) != samples:
         raise MeasureError(f"{path}: {len(found)} samples of {MISMATCH_ROW} at {corner}, not {samples}")
+    return [found[index] for index in sorted(found)]
+
+
+def mismatch_summary(path, corner, samples):
+    """Count, least, mean and sample sigma of the mismatch row at one corner."""
+    numbers = mismatch_samples(path, corner, samples)
     if samples < 2:
         raise MeasureError(f"a sigma needs 2 samples or more, not {samples}")
-    numbers = list(found.values())
     return len(numbers), min(numbers), statistics.fmean(numbers), statistics.stdev(numbers)
 
 
