@@ -31,7 +31,6 @@ def read_text(path):
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
 
 
-
 def to_number(text, path, number, finite=True):
     """A number from line NUMBER of PATH, refused when it is not finite."""
     try:
@@ -41,6 +40,7 @@ def to_number(text, path, number, finite=True):
     if finite and not math.isfinite(value):
         raise MeasureError(f"{path}:{number}: {text!r} is not finite")
     return value
+
 
 def read_wrdata(path):
     """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into columns."""
