@@ -15,10 +15,11 @@ x1  inp inp inn inn  a_ip a_qp a_in a_qn  vss  ppf_rc  r=400  c=1.989p  nr=10  n
 x2  a_ip a_qp a_in a_qn  oip oqp oin oqn  vss  ppf_rc  r=400  c=2.341p  nr=10  nc=3
 
 * ---- wire loads ----------------------------------------------------------------
-* 1 fF plus 0.1 fF/um over a 60 um route between the stages
-cw_ip  a_ip  vss  7f
-cw_qp  a_qp  vss  7f
-cw_in  a_in  vss  7f
-cw_qn  a_qn  vss  7f
+* 1 fF plus 0.1 fF/um over a 60 um route between the stages, plus stage 1's
+* MIM bottom plates (12 fF). Stage 2's 14 fF sits in the top cell.
+cw_ip  a_ip  vss  19f
+cw_qp  a_qp  vss  19f
+cw_in  a_in  vss  19f
+cw_qn  a_qn  vss  19f
 
 .ends ppf_if1

@@ -33,31 +33,37 @@ xterm  vdda vss nbias ngate  f_qp f_qn  if2_term
 * ---- wire loads ----------------------------------------------------------------
 * 1 fF plus 0.1 fF/um of planned route: bias lines 500 um, LO 200 um,
 * block to block 100 um, filter to IF2 amplifiers 200 um
-* (the pre-amplifier outputs count as block to block)
+* (the pre-amplifier outputs count as block to block). The MIM bottom plates
+* (12.4 aF/um2 of Metal3, left out by the kit's cap_mim_m3_1) add 89 fF of the
+* if1_amp and if2_pre coupling capacitors at their inputs, 14 fF of IF1 stage 2
+* at i1, and 132 fF of IF2 stage 5 with 45 fF of the if2_amp and if2_term
+* coupling capacitors at f. The 12 fF of if2_term's load copy stays inside it.
+cw_if1p   if1_p  vss  89f
+cw_if1n   if1_n  vss  89f
 cw_nbias  nbias  vss  51f
 cw_ncas   ncas   vss  51f
 cw_ngate  ngate  vss  51f
 cw_ap     a_p    vss  11f
 cw_an     a_n    vss  11f
-cw_i1p    i1_p   vss  11f
-cw_q1p    q1_p   vss  11f
-cw_i1n    i1_n   vss  11f
-cw_q1n    q1_n   vss  11f
+cw_i1p    i1_p   vss  25f
+cw_q1p    q1_p   vss  25f
+cw_i1n    i1_n   vss  25f
+cw_q1n    q1_n   vss  25f
 cw_gip    g_ip   vss  21f
 cw_gqp    g_qp   vss  21f
 cw_gin    g_in   vss  21f
 cw_gqn    g_qn   vss  21f
-cw_mip    m_ip   vss  11f
-cw_mqp    m_qp   vss  11f
-cw_min    m_in   vss  11f
-cw_mqn    m_qn   vss  11f
+cw_mip    m_ip   vss  100f
+cw_mqp    m_qp   vss  100f
+cw_min    m_in   vss  100f
+cw_mqn    m_qn   vss  100f
 cw_pip    p_ip   vss  11f
 cw_pqp    p_qp   vss  11f
 cw_pin    p_in   vss  11f
 cw_pqn    p_qn   vss  11f
-cw_fip    f_ip   vss  21f
-cw_fqp    f_qp   vss  21f
-cw_fin    f_in   vss  21f
-cw_fqn    f_qn   vss  21f
+cw_fip    f_ip   vss  198f
+cw_fqp    f_qp   vss  198f
+cw_fin    f_in   vss  198f
+cw_fqn    f_qn   vss  198f
 
 .ends wurquadmix

@@ -17,10 +17,11 @@ C {devices/ipin.sym} -40 -880 0 0 {name=p6 lab=inn}
 C {devices/opin.sym} -40 -840 0 0 {name=p7 lab=outp}
 C {devices/opin.sym} -40 -800 0 0 {name=p8 lab=outn}
 T {---- inp side, drives outn -----------------------------------} 260 -920 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -780 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -780 2 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -810 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 300 -750 0 0 {name=l2 sig_type=std_logic lab=gate_p}
-T {7.3 pF coupling} 410 -792 0 0 0.3 0.3 {}
+T {7.3 pF coupling,
+bottom plate on the driven input} 410 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 320 -560 0 0 {name=R1
 W=0.35
 L=106.57
@@ -102,10 +103,11 @@ C {devices/lab_pin.sym} 1720 -380 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 -380 0 0 {name=l20 sig_type=std_logic lab=nbias}
 T {3.5 x M1 of bias_gm for 0.14 mA} 1850 -392 0 0 0.3 0.3 {}
 T {---- inn side, drives outp -----------------------------------} 2460 -920 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 2 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -810 0 0 {name=l21 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 2500 -750 0 0 {name=l22 sig_type=std_logic lab=gate_n}
-T {7.3 pF coupling} 2610 -792 0 0 0.3 0.3 {}
+T {7.3 pF coupling,
+bottom plate on the driven input} 2610 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2520 -560 0 0 {name=R2
 W=0.35
 L=106.57

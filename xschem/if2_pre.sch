@@ -17,11 +17,12 @@ C {devices/ipin.sym} -40 -880 0 0 {name=p6 lab=inn}
 C {devices/opin.sym} -40 -840 0 0 {name=p7 lab=outp}
 C {devices/opin.sym} -40 -800 0 0 {name=p8 lab=outn}
 T {---- inp side, drives outn -----------------------------------} 260 -920 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -780 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -780 2 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -810 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 300 -750 0 0 {name=l2 sig_type=std_logic lab=gate_p}
 T {14.5 pF with the 10 kohm bias, 145 ns,
-settles the 0.5 V LO restart step} 410 -792 0 0 0.3 0.3 {}
+settles the 0.5 V LO restart step,
+bottom plate on the driven input} 410 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 320 -560 0 0 {name=R1
 W=0.69
 L=20.12
@@ -76,11 +77,12 @@ T {67 ohm as six 400 ohm units, degeneration
 for the IIP3 share, light enough that the
 gain holds the noise at ss, 1.62 V, 105 C} 1130 -192 0 0 0.3 0.3 {}
 T {---- inn side, drives outp -----------------------------------} 2460 -920 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 2 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -810 0 0 {name=l16 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 2500 -750 0 0 {name=l17 sig_type=std_logic lab=gate_n}
 T {14.5 pF with the 10 kohm bias, 145 ns,
-settles the 0.5 V LO restart step} 2610 -792 0 0 0.3 0.3 {}
+settles the 0.5 V LO restart step,
+bottom plate on the driven input} 2610 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2520 -560 0 0 {name=R2
 W=0.69
 L=20.12
