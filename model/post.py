@@ -16,7 +16,7 @@ from model.measure import (MeasureError, available_power_dbm, db, drift, edge_ti
                            image_rejection_db, image_sequence_dbc, iip3_dbm, iip3_shares,
                            input_referred_noise, peak_to_peak, phase_lag_deg, phasor,
                            read_text, read_wrdata, settle_time, share_dbm, sliding_amplitude,
-                           sliding_mean, switching_fundamental, to_number, window,
+                           sliding_mean, step_overshoot, switching_fundamental, to_number, window,
                            window_mean)
 
 
@@ -53,6 +53,18 @@ RESTART_SETTLE_DB   = 1.0
 RESTART_GCM_V       = 10e-3
 RESTART_START_SHARE = 0.1
 RESTART_FLOOR_DB    = -100.0
+
+
+# ---- bias loop step ----------------------------------------------------------
+
+# The step is drawn at 2 us. The level before it is read over 1 us, the final
+# level over the last 2 us of 12. A 2 uA step moves nbias by millivolts, so a
+# change under 50 uV means the step did not reach the loop.
+SETTLE_STEP_S       = 2e-6
+SETTLE_BASELINE_S   = 1e-6
+SETTLE_FINAL_S      = 2e-6
+SETTLE_FLOOR_V      = 50e-6
+SETTLE_LINES        = ("nbias", "ncas", "ngate")
 
 
 # ---- LO edges ----------------------------------------------------------------
@@ -287,6 +299,18 @@ def chain_band(folder):
             ("image_if2_mhz",  (image_in_hz - LO_HZ) / 1e6)]
 
 
+def bias_settle(folder):
+    path  = folder / "bias_settle.dat"
+    names = tuple(f"v(xdut.{line})" for line in SETTLE_LINES)
+    data  = load(path, names)
+    lines = []
+    for line, name in zip(SETTLE_LINES, names):
+        overshoot, change = step_overshoot(data["time"], data[name], SETTLE_STEP_S,
+                                           SETTLE_BASELINE_S, SETTLE_FINAL_S, SETTLE_FLOOR_V)
+        lines += [(f"{line}_overshoot_pct", 100 * overshoot), (f"{line}_step_mv", 1e3 * change)]
+    return lines
+
+
 def lo_restart(folder):
     path = folder / "lo_restart.dat"
     data = load(path, ("vout", "gcm", "vmix"))
@@ -479,7 +503,8 @@ def chain_noise(folder):
 
 
 BENCHES = {"chain_tone": chain_tone, "chain_2tone": chain_2tone, "chain_noise": chain_noise,
-           "lo_restart": lo_restart, "lo_edges": lo_edges, "chain_band": chain_band}
+           "lo_restart": lo_restart, "lo_edges": lo_edges, "chain_band": chain_band,
+           "bias_settle": bias_settle}
 
 
 # ---- command line ------------------------------------------------------------
