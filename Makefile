@@ -73,9 +73,19 @@ picture: layout
 	klayout -zz -rd gds=build/layout/mixer_core.gds -rd png=doc/mixer_core_layout.png -r layout/picture.py
 
 # ---- main job: the chain at one corner -----------------------------------------
+# One nominal chain_tone run, no mismatch seeds, one ngspice thread. The blocks
+# with a layout key in the configuration are simulated extracted, the rest as
+# schematics, and the last line says which.
+
+DRAWN := $(shell awk '/^\[/ { cell = ($$0 == "[[cell]]") } cell && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/wurquadmix.toml)
 
 main: setup netlists layout extract
-	signoff sim signoff/wurquadmix.toml chain_tone --corner $(CORNER)
+	@rm -rf build/main
+	signoff sim signoff/wurquadmix.toml chain_tone --corner $(CORNER) --samples 0 -j 1 --out build/main \
+	  > build/main.log 2>&1 || { cat build/main.log; exit 1; }
+	@figures=$$(sed -n 's/^chain_tone $(CORNER): //p' build/main.log); \
+	  test -n "$$figures" || { cat build/main.log; echo "chain_tone printed no figures"; exit 1; }; \
+	  echo "chain_tone at $(CORNER), nominal, extracted $(DRAWN) (capacitance only), other blocks as schematics: $$figures"
 
 # ---- tests and sign-off --------------------------------------------------------
 
