@@ -588,7 +588,8 @@ testbenches (``benches/fixture.spice``).
      - the first inverter of lo_drv, P 6 um and N 2 um at L 0.15 um, near 10 fF
      - 50 ohm source
    * - quadrature error
-     - up to 21 degrees with image rejection above the typical row (section 6.3)
+     - up to 21 degrees with image rejection above the typical row at tt without
+       mismatch (section 6.3)
      - 1 degree
    * - start state
      - two adjacent phases high at start, as in operation
@@ -746,7 +747,10 @@ source error (section 6.2).
 From 6 to 21 degrees the image at the mixer outputs rises by about 6 dB for each
 doubling of the error, as a product of the two errors would. At 1 degree the
 figure sits on the simulator's floor. With 21 degrees of LO error the rejection
-still meets the typical row by 7 dB. Errors beyond 21 degrees were not run.
+still meets the typical row by 7 dB. These runs are at tt without mismatch, so the
+21 degrees hold for the nominal chain only; with a mismatch seed the mixer-side
+error adds to the LO term, and no seeded run was made at a raised LO error. Errors
+beyond 21 degrees were not run.
 
 7 Typical curves
 ================
