@@ -37,13 +37,17 @@ def phase_delay(phase, qdeg):
     return {"ip": 0.0, "qp": quarter, "in": PERIOD / 2, "qn": PERIOD / 2 + quarter}[phase]
 
 
-def write_lo_edges(folder, edges, gate_qdeg=93.0, duties=None, flat=None):
-    """edges gives the full rise and fall length of each gate's linear edges."""
+def write_lo_edges(folder, edges, gate_qdeg=93.0, duties=None, flat=None, minus_qdeg=None):
+    """edges gives the full rise and fall length of each gate's linear edges.
+    minus_qdeg, when given, is the lag of gate Q- behind gate I- alone."""
     duties = duties or {}
+    lags = {phase: gate_qdeg for phase in PHASES}
+    if minus_qdeg is not None:
+        lags["qn"] = minus_qdeg
     columns = {}
     for phase in PHASES:
         rise, fall = edges[phase]
-        columns[f"gate_{phase}"] = trapezoid(rise, fall, GATE_LAG + phase_delay(phase, gate_qdeg),
+        columns[f"gate_{phase}"] = trapezoid(rise, fall, GATE_LAG + phase_delay(phase, lags[phase]),
                                              duties.get(phase, 0.5))
     for phase in PHASES:
         columns[f"pin_{phase}"] = trapezoid(100e-12, 100e-12, phase_delay(phase, PIN_QDEG))
@@ -89,19 +93,21 @@ def test_lo_edges_worst_and_mean(capsys, tmp_path, edges):
     assert found["pin_rise_mean_ps"]   == pytest.approx(80, abs=0.2)
 
 
-def test_lo_edges_quadrature_of_gates_and_pins(capsys, tmp_path):
-    write_lo_edges(tmp_path, EDGES_A, gate_qdeg=93.0)
+@pytest.mark.parametrize("plus_qdeg, minus_qdeg", [(93.0, 95.0), (95.0, 93.0)])
+def test_lo_edges_quadrature_of_gates_and_pins(capsys, tmp_path, plus_qdeg, minus_qdeg):
+    write_lo_edges(tmp_path, EDGES_A, gate_qdeg=plus_qdeg, minus_qdeg=minus_qdeg)
     found = figures(capsys, tmp_path)
 
+    # the differential pair lags by the mean of the two single-phase lags
     assert found["pin_q_error_deg"]        == pytest.approx(1.0, abs=0.02)
-    assert found["gate_q_error_deg"]       == pytest.approx(3.0, abs=0.02)
-    assert found["gate_q_error_plus_deg"]  == pytest.approx(3.0, abs=0.02)
-    assert found["gate_q_error_minus_deg"] == pytest.approx(3.0, abs=0.02)
-    assert found["driver_q_error_deg"]     == pytest.approx(2.0, abs=0.02)
+    assert found["gate_q_error_plus_deg"]  == pytest.approx(plus_qdeg - 90, abs=0.02)
+    assert found["gate_q_error_minus_deg"] == pytest.approx(minus_qdeg - 90, abs=0.02)
+    assert found["gate_q_error_deg"]       == pytest.approx(4.0, abs=0.02)
+    assert found["driver_q_error_deg"]     == pytest.approx(3.0, abs=0.02)
 
-    # two of the four gates lag a further 2 degrees
-    extra = 2 / 360 * PERIOD
-    assert found["driver_delay_mean_ps"] == pytest.approx(1e12 * (GATE_LAG + extra / 2), abs=0.5)
+    # Q+ and Q- lag a further 2 and 4 degrees in some order
+    extra = 6 / 360 * PERIOD
+    assert found["driver_delay_mean_ps"] == pytest.approx(1e12 * (GATE_LAG + extra / 4), abs=0.5)
 
 
 def test_lo_edges_q_leading_reads_negative(capsys, tmp_path):
