@@ -121,7 +121,7 @@ SIM_FLAGS       ?=
 comma := ,
 space := $(subst ,, )
 
-.PHONY: restart crossings mc100 headroom edges edges_mismatch lo_quadrature spurs model_noise
+.PHONY: restart crossings mc100 headroom edges edges_mismatch voltages lo_quadrature spurs model_noise
 .PHONY: band noise_blocks plots plot_setup plot_band plot_mc100 plot_noise
 
 $(RECORDS_CONFIG): signoff/wurquadmix.toml benches/records.toml
@@ -244,6 +244,26 @@ edges_mismatch: setup netlists layout extract $(RECORDS_CONFIG)
 	done
 	$(PYTHON) -m model.records figures $(addprefix build/edges_mismatch/sample_,$(addsuffix .txt,$(shell seq 1 $(EDGE_SAMPLES)))) \
 	  --names $(subst $(space),,$(EDGE_MC_FIGURES)) --out build/edges_mismatch.md
+
+# Peak terminal voltages of the switches and of the last LO driver stage, at the
+# corners of the edges record.
+VOLTAGE_FIGURES := gate_max_v,gate_min_v,switch_vgs_max_v,switch_vgs_min_v,switch_vgd_max_v,\
+  switch_vgd_min_v,switch_vds_max_v,switch_vds_min_v,driver_vgd_max_v,driver_vgd_min_v,\
+  driver_n_vgs_max_v,driver_n_vgs_min_v,driver_n_vds_max_v,driver_n_vds_min_v,driver_p_vgs_max_v,\
+  driver_p_vgs_min_v,driver_p_vds_max_v,driver_p_vds_min_v,supply_v,switch_level_v
+
+voltages: setup netlists layout extract $(RECORDS_CONFIG)
+	rm -rf build/voltages build/voltages.md
+	@mkdir -p build/voltages
+	for corner in $(EDGE_CORNERS); do echo $$corner; done | \
+	  xargs -P $(RECORD_PAIRS) -L 1 sh -c 'signoff sim $(RECORDS_CONFIG) device_voltages --corner $$0 --samples 0 -j 1 \
+	    $(SIM_FLAGS) --out build/voltages/$$0 > build/voltages/$$0.log 2>&1 || true'
+	for corner in $(EDGE_CORNERS); do \
+	  $(PYTHON) -m model.post device_voltages build/voltages/$$corner/spec/device_voltages/$$corner \
+	    > build/voltages/$$corner.txt || exit 1; \
+	done
+	$(PYTHON) -m model.records figures $(EDGE_CORNERS:%=build/voltages/%.txt) --names $(subst $(space),,$(VOLTAGE_FIGURES)) \
+	  --out build/voltages.md
 
 # qdeg is the lag of LO_Q behind LO_I at the sources, so 91 is the standard bench.
 QDEG_VALUES   ?= 91 96 101 111

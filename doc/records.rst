@@ -5,11 +5,11 @@ wurquadmix records outside CI
 1 Records
 =========
 
-Nine records are kept beside the specification's rows: the LO restart, the
+Ten records are kept beside the specification's rows: the LO restart, the
 crossed corners, 100 mismatch seeds, the LO edges at the switch gates (without and
 with mismatch), the LO quadrature tolerance, the output spurs, the noise folded by
-the LO harmonics, image rejection over the band on transistors and the noise by
-block, with the system model's own runs beside them. Each takes too long for CI or
+the LO harmonics, image rejection over the band on transistors, the noise by
+block and the peak device voltages, with the system model's own runs beside them. Each takes too long for CI or
 needs corners and benches that CI does not run, so each is a make target, and its
 result is kept here with the command that made it. The extra corners, the LO
 restart bench, the folded-noise bench and the band bench are defined in
@@ -47,6 +47,10 @@ every signoff sim of a record.
        switch_op at each at the switch level that lo_edges printed
      - EDGE_CORNERS, RECORD_PAIRS (2)
      - ``build/edges/``, ``build/edges.md``, ``build/switch.md``
+   * - ``make voltages``
+     - device_voltages at tt, ss_cold, ff_hot and ss_1v62_105c_high, two at a time
+     - EDGE_CORNERS, RECORD_PAIRS (2)
+     - ``build/voltages/``, ``build/voltages.md``
    * - ``make edges_mismatch``
      - lo_edges at tt with EDGE_SAMPLES fixed mismatch seeds, RECORD_PAIRS at a time
      - EDGE_SAMPLES (8), RECORD_PAIRS (2)
@@ -89,8 +93,8 @@ every signoff sim of a record.
 A missed row is a result of a record, not an error, so the targets carry on past
 it and print the rows of every run. A run that gives no value fails the target,
 because the table readers in ``model/records.py`` refuse a missing run, corner,
-row or sample. The edges and lo_quadrature targets print each run's figures again
-with ``python3 -m model.post`` into a file named after the run, and
+row or sample. The edges, voltages and lo_quadrature targets print each run's
+figures again with ``python3 -m model.post`` into a file named after the run, and
 ``python3 -m model.records figures`` tabulates those files, so a run that printed
 nothing fails the target too.
 
@@ -128,6 +132,10 @@ section 2).
    * - 3328413
      - as f2ab7cf, with the folded-noise bench added
      - folded noise, on the extracted core
+   * - 756ab9b
+     - MIM bottom plates in the wire loads and the coupling capacitors turned
+     - peak device voltages, on the extracted core (the bench was added after
+       this commit)
 
 2 LO restart
 ============
@@ -1273,3 +1281,130 @@ above the 70 dB where the solver's floor leaves a figure good to a few dB only, 
 the model 67.4 dB. The pre-amplifier's I/Q gain error is the largest per-path
 error in these draws, within the 0.5% rms that the budget sets for it. The
 model_ir row itself is judged without mismatch.
+
+
+13 Peak device voltages
+=======================
+
+13.1 Bench
+----------
+
+``benches/device_voltages.sp`` runs the whole chain from ``benches/fixture.spice``
+with the two tones of chain_tone and the LO running, for 62 ns at a 1 ps step. It
+saves the supply, the four switch gates, the input of the last stage of each LO
+driver (``xdut.xlo_*.stage3``, the gates of MN4 and MP4 in lo_drv), and the eight
+drains and four sources of the switches (``xdut.xmix.*``).
+``python3 -m model.post device_voltages`` takes the raw samples of the last eight
+LO periods (16.9 to 61.8 ns) and prints the largest and the smallest value of each
+terminal voltage over the sixteen switches and over the four last driver stages.
+``make voltages`` runs it at tt, ss_cold, ff_hot and ss_1v62_105c_high and
+tabulates the figures in ``build/voltages.md``.
+
+The PDK documentation gives the range of its 1.8 V devices on the pages "1.8V
+NMOS FET" (sky130_fd_pr__nfet_01v8) and "1.8V PMOS FET" (sky130_fd_pr__pfet_01v8)
+of the SKY130 device details, under "Operating Voltages where SPICE models are
+valid". These pages are not installed with the kit on this machine. They give VDS
+and VGS from 0 to 1.95 V (0 to -1.95 V for the PMOS), and VBS from +0.3 to
+-1.95 V for the NMOS and from -0.1 to +1.95 V for the PMOS. They name no
+gate-drain figure and no absolute maximum, so every magnitude below is held to
+1.95 V, the gate-drain voltage included because it lies across the same oxide.
+
+13.2 Results
+------------
+
+The table below gives ``make voltages`` on the circuit of 756ab9b, on the
+extracted mixer core. Each cell gives the largest and the smallest value in volts.
+The switch source is its mixer node and its drain the node at its isolation
+resistor. The last driver stage takes stage3 on both gates and drives the switch
+gate, so its VGD is the same for both devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_1v62_105c_high
+   * - supply (V)
+     - 1.80
+     - 1.62
+     - 1.98
+     - 1.62
+   * - switch gate
+     - 1.870, -0.033
+     - 1.705, -0.059
+     - 2.035, -0.022
+     - 1.687, -0.034
+   * - switch VGS
+     - 1.291, -0.636
+     - 1.222, -0.561
+     - 1.401, -0.685
+     - 1.296, -0.442
+   * - switch VGD
+     - 1.290, -0.634
+     - 1.221, -0.557
+     - 1.401, -0.686
+     - 1.295, -0.437
+   * - switch VDS
+     - 0.032, -0.097
+     - 0.024, -0.082
+     - 0.041, -0.104
+     - 0.030, -0.087
+   * - switch level (mean of the drains)
+     - 0.590
+     - 0.492
+     - 0.648
+     - 0.399
+   * - driver MN4 VGS
+     - 1.862, -0.028
+     - 1.700, -0.042
+     - 2.030, -0.019
+     - 1.679, -0.027
+   * - driver MN4 VDS
+     - 1.870, -0.033
+     - 1.705, -0.059
+     - 2.035, -0.022
+     - 1.687, -0.034
+   * - driver MP4 VGS
+     - 0.062, -1.828
+     - 0.080, -1.662
+     - 0.050, -1.999
+     - 0.059, -1.647
+   * - driver MP4 VDS
+     - 0.070, -1.833
+     - 0.085, -1.679
+     - 0.055, -2.002
+     - 0.067, -1.654
+   * - driver VGD
+     - 1.861, -1.827
+     - 1.699, -1.660
+     - 2.028, -1.998
+     - 1.679, -1.646
+
+The switches stay far inside the range at every corner. Their gates swing over
+the whole supply, but the channel sits at the switch level, so the largest VGS
+and VGD are 1.40 V at ff_hot and the channel carries 0.10 V at most.
+
+The last driver stage exceeds 1.95 V at ff_hot only. MN4 reaches 2.035 V drain to
+source (85 mV over), 2.030 V gate to source (80 mV) and 2.028 V gate to drain
+(78 mV), and MP4 reaches 2.002 V drain to source (52 mV) and 1.999 V gate to
+source (49 mV). Of each excess, 30 mV is the 1.98 V supply itself, which puts
+1.98 V across every full-swing device of the chain at that corner. The rest is a
+kick beyond the rails. The switch gate rises from 1.980 to 2.035 V as stage3
+starts to rise, before MN4 pulls it down, so the charge comes through the
+gate-drain capacitance of the last stage. Stage3 kicks past its own rails in the
+same way, by up to 80 mV above the supply and 42 mV below ground, both at
+ss_cold. At tt the largest magnitude is 1.870 V, 80 mV inside the range.
+
+The kick is the share of the input step that the gate-drain capacitance of MN4
+and MP4 puts on the switch gates before MN4 conducts, so it follows the size of
+the last stage against its load more than the speed of its input. A scratch copy
+with stage 3 at half width (MP3 W 45 um, MN3 W 12 um), run once at ff_hot and not
+kept, read a gate peak of 2.027 V against 2.035 V, with the worst gate rise and
+fall slowed from 56.5 and 50.6 ps to 71.8 and 59.2 ps. No change of the drive
+alone therefore brings ff_hot inside 1.95 V. The supply corner of the
+specification lies 30 mV above it by itself, and only a narrower last stage, with
+slower gate edges, would take a useful part of the kick out. The LO drivers are
+left as they are. vddlo is a port of its own, and a vddlo of at most 1.89 V would
+keep the last stage inside the range with the present kick.

@@ -65,6 +65,23 @@ EDGE_HIGH_SHARE  = 0.9
 LO_PHASES        = ("ip", "qp", "in", "qn")
 
 
+# ---- device voltages ---------------------------------------------------------
+
+# The supply range starts at 1.62 V, so an LO supply under 1 V means a missing source.
+LO_SUPPLY_FLOOR_V = 1.0
+
+# The sixteen switches of mixer_core as drawn: drain, gate phase, source.
+SWITCHES = (
+    ("i1p_iquad", "ip", "mixer_ip"), ("i1n_iquad", "in", "mixer_ip"),
+    ("q1p_iquad", "qp", "mixer_ip"), ("q1n_iquad", "qn", "mixer_ip"),
+    ("i1n_iquad", "ip", "mixer_in"), ("i1p_iquad", "in", "mixer_in"),
+    ("q1n_iquad", "qp", "mixer_in"), ("q1p_iquad", "qn", "mixer_in"),
+    ("q1p_qquad", "ip", "mixer_qp"), ("q1n_qquad", "in", "mixer_qp"),
+    ("i1n_qquad", "qp", "mixer_qp"), ("i1p_qquad", "qn", "mixer_qp"),
+    ("q1n_qquad", "ip", "mixer_qn"), ("q1p_qquad", "in", "mixer_qn"),
+    ("i1p_qquad", "qp", "mixer_qn"), ("i1n_qquad", "qn", "mixer_qn"))
+
+
 # ---- bench constants ---------------------------------------------------------
 
 SOURCE_OHM       = 100.0
@@ -403,6 +420,55 @@ def lo_edges(folder):
     return figures
 
 
+def extremes(name, traces):
+    """Largest and smallest sample over a list of traces, as two figures."""
+    return [(f"{name}_max_v", max(float(np.max(trace)) for trace in traces)),
+            (f"{name}_min_v", min(float(np.min(trace)) for trace in traces))]
+
+
+def device_voltages(folder):
+    path = folder / "device_voltages.dat"
+    quads  = sorted({drain for drain, _, _ in SWITCHES})
+    mixers = sorted({source for _, _, source in SWITCHES})
+    names  = ["supply"] + [f"{place}_{phase}" for place in ("gate", "drive") for phase in LO_PHASES]
+    data   = load(path, names + quads + mixers)
+
+    # raw samples of the last eight LO periods, so that no peak is interpolated away
+    t = data["time"]
+    if t[0] > EDGES_START_S or t[-1] < EDGES_STOP_S:
+        raise MeasureError(f"{path}: the run covers {t[0]:g} to {t[-1]:g} s, not "
+                           f"{EDGES_START_S:g} to {EDGES_STOP_S:g} s")
+    inside = (t >= EDGES_START_S) & (t <= EDGES_STOP_S)
+    trace  = {name: data[name][inside] for name in data}
+
+    supply = trace["supply"]
+    if not float(np.min(supply)) > LO_SUPPLY_FLOOR_V:
+        raise MeasureError(f"{path}: LO supply falls to {float(np.min(supply)):g} V, "
+                           f"under {LO_SUPPLY_FLOOR_V:g} V")
+    gates  = [trace[f"gate_{phase}"] for phase in LO_PHASES]
+    drives = [trace[f"drive_{phase}"] for phase in LO_PHASES]
+
+    # switches, each from its own drain, gate and source
+    switch_vgs = [trace[f"gate_{phase}"] - trace[source] for _, phase, source in SWITCHES]
+    switch_vgd = [trace[f"gate_{phase}"] - trace[drain] for drain, phase, _ in SWITCHES]
+    switch_vds = [trace[drain] - trace[source] for drain, _, source in SWITCHES]
+
+    # The last driver stage takes drive_* on both gates and puts out the switch gate.
+    # Its NMOS source is ground and its PMOS source is the supply.
+    figures = (extremes("gate", gates)
+               + extremes("switch_vgs", switch_vgs)
+               + extremes("switch_vgd", switch_vgd)
+               + extremes("switch_vds", switch_vds)
+               + extremes("driver_vgd", [drive - gate for drive, gate in zip(drives, gates)])
+               + extremes("driver_n_vgs", drives)
+               + extremes("driver_n_vds", gates)
+               + extremes("driver_p_vgs", [drive - supply for drive in drives])
+               + extremes("driver_p_vds", [gate - supply for gate in gates]))
+    figures += [("supply_v",       float(np.mean(supply))),
+                ("switch_level_v", float(np.mean([np.mean(trace[quad]) for quad in quads])))]
+    return figures
+
+
 def two_tone(data, name, tones):
     """Fundamentals and IM3 products of one column at (low, high, im3 low,
     im3 high), with the IM3 levels in dBc."""
@@ -479,7 +545,8 @@ def chain_noise(folder):
 
 
 BENCHES = {"chain_tone": chain_tone, "chain_2tone": chain_2tone, "chain_noise": chain_noise,
-           "lo_restart": lo_restart, "lo_edges": lo_edges, "chain_band": chain_band}
+           "lo_restart": lo_restart, "lo_edges": lo_edges, "chain_band": chain_band,
+           "device_voltages": device_voltages}
 
 
 # ---- command line ------------------------------------------------------------
