@@ -387,13 +387,15 @@ def iip3_dbm(p_in_dbm, fund_low, fund_high, im3_low, im3_high):
 def passing_sequence(i_phasor, q_phasor):
     """Part of an I/Q phasor pair in the sequence with Q lagging I by 90 degrees,
     as an I phasor: (I + jQ) / 2. The other sequence is (I - jQ) / 2."""
-    try:
-        i_phasor, q_phasor = complex(i_phasor), complex(q_phasor)
-    except (TypeError, ValueError):
-        raise MeasureError(f"phasors {i_phasor!r} and {q_phasor!r} are not numbers") from None
-    if not (cmath.isfinite(i_phasor) and cmath.isfinite(q_phasor)):
-        raise MeasureError(f"phasors {i_phasor!r} and {q_phasor!r} must be finite")
+    i_phasor, q_phasor = _phasor_pair(i_phasor, q_phasor)
     return (i_phasor + 1j * q_phasor) / 2
+
+
+def rejected_sequence(i_phasor, q_phasor):
+    """Part of an I/Q phasor pair in the sequence with Q leading I by 90 degrees,
+    as an I phasor: (I - jQ) / 2."""
+    i_phasor, q_phasor = _phasor_pair(i_phasor, q_phasor)
+    return (i_phasor - 1j * q_phasor) / 2
 
 
 def image_sequence_dbc(wanted_iq, wanted_in, image_iq, image_in):
@@ -459,6 +461,16 @@ def _window_starts(width, step, t0, t1):
     if count < 2:
         raise MeasureError(f"[{t0:g}, {t1:g}] s holds fewer than two windows of {width:g} s")
     return t0 + step * np.arange(count)
+
+
+def _phasor_pair(i_phasor, q_phasor):
+    try:
+        i_phasor, q_phasor = complex(i_phasor), complex(q_phasor)
+    except (TypeError, ValueError):
+        raise MeasureError(f"phasors {i_phasor!r} and {q_phasor!r} are not numbers") from None
+    if not (cmath.isfinite(i_phasor) and cmath.isfinite(q_phasor)):
+        raise MeasureError(f"phasors {i_phasor!r} and {q_phasor!r} must be finite")
+    return i_phasor, q_phasor
 
 
 def _positive(value, what):

@@ -14,10 +14,10 @@ import numpy as np
 from model.cli import print_figures
 from model.measure import (MeasureError, available_power_dbm, db, drift, edge_times, gain_db,
                            image_rejection_db, image_sequence_dbc, iip3_dbm, iip3_shares,
-                           input_referred_noise, peak_to_peak, phase_lag_deg, phasor,
-                           read_text, read_wrdata, settle_time, share_dbm, sliding_amplitude,
-                           sliding_mean, switching_fundamental, to_number, window,
-                           window_mean)
+                           input_referred_noise, passing_sequence, peak_to_peak, phase_lag_deg,
+                           phasor, read_text, read_wrdata, rejected_sequence, settle_time,
+                           share_dbm, sliding_amplitude, sliding_mean, switching_fundamental,
+                           to_number, window, window_mean)
 
 
 # ---- frequency plan ----------------------------------------------------------
@@ -63,6 +63,16 @@ EDGES_STOP_S     = 11 / LO_HZ
 EDGE_LOW_SHARE   = 0.1
 EDGE_HIGH_SHARE  = 0.9
 LO_PHASES        = ("ip", "qp", "in", "qn")
+
+
+# ---- mixer core alone --------------------------------------------------------
+
+CORE_WINDOW_START_S = 1e-6
+CORE_WINDOW_STOP_S  = 2e-6
+
+# Each tone's passing sequence at the core inputs must carry at least this share
+# of the input's peak, or the figures would be referred to leakage.
+CORE_INPUT_SHARE    = 0.25
 
 
 # ---- device voltages ---------------------------------------------------------
@@ -302,6 +312,34 @@ def chain_band(folder):
             ("image_gain_db",  pair["image_gain_db"]),
             ("wanted_if2_mhz", (wanted_in_hz - LO_HZ) / 1e6),
             ("image_if2_mhz",  (image_in_hz - LO_HZ) / 1e6)]
+
+
+def core_sequence(folder):
+    path = folder / "core_sequence.dat"
+    data = load(path, ("in_i", "in_q", "out_i", "out_q"))
+
+    def pair(prefix, f):
+        return (tone(data, f"{prefix}_i", f, CORE_WINDOW_START_S, CORE_WINDOW_STOP_S),
+                tone(data, f"{prefix}_q", f, CORE_WINDOW_START_S, CORE_WINDOW_STOP_S))
+
+    # both tones in the passing sequence at the core inputs
+    peak = peak_to_peak(data["time"], data["in_i"], CORE_WINDOW_START_S, CORE_WINDOW_STOP_S) / 2
+    inputs = {}
+    for f in (WANTED_IN_HZ, IMAGE_IN_HZ):
+        inputs[f] = passing_sequence(*pair("in", f))
+        if not abs(inputs[f]) > CORE_INPUT_SHARE * peak:
+            raise MeasureError(f"{path}: the core inputs carry no {f / 1e6:g} MHz tone "
+                               "in the passing sequence")
+
+    # wanted and image at the stage-1 outputs
+    wanted = pair("out", WANTED_OUT_HZ)
+    image  = pair("out", IMAGE_OUT_HZ)
+    wanted_gain = gain_db(passing_sequence(*wanted), inputs[WANTED_IN_HZ])
+    return [("image_dbc",          image_sequence_dbc(wanted, inputs[WANTED_IN_HZ],
+                                                      image, inputs[IMAGE_IN_HZ])),
+            ("image_rejected_dbc", gain_db(rejected_sequence(*image), inputs[IMAGE_IN_HZ])
+                                   - wanted_gain),
+            ("wanted_gain_db",     wanted_gain)]
 
 
 def lo_restart(folder):
@@ -546,7 +584,7 @@ def chain_noise(folder):
 
 BENCHES = {"chain_tone": chain_tone, "chain_2tone": chain_2tone, "chain_noise": chain_noise,
            "lo_restart": lo_restart, "lo_edges": lo_edges, "chain_band": chain_band,
-           "device_voltages": device_voltages}
+           "core_sequence": core_sequence, "device_voltages": device_voltages}
 
 
 # ---- command line ------------------------------------------------------------

@@ -14,7 +14,7 @@ from model.measure import (MeasureError, amplitude, available_power_dbm, crossin
                            gain_db, image_rejection_db, image_sequence_dbc, iip3_dbm,
                            iip3_inverse_mw, iip3_shares, input_referred_noise,
                            passing_sequence, peak_to_peak, phase_lag_deg, phasor, read_wrdata,
-                           share_dbm, window, window_mean)
+                           rejected_sequence, share_dbm, window, window_mean)
 
 
 CASES   = Path(__file__).parent / "cases"
@@ -440,6 +440,20 @@ def test_passing_sequence_from_sampled_tones():
     assert abs(leading) == pytest.approx(0, abs=1e-9)
 
 
+def test_rejected_sequence_of_leading_q():
+    i = 0.3 * cmath.exp(0.4j)
+    assert rejected_sequence(i, 1j * i) == pytest.approx(i, abs=1e-12)
+    assert rejected_sequence(i, -1j * i) == pytest.approx(0, abs=1e-12)
+
+
+def test_sequences_split_a_mixed_pair():
+    passing, rejected = 0.2 * cmath.exp(-0.5j), 0.05 * cmath.exp(1.3j)
+    i = passing + rejected
+    q = -1j * passing + 1j * rejected
+    assert passing_sequence(i, q) == pytest.approx(passing, abs=1e-12)
+    assert rejected_sequence(i, q) == pytest.approx(rejected, abs=1e-12)
+
+
 @pytest.mark.parametrize("wanted, image, expected", [(1.0, 0.01, -40.0), (0.01, 1.0, 40.0)])
 def test_image_sequence_both_orders(wanted, image, expected):
     wanted_iq = (wanted, -1j * wanted)
@@ -457,6 +471,8 @@ def test_image_sequence_normalises_inputs():
 def test_passing_sequence_refuses_bad_input(i, q):
     with pytest.raises(MeasureError):
         passing_sequence(i, q)
+    with pytest.raises(MeasureError):
+        rejected_sequence(i, q)
 
 
 def test_image_sequence_refuses_no_passing_wanted():

@@ -172,7 +172,124 @@ run by ``signoff sim`` with a scratch configuration. The row therefore fails it 
 ff_hot. LVS refuses it as well, because the merged width of R1 is 17.19 um
 against the schematic's 22.92 um.
 
-5 Chain on the extracted core
+5 Phase sequence at the core outputs
+====================================
+
+5.1 Bench
+---------
+
+The gain bench drives every path alike and reads each output alone, so it finds a
+path whose gain is off but not a coupling between the paths. Unequal coupling
+between the mixer nodes turns part of the image from the rejected sequence into
+the passing one and leaves every gain as it was. benches/core_sequence.sp measures
+that part on the core alone, and the row core_sequence holds it.
+
+The wanted tone (188 MHz) and the image tone (169 MHz) enter as one pure
+four-phase sequence with Q+ lagging I+, 20 mV per phase each, on the DC level of
+the IF1 filter outputs in the chain at that corner. The level is the parameter
+``level`` of each corner in signoff/mixer_core.toml (0.590, 0.492 and 0.648 V at
+tt, ss_cold and ff_hot), taken from the switch_level_v of ``make voltages``
+(doc/records.rst section 13). The sources drive a copy of the two IF1 polyphase
+stages (ppf_rc with the values and wire loads of ppf_if1), phase by phase, so the
+core sees the filter's own output impedance in both sequences. The output
+resistance of the IF1 followers, which drive the filter in the chain, is left out.
+The gates are driven by four lo_drv inverter chains from four-phase pins as in the
+chain bench (178 MHz, 100 ps edges, 50 ohm), in exact quadrature, so that the
+figure belongs to the core alone. Each output carries the 100 fF of top-level
+wiring and the load of the gain bench.
+
+``python3 -m model.post core_sequence`` reads the differences I+ - I- and Q+ - Q-
+at the core inputs and outputs over 1 us to 2 us, a whole number of cycles of every
+tone. It prints the figures listed below. Each output part is referred to the
+passing-sequence part of its own input tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - image_dbc
+     - image in the passing sequence at 9 MHz over the wanted in the passing
+       sequence at 10 MHz (the row's figure)
+   * - image_rejected_dbc
+     - image in the rejected sequence over the wanted, which stage 1 attenuates
+   * - wanted_gain_db
+     - wanted tone from the core inputs to the core outputs, passing sequence
+
+5.2 Results
+-----------
+
+The table below gives ``signoff sim signoff/mixer_core.toml core_sequence --corner
+tt,ss_cold,ff_hot --samples 0 -j 1`` on the extracted core (capacitance only,
+merged fingers). The clean core was run at the commit that added the bench, on the
+layout of 756ab9b. The fixed track order is the same command in a copy of that
+commit with tests/faults/track_order_fixed.patch applied and rebuilt by ``make
+layout extract``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - image_dbc, clean (dBc)
+     - image_dbc, fixed track order (dBc)
+     - image_rejected_dbc (dBc)
+     - wanted_gain_db (dB)
+   * - tt
+     - -80.3
+     - -61.6
+     - -9.0
+     - -5.19
+   * - ss_cold
+     - -78.9
+     - -62.5
+     - -11.7
+     - -5.71
+   * - ff_hot
+     - -81.2
+     - -60.7
+     - -6.9
+     - -4.63
+
+image_rejected_dbc and wanted_gain_db are those of the clean core. The fixed
+order moves them by 0.01 dB or less, so they do not tell the two layouts apart.
+The limit of -70 dBc lies 8.9 dB above the clean core's worst corner and 7.5 dB
+below the fixed order's lowest figure. Two scratch runs of the clean core check
+the figure. At ss_cold with reltol = 1e-4 it read -79.5 dBc and a wanted gain
+0.02 dB higher, so it is not the solver's floor. At tt, run to 3 us, the window
+from 2 to 3 us read -80.7 dBc, so 1 us is enough to settle. One corner takes 41 s
+of CPU time (the user time of the whole ``signoff sim`` command at tt), against
+13 s for mixer_core_gain.
+
+The chain bench read -89.6 dBc at the same outputs on the clean core (section 6).
+It differs from this bench in its source (the IF1 amplifier and filter, with their
+own sequence error), its LO (1 degree off quadrature) and its load (the if2_pre
+inputs), and neither bench shows which of these sets the difference. With the
+fixed track order the two benches agree, at -61.6 dBc here and -61.2 dBc in one
+run of chain_tone at tt on the same copy. That run read 59.1 dB of image rejection
+against 72.3 dB for the clean core, which the chain's rows at 50 and 40 dB both
+pass. mixer_core_gain on the same copy read spreads of 0.038, 0.036 and 0.045 dB
+at tt, ss_cold and ff_hot, inside the gain_spread row's 0.15 dB.
+
+The wiring capacitance between the mixer nodes, summed over each extracted
+netlist, is listed below for both layouts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Clean (fF)
+     - Fixed track order (fF)
+   * - mixer_ip - mixer_qp, mixer_qp - mixer_in, mixer_in - mixer_qn
+     - 270.3, 271.6, 270.6
+     - 306.3, 308.1, 307.5
+   * - mixer_qn - mixer_ip, mixer_ip - mixer_in, mixer_qp - mixer_qn
+     - 269.2, 268.5, 268.4
+     - 232.9, 230.9, 233.3
+   * - between IF2 outputs
+     - 46.9 to 57.7
+     - 9.3 to 92.3
+
+6 Chain on the extracted core
 =============================
 
 The main configuration simulates mixer_core from this layout (capacitance only)
@@ -202,7 +319,7 @@ falls by 0.43 dB, mainly through the 2.3 pF of wiring on each mixer node, and th
 LO drivers draw 0.15 mA more into the wiring of the gates. The run took 503 s of
 wall time on one core.
 
-6 Simulated netlist
+7 Simulated netlist
 ===================
 
 Magic extracts every gate finger as a transistor of its own, so the extracted core
@@ -292,7 +409,7 @@ whole command, taken while the other cores were busy.
 The merged netlist runs chain_tone 4.5 times and mixer_core_gain 7.5 times faster
 than the separate fingers, and chain_tone takes 1.4 times the schematic's CPU time.
 Gain and supply current agree with the separate fingers within 0.02 dB and 0.001 mA.
-Image rejection near 73 dB lies on the chain's numerical floor (section 5) and
+Image rejection near 73 dB lies on the chain's numerical floor (section 6) and
 moves by up to 1.1 dB between these netlists. The spread of the four core outputs
 changes by up to 0.009 dB between the forms, lower at tt and higher at ff_hot,
 which the merging does not explain. It stays below 0.015 dB in every form, a tenth
@@ -326,10 +443,10 @@ netlist) gives the figures below.
 44 s of wall time and 80 s of CPU time. The merged netlist was not run in the
 mismatch samples of ir_mc against the separate fingers.
 
-7 Design failures
+8 Design failures
 =================
 
-7.1 Via enclosure
+8.1 Via enclosure
 -----------------
 
 The first build had 5,148 errors in Magic's full rules, all on via enclosure. Vias
@@ -339,14 +456,14 @@ met1 by 0.03 um in one direction, met3 over via2 by 0.025 um, met5 over via4 by
 0.12 um). Each via is now painted as a smaller contact inside metal pads on both
 layers.
 
-7.2 Gate strap notch
+8.2 Gate strap notch
 --------------------
 
 The via1 pad at the foot of each switch's gate strap was 0.06 um wider than the
 strap, which left a 0.03 um notch against the bottom gate bar and a met1 spacing
 error at every switch. The strap was widened to the pad's 0.46 um.
 
-7.3 Image rejection on the first extracted core
+8.3 Image rejection on the first extracted core
 -----------------------------------------------
 
 The first complete layout passed DRC and LVS, but
