@@ -64,8 +64,10 @@ equally.
 
 The resistor units follow the same rule. The isolation row holds R1 to R8 and back
 again, twice, and the stage-1 row holds R9 to R12 and back, twice. Each resistor's
-four units have their centroid at the centre of their row, and neighbouring units
-always belong to different resistors.
+four units have their centroid at the centre of their row. Where the order turns
+back, two units of one resistor sit side by side. These pairs are R8 twice and R1
+once in the isolation row, and R12 twice and R9 once in the stage-1 row. Every
+other pair of neighbouring units belongs to two different resistors.
 
 The capacitor units are placed as given below, by index of the capacitor. Each
 unit is paired with its mirror image through the array centre.
@@ -293,31 +295,49 @@ netlist, is listed below for both layouts.
 =============================
 
 The main configuration simulates mixer_core from this layout (capacitance only)
-and every other block from its schematic. One run of
-``signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0`` gave the
-figures below, against the schematic's 80.97 dB and 3.99 dB.
+and every other block from its schematic. The table below gives one run of
+``signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0`` on each
+netlist at two commits. The figures of 4fec3c1 were written at that commit, from
+runs of the chain of that time, which had no IF2 pre-amplifier yet. The runs of
+756ab9b are of the present chain, with ``-j 1`` and, for the schematic,
+``--schematic``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Schematic
-     - Extracted mixer core
-   * - Image rejection, ir_db
-     - 80.97 dB
-     - 84.65 dB
-   * - Gain, gain_db
-     - 3.99 dB
-     - 3.56 dB
-   * - Supply current, idd_ma
-     - 10.28 mA
-     - 10.43 mA
+     - Schematic, 4fec3c1
+     - Extracted, 4fec3c1
+     - Schematic, 756ab9b
+     - Extracted, 756ab9b
+   * - Image rejection, ir_db (dB)
+     - 80.97
+     - 84.65
+     - 74.45
+     - 72.33
+   * - Gain, gain_db (dB)
+     - 3.99
+     - 3.56
+     - 10.68
+     - 10.08
+   * - Supply current, idd_ma (mA)
+     - 10.28
+     - 10.43
+     - 11.023
+     - 11.172
+   * - Image in the passing sequence at the core outputs, mix_image_dbc (dBc)
+     - not printed then
+     - not printed then
+     - -82.9
+     - -89.6
 
-Image rejection near 80 dB lies on the simulator's numerical floor for this chain
-and is good to a few dB only, so the rise is not a gain of the layout. The gain
-falls by 0.43 dB, mainly through the 2.3 pF of wiring on each mixer node, and the
-LO drivers draw 0.15 mA more into the wiring of the gates. The run took 503 s of
-wall time on one core.
+Image rejection above 70 dB lies on the simulator's numerical floor for this chain
+and is good to a few dB only, so the difference between the netlists is not a
+property of the layout. The extracted core costs 0.43 dB of gain at 4fec3c1 and
+0.60 dB at 756ab9b, mainly through the 2.3 pF of wiring on each mixer node, and the
+LO drivers draw 0.15 mA more into the wiring of the gates. The run at 4fec3c1 took
+503 s of wall time on one core. At 756ab9b the schematic run took 153 s and the
+extracted one 174 s of CPU time (the user time of the whole command).
 
 7 Simulated netlist
 ===================
@@ -352,8 +372,8 @@ The kit's model does not simulate that form as 20 separate fingers, and it read
 0.22 dB less gain than they do in mixer_core_gain. The form with m agrees with the
 separate fingers within 0.02 dB.
 
-The figures below compare the four netlists at tt, all on the present layout and
-schematics. Each comes from one run of
+The figures below compare the four netlists at tt, all run at commit 58bd4ec on
+the layout and schematics of that commit. Each comes from one run of
 ``signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 -j 1`` or
 ``signoff sim signoff/mixer_core.toml mixer_core_gain --corner tt -j 1``. The
 schematic column adds ``--schematic``. The separate fingers are signoff's own
@@ -415,9 +435,17 @@ changes by up to 0.009 dB between the forms, lower at tt and higher at ff_hot,
 which the merging does not explain. It stays below 0.015 dB in every form, a tenth
 of its limit.
 
+The chain_tone rows predate three changes of the chain: the IF2 gate bias line at
+90 uA (9a6337b), the if2_pre degeneration at 67 ohm (f2ab7cf) and the MIM bottom
+plates in the wire loads (756ab9b). Section 6 gives the chain at 756ab9b for the
+schematic and the merged netlist. None of the three changes touches the core or
+its gain bench, and mixer_core_gain on the merged netlist at 756ab9b read
+-13.262 dB and 0.0047 dB at tt, and -11.922 dB and 0.0040 dB at ss_cold, as in the
+tables here.
+
 The same bench at the other two corners (``--corner ss_cold`` and ``--corner
 ff_hot``, and the gain_spread row of the sign-off run below for the merged
-netlist) gives the figures below.
+netlist) gave the figures below at 58bd4ec.
 
 .. list-table::
    :header-rows: 1
@@ -438,10 +466,10 @@ netlist) gives the figures below.
      - 0.0037
      - 0.0091
 
-``signoff run signoff/mixer_core.toml`` on the merged netlist ended SIGNOFF PASS
-(DRC, LVS, pex, the gain_spread row at all three corners and the planted fault) in
-44 s of wall time and 80 s of CPU time. The merged netlist was not run in the
-mismatch samples of ir_mc against the separate fingers.
+At commit 58bd4ec, ``signoff run signoff/mixer_core.toml`` on the merged netlist
+ended SIGNOFF PASS (DRC, LVS, pex, the gain_spread row at all three corners and the
+planted fault) in 44 s of wall time and 80 s of CPU time. The merged netlist was
+not run in the mismatch samples of ir_mc against the separate fingers.
 
 8 Design failures
 =================
