@@ -1384,7 +1384,8 @@ gate, so its VGD is the same for both devices.
 
 The switches stay far inside the range at every corner. Their gates swing over
 the whole supply, but the channel sits at the switch level, so the largest VGS
-and VGD are 1.40 V at ff_hot and the channel carries 0.10 V at most.
+and VGD are 1.40 V at ff_hot and the channel carries 0.10 V at most. The body
+voltages were not recorded.
 
 The last driver stage exceeds 1.95 V at ff_hot only. MN4 reaches 2.035 V drain to
 source (85 mV over), 2.030 V gate to source (80 mV) and 2.028 V gate to drain

@@ -272,6 +272,14 @@ against 72.3 dB for the clean core, which the chain's rows at 50 and 40 dB both
 pass. mixer_core_gain on the same copy read spreads of 0.038, 0.036 and 0.045 dB
 at tt, ss_cold and ff_hot, inside the gain_spread row's 0.15 dB.
 
+``signoff run signoff/mixer_core.toml -j 2`` at commit 88735f6 ended SIGNOFF PASS
+in 206 s of wall time and 286 s of CPU time. It ran DRC, LVS, pex, gain_spread
+and core_sequence at the three corners, and both planted faults. The fixed track
+order (tests/faults/track_order_fixed.patch, rebuilt by ``make layout extract``)
+was caught by core_sequence at all three corners, from -62.5 to -60.7 dBc. The
+run notes that the core_sequence deck holds kit devices that are in no layout,
+which are the bench's own LO drivers and IF1 filter stages.
+
 The wiring capacitance between the mixer nodes, summed over each extracted
 netlist, is listed below for both layouts.
 
