@@ -223,10 +223,10 @@ passing-sequence part of its own input tone.
 
 The table below gives ``signoff sim signoff/mixer_core.toml core_sequence --corner
 tt,ss_cold,ff_hot --samples 0 -j 1`` on the extracted core (capacitance only,
-merged fingers). The clean core was run at the commit that added the bench, on the
-layout of 756ab9b. The fixed track order is the same command in a copy of that
-commit with tests/faults/track_order_fixed.patch applied and rebuilt by ``make
-layout extract``.
+merged fingers). The clean core was run on the content of the commit that added
+the bench (ac1f610), with the layout of 756ab9b. The fixed track order is the same
+command in a copy of it with tests/faults/track_order_fixed.patch applied and
+rebuilt by ``make layout extract``.
 
 .. list-table::
    :header-rows: 1
