@@ -14,10 +14,10 @@ import numpy as np
 from model.cli import print_figures
 from model.measure import (MeasureError, available_power_dbm, db, drift, edge_times, gain_db,
                            image_rejection_db, image_sequence_dbc, iip3_dbm, iip3_shares,
-                           input_referred_noise, peak_to_peak, phase_lag_deg, phasor,
-                           read_text, read_wrdata, settle_time, share_dbm, sliding_amplitude,
-                           sliding_mean, step_overshoot, switching_fundamental, to_number, window,
-                           window_mean)
+                           input_referred_noise, passing_sequence, peak_to_peak, phase_lag_deg,
+                           phasor, read_text, read_wrdata, rejected_sequence, settle_time,
+                           share_dbm, sliding_amplitude, sliding_mean, step_overshoot,
+                           switching_fundamental, to_number, window, window_mean)
 
 
 # ---- frequency plan ----------------------------------------------------------
@@ -75,6 +75,33 @@ EDGES_STOP_S     = 11 / LO_HZ
 EDGE_LOW_SHARE   = 0.1
 EDGE_HIGH_SHARE  = 0.9
 LO_PHASES        = ("ip", "qp", "in", "qn")
+
+
+# ---- mixer core alone --------------------------------------------------------
+
+CORE_WINDOW_START_S = 1e-6
+CORE_WINDOW_STOP_S  = 2e-6
+
+# Each tone's passing sequence at the core inputs must carry at least this share
+# of the input's peak, or the figures would be referred to leakage.
+CORE_INPUT_SHARE    = 0.25
+
+
+# ---- device voltages ---------------------------------------------------------
+
+# The supply range starts at 1.62 V, so an LO supply under 1 V means a missing source.
+LO_SUPPLY_FLOOR_V = 1.0
+
+# The sixteen switches of mixer_core as drawn: drain, gate phase, source.
+SWITCHES = (
+    ("i1p_iquad", "ip", "mixer_ip"), ("i1n_iquad", "in", "mixer_ip"),
+    ("q1p_iquad", "qp", "mixer_ip"), ("q1n_iquad", "qn", "mixer_ip"),
+    ("i1n_iquad", "ip", "mixer_in"), ("i1p_iquad", "in", "mixer_in"),
+    ("q1n_iquad", "qp", "mixer_in"), ("q1p_iquad", "qn", "mixer_in"),
+    ("q1p_qquad", "ip", "mixer_qp"), ("q1n_qquad", "in", "mixer_qp"),
+    ("i1n_qquad", "qp", "mixer_qp"), ("i1p_qquad", "qn", "mixer_qp"),
+    ("q1n_qquad", "ip", "mixer_qn"), ("q1p_qquad", "in", "mixer_qn"),
+    ("i1p_qquad", "qp", "mixer_qn"), ("i1n_qquad", "qn", "mixer_qn"))
 
 
 # ---- bench constants ---------------------------------------------------------
@@ -311,6 +338,34 @@ def bias_settle(folder):
     return lines
 
 
+def core_sequence(folder):
+    path = folder / "core_sequence.dat"
+    data = load(path, ("in_i", "in_q", "out_i", "out_q"))
+
+    def pair(prefix, f):
+        return (tone(data, f"{prefix}_i", f, CORE_WINDOW_START_S, CORE_WINDOW_STOP_S),
+                tone(data, f"{prefix}_q", f, CORE_WINDOW_START_S, CORE_WINDOW_STOP_S))
+
+    # both tones in the passing sequence at the core inputs
+    peak = peak_to_peak(data["time"], data["in_i"], CORE_WINDOW_START_S, CORE_WINDOW_STOP_S) / 2
+    inputs = {}
+    for f in (WANTED_IN_HZ, IMAGE_IN_HZ):
+        inputs[f] = passing_sequence(*pair("in", f))
+        if not abs(inputs[f]) > CORE_INPUT_SHARE * peak:
+            raise MeasureError(f"{path}: the core inputs carry no {f / 1e6:g} MHz tone "
+                               "in the passing sequence")
+
+    # wanted and image at the stage-1 outputs
+    wanted = pair("out", WANTED_OUT_HZ)
+    image  = pair("out", IMAGE_OUT_HZ)
+    wanted_gain = gain_db(passing_sequence(*wanted), inputs[WANTED_IN_HZ])
+    return [("image_dbc",          image_sequence_dbc(wanted, inputs[WANTED_IN_HZ],
+                                                      image, inputs[IMAGE_IN_HZ])),
+            ("image_rejected_dbc", gain_db(rejected_sequence(*image), inputs[IMAGE_IN_HZ])
+                                   - wanted_gain),
+            ("wanted_gain_db",     wanted_gain)]
+
+
 def lo_restart(folder):
     path = folder / "lo_restart.dat"
     data = load(path, ("vout", "gcm", "vmix"))
@@ -427,6 +482,55 @@ def lo_edges(folder):
     return figures
 
 
+def extremes(name, traces):
+    """Largest and smallest sample over a list of traces, as two figures."""
+    return [(f"{name}_max_v", max(float(np.max(trace)) for trace in traces)),
+            (f"{name}_min_v", min(float(np.min(trace)) for trace in traces))]
+
+
+def device_voltages(folder):
+    path = folder / "device_voltages.dat"
+    quads  = sorted({drain for drain, _, _ in SWITCHES})
+    mixers = sorted({source for _, _, source in SWITCHES})
+    names  = ["supply"] + [f"{place}_{phase}" for place in ("gate", "drive") for phase in LO_PHASES]
+    data   = load(path, names + quads + mixers)
+
+    # raw samples of the last eight LO periods, so that no peak is interpolated away
+    t = data["time"]
+    if t[0] > EDGES_START_S or t[-1] < EDGES_STOP_S:
+        raise MeasureError(f"{path}: the run covers {t[0]:g} to {t[-1]:g} s, not "
+                           f"{EDGES_START_S:g} to {EDGES_STOP_S:g} s")
+    inside = (t >= EDGES_START_S) & (t <= EDGES_STOP_S)
+    trace  = {name: data[name][inside] for name in data}
+
+    supply = trace["supply"]
+    if not float(np.min(supply)) > LO_SUPPLY_FLOOR_V:
+        raise MeasureError(f"{path}: LO supply falls to {float(np.min(supply)):g} V, "
+                           f"under {LO_SUPPLY_FLOOR_V:g} V")
+    gates  = [trace[f"gate_{phase}"] for phase in LO_PHASES]
+    drives = [trace[f"drive_{phase}"] for phase in LO_PHASES]
+
+    # switches, each from its own drain, gate and source
+    switch_vgs = [trace[f"gate_{phase}"] - trace[source] for _, phase, source in SWITCHES]
+    switch_vgd = [trace[f"gate_{phase}"] - trace[drain] for drain, phase, _ in SWITCHES]
+    switch_vds = [trace[drain] - trace[source] for drain, _, source in SWITCHES]
+
+    # The last driver stage takes drive_* on both gates and puts out the switch gate.
+    # Its NMOS source is ground and its PMOS source is the supply.
+    figures = (extremes("gate", gates)
+               + extremes("switch_vgs", switch_vgs)
+               + extremes("switch_vgd", switch_vgd)
+               + extremes("switch_vds", switch_vds)
+               + extremes("driver_vgd", [drive - gate for drive, gate in zip(drives, gates)])
+               + extremes("driver_n_vgs", drives)
+               + extremes("driver_n_vds", gates)
+               + extremes("driver_p_vgs", [drive - supply for drive in drives])
+               + extremes("driver_p_vds", [gate - supply for gate in gates]))
+    figures += [("supply_v",       float(np.mean(supply))),
+                ("switch_level_v", float(np.mean([np.mean(trace[quad]) for quad in quads])))]
+    return figures
+
+
 def two_tone(data, name, tones):
     """Fundamentals and IM3 products of one column at (low, high, im3 low,
     im3 high), with the IM3 levels in dBc."""
@@ -504,7 +608,8 @@ def chain_noise(folder):
 
 BENCHES = {"chain_tone": chain_tone, "chain_2tone": chain_2tone, "chain_noise": chain_noise,
            "lo_restart": lo_restart, "lo_edges": lo_edges, "chain_band": chain_band,
-           "bias_settle": bias_settle}
+           "bias_settle": bias_settle, "core_sequence": core_sequence,
+           "device_voltages": device_voltages}
 
 
 # ---- command line ------------------------------------------------------------

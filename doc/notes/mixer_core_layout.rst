@@ -64,8 +64,10 @@ equally.
 
 The resistor units follow the same rule. The isolation row holds R1 to R8 and back
 again, twice, and the stage-1 row holds R9 to R12 and back, twice. Each resistor's
-four units have their centroid at the centre of their row, and neighbouring units
-always belong to different resistors.
+four units have their centroid at the centre of their row. Where the order turns
+back, two units of one resistor sit side by side. These pairs are R8 twice and R1
+once in the isolation row, and R12 twice and R9 once in the stage-1 row. Every
+other pair of neighbouring units belongs to two different resistors.
 
 The capacitor units are placed as given below, by index of the capacitor. Each
 unit is paired with its mirror image through the array centre.
@@ -172,37 +174,180 @@ run by ``signoff sim`` with a scratch configuration. The row therefore fails it 
 ff_hot. LVS refuses it as well, because the merged width of R1 is 17.19 um
 against the schematic's 22.92 um.
 
-5 Chain on the extracted core
-=============================
+5 Phase sequence at the core outputs
+====================================
 
-The main configuration simulates mixer_core from this layout (capacitance only)
-and every other block from its schematic. One run of
-``signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0`` gave the
-figures below, against the schematic's 80.97 dB and 3.99 dB.
+5.1 Bench
+---------
+
+The gain bench drives every path alike and reads each output alone, so it finds a
+path whose gain is off but not a coupling between the paths. Unequal coupling
+between the mixer nodes turns part of the image from the rejected sequence into
+the passing one and leaves every gain as it was. benches/core_sequence.sp measures
+that part on the core alone, and the row core_sequence holds it.
+
+The wanted tone (188 MHz) and the image tone (169 MHz) enter as one pure
+four-phase sequence with Q+ lagging I+, 20 mV per phase each, on the DC level of
+the IF1 filter outputs in the chain at that corner. The level is the parameter
+``level`` of each corner in signoff/mixer_core.toml (0.590, 0.492 and 0.648 V at
+tt, ss_cold and ff_hot), taken from the switch_level_v of ``make voltages``
+(doc/records.rst section 13). The sources drive a copy of the two IF1 polyphase
+stages (ppf_rc with the values and wire loads of ppf_if1), phase by phase, so the
+core sees the filter's own output impedance in both sequences. The output
+resistance of the IF1 followers, which drive the filter in the chain, is left out.
+The gates are driven by four lo_drv inverter chains from four-phase pins as in the
+chain bench (178 MHz, 100 ps edges, 50 ohm), in exact quadrature, so that the
+figure belongs to the core alone. Each output carries the 100 fF of top-level
+wiring and the load of the gain bench.
+
+``python3 -m model.post core_sequence`` reads the differences I+ - I- and Q+ - Q-
+at the core inputs and outputs over 1 us to 2 us, a whole number of cycles of every
+tone. It prints the figures listed below. Each output part is referred to the
+passing-sequence part of its own input tone.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Schematic
-     - Extracted mixer core
-   * - Image rejection, ir_db
-     - 80.97 dB
-     - 84.65 dB
-   * - Gain, gain_db
-     - 3.99 dB
-     - 3.56 dB
-   * - Supply current, idd_ma
-     - 10.28 mA
-     - 10.43 mA
+     - Meaning
+   * - image_dbc
+     - image in the passing sequence at 9 MHz over the wanted in the passing
+       sequence at 10 MHz (the row's figure)
+   * - image_rejected_dbc
+     - image in the rejected sequence over the wanted, which stage 1 attenuates
+   * - wanted_gain_db
+     - wanted tone from the core inputs to the core outputs, passing sequence
 
-Image rejection near 80 dB lies on the simulator's numerical floor for this chain
-and is good to a few dB only, so the rise is not a gain of the layout. The gain
-falls by 0.43 dB, mainly through the 2.3 pF of wiring on each mixer node, and the
-LO drivers draw 0.15 mA more into the wiring of the gates. The run took 503 s of
-wall time on one core.
+5.2 Results
+-----------
 
-6 Simulated netlist
+The table below gives ``signoff sim signoff/mixer_core.toml core_sequence --corner
+tt,ss_cold,ff_hot --samples 0 -j 1`` on the extracted core (capacitance only,
+merged fingers). The clean core was run on the content of the commit that added
+the bench (ac1f610), with the layout of 756ab9b. The fixed track order is the same
+command in a copy of it with tests/faults/track_order_fixed.patch applied and
+rebuilt by ``make layout extract``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - image_dbc, clean (dBc)
+     - image_dbc, fixed track order (dBc)
+     - image_rejected_dbc (dBc)
+     - wanted_gain_db (dB)
+   * - tt
+     - -80.3
+     - -61.6
+     - -9.0
+     - -5.19
+   * - ss_cold
+     - -78.9
+     - -62.5
+     - -11.7
+     - -5.71
+   * - ff_hot
+     - -81.2
+     - -60.7
+     - -6.9
+     - -4.63
+
+image_rejected_dbc and wanted_gain_db are those of the clean core. The fixed
+order moves them by 0.01 dB or less, so they do not tell the two layouts apart.
+The limit of -70 dBc lies 8.9 dB above the clean core's worst corner and 7.5 dB
+below the fixed order's lowest figure. Two scratch runs of the clean core check
+the figure. At ss_cold with reltol = 1e-4 it read -79.5 dBc and a wanted gain
+0.02 dB higher, so it is not the solver's floor. At tt, run to 3 us, the window
+from 2 to 3 us read -80.7 dBc, so 1 us is enough to settle. One corner takes 41 s
+of CPU time (the user time of the whole ``signoff sim`` command at tt), against
+13 s for mixer_core_gain.
+
+The chain bench read -89.6 dBc at the same outputs on the clean core (section 6).
+It differs from this bench in its source (the IF1 amplifier and filter, with their
+own sequence error), its LO (1 degree off quadrature) and its load (the if2_pre
+inputs), and neither bench shows which of these sets the difference. With the
+fixed track order the two benches agree, at -61.6 dBc here and -61.2 dBc in one
+run of chain_tone at tt on the same copy. That run read 59.1 dB of image rejection
+against 72.3 dB for the clean core, which the chain's rows at 50 and 40 dB both
+pass. mixer_core_gain on the same copy read spreads of 0.038, 0.036 and 0.045 dB
+at tt, ss_cold and ff_hot, inside the gain_spread row's 0.15 dB.
+
+``signoff run signoff/mixer_core.toml -j 2`` at commit 88735f6 ended SIGNOFF PASS
+in 206 s of wall time and 286 s of CPU time. It ran DRC, LVS, pex, gain_spread
+and core_sequence at the three corners, and both planted faults. The fixed track
+order (tests/faults/track_order_fixed.patch, rebuilt by ``make layout extract``)
+was caught by core_sequence at all three corners, from -62.5 to -60.7 dBc. The
+run notes that the core_sequence deck holds kit devices that are in no layout,
+which are the bench's own LO drivers and IF1 filter stages.
+
+The wiring capacitance between the mixer nodes, summed over each extracted
+netlist, is listed below for both layouts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Clean (fF)
+     - Fixed track order (fF)
+   * - mixer_ip - mixer_qp, mixer_qp - mixer_in, mixer_in - mixer_qn
+     - 270.3, 271.6, 270.6
+     - 306.3, 308.1, 307.5
+   * - mixer_qn - mixer_ip, mixer_ip - mixer_in, mixer_qp - mixer_qn
+     - 269.2, 268.5, 268.4
+     - 232.9, 230.9, 233.3
+   * - between IF2 outputs
+     - 46.9 to 57.7
+     - 9.3 to 92.3
+
+6 Chain on the extracted core
+=============================
+
+The main configuration simulates mixer_core from this layout (capacitance only)
+and every other block from its schematic. The table below gives one run of
+``signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0`` on each
+netlist at two commits. The figures of 4fec3c1 were written at that commit, from
+runs of the chain of that time, which had no IF2 pre-amplifier yet. The runs of
+756ab9b are of the present chain, with ``-j 1`` and, for the schematic,
+``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, 4fec3c1
+     - Extracted, 4fec3c1
+     - Schematic, 756ab9b
+     - Extracted, 756ab9b
+   * - Image rejection, ir_db (dB)
+     - 80.97
+     - 84.65
+     - 74.45
+     - 72.33
+   * - Gain, gain_db (dB)
+     - 3.99
+     - 3.56
+     - 10.68
+     - 10.08
+   * - Supply current, idd_ma (mA)
+     - 10.28
+     - 10.43
+     - 11.023
+     - 11.172
+   * - Image in the passing sequence at the core outputs, mix_image_dbc (dBc)
+     - not printed then
+     - not printed then
+     - -82.9
+     - -89.6
+
+Image rejection above 70 dB lies on the simulator's numerical floor for this chain
+and is good to a few dB only, so the difference between the netlists is not a
+property of the layout. The extracted core costs 0.43 dB of gain at 4fec3c1 and
+0.60 dB at 756ab9b, mainly through the 2.3 pF of wiring on each mixer node, and the
+LO drivers draw 0.15 mA more into the wiring of the gates. The run at 4fec3c1 took
+503 s of wall time on one core. At 756ab9b the schematic run took 153 s and the
+extracted one 174 s of CPU time (the user time of the whole command).
+
+7 Simulated netlist
 ===================
 
 Magic extracts every gate finger as a transistor of its own, so the extracted core
@@ -235,8 +380,8 @@ The kit's model does not simulate that form as 20 separate fingers, and it read
 0.22 dB less gain than they do in mixer_core_gain. The form with m agrees with the
 separate fingers within 0.02 dB.
 
-The figures below compare the four netlists at tt, all on the present layout and
-schematics. Each comes from one run of
+The figures below compare the four netlists at tt, all run at commit 58bd4ec on
+the layout and schematics of that commit. Each comes from one run of
 ``signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 -j 1`` or
 ``signoff sim signoff/mixer_core.toml mixer_core_gain --corner tt -j 1``. The
 schematic column adds ``--schematic``. The separate fingers are signoff's own
@@ -292,15 +437,23 @@ whole command, taken while the other cores were busy.
 The merged netlist runs chain_tone 4.5 times and mixer_core_gain 7.5 times faster
 than the separate fingers, and chain_tone takes 1.4 times the schematic's CPU time.
 Gain and supply current agree with the separate fingers within 0.02 dB and 0.001 mA.
-Image rejection near 73 dB lies on the chain's numerical floor (section 5) and
+Image rejection near 73 dB lies on the chain's numerical floor (section 6) and
 moves by up to 1.1 dB between these netlists. The spread of the four core outputs
 changes by up to 0.009 dB between the forms, lower at tt and higher at ff_hot,
 which the merging does not explain. It stays below 0.015 dB in every form, a tenth
 of its limit.
 
+The chain_tone rows predate three changes of the chain: the IF2 gate bias line at
+90 uA (9a6337b), the if2_pre degeneration at 67 ohm (f2ab7cf) and the MIM bottom
+plates in the wire loads (756ab9b). Section 6 gives the chain at 756ab9b for the
+schematic and the merged netlist. None of the three changes touches the core or
+its gain bench, and mixer_core_gain on the merged netlist at 756ab9b read
+-13.262 dB and 0.0047 dB at tt, and -11.922 dB and 0.0040 dB at ss_cold, as in the
+tables here.
+
 The same bench at the other two corners (``--corner ss_cold`` and ``--corner
 ff_hot``, and the gain_spread row of the sign-off run below for the merged
-netlist) gives the figures below.
+netlist) gave the figures below at 58bd4ec.
 
 .. list-table::
    :header-rows: 1
@@ -321,15 +474,15 @@ netlist) gives the figures below.
      - 0.0037
      - 0.0091
 
-``signoff run signoff/mixer_core.toml`` on the merged netlist ended SIGNOFF PASS
-(DRC, LVS, pex, the gain_spread row at all three corners and the planted fault) in
-44 s of wall time and 80 s of CPU time. The merged netlist was not run in the
-mismatch samples of ir_mc against the separate fingers.
+At commit 58bd4ec, ``signoff run signoff/mixer_core.toml`` on the merged netlist
+ended SIGNOFF PASS (DRC, LVS, pex, the gain_spread row at all three corners and the
+planted fault) in 44 s of wall time and 80 s of CPU time. The merged netlist was
+not run in the mismatch samples of ir_mc against the separate fingers.
 
-7 Design failures
+8 Design failures
 =================
 
-7.1 Via enclosure
+8.1 Via enclosure
 -----------------
 
 The first build had 5,148 errors in Magic's full rules, all on via enclosure. Vias
@@ -339,14 +492,14 @@ met1 by 0.03 um in one direction, met3 over via2 by 0.025 um, met5 over via4 by
 0.12 um). Each via is now painted as a smaller contact inside metal pads on both
 layers.
 
-7.2 Gate strap notch
+8.2 Gate strap notch
 --------------------
 
 The via1 pad at the foot of each switch's gate strap was 0.06 um wider than the
 strap, which left a 0.03 um notch against the bottom gate bar and a met1 spacing
 error at every switch. The strap was widened to the pad's 0.46 um.
 
-7.3 Image rejection on the first extracted core
+8.3 Image rejection on the first extracted core
 -----------------------------------------------
 
 The first complete layout passed DRC and LVS, but
