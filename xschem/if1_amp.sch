@@ -105,8 +105,8 @@ T {L = 0.5 puts the output at 0.48 to 0.62 V
 wide for low output resistance} 1850 -592 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -380 0 0 {name=M10
 L=0.5
-W=530
-nf=106
+W=480
+nf=96
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -121,7 +121,8 @@ C {devices/lab_pin.sym} 1720 -410 0 1 {name=l21 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1720 -350 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 -380 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 -380 0 0 {name=l24 sig_type=std_logic lab=nbias}
-T {21 x M1 of bias_gm for 2 mA} 1850 -392 0 0 0.3 0.3 {}
+T {19 x M1 of bias_gm, 1.84 mA, trimmed
+from 2 mA for the supply current} 1850 -392 0 0 0.3 0.3 {}
 T {---- inn side, drives outp -----------------------------------} 2460 -920 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 2 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -810 0 0 {name=l25 sig_type=std_logic lab=inn}
@@ -211,8 +212,8 @@ T {L = 0.5 puts the output at 0.48 to 0.62 V
 wide for low output resistance} 4050 -592 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 -380 0 0 {name=M12
 L=0.5
-W=530
-nf=106
+W=480
+nf=96
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -227,4 +228,5 @@ C {devices/lab_pin.sym} 3920 -410 0 1 {name=l45 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 3920 -350 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3920 -380 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3880 -380 0 0 {name=l48 sig_type=std_logic lab=nbias}
-T {21 x M1 of bias_gm for 2 mA} 4050 -392 0 0 0.3 0.3 {}
+T {19 x M1 of bias_gm, 1.84 mA, trimmed
+from 2 mA for the supply current} 4050 -392 0 0 0.3 0.3 {}

@@ -24,15 +24,17 @@ T {14.5 pF with the 10 kohm bias, 145 ns,
 settles the 0.5 V LO restart step,
 bottom plate on the driven input} 410 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 320 -560 0 0 {name=R1
-W=0.69
-L=20.12
+W=5.73
+L=175.27
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 320 -590 0 0 {name=l3 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 320 -530 0 0 {name=l4 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 300 -560 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {10 kohm from ngate} 430 -572 0 0 0.3 0.3 {}
+T {10 kohm from ngate, one wide unit:
+at W 0.69 its 0.6% mismatch was a
+leading image term} 430 -572 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -380 0 0 {name=M1
 L=1
 W=200
@@ -55,27 +57,28 @@ T {W L = 200 um2 for 0.5% I/Q gain match
 L = 1 for flicker noise at 10 MHz} 1150 -392 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1020 -780 0 0 {name=R3
 W=5.73
-L=30.49
+L=62.27
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=2}
 C {devices/lab_pin.sym} 1020 -810 0 0 {name=l10 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1020 -750 0 0 {name=l11 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1000 -780 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {1.8 kohm, the source of IF2 stage 2
-175 um2 for matching} 1130 -792 0 0 0.3 0.3 {}
+T {1.8 kohm, the source of IF2 stage 2,
+two 3.6 kohm units, 714 um2 for the I/Q match} 1130 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1020 -180 0 0 {name=R5
 W=5.73
-L=5.78
+L=12.85
 model=res_high_po
 spiceprefix=X
-mult=6}
+mult=12}
 C {devices/lab_pin.sym} 1020 -210 0 0 {name=l13 sig_type=std_logic lab=source_p}
 C {devices/lab_pin.sym} 1020 -150 0 0 {name=l14 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1000 -180 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {67 ohm as six 400 ohm units, degeneration
+T {67 ohm as twelve 800 ohm units, degeneration
 for the IIP3 share, light enough that the
-gain holds the noise at ss, 1.62 V, 105 C} 1130 -192 0 0 0.3 0.3 {}
+gain holds the noise at ss, 1.62 V, 105 C.
+Longer units dilute the contact heads' mismatch.} 1130 -192 0 0 0.3 0.3 {}
 T {---- inn side, drives outp -----------------------------------} 2460 -920 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 2 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -810 0 0 {name=l16 sig_type=std_logic lab=inn}
@@ -84,15 +87,17 @@ T {14.5 pF with the 10 kohm bias, 145 ns,
 settles the 0.5 V LO restart step,
 bottom plate on the driven input} 2610 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2520 -560 0 0 {name=R2
-W=0.69
-L=20.12
+W=5.73
+L=175.27
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2520 -590 0 0 {name=l18 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 2520 -530 0 0 {name=l19 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 2500 -560 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {10 kohm from ngate} 2630 -572 0 0 0.3 0.3 {}
+T {10 kohm from ngate, one wide unit:
+at W 0.69 its 0.6% mismatch was a
+leading image term} 2630 -572 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -380 0 0 {name=M2
 L=1
 W=200
@@ -115,32 +120,33 @@ T {W L = 200 um2 for 0.5% I/Q gain match
 L = 1 for flicker noise at 10 MHz} 3350 -392 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 3220 -780 0 0 {name=R4
 W=5.73
-L=30.49
+L=62.27
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=2}
 C {devices/lab_pin.sym} 3220 -810 0 0 {name=l25 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 3220 -750 0 0 {name=l26 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 3200 -780 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {1.8 kohm, the source of IF2 stage 2
-175 um2 for matching} 3330 -792 0 0 0.3 0.3 {}
+T {1.8 kohm, the source of IF2 stage 2,
+two 3.6 kohm units, 714 um2 for the I/Q match} 3330 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 3220 -180 0 0 {name=R6
 W=5.73
-L=5.78
+L=12.85
 model=res_high_po
 spiceprefix=X
-mult=6}
+mult=12}
 C {devices/lab_pin.sym} 3220 -210 0 0 {name=l28 sig_type=std_logic lab=source_n}
 C {devices/lab_pin.sym} 3220 -150 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 3200 -180 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {67 ohm as six 400 ohm units, degeneration
+T {67 ohm as twelve 800 ohm units, degeneration
 for the IIP3 share, light enough that the
-gain holds the noise at ss, 1.62 V, 105 C} 3330 -192 0 0 0.3 0.3 {}
+gain holds the noise at ss, 1.62 V, 105 C.
+Longer units dilute the contact heads' mismatch.} 3330 -192 0 0 0.3 0.3 {}
 T {---- tail ---------------------------------------------------} 1700 -120 0 0 0.4 0.4 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 60 0 0 {name=M3
-L=0.5
-W=205
-nf=41
+L=3
+W=525
+nf=105
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -155,6 +161,8 @@ C {devices/lab_pin.sym} 1820 30 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1820 90 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 60 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1780 60 0 0 {name=l34 sig_type=std_logic lab=nbias}
-T {8.2 x M1 of bias_gm, 0.8 mA.
+T {0.75 mA at tt. L = 3 for the I/Q gain match:
+at a fixed current the tail's mismatch falls as 1/L,
+about 0.09% sigma against 0.46% at L = 0.5.
 One tail, so common mode on the
 gates does not reach the gain.} 1950 48 0 0 0.3 0.3 {}
