@@ -314,6 +314,44 @@ noise_blocks: setup netlists layout extract $(NOISE_CONFIG)
 	@for corner in $(NOISE_CORNERS); do grep -q "^chain_noise $$corner: vn_in_nv=" build/noise/$$corner.log || \
 	  { echo "chain_noise at $$corner gave no figures (see build/noise/$$corner.log)"; exit 1; }; done
 
+# ---- image leak by mismatch class -------------------------------------------------
+# One chain_tone run at tt for each run of model/classes.py, each in its own scratch
+# copy of the project under build/classes, and two switch_op runs whose gate drive
+# differs by SWITCH_STEP, which turn the switch width step into a threshold. The
+# seeds are the ir_mc figures of the CI run at 8dfd12e (doc/records.rst 12.2), the
+# mean that of make mc100 at 49ff787 (doc/records.rst 4). CLASS_RUNS picks some
+# runs again, and the table then reads the others from the earlier runs.
+
+CLASS_JOBS          ?= 2
+CLASS_RUNS          ?= $(shell $(PYTHON) -m model.classes runs)
+SWITCH_LEVEL        ?= 0.592
+SWITCH_DRIVE        ?= 1.8
+SWITCH_STEP         ?= 0.01
+SWITCH_LOWERED      := $(shell awk 'BEGIN { print $(SWITCH_DRIVE) - $(SWITCH_STEP) }')
+CLASS_SEEDS         ?= 65.1,83.7,79.7,62.5,58.1,66.4,63.9,73.1
+CLASS_SEEDS_NOMINAL ?= 72.0
+CLASS_MEAN          ?= 66.5
+CLASS_MEAN_NOMINAL  ?= 72.0
+
+.PHONY: classes
+
+classes: setup netlists layout extract $(RECORDS_CONFIG)
+	rm -rf $(CLASS_RUNS:%=build/classes/%) $(CLASS_RUNS:%=build/classes/%.log) build/classes/switch_* build/classes.md
+	@mkdir -p build/classes
+	for run in $(CLASS_RUNS); do echo $$run; done | \
+	  xargs -P $(CLASS_JOBS) -L 1 sh -c '$(PYTHON) -m model.classes build $$0 build/classes/$$0/project \
+	    > build/classes/$$0.log 2>&1 && cd build/classes/$$0/project && \
+	    signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 -j 1 \
+	    --out $(CURDIR)/build/classes/$$0/run >> ../../$$0.log 2>&1 || true'
+	for drive in $(SWITCH_DRIVE) $(SWITCH_LOWERED); do \
+	  signoff sim $(RECORDS_CONFIG) switch_op --schematic --corner tt --at level=$(SWITCH_LEVEL) --at vdd=$$drive \
+	    --out build/classes/switch_$$drive > build/classes/switch_$$drive.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) -m model.classes table build/classes \
+	  --switch build/classes/switch_$(SWITCH_DRIVE) build/classes/switch_$(SWITCH_LOWERED) --gate-step $(SWITCH_STEP) \
+	  --seeds $(CLASS_SEEDS) --seeds-nominal $(CLASS_SEEDS_NOMINAL) \
+	  --mean $(CLASS_MEAN) --mean-nominal $(CLASS_MEAN_NOMINAL) --out build/classes.md
+
 # ---- datasheet plots from the recorded runs -------------------------------------
 # No simulation runs here. Each plot reads its record and fails naming a missing
 # file. PLOTS picks some of them (make plots PLOTS=band).
