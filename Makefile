@@ -318,20 +318,20 @@ noise_blocks: setup netlists layout extract $(NOISE_CONFIG)
 # One chain_tone run at tt for each run of model/classes.py, each in its own scratch
 # copy of the project under build/classes, and two switch_op runs whose gate drive
 # differs by SWITCH_STEP, which turn the switch width step into a threshold. The
-# seeds are the ir_mc figures of the CI run at 8dfd12e (doc/records.rst 12.2), the
-# mean that of make mc100 at 49ff787 (doc/records.rst 4). CLASS_RUNS picks some
-# runs again, and the table then reads the others from the earlier runs.
+# seeds are the ir_mc figures of the CI run at 8dfd12e (doc/records.rst 12.2), and
+# the record gives the mean, sigma and least of make mc100 at 49ff787 and the nominal
+# (doc/records.rst 4). CLASS_RUNS picks some runs again, and the table then reads
+# the others from the earlier runs.
 
 CLASS_JOBS          ?= 2
 CLASS_RUNS          ?= $(shell $(PYTHON) -m model.classes runs)
 SWITCH_LEVEL        ?= 0.592
 SWITCH_DRIVE        ?= 1.8
 SWITCH_STEP         ?= 0.01
-SWITCH_LOWERED      := $(shell awk 'BEGIN { print $(SWITCH_DRIVE) - $(SWITCH_STEP) }')
+SWITCH_LOWERED       = $(shell awk 'BEGIN { print $(SWITCH_DRIVE) - $(SWITCH_STEP) }')
 CLASS_SEEDS         ?= 65.1,83.7,79.7,62.5,58.1,66.4,63.9,73.1
 CLASS_SEEDS_NOMINAL ?= 72.0
-CLASS_MEAN          ?= 66.5
-CLASS_MEAN_NOMINAL  ?= 72.0
+CLASS_RECORD        ?= 66.5,6.65,54.6,72.0
 
 .PHONY: classes
 
@@ -350,7 +350,7 @@ classes: setup netlists layout extract $(RECORDS_CONFIG)
 	$(PYTHON) -m model.classes table build/classes \
 	  --switch build/classes/switch_$(SWITCH_DRIVE) build/classes/switch_$(SWITCH_LOWERED) --gate-step $(SWITCH_STEP) \
 	  --seeds $(CLASS_SEEDS) --seeds-nominal $(CLASS_SEEDS_NOMINAL) \
-	  --mean $(CLASS_MEAN) --mean-nominal $(CLASS_MEAN_NOMINAL) --out build/classes.md
+	  --record $(CLASS_RECORD) --out build/classes.md
 
 # ---- datasheet plots from the recorded runs -------------------------------------
 # No simulation runs here. Each plot reads its record and fails naming a missing

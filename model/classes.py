@@ -23,15 +23,18 @@ from model.post import (IMAGE_IN_HZ, IMAGE_OUT_HZ, WANTED_IN_HZ, WANTED_OUT_HZ, 
 # ---- classes -------------------------------------------------------------------
 # One element stands for each class, the others being its images under the
 # symmetry of the four phases, of the two pre-amplifiers or of the two halves of
-# a pair. The place is "mixer_core" for the drawn core, which is edited in its
-# schematic and its extraction alike, or LEVEL_FILE:INSTANCE for a schematic cell
-# placed more than once, whose perturbed copy replaces that instance alone.
-# The first step is the class's figure, and a second step checks linearity.
+# a pair. Images that move the leak by +S or -S (the I and Q pre-amplifiers)
+# spread it on a line, and images that turn with the four phases on a circle.
+# The place is "mixer_core" for the drawn core, which is edited in its schematic
+# and its extraction alike, or LEVEL_FILE:INSTANCE for a schematic cell placed
+# more than once, whose perturbed copy replaces that instance alone. The first
+# step gives the class's figure, and a second step checks linearity.
 
 @dataclass(frozen=True)
 class MismatchClass:
     name:   str
     count:  int
+    spread: str
     kind:   str
     place:  str
     device: str
@@ -44,30 +47,30 @@ PPF_IF1    = "spice/ppf_if1.spice"
 PPF_IF2    = "spice/ppf_if2.spice"
 
 CLASSES = tuple(MismatchClass(*entry) for entry in (
-    # name             count  kind         place                   device  steps          title
-    ("isolation",         8, "resistor",  "mixer_core",           "XR1",  (0.02,),       "mixer_core isolation resistor"),
-    ("stage1_r",          4, "resistor",  "mixer_core",           "XR9",  (0.02,),       "IF2 stage 1 resistor"),
-    ("stage1_c",          4, "capacitor", "mixer_core",           "XC1",  (0.02,),       "IF2 stage 1 capacitor"),
-    ("switch",           16, "width",     "mixer_core",           "XM1",  (-0.5,),       "mixer switch threshold"),
-    ("pre_tail",          2, "threshold", f"{WURQUADMIX}:xpre_i", "XM3",  (5e-3, 1e-3),  "if2_pre tail device, I against Q"),
-    ("pre_input",         4, "threshold", f"{WURQUADMIX}:xpre_i", "XM1",  (10e-3,),      "if2_pre input device"),
-    ("pre_load",          4, "resistor",  f"{WURQUADMIX}:xpre_i", "XR3",  (0.05,),       "if2_pre load resistor"),
-    ("pre_degeneration",  4, "resistor",  f"{WURQUADMIX}:xpre_i", "XR5",  (0.05,),       "if2_pre degeneration, one side"),
-    ("pre_gate_bias",     4, "resistor",  f"{WURQUADMIX}:xpre_i", "XR1",  (0.1,),        "if2_pre gate-bias resistor"),
-    ("pre_coupling",      4, "capacitor", f"{WURQUADMIX}:xpre_i", "XC1",  (0.1,),        "if2_pre coupling capacitor"),
-    ("if2_s2_r",          4, "resistor",  f"{PPF_IF2}:x2",        "XR1",  (0.05,),       "IF2 stage 2 resistor"),
-    ("if2_s2_c",          4, "capacitor", f"{PPF_IF2}:x2",        "XC1",  (0.05,),       "IF2 stage 2 capacitor"),
-    ("if2_s3_r",          4, "resistor",  f"{PPF_IF2}:x3",        "XR1",  (0.05,),       "IF2 stage 3 resistor"),
-    ("if2_s3_c",          4, "capacitor", f"{PPF_IF2}:x3",        "XC1",  (0.05,),       "IF2 stage 3 capacitor"),
-    ("if2_s4_r",          4, "resistor",  f"{PPF_IF2}:x4",        "XR1",  (0.05,),       "IF2 stage 4 resistor"),
-    ("if2_s4_c",          4, "capacitor", f"{PPF_IF2}:x4",        "XC1",  (0.05,),       "IF2 stage 4 capacitor"),
-    ("if2_s5_r",          4, "resistor",  f"{PPF_IF2}:x5",        "XR1",  (0.05,),       "IF2 stage 5 resistor"),
-    ("if2_s5_c",          4, "capacitor", f"{PPF_IF2}:x5",        "XC1",  (0.05,),       "IF2 stage 5 capacitor"),
-    ("if1_s1_r",          4, "resistor",  f"{PPF_IF1}:x1",        "XR1",  (0.2,),        "IF1 stage 1 resistor"),
-    ("if1_s1_c",          4, "capacitor", f"{PPF_IF1}:x1",        "XC1",  (0.2,),        "IF1 stage 1 capacitor"),
-    ("if1_s2_r",          4, "resistor",  f"{PPF_IF1}:x2",        "XR1",  (0.2,),        "IF1 stage 2 resistor"),
-    ("if1_s2_c",          4, "capacitor", f"{PPF_IF1}:x2",        "XC1",  (0.2,),        "IF1 stage 2 capacitor"),
-    ("term_coupling",     4, "capacitor", f"{WURQUADMIX}:xterm",  "XC1",  (0.1,),        "if2_term input against if2_amp input"),
+    # name             count  spread    kind         place                   device  steps          title
+    ("isolation",         8, "circle", "resistor",  "mixer_core",           "XR1",  (0.02,),       "mixer_core isolation resistor"),
+    ("stage1_r",          4, "circle", "resistor",  "mixer_core",           "XR9",  (0.02,),       "IF2 stage 1 resistor"),
+    ("stage1_c",          4, "circle", "capacitor", "mixer_core",           "XC1",  (0.02,),       "IF2 stage 1 capacitor"),
+    ("switch",           16, "circle", "width",     "mixer_core",           "XM1",  (-0.5,),       "mixer switch threshold"),
+    ("pre_tail",          2, "line",   "threshold", f"{WURQUADMIX}:xpre_i", "XM3",  (5e-3, 1e-3),  "if2_pre tail device, I against Q"),
+    ("pre_input",         4, "line",   "threshold", f"{WURQUADMIX}:xpre_i", "XM1",  (10e-3,),      "if2_pre input device"),
+    ("pre_load",          4, "line",   "resistor",  f"{WURQUADMIX}:xpre_i", "XR3",  (0.05,),       "if2_pre load resistor"),
+    ("pre_degeneration",  4, "line",   "resistor",  f"{WURQUADMIX}:xpre_i", "XR5",  (0.05,),       "if2_pre degeneration, one side"),
+    ("pre_gate_bias",     4, "line",   "resistor",  f"{WURQUADMIX}:xpre_i", "XR1",  (0.1,),        "if2_pre gate-bias resistor"),
+    ("pre_coupling",      4, "line",   "capacitor", f"{WURQUADMIX}:xpre_i", "XC1",  (0.1,),        "if2_pre coupling capacitor"),
+    ("if2_s2_r",          4, "circle", "resistor",  f"{PPF_IF2}:x2",        "XR1",  (0.05,),       "IF2 stage 2 resistor"),
+    ("if2_s2_c",          4, "circle", "capacitor", f"{PPF_IF2}:x2",        "XC1",  (0.05,),       "IF2 stage 2 capacitor"),
+    ("if2_s3_r",          4, "circle", "resistor",  f"{PPF_IF2}:x3",        "XR1",  (0.05,),       "IF2 stage 3 resistor"),
+    ("if2_s3_c",          4, "circle", "capacitor", f"{PPF_IF2}:x3",        "XC1",  (0.05,),       "IF2 stage 3 capacitor"),
+    ("if2_s4_r",          4, "circle", "resistor",  f"{PPF_IF2}:x4",        "XR1",  (0.05,),       "IF2 stage 4 resistor"),
+    ("if2_s4_c",          4, "circle", "capacitor", f"{PPF_IF2}:x4",        "XC1",  (0.05,),       "IF2 stage 4 capacitor"),
+    ("if2_s5_r",          4, "circle", "resistor",  f"{PPF_IF2}:x5",        "XR1",  (0.05,),       "IF2 stage 5 resistor"),
+    ("if2_s5_c",          4, "circle", "capacitor", f"{PPF_IF2}:x5",        "XC1",  (0.05,),       "IF2 stage 5 capacitor"),
+    ("if1_s1_r",          4, "circle", "resistor",  f"{PPF_IF1}:x1",        "XR1",  (0.2,),        "IF1 stage 1 resistor"),
+    ("if1_s1_c",          4, "circle", "capacitor", f"{PPF_IF1}:x1",        "XC1",  (0.2,),        "IF1 stage 1 capacitor"),
+    ("if1_s2_r",          4, "circle", "resistor",  f"{PPF_IF1}:x2",        "XR1",  (0.2,),        "IF1 stage 2 resistor"),
+    ("if1_s2_c",          4, "circle", "capacitor", f"{PPF_IF1}:x2",        "XC1",  (0.2,),        "IF1 stage 2 capacitor"),
+    ("term_coupling",     4, "circle", "capacitor", f"{WURQUADMIX}:xterm",  "XC1",  (0.1,),        "if2_term input against if2_amp input"),
 ))
 
 NOMINAL_RUN = "nominal"
@@ -650,6 +653,28 @@ def circular_leak_rms(mean_ir_db, nominal_ir_db):
     return 10 ** (-nominal_ir_db / 20) / math.sqrt(math.sqrt(low * high))
 
 
+PREDICTION_DRAWS  = 200000
+PREDICTION_SEED   = 1
+LEAST_QUANTILE    = 0.01
+
+
+def predicted_record(nominal, lines, circle, draws=PREDICTION_DRAWS, seed=PREDICTION_SEED):
+    """Mean, sigma and 1% quantile in dB of the image rejection of the nominal
+    leak plus a Gaussian leak along each complex rms of lines and a circular
+    Gaussian leak of rms circle."""
+    rms = math.sqrt(sum(abs(complex(value)) ** 2 for value in lines) + circle ** 2)
+    if not (math.isfinite(rms) and rms > 0 and cmath.isfinite(complex(nominal))):
+        raise MeasureError("a predicted record needs a finite nominal leak and a random leak")
+    generator = np.random.default_rng(seed)
+    leak = np.full(draws, complex(nominal))
+    for value in lines:
+        leak = leak + complex(value) * generator.standard_normal(draws)
+    leak = leak + circle / math.sqrt(2) * (generator.standard_normal(draws) + 1j * generator.standard_normal(draws))
+    rejection = -20 * np.log10(np.abs(leak))
+    return (float(np.mean(rejection)), float(np.std(rejection, ddof=1)),
+            float(np.quantile(rejection, LEAST_QUANTILE)))
+
+
 # ---- table -------------------------------------------------------------------
 
 def class_sigma(root, mismatch_class):
@@ -667,7 +692,7 @@ def formatted_sensitivity(kind, value):
     return f"{abs(value):.3g}{unit} at {math.degrees(cmath.phase(value)):+.0f} deg"
 
 
-def class_table(root, folder, switch_runs, gate_step, seeds, seeds_nominal, mean, mean_nominal):
+def class_table(root, folder, switch_runs, gate_step, seeds, seeds_nominal, record):
     folder = Path(folder)
     nominal = read_leak(folder / NOMINAL_RUN / "run")
     slope = ron_threshold_slope(read_ron(switch_runs[0]), read_ron(switch_runs[1]), gate_step)
@@ -675,7 +700,7 @@ def class_table(root, folder, switch_runs, gate_step, seeds, seeds_nominal, mean
     heads = ["class", "N", "element", "step", "sigma of one element", "|S| and phase",
              "|dL| / floor", "rms share"]
     lines = ["| " + " | ".join(heads) + " |", "|---" * len(heads) + "|"]
-    shares, checks, weak = [], [], []
+    shares, lines_of_leak, circle, checks, weak = [], [], 0.0, [], []
     for mismatch_class in CLASSES:
         sigma = class_sigma(root, mismatch_class)
         values = []
@@ -684,9 +709,15 @@ def class_table(root, folder, switch_runs, gate_step, seeds, seeds_nominal, mean
             values.append((step, perturbed, sensitivity(perturbed, nominal, step, mismatch_class.kind, slope)))
         step, perturbed, value = values[0]
         change = abs(perturbed - nominal) / SIMULATOR_FLOOR
-        if change < FLOOR_MARGIN:
-            weak.append(mismatch_class.name)
         rms = share(mismatch_class.count, value, sigma)
+        if mismatch_class.spread == "line":
+            lines_of_leak.append(rms * cmath.exp(1j * cmath.phase(value)))
+        elif mismatch_class.spread == "circle":
+            circle = math.hypot(circle, rms)
+        else:
+            raise MeasureError(f"class {mismatch_class.name} spreads on a {mismatch_class.spread!r}")
+        if change < FLOOR_MARGIN:
+            weak.append(f"{mismatch_class.name} (at most {rms * (change + 1) / change:.2g})")
         shares.append(rms)
         place = mismatch_class.place.split(":")[-1]
         lines.append(f"| {mismatch_class.title} | {mismatch_class.count} | {place}.{mismatch_class.device} "
@@ -697,17 +728,24 @@ def class_table(root, folder, switch_runs, gate_step, seeds, seeds_nominal, mean
 
     total = math.sqrt(sum(value ** 2 for value in shares))
     from_seeds = random_leak_rms(seeds, seeds_nominal)
-    from_mean = circular_leak_rms(mean, mean_nominal)
+    mean, sigma, least, record_nominal = record
+    from_mean = circular_leak_rms(mean, record_nominal)
+    predicted = predicted_record(nominal, lines_of_leak, circle)
     text = "\n".join(lines) + "\n\n"
     text += f"nominal leak |L0| = {abs(nominal):.3g} ({-20 * math.log10(abs(nominal)):.2f} dB)\n"
     text += f"switch on-resistance slope = {slope:.3g} per volt of threshold\n"
     text += f"root-sum-square of the shares = {total:.3g}\n"
     text += (f"random leak of the seeds ({len(seeds)} figures, nominal {seeds_nominal:g} dB) = "
              f"{from_seeds:.3g}, of which the classes explain {100 * (total / from_seeds) ** 2:.0f}% in power\n")
-    text += (f"random leak from the mean {mean:g} dB (nominal {mean_nominal:g} dB), circular model = "
+    text += (f"random leak from the mean {mean:g} dB (nominal {record_nominal:g} dB), circular model = "
              f"{from_mean:.3g}, of which the classes explain {100 * (total / from_mean) ** 2:.0f}% in power\n")
+    text += (f"the shares drawn as a record ({PREDICTION_DRAWS} draws, {len(lines_of_leak)} classes on their lines, "
+             f"the rest circular) = mean {predicted[0]:.1f} dB, sigma {predicted[1]:.2f} dB, "
+             f"{100 * LEAST_QUANTILE:g}% quantile {predicted[2]:.1f} dB, against mean {mean:g}, sigma {sigma:g} "
+             f"and least {least:g} dB\n")
     if weak:
-        text += f"under {FLOOR_MARGIN} times the floor, so good to a factor only: {', '.join(weak)}\n"
+        text += (f"under {FLOOR_MARGIN} times the floor of {SIMULATOR_FLOOR:g}, so the share is bounded "
+                 f"by the change plus the floor: {', '.join(weak)}\n")
     for mismatch_class, values in checks:
         ratios = ", ".join(f"step {step:g}: |S| {abs(value):.4g}, phase {math.degrees(cmath.phase(value)):+.1f} deg"
                            for step, _, value in values)
@@ -741,8 +779,8 @@ def main(argv=None):
     table.add_argument("--gate-step", type=float, required=True, help="gate drive step, V")
     table.add_argument("--seeds", required=True, help="image rejection of the seeds, dB, with commas")
     table.add_argument("--seeds-nominal", type=float, required=True)
-    table.add_argument("--mean", type=float, required=True, help="mean image rejection of a larger record, dB")
-    table.add_argument("--mean-nominal", type=float, required=True)
+    table.add_argument("--record", required=True, metavar="MEAN,SIGMA,LEAST,NOMINAL",
+                       help="mean, sigma and least image rejection of a larger record and its nominal, dB")
     table.add_argument("--out", help="write the table here as well")
     arguments = parser.parse_args(argv)
 
@@ -754,9 +792,11 @@ def main(argv=None):
         if arguments.command == "build":
             build_scratch(root, arguments.folder, arguments.run)
             return ""
+        record = numbers(arguments.record)
+        if len(record) != 4:
+            raise MeasureError(f"--record {arguments.record!r} needs mean, sigma, least and nominal")
         return class_table(root, arguments.folder, arguments.switch, arguments.gate_step,
-                           numbers(arguments.seeds), arguments.seeds_nominal,
-                           arguments.mean, arguments.mean_nominal)
+                           numbers(arguments.seeds), arguments.seeds_nominal, record)
 
     return print_table(f"classes {arguments.command}", compute, getattr(arguments, "out", None))
 

@@ -21,6 +21,7 @@ STOP_S  = 3e-6
 TIME    = np.arange(int(round(STOP_S / STEP_S)) + 1) * STEP_S
 
 LEAK    = 3.2e-4 * cmath.exp(0.7j)
+RECORD  = (66.5, 6.65, 54.6, 72.0)
 
 CORE_SCHEMATIC = """** sch_path: mixer_core.sch
 .subckt mixer_core i1p i1n lo_ip mixer_ip i2p vss
@@ -246,6 +247,38 @@ def test_circular_leak_known_answer():
         classes.circular_leak_rms(72.5, 72.0)
 
 
+def test_predicted_record_of_a_circular_leak():
+    # Rejection of a circular leak alone averages 2.507 dB above -20 log10(rms),
+    # with 5.57 dB of sigma (10 / ln 10 times pi / sqrt 6).
+    mean, sigma, least = classes.predicted_record(1e-12, [], 1e-3)
+
+    assert mean == pytest.approx(62.507, abs=0.05)
+    assert sigma == pytest.approx(5.570, abs=0.05)
+    assert least == pytest.approx(60.0 - 10 * math.log10(math.log(100)), abs=0.1)
+
+
+def test_predicted_record_of_a_leak_on_a_line():
+    # Along one line the same rms averages 5.52 dB above -20 log10(rms), with
+    # 9.65 dB of sigma (10 / ln 10 times pi / sqrt 2).
+    mean, sigma, _ = classes.predicted_record(1e-12, [1e-3 * cmath.exp(0.4j)], 0.0)
+
+    assert mean == pytest.approx(65.52, abs=0.05)
+    assert sigma == pytest.approx(9.65, abs=0.1)
+
+
+def test_predicted_record_follows_the_direction():
+    # A line across the nominal leak only adds to it, one along it also cancels it.
+    across, _, _ = classes.predicted_record(1e-3, [3e-4j], 0.0)
+    along, _, _ = classes.predicted_record(1e-3, [3e-4], 0.0)
+
+    assert across < 60.0 < along
+
+
+def test_predicted_record_refuses_no_leak():
+    with pytest.raises(MeasureError):
+        classes.predicted_record(1e-3, [], 0.0)
+
+
 # ---- kit sigmas ----------------------------------------------------------------
 
 def test_resistor_sigma_known_answer():
@@ -336,7 +369,7 @@ def project(tmp_path):
 
 
 def test_core_step_edits_schematic_and_extraction(project):
-    mismatch_class = classes.MismatchClass("iso", 8, "resistor", "mixer_core", "XR1", (0.02,), "")
+    mismatch_class = classes.MismatchClass("iso", 8, "circle", "resistor", "mixer_core", "XR1", (0.02,), "")
     classes.perturb_core(project, mismatch_class, 0.02)
 
     schematic = (project / "build/xschem/mixer_core.spice").read_text()
@@ -348,7 +381,7 @@ def test_core_step_edits_schematic_and_extraction(project):
 
 
 def test_core_width_step_keeps_the_switch_size_in_both(project):
-    mismatch_class = classes.MismatchClass("switch", 16, "width", "mixer_core", "XM1", (-0.5,), "")
+    mismatch_class = classes.MismatchClass("switch", 16, "circle", "width", "mixer_core", "XM1", (-0.5,), "")
     classes.perturb_core(project, mismatch_class, -0.5)
 
     assert "w=75 nf=20" in (project / "build/xschem/mixer_core.spice").read_text()
@@ -358,7 +391,7 @@ def test_core_width_step_keeps_the_switch_size_in_both(project):
 def test_core_refuses_units_that_do_not_add_up(project):
     path = project / "build/extracted_own/mixer_core.spice"
     path.write_text(path.read_text().replace("X12 i2p mixer_ip", "X12 i2n mixer_ip"))
-    mismatch_class = classes.MismatchClass("c1", 4, "capacitor", "mixer_core", "XC1", (0.02,), "")
+    mismatch_class = classes.MismatchClass("c1", 4, "circle", "capacitor", "mixer_core", "XC1", (0.02,), "")
 
     with pytest.raises(MeasureError, match="add up to 1, not 2"):
         classes.perturb_core(project, mismatch_class, 0.02)
@@ -371,7 +404,7 @@ def test_core_sigma_counts_every_unit(project):
 
 
 def test_placed_step_copies_the_cell_for_one_instance(project):
-    mismatch_class = classes.MismatchClass("s3", 4, "resistor", "spice/ppf_test.spice:x3", "XR1", (0.05,), "")
+    mismatch_class = classes.MismatchClass("s3", 4, "circle", "resistor", "spice/ppf_test.spice:x3", "XR1", (0.05,), "")
     classes.perturb_placed(project, mismatch_class, 0.05)
 
     text = (project / "spice/ppf_test.spice").read_text()
@@ -399,7 +432,7 @@ def test_placed_sigma_uses_the_instance_values(project):
 
 
 def test_placed_step_refuses_a_missing_instance(project):
-    mismatch_class = classes.MismatchClass("s9", 4, "resistor", "spice/ppf_test.spice:x9", "XR1", (0.05,), "")
+    mismatch_class = classes.MismatchClass("s9", 4, "circle", "resistor", "spice/ppf_test.spice:x9", "XR1", (0.05,), "")
     with pytest.raises(MeasureError, match="0 instances named x9"):
         classes.perturb_placed(project, mismatch_class, 0.05)
 
@@ -430,6 +463,7 @@ def test_every_class_is_well_formed():
     for mismatch_class in classes.CLASSES:
         assert mismatch_class.count > 0
         assert mismatch_class.kind in ("resistor", "capacitor", "width", "threshold")
+        assert mismatch_class.spread in ("line", "circle")
         assert mismatch_class.place == "mixer_core" or ":" in mismatch_class.place
         assert mismatch_class.kind != "threshold" or mismatch_class.place != "mixer_core"
 
@@ -437,8 +471,8 @@ def test_every_class_is_well_formed():
 def test_table_known_shares(monkeypatch, tmp_path):
     nominal = 2.5e-4 * cmath.exp(0.3j)
     monkeypatch.setattr(classes, "CLASSES", (
-        classes.MismatchClass("one", 8, "resistor", "mixer_core", "XR1", (0.02, 0.04), "first"),
-        classes.MismatchClass("two", 2, "threshold", "a.spice:x1", "XM3", (5e-3,), "second")))
+        classes.MismatchClass("one", 8, "circle", "resistor", "mixer_core", "XR1", (0.02, 0.04), "first"),
+        classes.MismatchClass("two", 2, "line", "threshold", "a.spice:x1", "XM3", (5e-3,), "second")))
     leaks = {classes.NOMINAL_RUN: nominal, "one": nominal + 0.02 * 0.078, "one_step2": nominal + 0.04 * 0.078,
              "two": nominal - 5e-3 * 1.2j}
     sigmas = {"one": 8e-4, "two": 0.36e-3}
@@ -446,7 +480,7 @@ def test_table_known_shares(monkeypatch, tmp_path):
     monkeypatch.setattr(classes, "read_ron", lambda folder: 10.0 if "high" in str(folder) else 10.2)
     monkeypatch.setattr(classes, "class_sigma", lambda root, mismatch_class: sigmas[mismatch_class.name])
 
-    text = classes.class_table(tmp_path, tmp_path, ["high", "low"], 0.01, [60.0, 60.0], 80.0, 66.5, 72.0)
+    text = classes.class_table(tmp_path, tmp_path, ["high", "low"], 0.01, [60.0, 60.0], 80.0, RECORD)
 
     first = math.sqrt(8) * 0.078 * 8e-4
     second = math.sqrt(2) * 1.2 * 0.36e-3
@@ -455,20 +489,26 @@ def test_table_known_shares(monkeypatch, tmp_path):
     assert f"root-sum-square of the shares = {math.hypot(first, second):.3g}" in text
     assert f"of the seeds (2 figures, nominal 80 dB) = {math.sqrt(1e-6 - 1e-8):.3g}" in text
     assert "linearity of one: step 0.02: |S| 0.078" in text
+    mean, sigma, least = classes.predicted_record(nominal, [second * 1j * -1], first)
+    assert (f"(200000 draws, 1 classes on their lines, the rest circular) = mean {mean:.1f} dB, "
+            f"sigma {sigma:.2f} dB, 1% quantile {least:.1f} dB, against mean 66.5, sigma 6.65 and least 54.6 dB") in text
     assert "under 10 times" not in text
 
 
 def test_table_marks_a_class_under_the_floor(monkeypatch, tmp_path):
     monkeypatch.setattr(classes, "CLASSES", (
-        classes.MismatchClass("weak", 4, "capacitor", "mixer_core", "XC1", (0.02,), "weak one"),))
+        classes.MismatchClass("weak", 4, "circle", "capacitor", "mixer_core", "XC1", (0.02,), "weak one"),))
     leaks = {classes.NOMINAL_RUN: 2.5e-4, "weak": 2.5e-4 + 5e-4}
     monkeypatch.setattr(classes, "read_leak", lambda folder: leaks[Path(folder).parent.name])
     monkeypatch.setattr(classes, "read_ron", lambda folder: 10.0 if "high" in str(folder) else 10.2)
     monkeypatch.setattr(classes, "class_sigma", lambda root, mismatch_class: 1e-4)
 
-    text = classes.class_table(tmp_path, tmp_path, ["high", "low"], 0.01, [60.0, 60.0], 80.0, 66.5, 72.0)
+    text = classes.class_table(tmp_path, tmp_path, ["high", "low"], 0.01, [60.0, 60.0], 80.0, RECORD)
 
-    assert "under 10 times the floor, so good to a factor only: weak" in text
+    # A change of 5e-4 over a floor of 1e-4: the share sqrt(4) x 0.025 x 1e-4 = 5e-6, six fifths of it at most.
+    assert "| 5e-06 |" in text
+    assert "under 10 times the floor of 0.0001, so the share is bounded by the change plus the floor: " \
+           "weak (at most 6e-06)" in text
 
 
 def test_table_fails_on_a_missing_run(monkeypatch, tmp_path):
@@ -477,4 +517,4 @@ def test_table_fails_on_a_missing_run(monkeypatch, tmp_path):
     monkeypatch.setattr(classes, "class_sigma", lambda root, mismatch_class: 1e-3)
 
     with pytest.raises(MeasureError, match="0 chain_tone.dat"):
-        classes.class_table(tmp_path, tmp_path, ["high", "low"], 0.01, [60.0, 60.0], 80.0, 66.5, 72.0)
+        classes.class_table(tmp_path, tmp_path, ["high", "low"], 0.01, [60.0, 60.0], 80.0, RECORD)
