@@ -719,8 +719,9 @@ def class_table(root, folder, switch_runs, gate_step, seeds, seeds_nominal, reco
         if change < FLOOR_MARGIN:
             weak.append(f"{mismatch_class.name} (at most {rms * (change + 1) / change:.2g})")
         shares.append(rms)
-        place = mismatch_class.place.split(":")[-1]
-        lines.append(f"| {mismatch_class.title} | {mismatch_class.count} | {place}.{mismatch_class.device} "
+        level, _, instance = mismatch_class.place.partition(":")
+        place = f"{Path(level).stem} {instance}.{mismatch_class.device}" if instance else f"{level} {mismatch_class.device}"
+        lines.append(f"| {mismatch_class.title} | {mismatch_class.count} | {place} "
                      f"| {step:g} | {formatted_sigma(mismatch_class.kind, sigma)} "
                      f"| {formatted_sensitivity(mismatch_class.kind, value)} | {change:.1f} | {rms:.3g} |")
         if len(values) > 1:
