@@ -307,7 +307,7 @@ def unit_sigma(device, names):
 
 # ---- perturbed values --------------------------------------------------------
 
-def scaled(text, factor, offset, names):
+def scaled(text, factor, offset):
     """text * factor + offset, as a number when text is one, or else as an expression."""
     number = spice_number(text)
     if number is not None:
@@ -320,27 +320,34 @@ def perturb_resistor(device, step, names):
     width = resistor_width(device, names)
     head, _, body_width = resistor_parts(width, 1.0)
     offset = RES_LENGTH_ADD_UM * step + step * head * body_width / RES_SHEET_OHM
-    device.params["l"] = scaled(param(device, "l"), 1 + step, offset, names)
+    device.params["l"] = scaled(param(device, "l"), 1 + step, offset)
 
 
 def perturb_capacitor(device, step, names):
     """Grow both sides of every unit so that the capacitance grows by the fraction step."""
     factor = math.sqrt(1 + step)
     for key in ("w", "l"):
-        device.params[key] = scaled(param(device, key), factor, MIM_GROW_UM * (factor - 1), names)
+        device.params[key] = scaled(param(device, key), factor, MIM_GROW_UM * (factor - 1))
 
 
 def perturb_width(device, step, names):
-    device.params["w"] = scaled(param(device, "w"), 1 + step, 0.0, names)
+    device.params["w"] = scaled(param(device, "w"), 1 + step, 0.0)
+
+
+EDITS = {"resistor":  ("resistor",   perturb_resistor),
+         "capacitor": ("capacitor",  perturb_capacitor),
+         "width":     ("transistor", perturb_width)}
 
 
 def perturb(device, kind, step, names):
-    wanted = {"resistor": "resistor", "capacitor": "capacitor", "width": "transistor",
-              "threshold": "transistor"}[kind]
+    """One device's value moved by step, in place. A threshold is no value of the
+    line and goes through offset_gate."""
+    if kind not in EDITS:
+        raise MeasureError(f"a {kind} step cannot be written into the line of {device.name}")
+    wanted, edit = EDITS[kind]
     if device_kind(device) != wanted:
         raise MeasureError(f"{device.name} is a {device_kind(device)}, not a {wanted}")
-    {"resistor": perturb_resistor, "capacitor": perturb_capacitor,
-     "width": perturb_width}[kind](device, step, names)
+    edit(device, step, names)
 
 
 def offset_gate(device, step):
@@ -470,7 +477,7 @@ def perturb_placed(root, mismatch_class, step):
 
 # The netlists and layout that signoff reads, as make builds them.
 BUILT = ("build/xschem", "build/extracted_own/mixer_core.spice", "build/layout/mixer_core.gds")
-LEFT_OUT = {".git", "build", "doc", "spec"}
+LEFT_OUT = {".git", ".pytest_cache", "build", "doc", "spec"}
 
 
 def find_class(name):

@@ -345,6 +345,13 @@ def test_perturb_refuses_the_wrong_device():
         classes.perturb(device, "resistor", 0.02, {})
 
 
+def test_core_refuses_a_threshold_step(project):
+    # The extracted core may hold kit devices only, so it has no place for a gate source.
+    mismatch_class = classes.MismatchClass("vth", 16, "circle", "threshold", "mixer_core", "XM1", (5e-3,), "")
+    with pytest.raises(MeasureError, match="cannot be written"):
+        classes.perturb_core(project, mismatch_class, 5e-3)
+
+
 def test_threshold_step_puts_a_source_on_the_gate():
     device = classes.parse_device("XM3 tail nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=205")
     source = classes.offset_gate(device, 5e-3)
