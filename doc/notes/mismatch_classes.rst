@@ -80,9 +80,9 @@ apart, so an isolation resistor of four units has half a unit's sigma. A MIM arr
 written with MF and m in a schematic cell draws one unit's sigma for the whole array,
 which is pessimistic by the square root of its unit count.
 
-Each step was chosen to move the leak by at least ten times the solver's floor of
-about 1e-4 at the bench's reltol of 3e-4. Where a class stayed under that, its share
-is bounded by the change plus the floor. The tail class was run at two steps as a
+Each step was chosen from the expected sensitivity to move the leak by ten times the
+solver's floor of about 1e-4 at the bench's reltol of 3e-4, or more. Thirteen classes
+stayed under that, and their shares are bounded by the change plus the floor. The tail class was run at two steps as a
 check of linearity, and it read 1.259 per volt at -81.1 degrees with 5 mV and 1.242
 per volt at -81.4 degrees with 1 mV.
 
@@ -95,7 +95,8 @@ The runs were made in two batches with ``CLASS_RUNS``, the four classes of the
 largest expected shares first, then the nominal run, the second tail step and the
 rest. The nominal run read 72.33 dB (abs(L0) = 2.42e-4). The step of a resistor or
 capacitor is a fraction of its value, and S is per unit of that fraction or per volt
-of threshold.
+of threshold. The phase of S is referred to the bench's own tone phases, so only the
+differences between classes carry meaning.
 
 .. list-table::
    :header-rows: 1
@@ -312,7 +313,7 @@ of threshold.
      - wurquadmix xterm.XC1
      - +10%
      - 0.0156%
-     - 9.94e-05
+     - 9.94e-5
      - -66
      - 0.1
      - 3.10e-8
@@ -347,10 +348,10 @@ Neither estimate is firm. Eight seeds give the leak power to about 35% (one over
 square root of eight). The 100-seed record is kept as least, mean and sigma only, and
 a circular leak is the wrong shape here, because 89% of the summed power lies in the
 if2_pre classes, which spread on lines, and a leak on a line needs twice the power for
-the same mean rejection (3.0 dB) where the nominal leak is small. Drawn as they spread (the if2_pre classes on their
-own lines, the others on one circle, 200,000 draws about the nominal leak of this
-run), the shares give a mean of 65.9 dB, a sigma of 6.34 dB and a 1% quantile of
-54.7 dB. The 100-seed record read a mean of 66.5 dB, a sigma of 6.65 dB and a least of
+the same mean rejection (3.0 dB) where the nominal leak is small. The table maker
+also draws the shares as they spread (the if2_pre classes on their own lines, the
+others on one circle, 200,000 draws about the nominal leak of this run), and they
+give a mean of 65.9 dB, a sigma of 6.34 dB and a 1% quantile of 54.7 dB. The 100-seed record read a mean of 66.5 dB, a sigma of 6.65 dB and a least of
 54.6 dB, so the classes account for the record.
 
 4 Findings
