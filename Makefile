@@ -354,6 +354,8 @@ noise_blocks: setup netlists layout extract $(NOISE_CONFIG)
 # the others from the earlier runs.
 
 CLASS_JOBS          ?= 2
+CLASS_CORNER        ?= tt
+CLASS_DIR           := build/classes/$(CLASS_CORNER)
 CLASS_RUNS          ?= $(shell $(PYTHON) -m model.classes runs)
 SWITCH_LEVEL        ?= 0.592
 SWITCH_DRIVE        ?= 1.8
@@ -366,21 +368,21 @@ CLASS_RECORD        ?= 66.5,6.65,54.6,72.0
 .PHONY: classes
 
 classes: setup netlists layout extract $(RECORDS_CONFIG)
-	rm -rf $(CLASS_RUNS:%=build/classes/%) $(CLASS_RUNS:%=build/classes/%.log) build/classes/switch_* build/classes.md
-	@mkdir -p build/classes
+	rm -rf $(CLASS_RUNS:%=$(CLASS_DIR)/%) $(CLASS_RUNS:%=$(CLASS_DIR)/%.log) $(CLASS_DIR)/switch_* $(CLASS_DIR).md
+	@mkdir -p $(CLASS_DIR)
 	for run in $(CLASS_RUNS); do echo $$run; done | \
-	  xargs -P $(CLASS_JOBS) -L 1 sh -c '$(PYTHON) -m model.classes build $$0 build/classes/$$0/project \
-	    > build/classes/$$0.log 2>&1 && cd build/classes/$$0/project && \
-	    signoff sim signoff/wurquadmix.toml chain_tone --corner tt --samples 0 -j 1 \
-	    --out $(CURDIR)/build/classes/$$0/run >> ../../$$0.log 2>&1 || true'
+	  xargs -P $(CLASS_JOBS) -L 1 sh -c '$(PYTHON) -m model.classes build $$0 $(CLASS_DIR)/$$0/project \
+	    > $(CLASS_DIR)/$$0.log 2>&1 && cd $(CLASS_DIR)/$$0/project && \
+	    signoff sim signoff/wurquadmix.toml chain_tone --corner $(CLASS_CORNER) --samples 0 -j 1 \
+	    --out $(CURDIR)/$(CLASS_DIR)/$$0/run >> $(CURDIR)/$(CLASS_DIR)/$$0.log 2>&1 || true'
 	for drive in $(SWITCH_DRIVE) $(SWITCH_LOWERED); do \
-	  signoff sim $(RECORDS_CONFIG) switch_op --schematic --corner tt --at level=$(SWITCH_LEVEL) --at vdd=$$drive \
-	    --out build/classes/switch_$$drive > build/classes/switch_$$drive.log 2>&1 || exit 1; \
+	  signoff sim $(RECORDS_CONFIG) switch_op --schematic --corner $(CLASS_CORNER) --at level=$(SWITCH_LEVEL) --at vdd=$$drive \
+	    --out $(CLASS_DIR)/switch_$$drive > $(CLASS_DIR)/switch_$$drive.log 2>&1 || exit 1; \
 	done
-	$(PYTHON) -m model.classes table build/classes \
-	  --switch build/classes/switch_$(SWITCH_DRIVE) build/classes/switch_$(SWITCH_LOWERED) --gate-step $(SWITCH_STEP) \
+	$(PYTHON) -m model.classes table $(CLASS_DIR) \
+	  --switch $(CLASS_DIR)/switch_$(SWITCH_DRIVE) $(CLASS_DIR)/switch_$(SWITCH_LOWERED) --gate-step $(SWITCH_STEP) \
 	  --seeds $(CLASS_SEEDS) --seeds-nominal $(CLASS_SEEDS_NOMINAL) \
-	  --record $(CLASS_RECORD) --out build/classes.md
+	  --record $(CLASS_RECORD) --out $(CLASS_DIR).md
 
 # ---- datasheet plots from the recorded runs -------------------------------------
 # No simulation runs here. Each plot reads its record and fails naming a missing
