@@ -752,6 +752,65 @@ still meets the typical row by 7 dB. These runs are at tt without mismatch, so t
 error adds to the LO term, and no seeded run was made at a raised LO error. Errors
 beyond 21 degrees were not run.
 
+6.4 Peak device voltages
+------------------------
+
+The PDK gives its 1.8 V devices a range of 0 to 1.95 V for VGS and VDS ("1.8V NMOS
+FET" and "1.8V PMOS FET" pages of the SKY130 device details, section "Operating
+Voltages where SPICE models are valid"). The table below gives the largest
+magnitudes over the sixteen switches and the four last LO-driver stages, from the
+peak-voltage bench with both tones and the LO running (run voltages, extracted core,
+circuit of commit 756ab9b, ``doc/records.rst`` section 13). The LO drivers and the
+switches have not changed since; the IF1 follower trim of section 4 raised the
+switch level by about 8 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - largest magnitude (V)
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss, 1.62 V, 105 C
+   * - supply
+     - 1.80
+     - 1.62
+     - 1.98
+     - 1.62
+   * - switch VGS and VGD
+     - 1.29
+     - 1.22
+     - 1.40
+     - 1.30
+   * - switch VDS
+     - 0.10
+     - 0.08
+     - 0.10
+     - 0.09
+   * - last driver stage, NMOS VDS (switch gate peak)
+     - 1.870
+     - 1.705
+     - 2.035
+     - 1.687
+   * - last driver stage, NMOS VGS and VGD
+     - 1.862
+     - 1.700
+     - 2.030
+     - 1.679
+   * - last driver stage, PMOS VDS
+     - 1.833
+     - 1.679
+     - 2.002
+     - 1.654
+
+The switches stay well inside the range. The last driver stage exceeds 1.95 V at
+ff_hot only, by 85 mV at most. Of that, 30 mV is the specification's 1.98 V supply,
+which every full-swing device of the chain carries at that corner, and up to 55 mV
+is a kick past the rail through the stage's gate-drain capacitance. A last stage
+driven at half strength lowered the peak by only 8 mV and slowed the gate edges by
+15 ps, so the drive is kept. A vddlo of 1.89 V or less keeps the last stage inside
+the range, and the gates go 59 mV below ground at ss_cold.
+
 7 Typical curves
 ================
 
