@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model.measure import MeasureError, read_text, read_wrdata, switching_coefficient, to_number
+from model.measure import (NO_SIGNAL_FLOOR, MeasureError, read_text, read_wrdata, switching_coefficient,
+                           to_number)
 from model.system import PHASES, STATES, Blocks
 
 
@@ -18,6 +19,7 @@ LO_HZ      = 178e6
 RF_HZ      = np.arange(163, 194) * 1e6
 IF_HZ      = np.arange(5, 16) * 1e6
 INJECT_A   = 1e-3
+SOURCE_V   = 1.0        # differential ac EMF of the fixture's IF1 source
 
 # LO run: a few periods to settle, then whole periods read at the switch gates
 LO_PERIOD_S  = 1 / LO_HZ
@@ -176,11 +178,14 @@ def differential(taps, prefix):
 
 def transfer(outputs, inputs):
     """Matrix T per point with outputs = T inputs, from one column per
-    injection: outputs (points, n_out, k) and inputs (points, n_in, k)."""
-    try:
-        return outputs @ np.linalg.inv(inputs)
-    except np.linalg.LinAlgError:
-        raise MeasureError("the injections do not span the block's inputs") from None
+    injection: outputs (points, n_out, k) and inputs (points, n_in, k). The
+    inputs' smallest singular value is read against their largest, so that
+    injections that only rounding tells apart are refused."""
+    singular = np.linalg.svd(inputs, compute_uv=False)
+    largest, smallest = singular[:, 0], singular[:, -1]
+    if np.any(largest == 0) or np.any(smallest < NO_SIGNAL_FLOOR * largest):
+        raise MeasureError("the injections do not span the block's inputs")
+    return outputs @ np.linalg.inv(inputs)
 
 
 def state_transfers(folder, state):
@@ -188,7 +193,7 @@ def state_transfers(folder, state):
     blocks behind it, from one static LO state's runs."""
     name  = "_".join(state)
     front = read_ac(folder / f"front_{name}.dat", RF_HZ)
-    if np.any(np.abs(front["vin"]) == 0):
+    if np.any(np.abs(front["vin"]) < NO_SIGNAL_FLOOR * SOURCE_V):
         raise MeasureError(f"front_{name}.dat: no signal at the IF1 pins")
     front_per_volt = np.stack([front[f"x_{phase}"] for phase in PHASES], axis=-1) / front["vin"][:, None]
 

@@ -16,6 +16,12 @@ class MeasureError(ValueError):
 WHOLE_CYCLE_TOLERANCE = 1e-6
 EDGE_SLACK_STEPS      = 1e-3
 
+# A magnitude under this share of the signal it is read against is taken as no
+# signal (-200 dB). An exact cancellation leaves about 1e-17 of it after
+# rounding, which differs between hosts and BLAS builds, and no figure of the
+# design comes near the floor.
+NO_SIGNAL_FLOOR       = 1e-10
+
 
 # ---- wrdata files ------------------------------------------------------------
 
@@ -200,8 +206,14 @@ def phase_lag_deg(ref, other):
     except (TypeError, ValueError):
         raise MeasureError(f"phasors {ref!r} and {other!r} are not numbers") from None
     for value in (ref, other):
-        if not cmath.isfinite(value) or value == 0:
+        if not cmath.isfinite(value):
             raise MeasureError(f"phasor {value!r} has no defined phase")
+
+    # each phasor read against the larger of the two
+    larger, smaller = max(abs(ref), abs(other)), min(abs(ref), abs(other))
+    if larger == 0 or smaller < NO_SIGNAL_FLOOR * larger:
+        weak = ref if abs(ref) == smaller else other
+        raise MeasureError(f"phasor {weak!r} has no defined phase")
     lag = math.degrees(cmath.phase(ref * other.conjugate()))
     if lag <= -180:
         lag += 360
@@ -353,9 +365,28 @@ def db(x):
     return 20 * math.log10(value)
 
 
+def level_db(value, reference, what="signal"):
+    """20 log10 |value| / |reference|, refused as no signal where |value| lies
+    under NO_SIGNAL_FLOOR of |reference|. The reference must be a finite,
+    non-zero magnitude of its own, which each caller checks against its source."""
+    try:
+        value, reference = complex(value), complex(reference)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} {value!r} or its reference {reference!r} is not a number") from None
+    if not (cmath.isfinite(value) and cmath.isfinite(reference)):
+        raise MeasureError(f"{what} {value!r} or its reference {reference!r} is not finite")
+    if not abs(reference) > 0:
+        raise MeasureError(f"no signal: the reference of {what} is zero")
+    ratio = abs(value) / abs(reference)
+    if not ratio >= NO_SIGNAL_FLOOR:
+        raise MeasureError(f"no signal: {what} {abs(value):.3g} is under {NO_SIGNAL_FLOOR:g} "
+                           f"of its reference {abs(reference):.3g}")
+    return 20 * math.log10(ratio)
+
+
 def gain_db(out, inp):
     """Voltage gain |out| / |inp| in dB."""
-    return db(abs(out)) - db(abs(inp))
+    return level_db(out, inp, "output")
 
 
 def image_rejection_db(out_wanted, in_wanted, out_image, in_image):
@@ -377,8 +408,8 @@ def iip3_dbm(p_in_dbm, fund_low, fund_high, im3_low, im3_high):
         raise MeasureError(f"input power {p_in_dbm!r} dBm is not finite")
 
     # IM3 at 2 f1 - f2 pairs with f1, IM3 at 2 f2 - f1 with f2
-    low_side  = p_in_dbm + (db(abs(fund_low)) - db(abs(im3_low))) / 2
-    high_side = p_in_dbm + (db(abs(fund_high)) - db(abs(im3_high))) / 2
+    low_side  = p_in_dbm - level_db(im3_low, fund_low, "IM3 product") / 2
+    high_side = p_in_dbm - level_db(im3_high, fund_high, "IM3 product") / 2
     return min(low_side, high_side)
 
 

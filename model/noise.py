@@ -8,7 +8,7 @@ import math
 import numpy as np
 
 from model import post, system
-from model.measure import MeasureError, input_referred_noise
+from model.measure import NO_SIGNAL_FLOOR, MeasureError, input_referred_noise
 
 
 IF2_HZ    = 10e6
@@ -57,7 +57,7 @@ def pin_density(i1_power, i1_gain):
         raise MeasureError("an I1 noise power or gain is not finite")
     if np.any(power < 0):
         raise MeasureError("an I1 noise power is negative")
-    if not np.all(np.abs(gain) > 0):
+    if not np.all(np.abs(gain) >= NO_SIGNAL_FLOOR):
         raise MeasureError("the I1 pair has no signal at some frequency")
     return np.mean(power / np.abs(gain) ** 2, axis=0)
 

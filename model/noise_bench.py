@@ -8,7 +8,7 @@ import numpy as np
 
 from model import blocks, noise, post, system
 from model.cli import print_figures, signoff_run
-from model.measure import MeasureError, gain_db
+from model.measure import NO_SIGNAL_FLOOR, MeasureError, gain_db
 
 
 # The conversion gain is taken as chain_noise takes it, from a transient with
@@ -68,7 +68,7 @@ def read_runs(folder, gain):
             _, at_i1 = noise.read_noise(folder / f"i1_{name}_{label(hz)}", hz)
             _, at_q1 = noise.read_noise(folder / f"q1_{name}_{label(hz)}", hz)
             taps = blocks.read_ac(folder / f"fold_{name}_{label(hz)}.dat", [hz])
-            if not abs(taps["vin"][0]) > 0:
+            if abs(taps["vin"][0]) < NO_SIGNAL_FLOOR * blocks.SOURCE_V:
                 raise MeasureError(f"fold_{name}_{label(hz)}.dat: no signal at the IF1 pins")
             per_volt = np.array([taps[f"x_{phase}"][0] for phase in system.PHASES]) / taps["vin"][0]
             rows["if1"].append(sum(at_i1[block] for block in noise.IF1_SIDE))

@@ -4,13 +4,14 @@
 
 import argparse
 import itertools
+import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from model.cli import print_table
-from model.measure import MeasureError, db, line_spectrum, phasor
+from model.measure import NO_SIGNAL_FLOOR, MeasureError, line_spectrum, phasor
 from model.post import (IMAGE_IN_HZ, IMAGE_OUT_HZ, LO_HZ, WANTED_IN_HZ, WANTED_OUT_HZ,
                         WINDOW_START_S, WINDOW_STOP_S, load)
 
@@ -81,16 +82,18 @@ def spur_levels(path):
     data = load(path, ("vin", "vout"))
     t, vout = data["time"], data["vout"]
     wanted = abs(phasor(t, vout, WANTED_OUT_HZ, WINDOW_START_S, WINDOW_STOP_S))
-    if not wanted > 0:
+    drive  = abs(phasor(t, data["vin"], WANTED_IN_HZ, WINDOW_START_S, WINDOW_STOP_S))
+    if not wanted >= NO_SIGNAL_FLOOR * drive or drive == 0:
         raise MeasureError(f"{path}: no wanted output at {WANTED_OUT_HZ / 1e6:g} MHz")
     freqs, amplitudes = line_spectrum(t, vout, WINDOW_START_S, WINDOW_STOP_S)
     if freqs[-1] < OTHER_TOP_HZ:
         raise MeasureError(f"{path}: sampled up to {freqs[-1] / 1e6:g} MHz, "
                            f"under the {OTHER_TOP_HZ / 1e6:g} MHz searched")
 
+    # A bin under the floor reads as the floor, -200 dBc.
     def level(f):
         index = int(round(f * (WINDOW_STOP_S - WINDOW_START_S)))
-        return db(max(amplitudes[index], 1e-300)) - db(wanted)
+        return 20 * math.log10(max(amplitudes[index] / wanted, NO_SIGNAL_FLOOR))
 
     # A tone stands above the bins either side of it, which no product reaches.
     def beside(f):

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.measure import MeasureError
+from model.measure import MeasureError, level_db
 
 
 # ---- phase order and mixer routing -------------------------------------------
@@ -130,11 +130,17 @@ def chain_output(blocks, rf_hz):
     return {"mixer": mixed, "pre": pre, "filter": filt, "output": complex(output), "if_hz": if_hz}
 
 
-def db(value):
-    """20 log10 of a magnitude, refused at zero."""
-    if not abs(value) > 0:
-        raise MeasureError(f"no signal: magnitude {abs(value)!r}")
-    return 20 * np.log10(abs(value))
+def db(value, reference=1.0):
+    """20 log10 |value / reference|, refused as no signal under the floor of
+    measure.level_db. The model's transfers are per volt at the IF1 pins, so a
+    signal is read against that volt unless another reference is given."""
+    return level_db(value, reference, "magnitude")
+
+
+def signal(value, reference=1.0):
+    """value itself, refused as db refuses it."""
+    db(value, reference)
+    return value
 
 
 def pair_figures(blocks, wanted_rf_hz, image_rf_hz):
@@ -145,7 +151,9 @@ def pair_figures(blocks, wanted_rf_hz, image_rf_hz):
                            f"the LO at {blocks.lo_hz:g} Hz")
     wanted = chain_output(blocks, wanted_rf_hz)["output"]
     image  = chain_output(blocks, image_rf_hz)["output"]
-    return {"wanted_gain_db": db(wanted), "image_gain_db": db(image), "ir_db": db(wanted) - db(image)}
+    wanted_gain = db(wanted)
+    rejection   = -db(image, reference=wanted)
+    return {"wanted_gain_db": wanted_gain, "image_gain_db": wanted_gain - rejection, "ir_db": rejection}
 
 
 def band(blocks, if_hz):
@@ -161,23 +169,24 @@ def band(blocks, if_hz):
 
 def image_in_passing_dbc(wanted_iq, image_iq):
     """Image in the passing sequence against the wanted in it, in dB."""
-    return db((PASSING @ image_iq)[0]) - db((PASSING @ wanted_iq)[0])
+    wanted = signal((PASSING @ wanted_iq)[0])
+    return db((PASSING @ image_iq)[0], reference=wanted)
 
 
 def sequence_rejection_db(matrix):
     """I output of a (2, 2) block fed the passing sequence over its I output
     fed the rejected one, as the IF2 output reads the I phases only."""
-    passing  = (matrix @ np.array([1, -1j]))[0]
+    passing  = signal((matrix @ np.array([1, -1j]))[0])
     rejected = (matrix @ np.array([1, 1j]))[0]
-    return db(passing) - db(rejected)
+    return -db(rejected, reference=passing)
 
 
 def front_iq_error(blocks, rf_hz):
     """I/Q gain error (dB) and phase error (degrees from Q lagging I by 90) of
     the IF1 filter outputs."""
     front = at_frequency(blocks.rf_hz, blocks.front, rf_hz, "front-end transfer")
-    i, q = front[0] - front[2], front[1] - front[3]
-    return db(q) - db(i), np.degrees(np.angle(i * np.conj(q))) - 90
+    i, q = signal(front[0] - front[2]), front[1] - front[3]
+    return db(q, reference=i), np.degrees(np.angle(i * np.conj(q))) - 90
 
 
 def lo_quadrature_error_deg(blocks):

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from model import blocks, system
-from model.measure import MeasureError
+from model.measure import NO_SIGNAL_FLOOR, MeasureError
 
 
 # ---- synthetic runs ----------------------------------------------------------
@@ -154,6 +154,36 @@ def test_transfer_known_matrix():
     matrix = random_complex(rng, (3, 2, 4))
     inputs = random_complex(rng, (3, 4, 4))
     assert np.allclose(blocks.transfer(matrix @ inputs, inputs), matrix)
+
+
+@pytest.mark.parametrize("share, refused", [(2 * NO_SIGNAL_FLOOR, False), (0.5 * NO_SIGNAL_FLOOR, True)])
+def test_transfer_on_both_sides_of_the_floor(share, refused):
+    # the weakest direction of the injections at share of the strongest
+    rng = np.random.default_rng(7)
+    left, _ = np.linalg.qr(random_complex(rng, (4, 4)))
+    right, _ = np.linalg.qr(random_complex(rng, (4, 4)))
+    inputs = (left @ np.diag([1.0, 0.6, 0.3, share]) @ right)[None]
+    matrix = random_complex(rng, (1, 2, 4))
+    if refused:
+        with pytest.raises(MeasureError, match="do not span"):
+            blocks.transfer(matrix @ inputs, inputs)
+    else:
+        assert np.allclose(blocks.transfer(matrix @ inputs, inputs), matrix, rtol=1e-4)
+
+
+@pytest.mark.parametrize("share, refused", [(2 * NO_SIGNAL_FLOOR, False), (0.5 * NO_SIGNAL_FLOOR, True)])
+def test_front_on_both_sides_of_the_floor(known, share, refused):
+    folder, state, truth = known
+    name = "_".join(state)
+    vin = share * blocks.SOURCE_V * np.exp(0.3j) * np.ones(len(blocks.RF_HZ))
+    taps = {"vin": vin, **{f"x_{phase}": truth["front"][:, index] * vin
+                           for index, phase in enumerate(system.PHASES)}}
+    write_ac(folder / f"front_{name}.dat", blocks.RF_HZ, taps)
+    if refused:
+        with pytest.raises(MeasureError, match="no signal at the IF1 pins"):
+            blocks.state_transfers(folder, state)
+    else:
+        assert np.allclose(blocks.state_transfers(folder, state)["front"], truth["front"], rtol=1e-6)
 
 
 # ---- LO gates ----------------------------------------------------------------

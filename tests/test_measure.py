@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import (MeasureError, amplitude, available_power_dbm, crossings, db, drift,
+from model.measure import (NO_SIGNAL_FLOOR, MeasureError, amplitude, available_power_dbm, crossings, db, drift,
                            edge_times, line_spectrum, switching_coefficient, switching_fundamental,
                            gain_db, image_rejection_db, image_sequence_dbc, iip3_dbm,
-                           iip3_inverse_mw, iip3_shares, input_referred_noise,
+                           iip3_inverse_mw, iip3_shares, input_referred_noise, level_db,
                            passing_sequence, peak_to_peak, phase_lag_deg, phasor, read_wrdata,
                            share_dbm, window, window_mean)
 
@@ -299,7 +299,39 @@ def test_phase_lag_refuses_undefined_phase(ref, other):
         phase_lag_deg(ref, other)
 
 
+@pytest.mark.parametrize("ref, other", [(1, 2 * NO_SIGNAL_FLOOR * 1j), (2 * NO_SIGNAL_FLOOR * 1j, 1)])
+def test_phase_lag_reads_a_phasor_just_over_the_floor(ref, other):
+    assert abs(phase_lag_deg(ref, other)) == pytest.approx(90.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("ref, other", [(1, 0.5 * NO_SIGNAL_FLOOR * 1j), (0.5 * NO_SIGNAL_FLOOR * 1j, 1),
+                                        (0, 0), (1.39e-17, 0.6)])
+def test_phase_lag_refuses_a_phasor_under_the_floor(ref, other):
+    with pytest.raises(MeasureError, match="no defined phase"):
+        phase_lag_deg(ref, other)
+
+
 # ---- db, gain_db, image_rejection_db -----------------------------------------
+
+def test_level_db_known_values():
+    assert level_db(0.02, 0.01) == pytest.approx(6.0206, abs=1e-4)
+    assert level_db(-3e-6j, 3 * cmath.exp(0.4j)) == pytest.approx(-120.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("reference", [1.0, 3e-4, 250.0])
+def test_level_db_on_both_sides_of_the_floor(reference):
+    assert level_db(2 * NO_SIGNAL_FLOOR * reference, reference) == pytest.approx(
+        20 * math.log10(2 * NO_SIGNAL_FLOOR), abs=1e-9)
+    with pytest.raises(MeasureError, match="no signal"):
+        level_db(0.5 * NO_SIGNAL_FLOOR * reference, reference)
+
+
+@pytest.mark.parametrize("value, reference", [(1.0, 0.0), (math.nan, 1.0), (1.0, math.inf), ("x", 1.0)])
+def test_level_db_refuses_bad_input(value, reference):
+    with pytest.raises(MeasureError):
+        level_db(value, reference)
+
+
 
 def test_db_known_values():
     assert db(10)      == pytest.approx(20.0, abs=1e-12)
@@ -322,6 +354,12 @@ def test_gain_db_is_out_over_in():
 def test_gain_db_refuses_zero_input():
     with pytest.raises(MeasureError):
         gain_db(1.0, 0.0)
+
+
+def test_gain_db_refuses_rounding_residue():
+    # an exact cancellation that one host's BLAS leaves at 1.39e-17
+    with pytest.raises(MeasureError, match="no signal"):
+        gain_db(1.39e-17, 0.6)
 
 
 def test_image_rejection_is_input_normalised():
@@ -398,6 +436,8 @@ def test_iip3_pairs_each_product_with_its_neighbour():
 def test_iip3_refuses_missing_product():
     with pytest.raises(MeasureError):
         iip3_dbm(-30.0, 0.05, 0.04, 0.0, 1e-4)
+    with pytest.raises(MeasureError, match="no signal"):
+        iip3_dbm(-30.0, 0.05, 0.04, 1e-4, 0.5 * NO_SIGNAL_FLOOR * 0.04)
     with pytest.raises(MeasureError):
         iip3_dbm(math.nan, 0.05, 0.04, 1e-4, 1e-4)
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from model import spurs
-from model.measure import MeasureError
+from model.measure import NO_SIGNAL_FLOOR, MeasureError
 
 
 STEP_S  = 0.1e-9
@@ -154,6 +154,25 @@ def test_refuses_silent_output(tmp_path):
     write_chain_tone(path, [], wanted=0.0)
     with pytest.raises(MeasureError):
         spurs.spur_levels(path)
+
+
+@pytest.mark.parametrize("share, refused", [(2 * NO_SIGNAL_FLOOR, False), (0.5 * NO_SIGNAL_FLOOR, True)])
+def test_wanted_output_on_both_sides_of_the_floor(tmp_path, share, refused):
+    # read against the 188 MHz input tone of 0.014 V
+    path = tmp_path / "chain_tone.dat"
+    write_chain_tone(path, [], wanted=share * 0.014)
+    if refused:
+        with pytest.raises(MeasureError, match="no wanted output"):
+            spurs.spur_levels(path)
+    else:
+        assert spurs.spur_levels(path)[1] == pytest.approx(share * 0.014, rel=1e-6)
+
+
+def test_empty_bin_reads_as_the_floor(tmp_path):
+    path = tmp_path / "chain_tone.dat"
+    write_chain_tone(path, [])
+    found, _ = levels(path)
+    assert found[178.0][1] == pytest.approx(20 * math.log10(NO_SIGNAL_FLOOR), abs=1e-6)
 
 
 def test_refuses_garbled_file(tmp_path):

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from model import system
-from model.measure import MeasureError
+from model.measure import NO_SIGNAL_FLOOR, MeasureError
 
 
 RF_HZ  = np.arange(163, 194) * 1e6
@@ -119,6 +119,60 @@ def test_no_image_at_all_gives_no_figure():
     model = ideal_blocks(stage1=(19.5e6,), sequence_filter=True)
     with pytest.raises(MeasureError, match="no signal"):
         system.pair_figures(model, 188e6, 169e6)
+
+
+def pre_error_for_image(share):
+    """Q gain error of if2_pre that leaves the image at share of the wanted
+    at the output, behind stage 1 and a pure sequence filter."""
+    stage1 = 10 ** (stage_ratio_db((19.5e6,), 10e6, 9e6) / 20)
+    return 2 * share * stage1
+
+
+def test_image_just_over_the_floor_gives_a_figure():
+    share = 2 * NO_SIGNAL_FLOOR
+    model = ideal_blocks(stage1=(19.5e6,), pre=(1.0, 1 + pre_error_for_image(share)), sequence_filter=True)
+    figures = system.pair_figures(model, 188e6, 169e6)
+    assert figures["ir_db"] == pytest.approx(-20 * math.log10(share), abs=0.01)
+    assert figures["image_gain_db"] == pytest.approx(figures["wanted_gain_db"] - figures["ir_db"], abs=1e-9)
+
+
+def test_image_under_the_floor_gives_no_figure():
+    share = 0.5 * NO_SIGNAL_FLOOR
+    model = ideal_blocks(stage1=(19.5e6,), pre=(1.0, 1 + pre_error_for_image(share)), sequence_filter=True)
+    with pytest.raises(MeasureError, match="no signal"):
+        system.pair_figures(model, 188e6, 169e6)
+
+
+def test_wanted_is_read_against_the_input_volt():
+    # the ideal chain gives 2 / pi per volt, scaled here to half and twice the floor
+    model = ideal_blocks()
+    model.amp[:] *= 0.5 * NO_SIGNAL_FLOOR / (2 / math.pi)
+    with pytest.raises(MeasureError, match="no signal"):
+        system.pair_figures(model, 188e6, 169e6)
+    model.amp[:] *= 4
+    assert system.pair_figures(model, 188e6, 169e6)["wanted_gain_db"] == pytest.approx(
+        20 * math.log10(2 * NO_SIGNAL_FLOOR), abs=0.01)
+
+
+@pytest.mark.parametrize("share, refused", [(2 * NO_SIGNAL_FLOOR, False), (0.5 * NO_SIGNAL_FLOOR, True)])
+def test_image_in_passing_on_both_sides_of_the_floor(share, refused):
+    wanted = np.array([1, -1j]) * 0.3
+    image  = np.array([1, -1j]) * 0.3 * share
+    if refused:
+        with pytest.raises(MeasureError, match="no signal"):
+            system.image_in_passing_dbc(wanted, image)
+    else:
+        assert system.image_in_passing_dbc(wanted, image) == pytest.approx(20 * math.log10(share), abs=1e-6)
+
+
+@pytest.mark.parametrize("share, refused", [(2 * NO_SIGNAL_FLOOR, False), (0.5 * NO_SIGNAL_FLOOR, True)])
+def test_sequence_rejection_on_both_sides_of_the_floor(share, refused):
+    matrix = system.PASSING + share * system.REJECTED
+    if refused:
+        with pytest.raises(MeasureError, match="no signal"):
+            system.sequence_rejection_db(matrix)
+    else:
+        assert system.sequence_rejection_db(matrix) == pytest.approx(-20 * math.log10(share), abs=1e-6)
 
 
 def test_swapped_lo_q_selects_the_sum():
