@@ -163,7 +163,7 @@ headroom: setup netlists layout extract $(RECORDS_CONFIG)
 	  -j 1 --out build/headroom/if2
 
 # The model bench at each corner: its block runs, its band curve (model_band.csv
-# in each run folder) and its own chain run at the band-edge pair.
+# in each run folder) and its own chain runs at the bench pair and the band edge.
 MODEL_CORNERS ?= tt ss_cold ff_hot
 
 .PHONY: model_band
@@ -179,9 +179,9 @@ model_band: setup netlists layout extract
 	  { echo "no model_band.csv at $$corner"; exit 1; }; done
 
 # The model bench with signoff's fixed mismatch seeds at tt. Each sample's block
-# runs and its own chain run share that sample's mismatch.
+# runs and its own chain runs share that sample's mismatch.
 MODEL_SAMPLES ?= 8
-MODEL_MC_FIGURES := ir_db,chain_ir_db,ir_delta_db,bench_ir_db,pre_iq_gain_pct,mix_image_dbc,filter_image_dbc
+MODEL_MC_FIGURES := bench_ir_db,chain_ir_db,ir_delta_db,edge_ir_db,edge_chain_ir_db,edge_ir_delta_db,pre_iq_gain_pct,mix_image_dbc,filter_image_dbc
 
 .PHONY: model_mc
 
@@ -337,3 +337,4 @@ plot_mc100: plot_setup
 plot_noise: plot_setup
 	$(PYTHON) -m model.plots noise build/noise --corners $(subst $(space),$(comma),$(strip $(NOISE_CORNERS))) \
 	  --out doc/noise_blocks.png
+

@@ -11,48 +11,56 @@ from model import blocks, post, system
 from model.cli import print_figures, signoff_run
 
 
-# The chain run that the model is held to. Near 80 dB the 10 and 9 MHz pair of
-# chain_tone sits on the solver's floor, so this pair lies at the band edge,
-# where the image is rejected about 10 dB less. In a check run there the
-# rejection moved by 0.01 dB between reltol 3e-4 and 1e-4.
-PAIR_WANTED_HZ = 192e6
-PAIR_IMAGE_HZ  = 163e6
-PAIR_RELTOL    = 3e-4
-PAIR_MINUTES   = 20
+# The model is held to a chain run of its own at the bench pair (chain_tone's
+# tones, or those signoff passes). Near 80 dB that pair sits on the solver's
+# floor, which reltol 1e-4 puts about 10 dB under that of chain_tone's 3e-4. The
+# band-edge pair rejects the image about 10 dB less, and its run is held at
+# 3e-4, where its rejection moved by 0.01 dB against 1e-4 in a check run.
+BENCH_RELTOL   = 1e-4
+EDGE_WANTED_HZ = 192e6
+EDGE_IMAGE_HZ  = 163e6
+EDGE_RELTOL    = 3e-4
+PAIR_MINUTES   = 30
 
-BENCH_WANTED_HZ = 188e6
-BENCH_IMAGE_HZ  = 169e6
 
-
-def figures(model, chain):
-    """Printed figures of the model against the chain run at the same pair, or
-    of the model alone when chain is None."""
-    at_pair  = system.pair_figures(model, PAIR_WANTED_HZ, PAIR_IMAGE_HZ)
-    at_bench = system.pair_figures(model, BENCH_WANTED_HZ, BENCH_IMAGE_HZ)
+def figures(model, chains, bench_pair):
+    """Printed figures of the model, with its comparison against the chain runs
+    at the bench pair and at the band edge where chains holds them."""
+    wanted_hz, image_hz = bench_pair
+    at_bench = system.pair_figures(model, wanted_hz, image_hz)
+    at_edge  = system.pair_figures(model, EDGE_WANTED_HZ, EDGE_IMAGE_HZ)
     band     = system.band(model, blocks.IF_HZ)
-    wanted   = system.chain_output(model, BENCH_WANTED_HZ)
-    image    = system.chain_output(model, BENCH_IMAGE_HZ)
-    gain_i, phase_i = system.front_iq_error(model, BENCH_WANTED_HZ)
+    wanted   = system.chain_output(model, wanted_hz)
+    image    = system.chain_output(model, image_hz)
+    gain_i, phase_i = system.front_iq_error(model, wanted_hz)
     lines = []
-    if chain is not None:
-        lines += [("ir_delta_db",          abs(at_pair["ir_db"] - chain["ir_db"])),
+    if "bench" in chains:
+        chain = chains["bench"]
+        lines += [("ir_delta_db",          abs(at_bench["ir_db"] - chain["ir_db"])),
                   ("chain_ir_db",          chain["ir_db"]),
                   ("chain_wanted_gain_db", chain["wanted_gain_db"]),
                   ("chain_image_gain_db",  chain["image_gain_db"])]
-    lines += [("ir_db",              at_pair["ir_db"]),
-              ("wanted_gain_db",     at_pair["wanted_gain_db"]),
-              ("image_gain_db",      at_pair["image_gain_db"]),
-              ("band_ir_min_db",     min(row[1] for row in band)),
-              ("bench_ir_db",        at_bench["ir_db"]),
-              ("gain_db",            at_bench["wanted_gain_db"]),
-              ("front_iq_gain_db",   gain_i),
-              ("front_iq_phase_deg", phase_i),
-              ("lo_quadrature_deg",  system.lo_quadrature_error_deg(model)),
-              ("lo_duty_min",        float(np.min(model.duty))),
-              ("lo_duty_max",        float(np.max(model.duty))),
-              ("mix_image_dbc",      system.image_in_passing_dbc(wanted["mixer"], image["mixer"])),
-              ("filter_image_dbc",   system.image_in_passing_dbc(wanted["filter"], image["filter"])),
-              ("pre_iq_gain_pct",    100 * system.pre_iq_gain_error(model, 10e6)),
+    if "edge" in chains:
+        chain = chains["edge"]
+        lines += [("edge_ir_delta_db",          abs(at_edge["ir_db"] - chain["ir_db"])),
+                  ("edge_chain_ir_db",          chain["ir_db"]),
+                  ("edge_chain_wanted_gain_db", chain["wanted_gain_db"]),
+                  ("edge_chain_image_gain_db",  chain["image_gain_db"])]
+    lines += [("bench_ir_db",         at_bench["ir_db"]),
+              ("gain_db",             at_bench["wanted_gain_db"]),
+              ("image_gain_db",       at_bench["image_gain_db"]),
+              ("edge_ir_db",          at_edge["ir_db"]),
+              ("edge_wanted_gain_db", at_edge["wanted_gain_db"]),
+              ("edge_image_gain_db",  at_edge["image_gain_db"]),
+              ("band_ir_min_db",      min(row[1] for row in band)),
+              ("front_iq_gain_db",    gain_i),
+              ("front_iq_phase_deg",  phase_i),
+              ("lo_quadrature_deg",   system.lo_quadrature_error_deg(model)),
+              ("lo_duty_min",         float(np.min(model.duty))),
+              ("lo_duty_max",         float(np.max(model.duty))),
+              ("mix_image_dbc",       system.image_in_passing_dbc(wanted["mixer"], image["mixer"])),
+              ("filter_image_dbc",    system.image_in_passing_dbc(wanted["filter"], image["filter"])),
+              ("pre_iq_gain_pct",     100 * system.pre_iq_gain_error(model, abs(wanted_hz - model.lo_hz))),
               ("filter_rejection_9mhz_db", system.sequence_rejection_db(
                   system.at_frequency(model.if_hz, model.filter, 9e6, "IF2 filter transfer")))]
     return lines, band
@@ -75,20 +83,24 @@ def main(argv=None):
 
     def compute():
         folder, header, netlist, vdd = signoff_run()
+        parameters = blocks.chain_parameters()
+        bench_pair = (parameters["ft1"], parameters["ft2"])
 
         # block runs and the model
-        blocks.simulate(folder, header, netlist)
+        blocks.simulate(folder, header, netlist, parameters)
         model = blocks.collect(folder, vdd)
 
-        # the chain at the same pair
-        chain = None
+        # the chain at the bench pair and at the band edge
+        chains = {}
         if not arguments.no_chain:
-            blocks.run_deck(folder, "pair", blocks.pair_deck(header, netlist, PAIR_WANTED_HZ,
-                                                             PAIR_IMAGE_HZ, PAIR_RELTOL), PAIR_MINUTES)
-            data  = post.load(folder / "chain_pair.dat", ("vin", "vout"))
-            chain = post.tone_pair(data, PAIR_WANTED_HZ, PAIR_IMAGE_HZ)
+            for name, pair, reltol in (("bench", bench_pair, BENCH_RELTOL),
+                                       ("edge", (EDGE_WANTED_HZ, EDGE_IMAGE_HZ), EDGE_RELTOL)):
+                deck = blocks.pair_deck(header, netlist, parameters, *pair, reltol, data=f"chain_{name}.dat")
+                blocks.run_deck(folder, f"pair_{name}", deck, PAIR_MINUTES)
+                data = post.load(folder / f"chain_{name}.dat", ("vin", "vout"))
+                chains[name] = post.tone_pair(data, *pair)
 
-        lines, band = figures(model, chain)
+        lines, band = figures(model, chains, bench_pair)
         write_band(folder / "model_band.csv", band)
         return lines
 

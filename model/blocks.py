@@ -2,6 +2,8 @@
 #  blocks.py  --  block simulations that feed the system model
 # ==============================================================================
 
+import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -14,11 +16,15 @@ from model.system import PHASES, STATES, Blocks
 
 ROOT       = Path(__file__).resolve().parents[1]
 FIXTURE    = ROOT / "benches" / "fixture.spice"
+CHAIN_BENCH = ROOT / "benches" / "chain_tone.sp"
 
 LO_HZ      = 178e6
 RF_HZ      = np.arange(163, 194) * 1e6
 IF_HZ      = np.arange(5, 16) * 1e6
 INJECT_A   = 1e-3
+
+# Block runs keep the tones off (ac sources only, and clean LO edges).
+QUIET      = (0.0, 188e6, 0.0, 169e6)
 SOURCE_V   = 1.0        # differential ac EMF of the fixture's IF1 source
 
 # LO run: a few periods to settle, then whole periods read at the switch gates
@@ -60,17 +66,90 @@ iinj_m_qn  xdut.m_qn  0          dc 0 ac 0
 """
 
 
+# ---- parameters ----------------------------------------------------------------
+# The chain benches' parameters. signoff sets SIGNOFF_<NAME> for every one given
+# by --at or by a row, and the rest keep the values of chain_tone's deck. The
+# decks below write all of them after signoff's header, so each value must come
+# from signoff, or its .param would silently undo the one in the header.
+
+PARAMETERS = ("vt1", "ft1", "vt2", "ft2", "qdeg", "start")
+STATIC_LO  = tuple(f"on_{phase}" for phase in PHASES)
+SETTINGS   = ("cap", "corner", "dir", "hbt", "header", "netlist", "process", "res", "seed", "temp", "vdd")
+SUFFIXES   = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+              "f": 1e-15}
+NUMBER     = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+
+
+def spice_number(text, where):
+    """A number written as SPICE writes it (14.142m, 188meg, 1e-3)."""
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        raise MeasureError(f"{where}: {text!r} is not a number")
+    value = float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+    if not np.isfinite(value):
+        raise MeasureError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def deck_parameters_text(text, where="deck"):
+    """Values of the .param lines of deck text, by lower-case name."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not re.match(r"\.param\s", line, re.IGNORECASE):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param"):]):
+            values[name.lower()] = spice_number(value, f"{where}:{number}")
+    return values
+
+
+def deck_parameters(path):
+    """Values of the .param lines of a deck file, by lower-case name."""
+    return deck_parameters_text(read_text(path), path)
+
+
+def chain_parameters(environment=None, bench=CHAIN_BENCH):
+    """The chain bench's parameters and static LO state, with every parameter
+    that signoff passes in the environment. A parameter the model cannot take
+    is refused, because its figures would not be those of the labelled run."""
+    environment = os.environ if environment is None else environment
+    values = deck_parameters(bench)
+    missing = [name for name in PARAMETERS + STATIC_LO if name not in values]
+    if missing:
+        raise MeasureError(f"{bench}: no .param for {', '.join(missing)}")
+    values = {name: values[name] for name in PARAMETERS + STATIC_LO}
+
+    for variable, text in sorted(environment.items()):
+        if not variable.startswith("SIGNOFF_"):
+            continue
+        name = variable[len("SIGNOFF_"):].lower()
+        if name in SETTINGS:
+            continue
+        if name not in PARAMETERS:
+            raise MeasureError(f"${variable}: the model bench takes no parameter {name} "
+                               f"(it takes {', '.join(PARAMETERS)})")
+        values[name] = spice_number(text, f"${variable}")
+    return values
+
+
 # ---- decks -------------------------------------------------------------------
 
-def deck_head(title, header, netlist, state=None, tones=(0.0, 188e6, 0.0, 169e6)):
-    on = {phase: int(state is not None and phase in state) for phase in PHASES}
-    vt1, ft1, vt2, ft2 = tones
+def deck_head(title, header, netlist, parameters, state=None, tones=None):
+    """Title, signoff's header and cells, the parameters and the fixture. A
+    static LO state given here replaces the chain bench's for .op and .ac, and
+    tones given as (vt1, ft1, vt2, ft2) replace the bench's."""
+    values = dict(parameters)
+    if state is not None:
+        values.update({f"on_{phase}": int(phase in state) for phase in PHASES})
+    if tones is not None:
+        values.update(zip(("vt1", "ft1", "vt2", "ft2"), tones))
     return (f"{title}\n"
             f".include {header}\n"
             f".include {netlist}\n"
-            f".param vt1 = {vt1:g}  ft1 = {ft1:g}  vt2 = {vt2:g}  ft2 = {ft2:g}\n"
-            f".param on_ip = {on['ip']}  on_qp = {on['qp']}  on_in = {on['in']}  on_qn = {on['qn']}\n"
-            f".param qdeg = 91  start = 0\n"
+            f".param vt1 = {values['vt1']:.10g}  ft1 = {values['ft1']:.10g}  "
+            f"vt2 = {values['vt2']:.10g}  ft2 = {values['ft2']:.10g}\n"
+            f".param on_ip = {values['on_ip']:g}  on_qp = {values['on_qp']:g}  "
+            f"on_in = {values['on_in']:g}  on_qn = {values['on_qn']:g}\n"
+            f".param qdeg = {values['qdeg']:.10g}  start = {values['start']:.10g}\n"
             f".include {FIXTURE}\n")
 
 
@@ -78,13 +157,13 @@ def sweep(hz):
     return f"ac lin {len(hz)} {hz[0]:.6g} {hz[-1]:.6g}"
 
 
-def ac_deck(header, netlist, state):
+def ac_deck(header, netlist, parameters, state):
     """Front-end transfer at IF1, then one ac run per injection at IF2, all in
     one static LO state."""
     name  = "_".join(state)
     taps  = " ".join(expression for _, expression in AC_TAPS)
     lines = [deck_head(f"model ac {name}: block transfers in one static LO state",
-                       header, netlist, state),
+                       header, netlist, parameters, state, tones=QUIET),
              INJECTION_LINES,
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              sweep(RF_HZ), f"wrdata front_{name}.dat {taps}",
@@ -97,28 +176,30 @@ def ac_deck(header, netlist, state):
     return "\n".join(lines)
 
 
-def lo_deck(header, netlist):
+def lo_deck(header, netlist, parameters):
     stop  = (LO_SETTLE + LO_PERIODS) * LO_PERIOD_S
     gates = " ".join(f"v({node})" for node in GATE_NODES)
     return "\n".join([
-        deck_head("model lo: switch gate waveforms with the LO running", header, netlist),
+        deck_head("model lo: switch gate waveforms with the LO running", header, netlist, parameters,
+                  tones=QUIET),
         ".control", "set num_threads=1", f"save {gates}",
         f"tran {LO_STEP_S:g} {stop:.6g} 0 {LO_STEP_S:g}", f"linearize {gates}",
         "set wr_singlescale", "set wr_vecnames",
         f"wrdata lo_gates.dat {gates}", ".endc", ".end", ""])
 
 
-def pair_deck(header, netlist, wanted_hz, image_hz, reltol):
-    """The chain at one tone pair, -30 dBm a tone, as chain_tone drives it."""
+def pair_deck(header, netlist, parameters, wanted_hz, image_hz, reltol, data="chain_pair.dat"):
+    """The chain at one tone pair, driven and started as chain_tone is."""
+    tones = (parameters["vt1"], wanted_hz, parameters["vt2"], image_hz)
     return "\n".join([
         deck_head(f"model pair: the chain at {wanted_hz / 1e6:g} and {image_hz / 1e6:g} MHz",
-                  header, netlist, tones=(14.142e-3, wanted_hz, 14.142e-3, image_hz)),
+                  header, netlist, parameters, tones=tones),
         f".options reltol={reltol:g}",
         ".control", "set num_threads=1", "save v(if1_p) v(if1_n) v(if2_p) v(if2_n)",
         "tran 0.1n 3u 0 0.1n", "linearize",
         "let vin  = v(if1_p) - v(if1_n)", "let vout = v(if2_p) - v(if2_n)",
         "set wr_singlescale", "set wr_vecnames",
-        "wrdata chain_pair.dat vin vout", ".endc", ".end", ""])
+        f"wrdata {data} vin vout", ".endc", ".end", ""])
 
 
 # ---- running -----------------------------------------------------------------
@@ -251,8 +332,8 @@ def collect(folder, vdd):
                   pre=mean["pre"], filter=mean["filter"], amp=mean["amp"], lo_hz=LO_HZ)
 
 
-def simulate(folder, header, netlist):
+def simulate(folder, header, netlist, parameters):
     """Run the block simulations into folder."""
     for state in STATES:
-        run_deck(folder, "ac_" + "_".join(state), ac_deck(header, netlist, state), minutes=10)
-    run_deck(folder, "lo", lo_deck(header, netlist), minutes=10)
+        run_deck(folder, "ac_" + "_".join(state), ac_deck(header, netlist, parameters, state), minutes=10)
+    run_deck(folder, "lo", lo_deck(header, netlist, parameters), minutes=10)

@@ -30,14 +30,14 @@ def label(hz):
     return f"{hz / 1e6:g}"
 
 
-def fold_deck(header, netlist, state):
+def fold_deck(header, netlist, parameters, state):
     """One static LO state: the output noise at 10 MHz with its device listing,
     then at every band frequency the noise at the I1 and Q1 pairs and an ac
     run of the model's taps."""
     name  = "_".join(state)
     taps  = " ".join(expression for _, expression in blocks.AC_TAPS)
     lines = [blocks.deck_head(f"model_noise {name}: static noise at the output and the IF1 filter",
-                              header, netlist, state),
+                              header, netlist, parameters, state, tones=blocks.QUIET),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"noise v(if2_p, if2_n) vt1p lin 1 {noise.IF2_HZ:g} {noise.IF2_HZ:g} 1",
              f"print all > static_{name}"]
@@ -107,12 +107,14 @@ def model_check_db(model, coefficients, runs):
 def main():
     def compute():
         folder, header, netlist, vdd = signoff_run()
+        parameters = blocks.chain_parameters()
 
         # block runs of the model, the noise runs, and the chain's gain
-        blocks.simulate(folder, header, netlist)
+        blocks.simulate(folder, header, netlist, parameters)
         for state in system.STATES:
-            blocks.run_deck(folder, "fold_" + "_".join(state), fold_deck(header, netlist, state), minutes=10)
-        blocks.run_deck(folder, "pair", blocks.pair_deck(header, netlist, GAIN_WANTED_HZ, CHECK_HZ,
+            blocks.run_deck(folder, "fold_" + "_".join(state), fold_deck(header, netlist, parameters, state),
+                            minutes=10)
+        blocks.run_deck(folder, "pair", blocks.pair_deck(header, netlist, parameters, GAIN_WANTED_HZ, CHECK_HZ,
                                                          GAIN_RELTOL), GAIN_MINUTES)
 
         model        = blocks.collect(folder, vdd)

@@ -239,3 +239,95 @@ def test_run_deck_passes_a_clean_run(tmp_path):
     deck = "clean deck\nr1 a 0 1k\nv1 a 0 dc 1\n.control\nset num_threads=1\nop\nprint v(a)\n.endc\n.end\n"
     blocks.run_deck(tmp_path, "clean", deck, minutes=1)
     assert "v(a) = 1" in (tmp_path / "clean.log").read_text()
+
+
+# ---- parameters from signoff ---------------------------------------------------
+
+def test_parameters_default_to_the_chain_bench():
+    values = blocks.chain_parameters({})
+    assert values["qdeg"] == pytest.approx(91)
+    assert (values["ft1"], values["ft2"]) == (pytest.approx(188e6), pytest.approx(169e6))
+    assert values["vt1"] == pytest.approx(14.142e-3)
+    assert (values["on_in"], values["on_qn"], values["on_ip"]) == (1, 1, 0)
+
+
+def test_parameters_take_what_signoff_sets():
+    environment = {"SIGNOFF_QDEG": "96.0", "SIGNOFF_FT1": "190e6", "SIGNOFF_VT2": "7m",
+                   "SIGNOFF_VDD": "1.62", "SIGNOFF_SEED": "", "SIGNOFF_CORNER": "tt", "PATH": "/bin"}
+    values = blocks.chain_parameters(environment)
+    assert values["qdeg"] == pytest.approx(96)
+    assert values["ft1"] == pytest.approx(190e6)
+    assert values["vt2"] == pytest.approx(7e-3)
+    assert values["ft2"] == pytest.approx(169e6)
+
+
+@pytest.mark.parametrize("variable, text, message", [
+    ("SIGNOFF_GAIN_LO", "1", "takes no parameter gain_lo"),
+    ("SIGNOFF_QDEG", "96deg", "not a number"),
+    ("SIGNOFF_FT1", "", "not a number"),
+])
+def test_parameters_refuse_what_the_model_cannot_take(variable, text, message):
+    with pytest.raises(MeasureError, match=message):
+        blocks.chain_parameters({variable: text})
+
+
+def test_parameters_refuse_a_bench_without_them(tmp_path):
+    bench = tmp_path / "chain_tone.sp"
+    bench.write_text("title\n.param vdd = 1.8\n.param vt1 = 14.142m  ft1 = 188meg\n")
+    with pytest.raises(MeasureError, match="no .param for vt2"):
+        blocks.chain_parameters({}, bench=bench)
+
+
+@pytest.mark.parametrize("text, value", [("14.142m", 14.142e-3), ("188meg", 188e6), ("188MEG", 188e6),
+                                         ("1e-3", 1e-3), ("-2.5k", -2500.0), ("100p", 1e-10), ("91", 91.0)])
+def test_spice_numbers(text, value):
+    assert blocks.spice_number(text, "test") == pytest.approx(value)
+
+
+def deck_parameters(deck):
+    """The .param values that a deck sets after signoff's header."""
+    tail = deck.split(".include cells.spice\n", 1)[1].split(".include", 1)[0]
+    return blocks.deck_parameters_text(tail)
+
+
+def test_every_deck_writes_the_signoff_value_after_the_header():
+    values = blocks.chain_parameters({"SIGNOFF_QDEG": "96", "SIGNOFF_START": "1"})
+    decks = [blocks.ac_deck("header.spice", "cells.spice", values, ("ip", "qp")),
+             blocks.lo_deck("header.spice", "cells.spice", values),
+             blocks.pair_deck("header.spice", "cells.spice", values, 192e6, 163e6, 3e-4)]
+    for deck in decks:
+        assert deck.index(".include header.spice") < deck.index(".param qdeg")
+        found = deck_parameters(deck)
+        assert found["qdeg"] == pytest.approx(96)
+        assert found["start"] == pytest.approx(1)
+    pair = deck_parameters(decks[2])
+    assert (pair["ft1"], pair["ft2"], pair["vt1"]) == (pytest.approx(192e6), pytest.approx(163e6),
+                                                        pytest.approx(14.142e-3))
+    assert (pair["on_in"], pair["on_qn"]) == (1, 1)
+
+
+def test_qdeg_from_signoff_reaches_the_lo_quadrature(tmp_path):
+    # the fixture's LO sources alone, with the parameters as the model's LO deck
+    # writes them, and the switch on-times read as the model reads its gates
+    values = blocks.chain_parameters({"SIGNOFF_QDEG": "96"})
+    head = blocks.lo_deck("header.spice", "cells.spice", values)
+    params = [line for line in head.splitlines() if line.startswith(".param")]
+    fixture = blocks.FIXTURE.read_text()
+    sources = fixture[fixture.index("* ---- four-phase LO"):fixture.index("* ---- IF2 load")]
+    stop = (blocks.LO_SETTLE + blocks.LO_PERIODS) * blocks.LO_PERIOD_S
+    names = " ".join(f"v({node})" for node in blocks.GATE_NODES)
+    deck = "\n".join(["lo sources", ".param vdd = 1.8", *params, sources,
+                      *(f"r{index} {node} lo_{phase} 1" for index, (node, phase) in
+                        enumerate(zip(blocks.GATE_NODES, system.PHASES))),
+                      ".control", "set num_threads=1", f"tran 1p {stop:.6g} 0 1p",
+                      "linearize", "set wr_singlescale", "set wr_vecnames",
+                      f"wrdata lo_gates.dat {names}", ".endc", ".end", ""])
+    blocks.run_deck(tmp_path, "lo", deck, minutes=2)
+    duty, lo = blocks.lo_coefficients(tmp_path, 1.8)
+    model = system.Blocks(rf_hz=blocks.RF_HZ, front=np.ones((len(blocks.RF_HZ), 4)), lo=lo,
+                          duty=duty, if_hz=blocks.IF_HZ,
+                          mixer=np.ones((4, len(blocks.IF_HZ), 2, 4)),
+                          pre=np.ones((len(blocks.IF_HZ), 2, 2)),
+                          filter=np.ones((len(blocks.IF_HZ), 2, 2)),
+                          amp=np.ones((len(blocks.IF_HZ), 2)))
+    assert system.lo_quadrature_error_deg(model) == pytest.approx(96 - 90, abs=0.05)

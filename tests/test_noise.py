@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from model import noise, noise_bench, post, system
+from model import blocks, noise, noise_bench, post, system
 from model.measure import MeasureError
 from test_system import IDEAL_FRONT, LO_HZ, ideal_blocks
 
@@ -263,7 +263,7 @@ def test_read_noise_refuses_missing_file(tmp_path):
 # ---- bench runs ----------------------------------------------------------------
 
 def test_fold_deck_lists_every_band(tmp_path):
-    deck = noise_bench.fold_deck("header.spice", "cells.spice", ("ip", "qp"))
+    deck = noise_bench.fold_deck("header.spice", "cells.spice", blocks.chain_parameters({}), ("ip", "qp"))
     assert "noise v(if2_p, if2_n) vt1p lin 1 1e+07 1e+07 1" in deck
     assert ".param on_ip = 1  on_qp = 1  on_in = 0  on_qn = 0" in deck
     for hz in noise.band_frequencies(LO_HZ):
