@@ -14,9 +14,10 @@ from model.measure import (NO_SIGNAL_FLOOR, MeasureError, read_text, read_wrdata
 from model.system import PHASES, STATES, Blocks
 
 
-ROOT       = Path(__file__).resolve().parents[1]
-FIXTURE    = ROOT / "benches" / "fixture.spice"
+ROOT        = Path(__file__).resolve().parents[1]
+FIXTURE     = ROOT / "benches" / "fixture.spice"
 CHAIN_BENCH = ROOT / "benches" / "chain_tone.sp"
+TOP_CELL    = ROOT / "spice" / "wurquadmix.spice"
 
 LO_HZ      = 178e6
 RF_HZ      = np.arange(163, 194) * 1e6
@@ -202,6 +203,77 @@ def pair_deck(header, netlist, parameters, wanted_hz, image_hz, reltol, data="ch
         f"wrdata {data} vin vout", ".endc", ".end", ""])
 
 
+# ---- if2_pre on its own ----------------------------------------------------------
+# A copy of every instance of the top cell that takes the stage-1 outputs in and
+# gives the if2_pre outputs, biased from the chain's own lines, driven by ideal
+# sources and loaded by nothing else. Its I/Q gain is then that of if2_pre alone,
+# without the IF2 filter's load, which the chain's p/m transfer carries.
+
+PRE_INPUTS  = tuple(f"m_{phase}" for phase in PHASES)
+PRE_OUTPUTS = tuple(f"p_{phase}" for phase in PHASES)
+PRE_TAPS    = tuple(f"v(t_{node})" for node in PRE_INPUTS + PRE_OUTPUTS)
+PRE_DRIVES  = {"i": ("m_ip", "m_in"), "q": ("m_qp", "m_qn")}
+
+
+def pre_copies(top=TOP_CELL, fixture=FIXTURE):
+    """Instance lines of the if2_pre copies, with the chain's nets renamed as the
+    fixture's deck sees them."""
+    top_text, fixture_text = read_text(top), read_text(fixture)
+    header = re.search(r"(?im)^\.subckt\s+wurquadmix\s+(.*)$", top_text)
+    instance = re.search(r"(?im)^xdut\s+(.*)\swurquadmix\s*$", fixture_text)
+    if not header or not instance:
+        raise MeasureError(f"{top} or {fixture} does not define and instance the wurquadmix cell")
+    outside = dict(zip(header.group(1).split(), instance.group(1).split()))
+
+    def rename(net):
+        if net in PRE_INPUTS or net in PRE_OUTPUTS:
+            return f"t_{net}"
+        return outside.get(net, f"xdut.{net}")
+
+    lines = []
+    body = top_text[header.end():top_text.lower().index(".ends")]
+    for line in body.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        named = next((index for index, field in enumerate(fields) if "=" in field), len(fields))
+        nets, cell = fields[1:named - 1], fields[named - 1]
+        if set(nets) & set(PRE_INPUTS) and set(nets) & set(PRE_OUTPUTS):
+            lines.append(" ".join([f"{fields[0]}_alone", *map(rename, nets), cell, *fields[named:]]))
+    found = {net for line in lines for net in line.split()}
+    missing = [net for net in PRE_INPUTS + PRE_OUTPUTS if f"t_{net}" not in found]
+    if missing:
+        raise MeasureError(f"{top}: no if2_pre instance takes {', '.join(missing)}")
+    return lines
+
+
+def pre_deck(header, netlist, parameters, top=TOP_CELL):
+    """The if2_pre copies beside the chain, driven on I and then on Q."""
+    sources = [f"vt_{node}  t_{node}  0  dc 0  ac 0 {180 if node.endswith('n') else 0}"
+               for node in PRE_INPUTS]
+    lines = [deck_head("model pre: if2_pre alone, biased by the chain", header, netlist, parameters,
+                       tones=QUIET),
+             *pre_copies(top), *sources,
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "alter @vt1p[acmag] = 0", "alter @vt1n[acmag] = 0"]
+    for name, nodes in PRE_DRIVES.items():
+        lines += [f"alter @vt_{node}[acmag] = 0.5" for node in nodes]
+        lines += [sweep(IF_HZ), f"wrdata pre_{name}.dat {' '.join(PRE_TAPS)}"]
+        lines += [f"alter @vt_{node}[acmag] = 0" for node in nodes]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pre_alone(folder):
+    """(if, 2, 2) differential if2_pre outputs per volt at its inputs, (I, Q)."""
+    inputs, outputs = [], []
+    for name in PRE_DRIVES:
+        taps = read_ac_columns(folder / f"pre_{name}.dat", PRE_TAPS, IF_HZ)
+        inputs.append(np.stack([taps["v(t_m_ip)"] - taps["v(t_m_in)"], taps["v(t_m_qp)"] - taps["v(t_m_qn)"]], axis=-1))
+        outputs.append(np.stack([taps["v(t_p_ip)"] - taps["v(t_p_in)"], taps["v(t_p_qp)"] - taps["v(t_p_qn)"]], axis=-1))
+    return transfer(np.stack(outputs, axis=-1), np.stack(inputs, axis=-1))
+
+
 # ---- running -----------------------------------------------------------------
 
 def run_deck(folder, name, text, minutes):
@@ -227,14 +299,21 @@ def run_deck(folder, name, text, minutes):
 # ---- reading -----------------------------------------------------------------
 
 def read_ac(path, expected_hz):
-    """Complex columns of an ngspice wrdata file of an ac run, by tap name.
+    """Complex columns of an ngspice wrdata file of an ac run of the model's
+    taps, by tap name."""
+    columns = read_ac_columns(path, [expression for _, expression in AC_TAPS], expected_hz)
+    return {name: columns[expression.replace(" ", "")] for name, expression in AC_TAPS}
+
+
+def read_ac_columns(path, expressions, expected_hz):
+    """Complex columns of an ngspice wrdata file of an ac run, by expression.
     wrdata writes each complex vector as a real and an imaginary column under
     the same name."""
     lines = [line for line in read_text(path).splitlines() if line.strip()]
     if not lines:
         raise MeasureError(f"{path}: empty file")
     header = lines[0].split()
-    expressions = [expression.replace(" ", "") for _, expression in AC_TAPS]
+    expressions = [expression.replace(" ", "") for expression in expressions]
     wanted = ["frequency"] + [name for expression in expressions for name in (expression, expression)]
     if [name.lower() for name in header] != wanted:
         raise MeasureError(f"{path}: header {' '.join(header)[:60]!r}... is not the model's taps")
@@ -248,7 +327,7 @@ def read_ac(path, expected_hz):
     if table.shape[0] != len(expected_hz) or not np.allclose(table[:, 0], expected_hz, rtol=1e-9):
         raise MeasureError(f"{path}: frequencies are not the {len(expected_hz)} expected points")
     values = table[:, 1::2] + 1j * table[:, 2::2]
-    return {name: values[:, index] for index, (name, _) in enumerate(AC_TAPS)}
+    return {expression: values[:, index] for index, expression in enumerate(expressions)}
 
 
 def differential(taps, prefix):
@@ -329,7 +408,8 @@ def collect(folder, vdd):
     mean = {name: np.mean([state[name] for state in states], axis=0) for name in ("front", "pre", "filter", "amp")}
     return Blocks(rf_hz=RF_HZ, front=mean["front"], lo=lo, duty=duty, if_hz=IF_HZ,
                   mixer=np.array([state["mixer"] for state in states]),
-                  pre=mean["pre"], filter=mean["filter"], amp=mean["amp"], lo_hz=LO_HZ)
+                  pre=mean["pre"], filter=mean["filter"], amp=mean["amp"], lo_hz=LO_HZ,
+                  pre_alone=pre_alone(folder))
 
 
 def simulate(folder, header, netlist, parameters):
@@ -337,3 +417,4 @@ def simulate(folder, header, netlist, parameters):
     for state in STATES:
         run_deck(folder, "ac_" + "_".join(state), ac_deck(header, netlist, parameters, state), minutes=10)
     run_deck(folder, "lo", lo_deck(header, netlist, parameters), minutes=10)
+    run_deck(folder, "pre", pre_deck(header, netlist, parameters), minutes=10)

@@ -46,7 +46,9 @@ class Blocks:
     if_hz     IF2 frequencies of the other transfers
     mixer     (states, if, 2, 4) differential stage-1 output (I, Q) per volt
               on each IF1 filter output phase, one matrix per static LO state
-    pre       (if, 2, 2) if2_pre outputs per volt at their inputs, (I, Q)
+    pre       (if, 2, 2) if2_pre outputs per volt at their inputs, (I, Q), as
+              loaded by the IF2 filter
+    pre_alone (if, 2, 2) the same of if2_pre on its own, unloaded, or None
     filter    (if, 2, 2) IF2 stages 2 to 5, outputs per volt at their inputs
     amp       (if, 2) IF2 output per volt at the filter outputs (I, Q)
     """
@@ -60,12 +62,15 @@ class Blocks:
     filter: np.ndarray
     amp:    np.ndarray
     lo_hz:  float = 178e6
+    pre_alone: np.ndarray = None
 
     def __post_init__(self):
         rf, nif = len(self.rf_hz), len(self.if_hz)
         shapes = {"front": (rf, 4), "lo": (4,), "duty": (4,), "mixer": (len(STATES), nif, 2, 4),
-                  "pre": (nif, 2, 2), "filter": (nif, 2, 2), "amp": (nif, 2)}
+                  "pre": (nif, 2, 2), "filter": (nif, 2, 2), "amp": (nif, 2), "pre_alone": (nif, 2, 2)}
         for name, shape in shapes.items():
+            if name == "pre_alone" and self.pre_alone is None:
+                continue
             value = np.asarray(getattr(self, name), dtype=complex)
             if value.shape != shape:
                 raise MeasureError(f"block data {name} has shape {value.shape}, not {shape}")
@@ -197,6 +202,8 @@ def lo_quadrature_error_deg(blocks):
 
 
 def pre_iq_gain_error(blocks, if_hz):
-    """Q-path gain of if2_pre over its I-path gain, less one."""
-    pre = at_frequency(blocks.if_hz, blocks.pre, if_hz, "if2_pre transfer")
-    return float(abs(pre[1, 1]) / abs(pre[0, 0]) - 1)
+    """Q-path gain of if2_pre on its own over its I-path gain, less one."""
+    if blocks.pre_alone is None:
+        raise MeasureError("no run of if2_pre on its own")
+    pre = at_frequency(blocks.if_hz, blocks.pre_alone, if_hz, "if2_pre transfer")
+    return float(abs(pre[1, 1]) / abs(signal(pre[0, 0])) - 1)

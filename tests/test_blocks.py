@@ -331,3 +331,70 @@ def test_qdeg_from_signoff_reaches_the_lo_quadrature(tmp_path):
                           filter=np.ones((len(blocks.IF_HZ), 2, 2)),
                           amp=np.ones((len(blocks.IF_HZ), 2)))
     assert system.lo_quadrature_error_deg(model) == pytest.approx(96 - 90, abs=0.05)
+
+
+# ---- if2_pre on its own --------------------------------------------------------
+
+def test_pre_copies_of_the_top_cell():
+    assert blocks.pre_copies() == [
+        "xpre_i_alone vdda 0 xdut.nbias xdut.ngate t_m_ip t_m_in t_p_ip t_p_in if2_pre",
+        "xpre_q_alone vdda 0 xdut.nbias xdut.ngate t_m_qp t_m_qn t_p_qp t_p_qn if2_pre"]
+
+
+def test_pre_copies_follow_a_merged_leaf(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt wurquadmix if1_p if1_n lo_ip lo_qp lo_in lo_qn if2_p if2_n vdda vddlo vss\n"
+                   "xmix i1_p q1_p i1_n q1_n g_ip g_qp g_in g_qn m_ip m_qp m_in m_qn vss mixer_core\n"
+                   "xpre vdda vss nbias m_ip m_in m_qp m_qn p_ip p_in p_qp p_qn if2_pre tail=2\n"
+                   ".ends wurquadmix\n")
+    assert blocks.pre_copies(top) == [
+        "xpre_alone vdda 0 xdut.nbias t_m_ip t_m_in t_m_qp t_m_qn t_p_ip t_p_in t_p_qp t_p_qn if2_pre tail=2"]
+
+
+def test_pre_copies_refuse_a_top_cell_without_the_outputs(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt wurquadmix if1_p if1_n lo_ip lo_qp lo_in lo_qn if2_p if2_n vdda vddlo vss\n"
+                   "xpre_i vdda vss nbias ngate m_ip m_in p_ip p_in if2_pre\n.ends wurquadmix\n")
+    with pytest.raises(MeasureError, match="no if2_pre instance takes m_qp"):
+        blocks.pre_copies(top)
+
+
+def write_pre(folder, matrix):
+    """The two drive runs of the if2_pre copies for a known (2, 2) transfer."""
+    for name, drive in (("i", np.array([1.0, 0.0])), ("q", np.array([0.0, 1.0]))):
+        out = matrix @ drive
+        values = {"v(t_m_ip)": drive[0] / 2, "v(t_m_in)": -drive[0] / 2,
+                  "v(t_m_qp)": drive[1] / 2, "v(t_m_qn)": -drive[1] / 2,
+                  "v(t_p_ip)": out[0] / 2, "v(t_p_in)": -out[0] / 2,
+                  "v(t_p_qp)": out[1] / 2, "v(t_p_qn)": -out[1] / 2}
+        columns = [np.asarray(blocks.IF_HZ, dtype=float)]
+        names = ["frequency"]
+        for tap in blocks.PRE_TAPS:
+            value = np.full(len(blocks.IF_HZ), values[tap], dtype=complex)
+            names += [tap] * 2
+            columns += [value.real, value.imag]
+        with open(folder / f"pre_{name}.dat", "w") as handle:
+            handle.write(" ".join(names) + "\n")
+            np.savetxt(handle, np.column_stack(columns), fmt="% .10e")
+
+
+@pytest.mark.parametrize("gains, percent", [((5.9, 5.9 * 1.01), 1.0), ((5.9 * 1.01, 5.9), -0.990099)])
+def test_pre_alone_gives_the_iq_gain_error(tmp_path, gains, percent):
+    matrix = np.array([[gains[0] * np.exp(0.08j), 0.02], [-0.01j, gains[1] * np.exp(0.08j)]])
+    write_pre(tmp_path, matrix)
+    alone = blocks.pre_alone(tmp_path)
+    assert np.allclose(alone, matrix)
+    model = system.Blocks(rf_hz=blocks.RF_HZ, front=np.ones((len(blocks.RF_HZ), 4)), lo=np.ones(4),
+                          duty=np.full(4, 0.5), if_hz=blocks.IF_HZ,
+                          mixer=np.ones((4, len(blocks.IF_HZ), 2, 4)),
+                          pre=np.ones((len(blocks.IF_HZ), 2, 2)),
+                          filter=np.ones((len(blocks.IF_HZ), 2, 2)),
+                          amp=np.ones((len(blocks.IF_HZ), 2)), pre_alone=alone)
+    assert 100 * system.pre_iq_gain_error(model, 10e6) == pytest.approx(percent, abs=1e-4)
+
+
+def test_pre_alone_refuses_a_missing_drive(tmp_path):
+    write_pre(tmp_path, np.eye(2))
+    (tmp_path / "pre_q.dat").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        blocks.pre_alone(tmp_path)

@@ -266,3 +266,10 @@ def test_pair_on_one_side_fails():
     model = ideal_blocks(filter_poles=POLES)
     with pytest.raises(MeasureError, match="straddle"):
         system.pair_figures(model, 169e6, 188e6)
+
+
+def test_pre_gain_error_needs_if2_pre_on_its_own():
+    # the loaded transfer carries the IF2 filter's load, so it is never read instead
+    model = ideal_blocks(pre=(1.0, 1.02))
+    with pytest.raises(MeasureError, match="no run of if2_pre on its own"):
+        system.pre_iq_gain_error(model, 10e6)
