@@ -338,3 +338,38 @@ plot_noise: plot_setup
 	$(PYTHON) -m model.plots noise build/noise --corners $(subst $(space),$(comma),$(strip $(NOISE_CORNERS))) \
 	  --out doc/noise_blocks.png
 
+# ---- model against a mixer_core error, on a scratch copy ----------------------
+# One isolation resistor is made 2% long in copies of both the schematic and the
+# extracted mixer_core, because signoff refuses an extracted netlist that does
+# not match the schematic. The model bench and chain_tone then run on the copy.
+
+ISO_NETS    ?= i1p,i1p_iquad
+ISO_FACTOR  ?= 1.02
+ISO_DIR     := build/isolation
+ISO_CONFIG  := $(ISO_DIR)/config.toml
+
+.PHONY: model_isolation
+
+$(ISO_CONFIG): signoff/wurquadmix.toml $(NETLISTS) $(EXTRACTED) model/perturb.py
+	rm -rf $(ISO_DIR)
+	@mkdir -p $(ISO_DIR)/xschem $(ISO_DIR)/extracted
+	cp $(NETLISTS) $(ISO_DIR)/xschem/
+	$(PYTHON) -m model.perturb --nets $(ISO_NETS) --factor $(ISO_FACTOR) \
+	  build/xschem/mixer_core.spice:$(ISO_DIR)/xschem/mixer_core.spice \
+	  $(EXTRACTED):$(ISO_DIR)/extracted/mixer_core.spice
+	{ echo 'include = "signoff/wurquadmix.limits.toml"'; \
+	  awk '/^\[/ { fault = ($$0 == "[[fault]]") } /^include[ \t]*=/ { next } !fault' signoff/wurquadmix.toml | \
+	  sed -e 's#"build/xschem/{cell}.spice"#"$(ISO_DIR)/xschem/{cell}.spice"#' \
+	      -e 's#"$(EXTRACTED)"#"$(ISO_DIR)/extracted/mixer_core.spice"#'; } > $@
+	grep -q '$(ISO_DIR)/extracted/mixer_core.spice' $@ || { rm -f $@; exit 1; }
+	signoff validate $@ || { rm -f $@; exit 1; }
+
+model_isolation: setup netlists layout extract $(ISO_CONFIG)
+	rm -rf $(ISO_DIR)/model $(ISO_DIR)/chain_tone
+	signoff sim $(ISO_CONFIG) model --corner tt --samples 0 -j 1 --out $(ISO_DIR)/model \
+	  > $(ISO_DIR)/model.log 2>&1 & \
+	signoff sim $(ISO_CONFIG) chain_tone --corner tt --samples 0 -j 1 --out $(ISO_DIR)/chain_tone \
+	  > $(ISO_DIR)/chain_tone.log 2>&1 & wait
+	grep -h '^chain_tone\|^model' $(ISO_DIR)/chain_tone.log $(ISO_DIR)/model.log
+	@grep -q 'ir_delta_db' $(ISO_DIR)/model.log || { echo "the model bench gave no figures"; exit 1; }
+	@grep -q 'ir_db' $(ISO_DIR)/chain_tone.log || { echo "chain_tone gave no figures"; exit 1; }

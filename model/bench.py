@@ -87,7 +87,7 @@ def main(argv=None):
         bench_pair = (parameters["ft1"], parameters["ft2"])
 
         # block runs and the model
-        blocks.simulate(folder, header, netlist, parameters)
+        blocks.simulate(folder, header, netlist, parameters, vdd)
         model = blocks.collect(folder, vdd)
 
         # the chain at the bench pair and at the band edge

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import commutation
 from model.measure import (NO_SIGNAL_FLOOR, MeasureError, read_text, read_wrdata, switching_coefficient,
                            to_number)
 from model.system import PHASES, STATES, Blocks
@@ -401,20 +402,65 @@ def lo_coefficients(folder, vdd):
     return duty, coefficients[1]
 
 
-def collect(folder, vdd):
-    """The model's block data from the runs in folder."""
+def gate_waveforms(folder):
+    """One LO period of each switch gate after the settling periods, by phase,
+    as (time within the period, volts)."""
+    data = read_wrdata(folder / "lo_gates.dat")
+    start = LO_SETTLE * LO_PERIOD_S
+    inside = (data["time"] >= start) & (data["time"] < start + LO_PERIOD_S)
+    waves = {}
+    for phase, node in zip(PHASES, GATE_NODES):
+        column = f"v({node})"
+        if column not in data:
+            raise MeasureError(f"lo_gates.dat: no column {column}")
+        waves[phase] = ((data["time"][inside] - start) % LO_PERIOD_S, data[column][inside])
+    return waves
+
+
+def converted(folder, vdd):
+    """Tone frequencies and the stage-1 outputs per volt at the pins with the
+    LO running, from the port runs of the core (model.commutation)."""
+    groups = commutation.sideband_groups(IF_HZ, LO_HZ)
+    hz, states = commutation.read_ports(folder, groups)
+    core = commutation.elements(hz, states)
+    switch = commutation.read_switch(folder, vdd)
+    gates = gate_waveforms(folder)
+    tones = np.array([f for f in RF_HZ if np.any(np.isclose(abs(f - LO_HZ), IF_HZ, rtol=0, atol=1.0))])
+    return tones, np.array([commutation.mixer_output(core, gates, switch, LO_HZ, f) for f in tones])
+
+
+def collect(folder, vdd, ports=True):
+    """The model's block data from the runs in folder. Without ports, the
+    mixer is taken from the static states alone."""
     states = [state_transfers(folder, state) for state in STATES]
     duty, lo = lo_coefficients(folder, vdd)
     mean = {name: np.mean([state[name] for state in states], axis=0) for name in ("front", "pre", "filter", "amp")}
+    tones, mixed = converted(folder, vdd) if ports else (None, None)
     return Blocks(rf_hz=RF_HZ, front=mean["front"], lo=lo, duty=duty, if_hz=IF_HZ,
                   mixer=np.array([state["mixer"] for state in states]),
                   pre=mean["pre"], filter=mean["filter"], amp=mean["amp"], lo_hz=LO_HZ,
-                  pre_alone=pre_alone(folder))
+                  pre_alone=pre_alone(folder) if ports else None,
+                  converted_hz=tones, converted=mixed)
 
 
-def simulate(folder, header, netlist, parameters):
-    """Run the block simulations into folder."""
+def simulate(folder, header, netlist, parameters, vdd, ports=True):
+    """Run the block simulations into folder: the static states and the LO,
+    and with ports the runs of the core and of if2_pre on its own."""
     for state in STATES:
         run_deck(folder, "ac_" + "_".join(state), ac_deck(header, netlist, parameters, state), minutes=10)
     run_deck(folder, "lo", lo_deck(header, netlist, parameters), minutes=10)
+    if not ports:
+        return
     run_deck(folder, "pre", pre_deck(header, netlist, parameters), minutes=10)
+
+    # the core's ports in each one-phase state, then its switch alone
+    # These decks append to their files, so any left from an earlier run would be read twice.
+    groups = commutation.sideband_groups(IF_HZ, LO_HZ)
+    for stale in list(folder.glob("port_*.dat")) + list(folder.glob("switch_*.dat")):
+        stale.unlink()
+    for phase in PHASES:
+        head = deck_head(f"model ports {phase}: the core's ports with one switch phase on", header, netlist,
+                         parameters, (phase,), tones=QUIET)
+        run_deck(folder, f"port_{phase}", commutation.port_deck(head, phase, groups), minutes=20)
+    level = commutation.read_level(folder)
+    run_deck(folder, "switch", commutation.switch_deck(header, netlist, read_text(TOP_CELL), level, vdd), minutes=5)

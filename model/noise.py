@@ -71,7 +71,8 @@ def harmonic_gain(blocks, coefficients, harmonic, rf_hz, front):
     and c_n M conj(X) below it, with the mixer paths and the blocks behind
     them at |rf - n f_lo|."""
     shifted = dataclasses.replace(blocks, rf_hz=np.array([rf_hz]), front=np.array([front]),
-                                  lo=np.asarray(coefficients), lo_hz=harmonic * blocks.lo_hz)
+                                  lo=np.asarray(coefficients), lo_hz=harmonic * blocks.lo_hz,
+                                  converted_hz=None, converted=None)
     return system.chain_output(shifted, rf_hz)["output"]
 
 

@@ -110,14 +110,14 @@ def main():
         parameters = blocks.chain_parameters()
 
         # block runs of the model, the noise runs, and the chain's gain
-        blocks.simulate(folder, header, netlist, parameters)
+        blocks.simulate(folder, header, netlist, parameters, vdd, ports=False)
         for state in system.STATES:
             blocks.run_deck(folder, "fold_" + "_".join(state), fold_deck(header, netlist, parameters, state),
                             minutes=10)
         blocks.run_deck(folder, "pair", blocks.pair_deck(header, netlist, parameters, GAIN_WANTED_HZ, CHECK_HZ,
                                                          GAIN_RELTOL), GAIN_MINUTES)
 
-        model        = blocks.collect(folder, vdd)
+        model        = blocks.collect(folder, vdd, ports=False)
         coefficients = lo_harmonics(folder, vdd)
         gain, check  = chain_gains(folder)
         runs         = read_runs(folder, gain)

@@ -49,6 +49,9 @@ class Blocks:
     pre       (if, 2, 2) if2_pre outputs per volt at their inputs, (I, Q), as
               loaded by the IF2 filter
     pre_alone (if, 2, 2) the same of if2_pre on its own, unloaded, or None
+    converted (tones, 2) stage-1 outputs (I, Q) per volt at the IF1 pins with
+              the LO running, at the tone frequencies converted_hz, or None
+              to build them from the static states
     filter    (if, 2, 2) IF2 stages 2 to 5, outputs per volt at their inputs
     amp       (if, 2) IF2 output per volt at the filter outputs (I, Q)
     """
@@ -63,13 +66,20 @@ class Blocks:
     amp:    np.ndarray
     lo_hz:  float = 178e6
     pre_alone: np.ndarray = None
+    converted_hz: np.ndarray = None
+    converted: np.ndarray = None
 
     def __post_init__(self):
         rf, nif = len(self.rf_hz), len(self.if_hz)
         shapes = {"front": (rf, 4), "lo": (4,), "duty": (4,), "mixer": (len(STATES), nif, 2, 4),
                   "pre": (nif, 2, 2), "filter": (nif, 2, 2), "amp": (nif, 2), "pre_alone": (nif, 2, 2)}
+        if (self.converted is None) != (self.converted_hz is None):
+            raise MeasureError("block data converted comes without its tone frequencies, or they without it")
+        if self.converted is not None:
+            self.converted_hz = np.asarray(self.converted_hz, dtype=float)
+            shapes["converted"] = (len(self.converted_hz), 2)
         for name, shape in shapes.items():
-            if name == "pre_alone" and self.pre_alone is None:
+            if name in ("pre_alone", "converted") and getattr(self, name) is None:
                 continue
             value = np.asarray(getattr(self, name), dtype=complex)
             if value.shape != shape:
@@ -113,6 +123,10 @@ def switch_output(blocks, rf_hz):
     lands at rf - lo through conj(c1); a tone below it lands at lo - rf with
     its own phasor conjugated and c1 as it is."""
     if_hz = rf_hz - blocks.lo_hz
+    if if_hz == 0:
+        raise MeasureError(f"{rf_hz / 1e6:g} MHz lands at DC")
+    if blocks.converted is not None:
+        return at_frequency(blocks.converted_hz, blocks.converted, rf_hz, "converted tones"), abs(if_hz)
     front = at_frequency(blocks.rf_hz, blocks.front, rf_hz, "front-end transfer")
     paths = paths_per_phase(blocks.mixer)
     if if_hz > 0:
