@@ -478,6 +478,8 @@ def input_referred_noise(onoise_per_state, gain):
     if not np.all(np.isfinite(densities)) or np.any(densities < 0):
         raise MeasureError(f"noise densities {densities.tolist()} must be finite and >= 0")
     gain = _positive(gain, "gain")
+    if gain < NO_SIGNAL_FLOOR:
+        raise MeasureError(f"no signal: gain {gain:.3g} is under {NO_SIGNAL_FLOOR:g}")
     return float(np.sqrt(np.mean(densities ** 2))) / gain
 
 

@@ -175,8 +175,8 @@ def estimate(blocks, coefficients, runs, harmonics=HARMONICS):
       conversion gain, as chain_noise does. The result is an estimate.
     """
     gain = runs.gain
-    if not (math.isfinite(gain) and gain > 0):
-        raise MeasureError(f"conversion gain {gain!r} must be finite and positive")
+    if not (math.isfinite(gain) and gain >= NO_SIGNAL_FLOOR):
+        raise MeasureError(f"conversion gain {gain!r} must be finite and at least {NO_SIGNAL_FLOOR:g}")
 
     def nv(power):
         return 1e9 * math.sqrt(power) / gain

@@ -558,6 +558,13 @@ def test_noise_refuses_bad_input(states, gain):
         input_referred_noise(states, gain)
 
 
+def test_noise_on_both_sides_of_the_gain_floor():
+    # the gain is out over in, so the floor applies to it as it stands
+    assert input_referred_noise([30e-9], 2 * NO_SIGNAL_FLOOR) == pytest.approx(30e-9 / (2 * NO_SIGNAL_FLOOR))
+    with pytest.raises(MeasureError, match="no signal"):
+        input_referred_noise([30e-9], 0.5 * NO_SIGNAL_FLOOR)
+
+
 # ---- switch gates ------------------------------------------------------------
 
 LO_TEST_HZ = 178e6

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from model import blocks, noise, noise_bench, post, system
-from model.measure import MeasureError
+from model.measure import NO_SIGNAL_FLOOR, MeasureError
 from test_system import IDEAL_FRONT, LO_HZ, ideal_blocks
 
 
@@ -213,9 +213,10 @@ def test_estimate_of_the_ideal_chain():
     assert figures["model_gain_db"] == pytest.approx(20 * math.log10(gain), abs=1e-9)
 
 
-def test_estimate_refuses_no_gain():
+@pytest.mark.parametrize("gain", [0.0, 1.39e-17])
+def test_estimate_refuses_no_gain(gain):
     runs = ideal_runs()
-    runs.gain = 0.0
+    runs.gain = gain
     with pytest.raises(MeasureError, match="conversion gain"):
         noise.estimate(ideal_blocks(sequence_filter=True), ideal_coefficients(noise.HARMONICS), runs)
 
@@ -297,3 +298,10 @@ def test_chain_gains_read_their_own_bins(tmp_path):
     gain, check = noise_bench.chain_gains(tmp_path)
     assert gain == pytest.approx(3.0, rel=1e-6)
     assert check == pytest.approx(20 * math.log10(0.1), abs=1e-6)
+
+
+def test_estimate_takes_a_gain_just_over_the_floor():
+    runs = ideal_runs()
+    runs.gain = 2 * NO_SIGNAL_FLOOR
+    figures = dict(noise.estimate(ideal_blocks(sequence_filter=True), ideal_coefficients(noise.HARMONICS), runs))
+    assert figures["conv_gain_db"] == pytest.approx(20 * math.log10(2 * NO_SIGNAL_FLOOR), abs=1e-9)
