@@ -110,7 +110,7 @@ def switch_deck(header, netlist, top_text, level, vdd):
     rename = {net: f"s_{net}" for net in inputs + outputs}
     rename.update({gate: f"s_{phase}" for gate, phase in zip(gates, PHASES)})
     rename[nets[12]] = "0"
-    lines = [f"model switch: mixer_core alone, ip gate swept", f".include {header}", f".include {netlist}",
+    lines = ["model switch: mixer_core alone, ip gate swept", f".include {header}", f".include {netlist}",
              "xcore " + " ".join(rename[net] for net in nets) + " mixer_core"]
     lines += [f"vs_{net}  s_{net}  0  dc {level:.6g}" for net in inputs + outputs]
     lines += [f"vg_{phase}  s_{phase}  0  dc 0" for phase in PHASES]
@@ -185,6 +185,9 @@ def read_switch(folder, vdd):
             raise MeasureError(f"switch_{source}.dat: {len(hz)} gate levels, not {len(GATE_SHARES)}")
         runs[source] = values
     voltages = np.stack([runs["r"], runs["n"]], axis=-1) / INJECT_A
+    singular = np.linalg.svd(voltages, compute_uv=False)
+    if np.any(singular[:, -1] < NO_SIGNAL_FLOOR * singular[:, 0]):
+        raise MeasureError("switch sweep: the two injections do not span the two nodes")
     admittance = np.linalg.inv(voltages)
     omega = 2 * np.pi * SWEEP_HZ
     conductance = -admittance[:, 0, 1].real
