@@ -8,7 +8,7 @@ import math
 import numpy as np
 
 from model import post, system
-from model.measure import MeasureError, input_referred_noise
+from model.measure import NO_SIGNAL_FLOOR, MeasureError, input_referred_noise
 
 
 IF2_HZ    = 10e6
@@ -57,7 +57,7 @@ def pin_density(i1_power, i1_gain):
         raise MeasureError("an I1 noise power or gain is not finite")
     if np.any(power < 0):
         raise MeasureError("an I1 noise power is negative")
-    if not np.all(np.abs(gain) > 0):
+    if not np.all(np.abs(gain) >= NO_SIGNAL_FLOOR):
         raise MeasureError("the I1 pair has no signal at some frequency")
     return np.mean(power / np.abs(gain) ** 2, axis=0)
 
@@ -71,7 +71,8 @@ def harmonic_gain(blocks, coefficients, harmonic, rf_hz, front):
     and c_n M conj(X) below it, with the mixer paths and the blocks behind
     them at |rf - n f_lo|."""
     shifted = dataclasses.replace(blocks, rf_hz=np.array([rf_hz]), front=np.array([front]),
-                                  lo=np.asarray(coefficients), lo_hz=harmonic * blocks.lo_hz)
+                                  lo=np.asarray(coefficients), lo_hz=harmonic * blocks.lo_hz,
+                                  converted_hz=None, converted=None)
     return system.chain_output(shifted, rf_hz)["output"]
 
 
@@ -174,8 +175,8 @@ def estimate(blocks, coefficients, runs, harmonics=HARMONICS):
       conversion gain, as chain_noise does. The result is an estimate.
     """
     gain = runs.gain
-    if not (math.isfinite(gain) and gain > 0):
-        raise MeasureError(f"conversion gain {gain!r} must be finite and positive")
+    if not (math.isfinite(gain) and gain >= NO_SIGNAL_FLOOR):
+        raise MeasureError(f"conversion gain {gain!r} must be finite and at least {NO_SIGNAL_FLOOR:g}")
 
     def nv(power):
         return 1e9 * math.sqrt(power) / gain

@@ -8,7 +8,7 @@ import numpy as np
 
 from model import blocks, noise, post, system
 from model.cli import print_figures, signoff_run
-from model.measure import MeasureError, gain_db
+from model.measure import NO_SIGNAL_FLOOR, MeasureError, gain_db
 
 
 # The conversion gain is taken as chain_noise takes it, from a transient with
@@ -30,14 +30,14 @@ def label(hz):
     return f"{hz / 1e6:g}"
 
 
-def fold_deck(header, netlist, state):
+def fold_deck(header, netlist, parameters, state):
     """One static LO state: the output noise at 10 MHz with its device listing,
     then at every band frequency the noise at the I1 and Q1 pairs and an ac
     run of the model's taps."""
     name  = "_".join(state)
     taps  = " ".join(expression for _, expression in blocks.AC_TAPS)
     lines = [blocks.deck_head(f"model_noise {name}: static noise at the output and the IF1 filter",
-                              header, netlist, state),
+                              header, netlist, parameters, state, tones=blocks.QUIET),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"noise v(if2_p, if2_n) vt1p lin 1 {noise.IF2_HZ:g} {noise.IF2_HZ:g} 1",
              f"print all > static_{name}"]
@@ -68,7 +68,7 @@ def read_runs(folder, gain):
             _, at_i1 = noise.read_noise(folder / f"i1_{name}_{label(hz)}", hz)
             _, at_q1 = noise.read_noise(folder / f"q1_{name}_{label(hz)}", hz)
             taps = blocks.read_ac(folder / f"fold_{name}_{label(hz)}.dat", [hz])
-            if not abs(taps["vin"][0]) > 0:
+            if abs(taps["vin"][0]) < NO_SIGNAL_FLOOR * blocks.SOURCE_V:
                 raise MeasureError(f"fold_{name}_{label(hz)}.dat: no signal at the IF1 pins")
             per_volt = np.array([taps[f"x_{phase}"][0] for phase in system.PHASES]) / taps["vin"][0]
             rows["if1"].append(sum(at_i1[block] for block in noise.IF1_SIDE))
@@ -107,15 +107,17 @@ def model_check_db(model, coefficients, runs):
 def main():
     def compute():
         folder, header, netlist, vdd = signoff_run()
+        parameters = blocks.chain_parameters()
 
         # block runs of the model, the noise runs, and the chain's gain
-        blocks.simulate(folder, header, netlist)
+        blocks.simulate(folder, header, netlist, parameters, vdd, ports=False)
         for state in system.STATES:
-            blocks.run_deck(folder, "fold_" + "_".join(state), fold_deck(header, netlist, state), minutes=10)
-        blocks.run_deck(folder, "pair", blocks.pair_deck(header, netlist, GAIN_WANTED_HZ, CHECK_HZ,
+            blocks.run_deck(folder, "fold_" + "_".join(state), fold_deck(header, netlist, parameters, state),
+                            minutes=10)
+        blocks.run_deck(folder, "pair", blocks.pair_deck(header, netlist, parameters, GAIN_WANTED_HZ, CHECK_HZ,
                                                          GAIN_RELTOL), GAIN_MINUTES)
 
-        model        = blocks.collect(folder, vdd)
+        model        = blocks.collect(folder, vdd, ports=False)
         coefficients = lo_harmonics(folder, vdd)
         gain, check  = chain_gains(folder)
         runs         = read_runs(folder, gain)

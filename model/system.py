@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.measure import MeasureError
+from model.measure import MeasureError, level_db
 
 
 # ---- phase order and mixer routing -------------------------------------------
@@ -46,7 +46,12 @@ class Blocks:
     if_hz     IF2 frequencies of the other transfers
     mixer     (states, if, 2, 4) differential stage-1 output (I, Q) per volt
               on each IF1 filter output phase, one matrix per static LO state
-    pre       (if, 2, 2) if2_pre outputs per volt at their inputs, (I, Q)
+    pre       (if, 2, 2) if2_pre outputs per volt at their inputs, (I, Q), as
+              loaded by the IF2 filter
+    pre_alone (if, 2, 2) the same of if2_pre on its own, unloaded, or None
+    converted (tones, 2) stage-1 outputs (I, Q) per volt at the IF1 pins with
+              the LO running, at the tone frequencies converted_hz, or None
+              to build them from the static states
     filter    (if, 2, 2) IF2 stages 2 to 5, outputs per volt at their inputs
     amp       (if, 2) IF2 output per volt at the filter outputs (I, Q)
     """
@@ -60,12 +65,22 @@ class Blocks:
     filter: np.ndarray
     amp:    np.ndarray
     lo_hz:  float = 178e6
+    pre_alone: np.ndarray = None
+    converted_hz: np.ndarray = None
+    converted: np.ndarray = None
 
     def __post_init__(self):
         rf, nif = len(self.rf_hz), len(self.if_hz)
         shapes = {"front": (rf, 4), "lo": (4,), "duty": (4,), "mixer": (len(STATES), nif, 2, 4),
-                  "pre": (nif, 2, 2), "filter": (nif, 2, 2), "amp": (nif, 2)}
+                  "pre": (nif, 2, 2), "filter": (nif, 2, 2), "amp": (nif, 2), "pre_alone": (nif, 2, 2)}
+        if (self.converted is None) != (self.converted_hz is None):
+            raise MeasureError("block data converted comes without its tone frequencies, or they without it")
+        if self.converted is not None:
+            self.converted_hz = np.asarray(self.converted_hz, dtype=float)
+            shapes["converted"] = (len(self.converted_hz), 2)
         for name, shape in shapes.items():
+            if name in ("pre_alone", "converted") and getattr(self, name) is None:
+                continue
             value = np.asarray(getattr(self, name), dtype=complex)
             if value.shape != shape:
                 raise MeasureError(f"block data {name} has shape {value.shape}, not {shape}")
@@ -108,6 +123,10 @@ def switch_output(blocks, rf_hz):
     lands at rf - lo through conj(c1); a tone below it lands at lo - rf with
     its own phasor conjugated and c1 as it is."""
     if_hz = rf_hz - blocks.lo_hz
+    if if_hz == 0:
+        raise MeasureError(f"{rf_hz / 1e6:g} MHz lands at DC")
+    if blocks.converted is not None:
+        return at_frequency(blocks.converted_hz, blocks.converted, rf_hz, "converted tones"), abs(if_hz)
     front = at_frequency(blocks.rf_hz, blocks.front, rf_hz, "front-end transfer")
     paths = paths_per_phase(blocks.mixer)
     if if_hz > 0:
@@ -130,11 +149,17 @@ def chain_output(blocks, rf_hz):
     return {"mixer": mixed, "pre": pre, "filter": filt, "output": complex(output), "if_hz": if_hz}
 
 
-def db(value):
-    """20 log10 of a magnitude, refused at zero."""
-    if not abs(value) > 0:
-        raise MeasureError(f"no signal: magnitude {abs(value)!r}")
-    return 20 * np.log10(abs(value))
+def db(value, reference=1.0):
+    """20 log10 |value / reference|, refused as no signal under the floor of
+    measure.level_db. The model's transfers are per volt at the IF1 pins, so a
+    signal is read against that volt unless another reference is given."""
+    return level_db(value, reference, "magnitude")
+
+
+def signal(value, reference=1.0):
+    """value itself, refused as db refuses it."""
+    db(value, reference)
+    return value
 
 
 def pair_figures(blocks, wanted_rf_hz, image_rf_hz):
@@ -145,7 +170,9 @@ def pair_figures(blocks, wanted_rf_hz, image_rf_hz):
                            f"the LO at {blocks.lo_hz:g} Hz")
     wanted = chain_output(blocks, wanted_rf_hz)["output"]
     image  = chain_output(blocks, image_rf_hz)["output"]
-    return {"wanted_gain_db": db(wanted), "image_gain_db": db(image), "ir_db": db(wanted) - db(image)}
+    wanted_gain = db(wanted)
+    rejection   = -db(image, reference=wanted)
+    return {"wanted_gain_db": wanted_gain, "image_gain_db": wanted_gain - rejection, "ir_db": rejection}
 
 
 def band(blocks, if_hz):
@@ -161,23 +188,24 @@ def band(blocks, if_hz):
 
 def image_in_passing_dbc(wanted_iq, image_iq):
     """Image in the passing sequence against the wanted in it, in dB."""
-    return db((PASSING @ image_iq)[0]) - db((PASSING @ wanted_iq)[0])
+    wanted = signal((PASSING @ wanted_iq)[0])
+    return db((PASSING @ image_iq)[0], reference=wanted)
 
 
 def sequence_rejection_db(matrix):
     """I output of a (2, 2) block fed the passing sequence over its I output
     fed the rejected one, as the IF2 output reads the I phases only."""
-    passing  = (matrix @ np.array([1, -1j]))[0]
+    passing  = signal((matrix @ np.array([1, -1j]))[0])
     rejected = (matrix @ np.array([1, 1j]))[0]
-    return db(passing) - db(rejected)
+    return -db(rejected, reference=passing)
 
 
 def front_iq_error(blocks, rf_hz):
     """I/Q gain error (dB) and phase error (degrees from Q lagging I by 90) of
     the IF1 filter outputs."""
     front = at_frequency(blocks.rf_hz, blocks.front, rf_hz, "front-end transfer")
-    i, q = front[0] - front[2], front[1] - front[3]
-    return db(q) - db(i), np.degrees(np.angle(i * np.conj(q))) - 90
+    i, q = signal(front[0] - front[2]), front[1] - front[3]
+    return db(q, reference=i), np.degrees(np.angle(i * np.conj(q))) - 90
 
 
 def lo_quadrature_error_deg(blocks):
@@ -188,6 +216,8 @@ def lo_quadrature_error_deg(blocks):
 
 
 def pre_iq_gain_error(blocks, if_hz):
-    """Q-path gain of if2_pre over its I-path gain, less one."""
-    pre = at_frequency(blocks.if_hz, blocks.pre, if_hz, "if2_pre transfer")
-    return float(abs(pre[1, 1]) / abs(pre[0, 0]) - 1)
+    """Q-path gain of if2_pre on its own over its I-path gain, less one."""
+    if blocks.pre_alone is None:
+        raise MeasureError("no run of if2_pre on its own")
+    pre = at_frequency(blocks.if_hz, blocks.pre_alone, if_hz, "if2_pre transfer")
+    return float(abs(pre[1, 1]) / abs(signal(pre[0, 0])) - 1)
