@@ -290,3 +290,107 @@ Before the IF2 amplifier was given a tail source (see
 ``doc/notes/if2_common_mode.rst``), the same runs read 46.7 dB for both start
 states, and the swapped LO_Q dropped the 10 MHz output by 42 dB. With that earlier
 circuit, windows starting at 1, 2 and 3 us read 46.7, 46.8 and 47.0 dB.
+
+4 Review of the signed-off chain
+================================
+
+The chain signed off at commit 837a746 was read whole (netlists, layout, model and
+documents), with runs on scratch clones, and the faults below were found in its
+implementation rather than its plan. Each was repaired, and the table names the
+repair and the run or test that covers it. Unless a row says otherwise, a run is
+the CI run of ``.ci/run`` at commit @CI@ on a clean clone, with the extracted mixer
+core and the other blocks as schematics (README section 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - 21
+     - CI failed on one host: an ideal chain's image read 1.39e-17 rather than 0 with
+       that host's BLAS rounding, so db() printed 335 dB where it had to refuse, and
+       test_no_image_at_all_gives_no_figure failed (1 of 512).
+     - high
+     - Every refusal of a dead signal (model/system.py, measure.py, blocks.py,
+       spurs.py, noise_bench.py) refuses a magnitude under 1e-10 of the signal it is
+       read against, not only an exact zero.
+     - pytest on both sides of the floor, the 1.39e-17 residue among them; the
+       original test stays.
+   * - 22
+     - The model bench wrote ``qdeg = 91`` after signoff's header, so ``--at
+       qdeg=96`` ran at 91 and was labelled 96.
+     - high
+     - The bench takes vt1, ft1, vt2, ft2, qdeg and start from signoff's
+       environment and refuses a parameter it cannot take.
+     - pytest; ``signoff sim ... model --at qdeg=96`` at tt read a quadrature
+       error of 6.003 degrees against 1.003 at 91.
+   * - 23
+     - One isolation resistor 2% high: the chain read 59.0 and 55.0 dB at 192/163
+       and 188/169 MHz, the model 61.4 and 57.7 dB.
+     - high
+     - The static LO states missed the stage-1 voltage chopped back onto the IF1
+       filter outputs and the charge carried by each resistor node at every
+       switching. model/commutation.py solves each resistor node over the LO period
+       with the measured gate waveforms (doc/notes/model_isolation_resistor.rst).
+     - ``make model_isolation`` at tt: chain 55.28 / 59.47 dB, model 55.23 /
+       60.45 dB, within 0.05 and 0.98 dB.
+   * - 24
+     - mixer_core's own row passed a layout slip (every track order fixed) that
+       cost 13 dB of chain image rejection.
+     - high
+     - Row core_sequence: the image in the passing sequence at the core's outputs,
+       fed a pure sequence through the IF1 filter, at most -70 dBc at every corner;
+       the slip is the planted fault track_order_fixed.
+     - signoff/mixer_core.toml: @CORE@; the fault read -61.6, -62.5 and
+       -60.7 dBc and failed the row.
+   * - 25
+     - model.pre_iq_gain_pct booked stage 2's load as if2_pre gain (-0.30% with only
+       a stage-2 resistor changed).
+     - medium
+     - The figure is read from copies of the top cell's if2_pre instances, biased
+       by the chain and unloaded.
+     - pytest of the attribution.
+   * - 26
+     - ``make`` ran nine chain transients on every core and said "met on the
+       schematic" of an extracted run.
+     - medium
+     - ``make`` runs one nominal chain_tone at tt on one thread and ends with one
+       line naming the netlists and the figures.
+     - ``make main`` at @MAIN@: 179 s of CPU time, 73.2 dB, 9.94 dB, 10.79 mA.
+   * - 27
+     - The stability of the bias loop was not shown.
+     - medium
+     - Bench bias_settle: a 2 uA step drawn from the PMOS mirror gate of bias_gm,
+       with the whole chain as its load and the LO static; own row, overshoot of
+       nbias at most 10% at every corner.
+     - @SETTLE@
+   * - 28
+     - The switch gates reach 2.035 V on a 1.98 V supply at ff_hot and -59 mV at
+       ss_cold.
+     - low
+     - Peak device voltages recorded against the kit's 1.95 V range (datasheet
+       section 6.4). The switches stay inside it. The last driver stage exceeds it
+       at ff_hot by up to 85 mV, 30 mV of it the specification's supply itself;
+       halving the stage before it took off 8 mV only, so the drive is kept.
+     - ``make voltages`` (doc/records.rst section 13).
+   * - 29
+     - The schematic blocks missed the MIM bottom-plate capacitance (132 fF per
+       stage-5 capacitor).
+     - low
+     - The coupling capacitors of if1_amp, if2_pre, if2_amp and if2_term were
+       turned to put the bottom plate on the driven input, and 12.4 aF/um2 of every
+       bottom plate joined the wire loads of the levels.
+     - chain_tone at tt before and after: 72.03 to 72.33 dB, 10.22 to 10.08 dB.
+   * - 30
+     - if2_pre's separate I and Q tails (W 205 / L 0.5) gave most of the image
+       leak with mismatch.
+     - medium
+     - The leak was measured class by class (doc/notes/mismatch_classes.rst). The
+       tails went to L 3 um at the same current, the loads to two 3.6 kohm units,
+       the gate-bias resistors to one wide unit and the degeneration to twelve
+       longer units.
+     - make classes at tt and ff_hot, ir_mc in CI, and ``make mc100``: @MC@

@@ -42,12 +42,12 @@ The blocks are listed below.
 | block | file | function |
 |---|---|---|
 | bias_gm | xschem/bias_gm.sch | constant-gm reference with start-up; nbias, ncas and ngate lines, each with 14.5 pF of MIM decoupling |
-| if1_amp | xschem/if1_amp.sch | ac-coupled cascode CS pair with 380 ohm loads, 2 mA NMOS followers |
+| if1_amp | xschem/if1_amp.sch | ac-coupled cascode CS pair with 380 ohm loads, 1.84 mA NMOS followers |
 | ppf_rc | xschem/ppf_rc.sch | one four-phase RC polyphase stage |
 | ppf_if1 | spice/ppf_if1.spice | two 400 ohm stages, 200 and 170 MHz |
 | lo_drv | xschem/lo_drv.sch | tapered CMOS inverter chain, one per LO phase |
 | mixer_core | xschem/mixer_core.sch, layout/mixer_core.tcl | 16 switches, 8 isolation resistors of 500 ohm, IF2 stage 1 (500 ohm, 19.5 MHz) |
-| if2_pre | xschem/if2_pre.sch | ac-coupled CS pair, W 200 / L 1 um, 0.8 mA tail, 67 ohm degeneration a side, 1.8 kohm loads |
+| if2_pre | xschem/if2_pre.sch | ac-coupled CS pair, W 200 / L 1 um, 0.75 mA tail at L 3 um, 67 ohm degeneration a side, 1.8 kohm loads, each resistor sized for the I/Q gain match |
 | ppf_if2 | spice/ppf_if2.spice | IF2 stages 2 to 5, 0.7 to 2 kohm |
 | if2_amp | xschem/if2_amp.sch | ac-coupled CS pair, W 400 / L 0.5 um, 2 kohm loads, 0.14 mA followers |
 | if2_term | xschem/if2_term.sch | copy of if2_amp and of the 10 kohm and 2 pF load on the Q phases |
