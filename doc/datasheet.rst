@@ -760,9 +760,7 @@ FET" and "1.8V PMOS FET" pages of the SKY130 device details, section "Operating
 Voltages where SPICE models are valid"). The table below gives the largest
 magnitudes over the sixteen switches and the four last LO-driver stages, from the
 peak-voltage bench with both tones and the LO running (run voltages, extracted core,
-circuit of commit 756ab9b, ``doc/records.rst`` section 13). The LO drivers and the
-switches have not changed since; the IF1 follower trim of section 4 raised the
-switch level by about 8 mV.
+commit b8b7327, ``doc/records.rst`` section 13).
 
 .. list-table::
    :header-rows: 1
@@ -778,10 +776,10 @@ switch level by about 8 mV.
      - 1.98
      - 1.62
    * - switch VGS and VGD
-     - 1.29
+     - 1.28
      - 1.22
-     - 1.40
-     - 1.30
+     - 1.39
+     - 1.29
    * - switch VDS
      - 0.10
      - 0.08

@@ -1381,6 +1381,18 @@ gate, so its VGD is the same for both devices.
      - 1.699, -1.660
      - 2.028, -1.998
      - 1.679, -1.646
+   * - switch level (mean of the drains)
+     - 0.590
+     - 0.492
+     - 0.648
+     - 0.399
+
+The IF1 followers were then trimmed from 2 to 1.84 mA and if2_pre resized for the
+image (commit 3ff128a), which moved only the switch level. ``make voltages
+RECORD_PAIRS=2`` on that circuit (commit b8b7327, 159 s of wall time) read every
+driver figure above to the last digit, the switch level at 0.598, 0.498, 0.658 and
+0.407 V, and the largest switch VGS at 1.283, 1.216, 1.391 and 1.287 V. The
+core_sequence sources take those levels (signoff/mixer_core.toml).
 
 The switches stay far inside the range at every corner. Their gates swing over
 the whole supply, but the channel sits at the switch level, so the largest VGS
