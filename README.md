@@ -218,8 +218,12 @@ floorplan, the matching and the sign-off results.
 
 ![mixer_core layout](doc/mixer_core_layout.png)
 
-`signoff run signoff/mixer_core.toml` checks the drawn core alone (DRC, LVS and the
-gain spread of its four outputs at the three corners), and the chain's
+`signoff run signoff/mixer_core.toml` checks the drawn core alone (DRC, LVS, the
+gain spread of its four outputs, and core_sequence, the image in the passing
+sequence at its outputs when a pure sequence is fed through the IF1 filter, at
+most -70 dBc, all at the three corners). Two layout slips are planted there: a
+switch gate on the wrong LO phase, which LVS catches, and every bus track in one
+fixed order, which core_sequence catches. The chain's
 configuration simulates its extracted netlist, capacitance only, in every chain
 bench. The core's schematic carried no wire-load estimates of its own, so none
 were removed. The route estimates between it and its neighbours stay in the top
@@ -258,7 +262,7 @@ The repository is laid out as follows.
 | `spice/` | hand-written levels: ppf_if1, ppf_if2 and the top cell wurquadmix |
 | `layout/` | the Magic script of mixer_core and the script of its picture |
 | `benches/` | ngspice testbenches, their shared fixture, and the corners and benches of the records |
-| `model/` | measurement code (`measure.py`), bench post-processing (`post.py`), record tables (`records.py`), the finger merge of the extracted core (`fingers.py`), the spur table (`spurs.py`), the system model (`system.py`), its block runs (`blocks.py`) and command bench (`bench.py`), the folded noise of the model (`noise.py`, `noise_bench.py`) the datasheet plots (`plots.py`) and the command-line ends they share (`cli.py`) |
+| `model/` | measurement code (`measure.py`), bench post-processing (`post.py`), record tables (`records.py`), the finger merge of the extracted core (`fingers.py`), the spur table (`spurs.py`), the system model (`system.py`), its block runs (`blocks.py`), the mixer core with the LO running (`commutation.py`) and command bench (`bench.py`), the perturbed copies of the model's records (`perturb.py`), the image leak by mismatch class (`classes.py`), the folded noise of the model (`noise.py`, `noise_bench.py`) the datasheet plots (`plots.py`) and the command-line ends they share (`cli.py`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, their input cases, and the planted faults |
 | `doc/` | design review, records, design notes, layout picture |
