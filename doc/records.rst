@@ -284,9 +284,10 @@ static.
 3.2 Results
 -----------
 
-The table below gives ``make crossings RECORD_JOBS=3`` at commit f2ab7cf, with the
-extracted mixer core. Noise is the static-switch estimate. Supply current is given
-for reference, because its row holds at tt only.
+The table below gives ``make crossings RECORD_JOBS=2`` on the circuit of commit
+fe33b48 (the chain of the CI run at edc461b), with the extracted mixer core. Noise
+is the static-switch estimate. Supply current is given for reference, because its
+row holds at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -299,59 +300,66 @@ for reference, because its row holds at tt only.
      - idd_ma (mA)
      - noise (nV/rtHz)
    * - ss_1v62_105c_high
-     - 9.08
+     - 8.99
      - 1.000
-     - 65.2
-     - 8.61
-     - 10.75
-     - 18.5
+     - 65.5
+     - 8.17
+     - 10.32
+     - 19.2
    * - ff_1v62_105c_low
-     - 8.95
+     - 8.89
      - 1.000
-     - 69.9
-     - 9.98
-     - 14.52
-     - 15.5
+     - 70.5
+     - 9.36
+     - 13.72
+     - 16.4
    * - ff_1v98_m40c_low
-     - 9.63
-     - 1.000
-     - 69.1
-     - 11.56
-     - 11.80
-     - 11.1
-   * - ss_1v62_m40c_low
-     - 8.79
+     - 9.56
      - 1.000
      - 70.9
-     - 9.57
-     - 10.60
-     - 12.4
-   * - ff_1v98_105c_high
-     - 9.91
+     - 11.61
+     - 11.51
+     - 11.1
+   * - ss_1v62_m40c_low
+     - 8.71
      - 1.000
-     - 65.2
-     - 10.73
-     - 12.01
-     - 15.9
+     - 70.9
+     - 9.79
+     - 10.41
+     - 12.3
+   * - ff_1v98_105c_high
+     - 9.82
+     - 1.000
+     - 65.9
+     - 10.10
+     - 11.49
+     - 16.7
    * - sf_1v62_m40c_high
+     - 8.71
+     - 1.000
+     - 66.1
+     - 7.95
+     - 7.71
+     - 14.4
+   * - fs_1v62_m40c_high
      - 8.82
      - 1.000
-     - 62.4
-     - 7.49
-     - 7.77
-     - 15.0
-   * - fs_1v62_m40c_high
-     - 8.93
-     - 1.000
-     - 63.9
-     - 7.81
-     - 7.93
-     - 14.6
+     - 65.5
+     - 8.49
+     - 7.94
+     - 13.9
 
 Every figure meets the limit of its row. The least margins are noise at ss,
-1.62 V, 105 C (18.5 against 20), the IF1 gain at ff, 1.98 V, 105 C with the
-passives high (9.91 against 10) and image rejection at sf, 1.62 V, -40 C
-(62.4 dB against 40).
+1.62 V, 105 C (19.2 against 20), the IF1 gain at ff, 1.98 V, 105 C with the
+passives high (9.82 against 10) and image rejection at ss, 1.62 V, 105 C and at
+fs, 1.62 V, -40 C (65.5 dB against 40). Against the run at f2ab7cf below, the noise
+at ss, 1.62 V, 105 C rose from 18.5 to 19.2 nV/rtHz, because the IF1 followers were
+trimmed to 1.84 mA and the longer if2_pre tails carry less current than before at
+that corner, and the least image rejection rose from 62.4 to 65.5 dB.
+
+The run at commit f2ab7cf (``make crossings RECORD_JOBS=3``, extracted core, before
+the if2_pre resize) read an IF1 gain of 8.79 to 9.91 dB, image rejection of 62.4 to
+70.9 dB, a gain of 7.49 to 11.56 dB and noise of 11.1 to 18.5 nV/rtHz.
 
 Two cases failed on the way, and each is kept as a row of the project's own in
 ``signoff/wurquadmix.toml``.

@@ -10,9 +10,9 @@ to its own input tone, as one complex ratio:
 L = (Vout(9 MHz) / Vin(169 MHz)) / (Vout(10 MHz) / Vin(188 MHz)). It is read at the
 exact bins of ``chain_tone.dat`` by ``model/classes.py`` with the bin reader of
 ``model/post.py``, and its magnitude is 10^(-ir_db/20). ``make classes`` runs
-chain_tone at tt once for the nominal circuit and once for each perturbation, each in
-its own scratch copy of the project under ``build/classes``, so the product is never
-edited. The sensitivity of a class is S = (L_pert - L_nom) / e for a step e of one
+chain_tone at one corner (CLASS_CORNER, tt unless given) once for the nominal circuit
+and once for each perturbation, each in its own scratch copy of the project under
+``build/classes/CORNER``, so the product is never edited. The sensitivity of a class is S = (L_pert - L_nom) / e for a step e of one
 element, which removes the nominal leak, and its rms share is sqrt(N) abs(S) sigma for
 N independent elements of sigma each.
 
@@ -89,293 +89,293 @@ per volt at -81.4 degrees with 1 mV.
 2 Results
 =========
 
-The figures below come from ``make classes`` on the circuit of commit 756ab9b, at tt,
-with the extracted mixer core (capacitance only) and the other blocks as schematics.
-The runs were made in two batches with ``CLASS_RUNS``, the four classes of the
-largest expected shares first, then the nominal run, the second tail step and the
-rest. The nominal run read 72.33 dB (abs(L0) = 2.42e-4). The step of a resistor or
-capacitor is a fraction of its value, and S is per unit of that fraction or per volt
-of threshold. The phase of S is referred to the bench's own tone phases, so only the
-differences between classes carry meaning.
+The class runs were made twice. The first circuit is the chain as signed off, with
+the MIM bottom plates added (commit 756ab9b), at tt, in two batches with
+``CLASS_RUNS``; its nominal read 72.33 dB (abs(L0) = 2.42e-4). The resized circuit is
+the one that section 4 arrived at, run whole with ``make classes CLASS_CORNER=tt
+SWITCH_LEVEL=0.600`` and ``make classes CLASS_CORNER=ff_hot SWITCH_LEVEL=0.648`` at
+commit fe33b48. Its nominals read 73.20 dB at tt (abs(L0) = 2.19e-4) and 71.10 dB at
+ff_hot (2.78e-4). All runs are on the extracted mixer core (capacitance only) with
+the other blocks as schematics. The step of a resistor or capacitor is a fraction
+of its value, and S is per unit of that fraction or per volt of threshold. The
+steps were those of the first batch: +2% for the core's resistors and capacitors,
+a width halved for the switch, +5 mV for the tail (+1 mV as well for linearity),
++10 mV for the pair, +5% for the if2_pre loads and degeneration and the IF2 stages,
++10% for the gate-bias resistors and coupling capacitors, and +20% for the IF1
+filter.
 
 .. list-table::
    :header-rows: 1
 
    * - class
      - N
-     - element perturbed
-     - step
-     - sigma of one element
-     - abs(S)
-     - phase of S (degrees)
-     - abs(dL) over the floor
-     - rms share
+     - sigma of one element, first / resized
+     - abs(S) at tt, resized
+     - rms share at tt, first
+     - rms share at tt, resized
+     - rms share at ff_hot, resized
    * - mixer_core isolation resistor
      - 8
-     - mixer_core XR1
-     - +2%
      - 0.0814%
-     - 0.0801
-     - -73
-     - 16.0
+     - 0.0803
      - 1.84e-4
+     - 1.85e-4
+     - 1.76e-4
    * - IF2 stage 1 resistor
      - 4
-     - mixer_core XR9
-     - +2%
      - 0.0814%
-     - 0.0794
-     - -57
-     - 15.9
+     - 0.0785
      - 1.29e-4
+     - 1.28e-4
+     - 1.22e-4
    * - IF2 stage 1 capacitor
      - 4
-     - mixer_core XC1
-     - +2%
      - 0.0052%
-     - 0.122
-     - -106
-     - 24.3
+     - 0.121
      - 1.27e-5
+     - 1.26e-5
+     - 1.18e-5
    * - mixer switch threshold
      - 16
-     - mixer_core XM1
-     - width x 0.5
      - 1.050 mV
-     - 0.000757 per V
-     - +20
-     - 3.9
-     - 3.18e-6
+     - 0.000655 per V
+     - 3.18e-6 *
+     - 2.75e-6 *
+     - 8.22e-6 *
    * - if2_pre tail device, I against Q
      - 2
-     - wurquadmix xpre_i.XM3
-     - +5 mV
-     - 0.359 mV
-     - 1.26 per V
-     - -81
-     - 62.9
+     - 0.359 mV / 0.083 mV
+     - 0.958 per V
      - 6.38e-4
+     - 1.12e-4
+     - 1.05e-4
    * - if2_pre input device
      - 4
-     - wurquadmix xpre_i.XM1
-     - +10 mV
      - 0.242 mV
-     - 0.0282 per V
-     - -85
-     - 2.8
-     - 1.36e-5
+     - 0.0236 per V
+     - 1.36e-5 *
+     - 1.14e-5 *
+     - 9.71e-6 *
    * - if2_pre load resistor
      - 4
-     - wurquadmix xpre_i.XR3
-     - +5%
-     - 0.1735%
-     - 0.0238
-     - +62
-     - 11.9
+     - 0.1735% / 0.0817%
+     - 0.0239
      - 8.26e-5
+     - 3.91e-5
+     - 5.42e-5
    * - if2_pre degeneration, one side
      - 4
-     - wurquadmix xpre_i.XR5
-     - +5%
-     - 0.2011%
-     - 0.0284
-     - -83
-     - 14.2
+     - 0.2011% / 0.0851%
+     - 0.0283
      - 1.14e-4
+     - 4.82e-5
+     - 5.72e-5
    * - if2_pre gate-bias resistor
      - 4
-     - wurquadmix xpre_i.XR1
-     - +10%
-     - 0.6144%
-     - 0.0123
-     - +25
-     - 12.3
+     - 0.6144% / 0.0664%
+     - 0.0124
      - 1.52e-4
+     - 1.65e-5
+     - 2.59e-5
    * - if2_pre coupling capacitor
      - 4
-     - wurquadmix xpre_i.XC1
-     - +10%
      - 0.0156%
-     - 0.0105
-     - +39
-     - 10.5
+     - 0.0109
      - 3.28e-6
+     - 3.39e-6
+     - 5.57e-6
    * - IF2 stage 2 resistor
      - 4
-     - ppf_if2 x2.XR1
-     - +5%
      - 0.0912%
-     - 0.0261
-     - -1
-     - 13.1
+     - 0.0264
      - 4.77e-5
+     - 4.82e-5
+     - 5.36e-5
    * - IF2 stage 2 capacitor
      - 4
-     - ppf_if2 x2.XC1
-     - +5%
      - 0.0159%
-     - 0.05
-     - -147
-     - 25.0
+     - 0.0504
      - 1.59e-5
+     - 1.60e-5
+     - 2.02e-5
    * - IF2 stage 3 resistor
      - 4
-     - ppf_if2 x3.XR1
-     - +5%
      - 0.1151%
-     - 0.00732
-     - -48
-     - 3.7
-     - 1.68e-5
+     - 0.00692
+     - 1.68e-5 *
+     - 1.59e-5 *
+     - 3.28e-5 *
    * - IF2 stage 3 capacitor
      - 4
-     - ppf_if2 x3.XC1
-     - +5%
      - 0.0161%
-     - 0.00683
-     - -125
-     - 3.4
-     - 2.20e-6
+     - 0.0071
+     - 2.20e-6 *
+     - 2.29e-6 *
+     - 3.93e-6 *
    * - IF2 stage 4 resistor
      - 4
-     - ppf_if2 x4.XR1
-     - +5%
      - 0.0943%
-     - 0.000483
-     - -176
-     - 0.2
-     - 9.11e-7
+     - 0.000327
+     - 9.11e-7 *
+     - 6.16e-7 *
+     - 2.42e-6 *
    * - IF2 stage 4 capacitor
      - 4
-     - ppf_if2 x4.XC1
-     - +5%
      - 0.0160%
-     - 0.000192
-     - -110
-     - 0.1
-     - 6.16e-8
+     - 0.000225
+     - 6.16e-8 *
+     - 7.21e-8 *
+     - 2.71e-7 *
    * - IF2 stage 5 resistor
      - 4
-     - ppf_if2 x5.XR1
-     - +5%
      - 0.0770%
-     - 0.00035
-     - -95
-     - 0.2
-     - 5.40e-7
+     - 0.000447
+     - 5.40e-7 *
+     - 6.88e-7 *
+     - 1.18e-6 *
    * - IF2 stage 5 capacitor
      - 4
-     - ppf_if2 x5.XC1
-     - +5%
      - 0.0157%
-     - 0.000285
-     - +18
-     - 0.1
-     - 8.96e-8
+     - 0.000486
+     - 8.96e-8 *
+     - 1.53e-7 *
+     - 2.90e-7 *
    * - IF1 stage 1 resistor
      - 4
-     - ppf_if1 x1.XR1
-     - +20%
      - 0.0344%
-     - 0.000109
-     - -49
-     - 0.2
-     - 7.48e-8
+     - 9.11e-05
+     - 7.48e-8 *
+     - 6.28e-8 *
+     - 1.82e-7 *
    * - IF1 stage 1 capacitor
      - 4
-     - ppf_if1 x1.XC1
-     - +20%
      - 0.0258%
-     - 0.000158
-     - -114
-     - 0.3
-     - 8.13e-8
+     - 2.87e-05
+     - 8.13e-8 *
+     - 1.48e-8 *
+     - 7.36e-8 *
    * - IF1 stage 2 resistor
      - 4
-     - ppf_if1 x2.XR1
-     - +20%
      - 0.0344%
-     - 0.000546
-     - -53
-     - 1.1
-     - 3.76e-7
+     - 0.000517
+     - 3.76e-7 *
+     - 3.56e-7 *
+     - 1.79e-7 *
    * - IF1 stage 2 capacitor
      - 4
-     - ppf_if1 x2.XC1
-     - +20%
      - 0.0238%
-     - 0.000967
-     - -124
-     - 1.9
-     - 4.60e-7
+     - 0.000931
+     - 4.60e-7 *
+     - 4.43e-7 *
+     - 4.08e-7 *
    * - if2_term input against if2_amp input
      - 4
-     - wurquadmix xterm.XC1
-     - +10%
      - 0.0156%
-     - 9.94e-5
-     - -66
-     - 0.1
-     - 3.10e-8
+     - 0.000239
+     - 3.10e-8 *
+     - 7.46e-8 *
+     - 1.77e-7 *
 
-Under ten times the floor, the bounds are 4.0e-6 for the switches, 1.8e-5 for the
-if2_pre input devices, 2.1e-5 and 2.8e-6 for stage 3, and under 5e-6 for stages 4 and 5,
-the IF1 filter and the last stage's loads.
+A share marked * moved the leak by less than ten times the solver's floor of about
+1e-4, so only its bound (the change plus the floor) is known. Every such bound is
+under 4e-5. The tail's linearity check read 0.958 per volt at -80.0 degrees with
+5 mV and 0.934 per volt at -80.8 degrees with 1 mV on the resized circuit at tt.
 
-3 Against the mismatch record
-=============================
-
-The root-sum-square of the shares is 7.1e-4. The leak that the mismatch records hold
-beyond the nominal one is estimated in two ways in the table below.
+The root-sum-square of the shares is given below.
 
 .. list-table::
    :header-rows: 1
 
-   * - record
-     - estimate
-     - random leak (rms)
-     - classes' share of its power
-   * - ir_mc at tt, CI run at 8dfd12e, eight seeds (``doc/records.rst`` section 12.2), nominal 72.0 dB
-     - sqrt(mean(abs(L)^2) - abs(L0)^2)
-     - 5.7e-4
-     - 154%
-   * - ``make mc100`` at 49ff787, 100 seeds at tt, mean 66.5 dB, nominal 72.0 dB
-     - circular Gaussian leak of that mean
-     - 5.8e-4
-     - 151%
+   * - circuit and corner
+     - nominal abs(L0)
+     - root-sum-square of the shares
+     - largest share
+   * - first, tt
+     - 2.42e-4
+     - 7.1e-4
+     - if2_pre tail, 6.4e-4
+   * - resized, tt
+     - 2.19e-4
+     - 2.65e-4
+     - isolation resistors, 1.85e-4
+   * - resized, ff_hot
+     - 2.78e-4
+     - 2.62e-4
+     - isolation resistors, 1.76e-4
 
-Neither estimate is firm. Eight seeds give the leak power to about 35% (one over the
-square root of eight). The 100-seed record is kept as least, mean and sigma only, and
-a circular leak is the wrong shape here, because 89% of the summed power lies in the
-if2_pre classes, which spread on lines, and a leak on a line needs twice the power for
-the same mean rejection (3.0 dB) where the nominal leak is small. The table maker
-also draws the shares as they spread (the if2_pre classes on their own lines, the
-others on one circle, 200,000 draws about the nominal leak of this run), and they
-give a mean of 65.9 dB, a sigma of 6.34 dB and a 1% quantile of 54.7 dB. The 100-seed record read a mean of 66.5 dB, a sigma of 6.65 dB and a least of
-54.6 dB, so the classes account for the record.
+3 Against the mismatch record
+=============================
 
-4 Findings
-==========
+@RECORD@
 
-The threshold of the if2_pre tail device (W 205 / L 0.5 um, one in each
-pre-amplifier) gives 6.4e-4 of the 7.1e-4, or 81% of the power. Its threshold sigma
-is 0.359 mV, and a threshold step moves the tail current of one pre-amplifier and so
-its gain against the other's. The share scales with that sigma, and so with one over
-the square root of the tail's gate area. All the other classes together give 3.1e-4.
-The largest of them are the isolation resistors (1.8e-4), the if2_pre gate-bias
-resistors (1.5e-4), the stage-1 resistors (1.3e-4), the if2_pre degeneration
-(1.1e-4) and the if2_pre loads (0.8e-4). The stage-2 resistors give 0.5e-4, and
-every other class about 2e-5 or less. Stages 4 and 5, the IF1 filter and the last
-stage's loads moved the leak by less than the floor even at steps of 5 to 20%, as
-expected where the image is already small at the stage or, for the IF1 filter,
-where its errors act through the double-quadrature mixer.
+4 Findings and the resize
+=========================
+
+On the first circuit the threshold of the if2_pre tail device (W 205 / L 0.5 um,
+one in each pre-amplifier) gave 6.4e-4 of the 7.1e-4, or 81% of the power. A
+threshold step moves the tail current of one pre-amplifier and so its gain against
+the other's. At a fixed current the current mismatch of a device in strong
+inversion falls as one over its length, so the tails went to L 3 um at the same
+0.75 mA at tt (W 525 um), which cut the share to 1.1e-4. The next classes were the
+if2_pre gate-bias resistors (1.5e-4, a 0.69 um wide unit whose contact heads
+dominate), the degeneration (1.1e-4, six short units, heads again) and the loads
+(0.8e-4). They became one 10 kohm unit of W 5.73 um, twelve 800 ohm units and two
+3.6 kohm units a side, for shares of 0.2e-4, 0.5e-4 and 0.4e-4 at tt. The resistors
+keep their values. The longer tails keep 0.75 mA at tt but follow the L 0.5 um
+reference of bias_gm less closely, so the if2_pre current rises from 0.51 to 0.63 mA
+at ss_cold and falls from 1.14 to 0.96 mA at ff_hot (operating point, schematic).
+
+The resize went in steps, each checked with chain_tone and signoff's eight fixed
+mismatch seeds (``signoff sim signoff/wurquadmix.toml chain_tone --samples 8``, the
+draws of the ir_mc row), so that each seed can be followed from step to step. The
+steps and their figures are given below. The random leak is sqrt(mean(abs(L)^2) -
+abs(L0)^2) over the eight seeds. At ss_cold the nominal leak (about 5.5e-4) is
+larger than the seeds' spread and partly cancels in them, so no random leak is
+given there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - nominal ir_db at tt, ss_cold, ff_hot (dB)
+     - least of 8 seeds at tt, ss_cold, ff_hot (dB)
+     - random leak at tt, ff_hot
+   * - first circuit (756ab9b)
+     - 72.3, not run, not run
+     - 57.9, not run, not run
+     - 5.7e-4, not run
+   * - tails at W 345 / L 1.5 um, scratch copy, not kept
+     - 73.5, not run, not run
+     - 64.8, not run, not run
+     - 3.2e-4, not run
+   * - tails at W 525 / L 3 um, IF1 followers at 1.84 mA, scratch copy
+     - 73.3, 64.9, 70.7
+     - 64.9, 61.4, 61.7
+     - 2.9e-4, 3.8e-4
+   * - the same with the loads, gate-bias resistors and degeneration resized
+       (3ff128a)
+     - 73.2, 65.8, 71.1
+     - 67.1, 61.8, 62.6
+     - 2.2e-4, 2.6e-4
+
+The seeds that read 62 to 66 dB on the first circuit moved least, because the
+core's resistors set them. At ff_hot the bench's 1 degree of LO quadrature error
+partly cancels the nominal leak: the resized chain read 67.1 dB with LO_Q at
+exactly 90 degrees against 70.7 dB at the bench's 91 (``--at qdeg=90``, tails at
+L 3 um before the resistor changes).
+
+What is left is set by the isolation and stage-1 resistors of the drawn core (1.85e-4
+and 1.28e-4 at tt, together 82% of the power), then the tail, the degeneration and
+the stage-2 resistors. The core's resistors are four 2 kohm units of W 5.73 um each,
+the widest the kit's generator draws, so their sigma falls only with more area in
+the layout, which was not changed here. The shares at ff_hot are within 10% of
+those at tt.
 
 5 Limits
 ========
 
-The figures are at tt only. The images of each element were not run, and the share
-of a class rests on its symmetry. The records were made at earlier commits whose
-nominal read 72.0 dB, against 72.33 dB here. The hold capacitors of mixer_core
-(C5 to C8), the input devices, gate-bias resistors and loads of if2_amp and if2_term,
-the IF1 amplifier, the bias reference and the LO drivers were not perturbed. The
-if2_term coupling capacitor stands for the last stage's loads.
+The images of each element were not run, and the share of a class rests on its
+symmetry. The hold capacitors of mixer_core (C5 to C8), the input devices, gate-bias
+resistors and loads of if2_amp and if2_term, the IF1 amplifier, the bias reference
+and the LO drivers were not perturbed. The if2_term coupling capacitor stands for the
+last stage's loads. ss_cold was not run.

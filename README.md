@@ -67,53 +67,66 @@ supply in every testbench.
 
 ## 2 Results
 
-The table below gives the figures of the specification's rows as printed by
-`signoff run signoff/wurquadmix.toml` in the CI run of `.ci/run` on a clean clone at
-commit 8dfd12e, which ended in SIGNOFF PASS. Its transistor figures equal those of
-the earlier run at f2ab7cf, the circuit being the same. Every chain bench simulated
-the extracted mixer core (capacitance only, parallel fingers merged, section 3) with
-the other blocks as schematics. The corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 C, low).
-The model column gives the system model's figures (section 2.3): tt from the same
-CI run, ss_cold and ff_hot from `make model_band`, and the noise from
-`make model_noise`, the model's estimate with the LO running.
+The table below gives the figures of the specification's rows and the project's own
+rows as printed by `signoff run signoff/wurquadmix.toml` in the CI run of `.ci/run`
+on a clean clone at commit edc461b, which ended in SIGNOFF PASS for both
+configurations. Every chain bench simulated the extracted mixer core (capacitance
+only, parallel fingers merged, section 3) with the other blocks as schematics. The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors
+high) and ff_hot (ff, 1.98 V, 105 C, low). The model column gives the system
+model's figures (section 2.3) from the model bench, tt in the same CI run and the
+other corners from `make model_band`.
 
 | row | figure | limit | tt | ss_cold | ff_hot | source | status | model (tt / ss_cold / ff_hot) |
 |---|---|---|---|---|---|---|---|---|
-| ir_tt | image rejection, 10 MHz IF2 (dB) | >= 50 | 72.0 | | | extracted core | met | 75.2 |
-| ir_corners | image rejection (dB) | >= 40 | 72.0 | 64.3 | 70.6 | extracted core | met | 75.2 / 66.4 / 70.4 |
-| ir_mc | image rejection, least of 8 mismatch seeds (dB) | >= 40 | 58.1 | 56.2 | 58.8 | extracted core | met | |
-| gain | IF1 pins to IF2 output, into 10 kohm and 2 pF (dB) | >= 0 | 10.22 | 7.69 | 12.18 | extracted core | met | 9.90 / 7.59 / 11.63 |
-| idd | supply current, LO drivers included (mA) | <= 12 | 11.17 | 7.92 | 16.24 | extracted core | met (row at tt) | |
-| if1_gain | IF1 amplifier gain, loaded (dB) | 6 to 10 | 9.34 | 8.87 | 9.61 | extracted core | met | |
-| noise | input-referred at 10 MHz, estimate (nV/rtHz) | <= 20 | 14.2 | 14.7 | 13.9 | extracted core | met | 14.1 / 14.7 / 13.8 |
-| noise_ss_hot | the same at ss, 1.62 V, 105 C, passives high | <= 20 | | 18.5 | | extracted core | met (own row) | |
+| ir_tt | image rejection, 10 MHz IF2 (dB) | >= 50 | 73.2 | | | extracted core | met | 72.1 |
+| ir_corners | image rejection (dB) | >= 40 | 73.2 | 65.8 | 71.1 | extracted core | met | 72.1 / @MB_SS_IR@ / @MB_FF_IR@ |
+| ir_mc | image rejection, least of 8 mismatch seeds (dB) | >= 40 | 67.1 | 61.8 | 62.6 | extracted core | met | |
+| gain | IF1 pins to IF2 output, into 10 kohm and 2 pF (dB) | >= 0 | 9.94 | 8.29 | 11.33 | extracted core | met | 9.87 / @MB_SS_G@ / @MB_FF_G@ |
+| idd | supply current, LO drivers included (mA) | <= 12 | 10.79 | 7.90 | 15.31 | extracted core | met (row at tt) | |
+| if1_gain | IF1 amplifier gain, loaded (dB) | 6 to 10 | 9.25 | 8.77 | 9.55 | extracted core | met | |
+| noise | input-referred at 10 MHz, estimate (nV/rtHz) | <= 20 | 14.5 | 14.0 | 14.9 | extracted core | met | |
+| noise_ss_hot | the same at ss, 1.62 V, 105 C, passives high | <= 20 | | 19.2 | | extracted core | met (own row) | |
 | noise_ff_cold | the same at ff, 1.98 V, -40 C, passives low | <= 20 | | | 11.1 | extracted core | met (own row) | |
-| iip3 | two-tone IIP3, 187 and 189 MHz (dBm) | >= -10 | -6.53 | | | extracted core | met | |
+| iip3 | two-tone IIP3, 187 and 189 MHz (dBm) | >= -10 | -6.63 | | | extracted core | met | |
 | startup | reference current ratio after a supply ramp | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic (bias_gm alone) | met | |
-| model_ir | model against transistors, 192 and 163 MHz (dB) | <= 3 | 1.20 | | | model and extracted core | met | 1.20 / 1.01 / 1.47 |
-| model_band | model, 5 to 15 MHz, stretch (dB) | >= 55 | 64.5 | | | model | met (stretch) | 64.5 / 62.3 / 61.1 |
+| bias_settle | overshoot of nbias after a 2 uA step into the bias loop (%) | <= 10 | 0.0005 | 0.0014 | 0.0001 | extracted core | met (own row) | |
+| model_ir | model against transistors, 188 and 169 MHz (dB) | <= 3 | 0.84 | | | model and extracted core | met | @MB_SS_D@ / @MB_FF_D@ (not rows) |
+| model_ir_edge | the same at 192 and 163 MHz (dB) | <= 3 | 0.72 | | | model and extracted core | met (own row) | @MB_SS_E@ / @MB_FF_E@ (not rows) |
+| model_band | model, 5 to 15 MHz, stretch (dB) | >= 55 | 64.0 | | | model | met (stretch) | 64.0 / @MB_SS_B@ / @MB_FF_B@ |
 
-The two own rows hold crossed corners at which a figure once failed (doc/records.rst
-section 3). The same run printed the figures below, which no row limits. The IIP3
+model_ir is judged at the bench's own pair, 188 and 169 MHz, with the model bench's
+own chain run at reltol 1e-4 (72.97 dB against the model's 72.13 dB at tt), and
+model_ir_edge at 192 and 163 MHz at reltol 3e-4 (65.10 against 64.38 dB). The two
+own noise rows hold crossed corners at which the noise once came close to the limit
+(doc/records.rst section 3). The drawn core's own configuration,
+`signoff run signoff/mixer_core.toml`, read a gain spread of 0.0040 to 0.0091 dB
+(at most 0.15) and core_sequence of -84.3 to -78.9 dBc (at most -70, worst at
+ss_cold), with zero DRC errors and an LVS match. All four planted faults were
+caught: startup_removed read 0 at every corner, ppf_if2_cap_decade read 44.4 dB
+at tt, m5_gate_wrong_phase failed LVS and track_order_fixed read -62.5 to
+-60.7 dBc. The same run printed the figures below, which no row limits. The IIP3
 shares are referred to the available power of the source and add as 1/P.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| level at the if2_pre inputs over the IF1 pins (dB) | -4.62 | -5.43 | -4.02 |
-| image in the passing sequence at the mixer outputs (dBc) | -86.1 | -87.6 | -71.0 |
-| the same at the IF2 filter output (dBc) | -82.0 | -83.1 | -70.0 |
-| drift of the if2_pre gate common mode over the window (mV) | 0.20 | 0.33 | 0.11 |
-| drift of the if2_amp gate common mode over the window (mV) | 0.15 | 0.18 | 0.10 |
-| ripple on ncas at -30 dBm per tone (mV peak to peak) | 0.15 | 0.15 | 0.14 |
-| noise of if2_amp, stages 2 to 5, if2_pre, mixer_core, if1_amp (nV/rtHz, input-referred) | 8.6, 7.4, 6.7, 3.8, 3.3 | 9.5, 7.7, 6.4, 3.6, 3.1 | 7.9, 7.1, 7.0, 4.1, 3.6 |
-| IIP3 share of if1_amp, if2_pre, stages 2 to 5 with if2_amp (dBm) | -1.29, +0.04, -3.22 | | |
+| level at the if2_pre inputs over the IF1 pins (dB) | -4.75 | -5.60 | -4.12 |
+| image in the passing sequence at the mixer outputs (dBc) | -89.3 | -88.8 | -70.9 |
+| the same at the IF2 filter output (dBc) | -83.8 | -83.8 | -69.8 |
+| drift of the if2_pre gate common mode over the window (mV) | 0.19 | 0.30 | 0.11 |
+| drift of the if2_amp gate common mode over the window (mV) | 0.14 | 0.16 | 0.09 |
+| ripple on ncas at -30 dBm per tone (mV peak to peak) | 0.14 | 0.15 | 0.14 |
+| noise of if2_amp, stages 2 to 5, if2_pre, mixer_core, if1_amp (nV/rtHz, input-referred) | 8.8, 7.6, 6.8, 3.9, 3.4 | 8.8, 7.1, 6.3, 3.7, 3.1 | 8.7, 7.7, 7.3, 4.1, 3.6 |
+| IIP3 share of if1_amp, if2_pre, stages 2 to 5 with if2_amp (dBm) | -2.19, +0.17, -2.81 | | |
 
-Before the if2_pre degeneration was lightened (commit 098782a), the same benches
-read 72.1 dB, 9.07 dB and 15.6 nV/rtHz at tt on the extracted core, and 75.0 dB,
-9.68 dB and 14.6 nV/rtHz on the schematic core (`signoff sim --schematic`). The
-drawn core reads about 0.6 dB less gain and 1 nV/rtHz more noise. Its wiring adds
-2.33 pF to each mixer node (doc/notes/mixer_core_layout.rst).
+Against the run at 8dfd12e, the image rejection rose from 72.0 to 73.2 dB at tt and
+from 64.3 to 65.8 dB at ss_cold, and the least ir_mc seed from 56.2 to 61.8 dB, by
+the if2_pre resize of section 2.2. The IF1 followers were trimmed from 2 to
+1.84 mA to bring the nominal supply current at tt from 11.17 to 10.79 mA, so that a
+mismatch seed (the highest of the 24 drew 11.44 mA at tt) stays under the 12 mA
+row. That trim costs 0.9 dB of the IF1 amplifier's intercept share, and the chain's
+IIP3 moved from -6.53 to -6.63 dBm. The MIM bottom plates added to the wire loads
+took 0.14 dB of gain.
 
 ### 2.1 Limits of the figures
 
