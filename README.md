@@ -181,44 +181,55 @@ outputs and at the stage-1 outputs, so every block keeps its real source and loa
 A single mis-sized element therefore shows up in the model as it does on the
 transistors.
 
+The static LO states hold the switches still, so they miss two effects of the
+running LO: the stage-1 voltage is chopped back onto the IF1 filter outputs through
+the isolation resistors, and each resistor node carries its charge from one mixer
+node to the next at every switching. An isolation resistor 2% high was read 2.3 to
+2.7 dB optimistic for that reason. `model/commutation.py` therefore builds the
+stage-1 outputs from runs of the core's ports with one switch phase on at a time at
+every LO sideband up to the fifth harmonic, a sweep of one switch's gate, and each
+resistor node solved over one LO period with the measured gate waveforms
+(doc/notes/model_isolation_resistor.rst). With it the model reads that case within
+0.05 dB at 188 and 169 MHz and 0.98 dB at 192 and 163 MHz (`make model_isolation`).
+
 The command bench `model` (`python3 -m model.bench`) runs those block simulations
-through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, evaluates the model, and runs one
-chain transient of its own at 192 and 163 MHz (+14 and -15 MHz), where the image is
-rejected about 10 dB less than at the bench's 10 and 9 MHz pair and the figure stays
-clear of the solver's floor. In a check with ngspice run directly (without the
-kit's HSPICE compatibility mode that signoff selects, so about 1 dB apart in gain),
-the rejection at that pair moved by 0.01 dB between reltol 3e-4 and 1e-4, so the
-bench keeps chain_tone's 3e-4. The model is evaluated at exactly that pair, and
-model_ir is the difference. One run takes 201 s of CPU time at tt, of which about
-60 s are the block runs. Its figures at tt, ss_cold and ff_hot are below (model
-band record, `make model_band`, commit 175b42e, the tt run repeated at e795335).
+through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, takes the tones, qdeg and the
+start state from signoff's parameters (and refuses a parameter it cannot take),
+evaluates the model, and runs two chain transients of its own. The first is at the
+bench's pair, 188 and 169 MHz, at reltol 1e-4, whose numerical floor lies about
+10 dB under chain_tone's, and model_ir is the difference there. The second is at
+192 and 163 MHz (+14 and -15 MHz) at reltol 3e-4, where the image is rejected about
+10 dB less and the figure stays clear of the floor, and the own row model_ir_edge is
+the difference there. One run takes about 510 s of CPU time at tt, of which 220 s
+are the chain run at reltol 1e-4 and 160 s the edge run. Its figures at the three
+corners are below (tt from the CI run at edc461b, ss_cold and ff_hot from
+`make model_band` at @MB_COMMIT@).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| image rejection at 192 / 163 MHz, model (dB) | 64.9 | 77.9 | 65.4 |
-| the same, transistors (dB) | 66.1 | 78.9 | 63.9 |
-| difference (dB) | 1.20 | 1.01 | 1.47 |
-| image rejection at 188 / 169 MHz, model (dB) | 75.2 | 66.4 | 70.4 |
-| least image rejection, 5 to 15 MHz, model (dB) | 64.5 | 62.3 | 61.1 |
-| conversion gain at 10 MHz, model (dB) | 9.90 | 7.59 | 11.63 |
-| image in the passing sequence at the stage-1 outputs, model (dBc) | -86.2 | -88.6 | -74.2 |
-| LO quadrature error at the switch gates (degrees) | 1.003 | 1.004 | 1.003 |
+| image rejection at 188 / 169 MHz, model (dB) | 72.1 | @MB_SS_IR@ | @MB_FF_IR@ |
+| the same, the bench's chain run at reltol 1e-4 (dB) | 73.0 | @MB_SS_C@ | @MB_FF_C@ |
+| difference (dB) | 0.84 | @MB_SS_D@ | @MB_FF_D@ |
+| image rejection at 192 / 163 MHz, model (dB) | 64.4 | @MB_SS_EIR@ | @MB_FF_EIR@ |
+| the same, transistors at reltol 3e-4 (dB) | 65.1 | @MB_SS_EC@ | @MB_FF_EC@ |
+| difference (dB) | 0.72 | @MB_SS_E@ | @MB_FF_E@ |
+| least image rejection, 5 to 15 MHz, model (dB) | 64.0 | @MB_SS_B@ | @MB_FF_B@ |
+| conversion gain at 10 MHz, model (dB) | 9.87 | @MB_SS_G@ | @MB_FF_G@ |
+| LO quadrature error at the switch gates (degrees) | 1.003 | @MB_SS_Q@ | @MB_FF_Q@ |
 
-At the bench's own pair the model reads 75.2, 66.4 and 70.4 dB where chain_tone reads
-72.0, 64.3 and 70.6 dB, and the image in the passing sequence at the stage-1
-outputs agrees to 0.1 dB at tt (-86.2 against -86.1 dBc). The planted fault
-ppf_if2_cap_decade enters the capacitor of IF2 stage 3 a decade low. With it,
-chain_tone reads 44.3 dB at tt and the model 45.0 dB at the same pair, and at the
-band-edge pair the model reads 56.8 dB against the chain's 56.1 dB. The model's
-least rejection over the band falls from 64.5 to 45.4 dB. The figures with the
-fault come from `signoff sim` runs at tt on a patched copy of commit 019817a.
+The planted fault ppf_if2_cap_decade enters the capacitor of IF2 stage 3 a decade
+low, and chain_tone read 44.4 dB at tt with it in the CI run. Before the model was
+rebuilt, a patched copy of commit 019817a read 45.0 dB in the model against the
+chain's 44.3 dB at the bench's pair, and the model's least rejection over the band
+fell from 64.5 to 45.4 dB; that comparison was not repeated on the present model.
 
 `make model_noise` adds the noise that the static estimate cannot see: with the LO
 running, the IF1 side's own 10 MHz noise (3.75 nV/rtHz of the 14.24 at tt, with the
 IF1 pair's flicker noise) leaves the band, and its noise near 178 MHz and the odd
-LO harmonics folds in instead. The model's total is 14.1, 14.7 and 13.8 nV/rtHz at
-the three corners, 0.1 to 0.16 below the static estimate (doc/records.rst
-section 8).
+LO harmonics folds in instead. On the chain before the if2_pre resize (commit
+3328413) the model's total was 14.1, 14.7 and 13.8 nV/rtHz at the three corners,
+0.1 to 0.16 below the static estimate (doc/records.rst section 8). That record was
+not rerun on the present chain.
 
 ## 3 Layout
 
@@ -254,16 +265,25 @@ listed in `signoff/pending`.
 Two commands do all the set-up and the work on a fresh machine:
 
 ```
-make          # netlists from xschem, the layout and its extraction, then chain_tone at tt
+make          # netlists from xschem, the layout and its extraction, then one chain_tone at tt
 make test     # pytest of the measurement code, then signoff run on each configuration
 ```
 
+`make` (the target `main`) builds the netlists, the layout and its extraction in
+about 20 s, then runs one nominal chain_tone at tt (no mismatch seeds, one ngspice
+thread) and ends with one line that names the corner, the netlists (the extracted
+mixer core and the other blocks as schematics) and the bench's figures, for
+example `chain_tone at tt, nominal, extracted mixer_core (capacitance only), other
+blocks as schematics: ir_db=73.199, gain_db=9.9431, ...`. The chain run takes about
+180 s of CPU time (225 s of wall time on a loaded host at b8b7327); `CORNER=ss_cold`
+picks another corner. It exits non-zero when the run fails or misses a row.
+
 `make test` ends by printing `signoff/pending`. CI runs `.ci/run`, which installs
-what is missing and calls `make test`. One chain_tone run (3 us of transient, one ngspice
-thread) takes about 163 s of CPU time at tt on the extracted core and 114 to 132 s
-on the schematic, and one run of the model bench 201 s. The CI run above took
-21 min of wall time and 88 min of CPU time on 8 cores, while a 100-seed record ran
-four more simulations beside it.
+what is missing and calls `make test`. One chain_tone run (3 us of transient, one
+ngspice thread) takes about 135 to 180 s of CPU time at tt on the extracted core,
+and one run of the model bench about 510 s. The CI run at edc461b took 32 min of
+wall time and 92 min of CPU time on 8 cores, while the 100-seed record ran six more
+simulations beside it the whole time; @CI_ALONE@
 
 ## 5 Files
 
