@@ -145,14 +145,39 @@ only.
 ### 2.2 Mismatch
 
 `ir_mc` runs chain_tone with eight fixed mismatch seeds at each corner on the
-extracted core. In the CI run above the seeds read 58.1 to 83.7 dB at tt, 56.2 to
-75.4 dB at ss_cold and 58.8 to 75.3 dB at ff_hot. Stage 1 alone rejects the image
-by only about 9 dB at 9 MHz, so an I/Q gain error d of if2_pre turns the image into
-the wanted sequence at d/2 of its amplitude, which by that estimate allows about
-9 dB + 20 log(2/d) of rejection (55 dB at d = 1%). `make mc100` runs 100 seeds
-at tt and ff_hot. On the extracted core at 49ff787 their least was 54.6 and
-56.5 dB, their mean 66.5 and 65.0 dB and their sigma 6.65 and 5.47 dB
-(doc/records.rst section 4, doc/mc100_hist.png).
+extracted core. In the CI run above the seeds read 67.1 to 97.2 dB at tt, 61.8 to
+78.2 dB at ss_cold and 62.6 to 99.9 dB at ff_hot. `make mc100` runs 100 seeds at tt
+and ff_hot. @MC100_README@
+
+The image leak L (image over wanted at the output, each over its own input tone, a
+complex ratio) was measured class by class with one element of each class
+perturbed (`make classes`, doc/notes/mismatch_classes.rst). The rms share of a
+class is sqrt(N) abs(S) sigma, with S the leak's sensitivity to one element and
+sigma that element's mismatch from the kit's coefficients and its size. The
+largest shares are given below, at tt on the chain as first signed off (commit
+756ab9b) and on the resized chain (commit fe33b48) at tt and ff_hot.
+
+| class | N | first, tt | resized, tt | resized, ff_hot |
+|---|---|---|---|---|
+| isolation resistors of mixer_core | 8 | 1.84e-4 | 1.85e-4 | 1.76e-4 |
+| IF2 stage-1 resistors | 4 | 1.29e-4 | 1.28e-4 | 1.22e-4 |
+| if2_pre tail, I against Q | 2 | 6.38e-4 | 1.12e-4 | 1.05e-4 |
+| if2_pre degeneration | 4 | 1.14e-4 | 0.48e-4 | 0.57e-4 |
+| IF2 stage-2 resistors | 4 | 0.48e-4 | 0.48e-4 | 0.54e-4 |
+| if2_pre loads | 4 | 0.83e-4 | 0.39e-4 | 0.54e-4 |
+| if2_pre gate-bias resistors | 4 | 1.52e-4 | 0.17e-4 | 0.26e-4 |
+| every other class, root-sum-square | | 0.3e-4 | 0.3e-4 | 0.4e-4 |
+| root-sum-square of all | | 7.1e-4 | 2.65e-4 | 2.62e-4 |
+
+On the first chain the if2_pre tail devices (W 205 / L 0.5 um, one for each
+pre-amplifier) gave 81% of the leak power: a threshold step moves one tail's
+current and so that pre-amplifier's gain against the other's, and behind stage 1
+the image is only about 9 dB under the wanted tone. At a fixed current a device's
+current mismatch falls as one over its length, so the tails went to L 3 um at the
+same 0.75 mA at tt. The gate-bias resistors (a 0.69 um wide unit), the
+degeneration and the loads were redrawn as wider or longer units of the same
+resistance. What is left is mostly the core's isolation and stage-1 resistors,
+which are drawn at the kit's widest unit and would need more layout area.
 
 Devices written with m = N share one mismatch draw, and resistors written with
 mult = N have their sigma divided by the square root of N. The resistors are written
