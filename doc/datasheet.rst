@@ -128,42 +128,41 @@ schematic, unless the table says otherwise.
    * - run
      - command
      - design state
-   * - CI 49ff787
-     - ``.ci/run``, which runs ``signoff run`` on ``signoff/wurquadmix.toml`` and
-       ``signoff/mixer_core.toml``
-     - commit 49ff787
+   * - CI edc461b
+     - ``.ci/run`` on a clean clone, which runs ``signoff run`` on
+       ``signoff/wurquadmix.toml`` and ``signoff/mixer_core.toml``, the model bench
+       included
+     - commit edc461b
+   * - crossings
+     - ``make crossings`` (``doc/records.rst`` section 3)
+     - commit fe33b48, circuit as at edc461b
    * - edges
      - ``make edges`` (LO edge bench and switch operating point, section 6)
-     - commit 7b0970f, circuit as at 49ff787
+     - commit 7b0970f, circuit before the if2_pre resize
    * - lo_quadrature
      - ``make lo_quadrature`` (chain_tone at tt with the LO quadrature error moved,
        section 6)
-     - commit 7b0970f, circuit as at 49ff787
+     - commit 7b0970f, circuit before the if2_pre resize
    * - spurs
      - ``make spurs`` on the qdeg = 91 run of ``make lo_quadrature`` (section 5)
-     - commit 4ca36e0 on the run of 7b0970f, circuit as at 49ff787
-   * - crossings
-     - ``make crossings`` (``doc/records.rst`` section 3)
-     - commit f2ab7cf, the same circuit
-   * - CI 8dfd12e
-     - ``.ci/run`` with the model bench and the second circuit fault added
-     - commit 8dfd12e, circuit as at 49ff787
+     - commit 4ca36e0 on the run of 7b0970f, circuit before the if2_pre resize
    * - model_band
      - ``make model_band`` (the model bench at the three corners)
-     - commit 175b42e, circuit as at 49ff787
+     - commit 175b42e, circuit before the if2_pre resize
    * - band
      - ``make band`` (image rejection over 5 to 15 MHz, ``doc/records.rst`` section 9)
-     - commit 8e3c4aa, circuit as at 49ff787
+     - commit 8e3c4aa, circuit before the if2_pre resize
    * - model_noise
      - ``make model_noise`` (``doc/records.rst`` section 8)
-     - commit 3328413, circuit as at 49ff787
+     - commit 3328413, circuit before the if2_pre resize
 
 3.2 Specification rows
 ----------------------
 
 The table below gives every row of the specification and the project's own rows.
 The limits are the specification's, from ``signoff/wurquadmix.limits.toml``, except
-noise_ss_hot and noise_ff_cold (``signoff/wurquadmix.toml``) and gain_spread
+noise_ss_hot, noise_ff_cold, bias_settle and model_ir_edge
+(``signoff/wurquadmix.toml``) and gain_spread and core_sequence
 (``signoff/mixer_core.toml``). The typical column is tt. Minimum and maximum are
 taken over tt, ss_cold and ff_hot. A row with one corner shows it in its own
 column. The model column holds the Python model's figure at tt.
@@ -187,90 +186,90 @@ column. The model column holds the Python model's figure at tt.
      - image rejection at 10 MHz IF2, wanted 188 MHz and image 169 MHz at -30 dBm each
      - >= 50
      - dB
-     - 72.0
+     - 73.2
      -
      -
      -
      -
-     - 75.2
-     - CI 49ff787, extracted core
+     - 72.1
+     - CI edc461b, extracted core
    * - ir_corners
      - the same at every corner, no mismatch
      - >= 40
      - dB
-     - 72.0
-     - 64.3
-     - 70.6
-     - 64.3
-     - 72.0
-     - 75.2
-     - CI 49ff787, extracted core
+     - 73.2
+     - 65.8
+     - 71.1
+     - 65.8
+     - 73.2
+     - 72.1
+     - CI edc461b, extracted core
    * - ir_mc
      - the same, least of 8 fixed mismatch seeds, no trim
      - >= 40
      - dB
-     - 58.1
-     - 56.2
-     - 58.8
-     - 56.2
-     - 58.8
+     - 67.1
+     - 61.8
+     - 62.6
+     - 61.8
+     - 67.1
      -
-     - CI 49ff787, extracted core
+     - CI edc461b, extracted core
    * - gain
      - voltage gain, IF1 pins at 188 MHz to IF2 output at 10 MHz
      - >= 0
      - dB
-     - 10.22
-     - 7.69
-     - 12.18
-     - 7.69
-     - 12.18
-     - 9.90
-     - CI 49ff787, extracted core
+     - 9.94
+     - 8.29
+     - 11.33
+     - 8.29
+     - 11.33
+     - 9.87
+     - CI edc461b, extracted core
    * - idd
      - supply current of vdda and vddlo, LO drivers included
      - <= 12 at tt
      - mA
-     - 11.17
-     - 7.92
-     - 16.24
-     - 7.92
-     - 16.24
+     - 10.79
+     - 7.90
+     - 15.31
+     - 7.90
+     - 15.31
      -
-     - CI 49ff787, extracted core
+     - CI edc461b, extracted core
    * - if1_gain
      - IF1 amplifier gain at 188 MHz, loaded by the chain, LO static
      - 6 to 10
      - dB
-     - 9.34
-     - 8.87
-     - 9.61
-     - 8.87
-     - 9.61
+     - 9.25
+     - 8.77
+     - 9.55
+     - 8.77
+     - 9.55
      -
-     - CI 49ff787, extracted core
+     - CI edc461b, extracted core
    * - noise
      - input-referred noise at 10 MHz, static-switch estimate
      - <= 20
      - nV/rtHz
-     - 14.2
-     - 14.7
-     - 13.9
-     - 13.9
-     - 14.7
+     - 14.5
+     - 14.0
+     - 14.9
+     - 14.0
+     - 14.9
      - 14.1
-     - CI 49ff787, extracted core
+     - CI edc461b, extracted core
    * - noise_ss_hot
      - the same at ss, 1.62 V, 105 C, passives high
      - <= 20
      - nV/rtHz
      -
-     - 18.5
+     - 19.2
      -
      -
      -
      -
-     - CI 49ff787, extracted core
+     - CI edc461b, extracted core
    * - noise_ff_cold
      - the same at ff, 1.98 V, -40 C, passives low
      - <= 20
@@ -281,18 +280,18 @@ column. The model column holds the Python model's figure at tt.
      -
      -
      -
-     - CI 49ff787, extracted core
+     - CI edc461b, extracted core
    * - iip3
      - two-tone IIP3, 187 and 189 MHz, available power of the source
      - >= -10
      - dBm
-     - -6.53
+     - -6.63
      -
      -
      -
      -
      -
-     - CI 49ff787, extracted core
+     - CI edc461b, extracted core
    * - startup
      - reference current after a 1 ms supply ramp over its working value
      - 0.95 to 1.05
@@ -303,7 +302,19 @@ column. The model column holds the Python model's figure at tt.
      - 1.000
      - 1.000
      -
-     - CI 49ff787, schematic (bias_gm alone)
+     - CI edc461b, schematic (bias_gm alone)
+   * - bias_settle
+     - overshoot of nbias after a 2 uA step into the bias loop, as a share of its
+       final change
+     - <= 10
+     - %
+     - 0.0005
+     - 0.0014
+     - 0.0001
+     - 0.0001
+     - 0.0014
+     -
+     - CI edc461b, extracted core
    * - gain_spread
      - largest less smallest 10 MHz gain of the four mixer core outputs
      - <= 0.15
@@ -314,48 +325,80 @@ column. The model column holds the Python model's figure at tt.
      - 0.0040
      - 0.0091
      -
-     - CI 49ff787, extracted core alone
+     - CI edc461b, extracted core alone
+   * - core_sequence
+     - image in the passing sequence at the four mixer core outputs, a pure sequence
+       fed through the IF1 filter
+     - <= -70
+     - dBc
+     - -84.3
+     - -78.9
+     - -81.3
+     - -84.3
+     - -78.9
+     -
+     - CI edc461b, extracted core alone
    * - model_ir
-     - model against transistors on image rejection, tt, no mismatch
+     - model against transistors on image rejection at 188 and 169 MHz, tt, no
+       mismatch
      - <= 3
      - dB
-     - 1.20
-     - 1.01
-     - 1.47
-     - 1.01
-     - 1.47
-     - 1.20
-     - model bench in CI 8dfd12e at tt, make model_band at ss_cold and ff_hot
+     - 0.84
+     - @MODELBAND@
+     - @MODELBAND@
+     - @MODELBAND@
+     - @MODELBAND@
+     - 0.84
+     - model bench in CI edc461b at tt, make model_band at ss_cold and ff_hot
+   * - model_ir_edge
+     - the same at 192 and 163 MHz
+     - <= 3
+     - dB
+     - 0.72
+     - @MODELBAND@
+     - @MODELBAND@
+     - @MODELBAND@
+     - @MODELBAND@
+     - 0.72
+     - model bench in CI edc461b at tt, make model_band at ss_cold and ff_hot
    * - model_band
      - least image rejection over 5 to 15 MHz IF2, model, tt (stretch)
      - >= 55
      - dB
-     - 64.5
-     - 62.3
-     - 61.1
-     - 61.1
-     - 64.5
-     - 64.5
-     - model bench in CI 8dfd12e at tt, make model_band at ss_cold and ff_hot
+     - 64.0
+     - @MODELBAND@
+     - @MODELBAND@
+     - @MODELBAND@
+     - @MODELBAND@
+     - 64.0
+     - model bench in CI edc461b at tt, make model_band at ss_cold and ff_hot
 
 The model column holds the system model's figure at tt from the model bench of
-the CI run at 8dfd12e: image rejection at the bench's own 188 and 169 MHz pair, the
+the CI run at edc461b: image rejection at the bench's own 188 and 169 MHz pair, the
 conversion gain at 10 MHz, and for noise the model's folded estimate of
-``make model_noise`` (``doc/records.rst`` section 8). model_ir compares the model
-with the bench's own chain run at 192 and 163 MHz (+14 and -15 MHz), where the image
-is rejected about 10 dB less than at the 10 and 9 MHz pair, so the transistor
-figure stands clear of the solver's floor. There the model read 64.9 dB and the
-transistors 66.1 dB at tt. The model rows are judged at tt only, and their ss_cold
-and ff_hot figures come from ``make model_band`` at commit 175b42e, on the same
-circuit. The idd row holds at tt only, and the other two corners are given for
-reference. noise_ss_hot is
-ss_cold taken to 105 C, and noise_ff_cold is ff_hot taken to -40 C.
+``make model_noise`` (``doc/records.rst`` section 8), which was run on the circuit
+before the if2_pre resize. model_ir compares the model with the model bench's own
+chain run at that pair, made at reltol 1e-4 to lower the solver's floor below that
+of chain_tone's 3e-4. There the model read 72.13 dB and the transistors
+72.97 dB at tt. model_ir_edge makes the same comparison at 192 and 163 MHz (+14 and
+-15 MHz), where the image is rejected about 8 dB less, so the chain run at reltol
+3e-4 stands clear of the floor. There the model read 64.38 dB and the transistors
+65.10 dB. The model rows are judged at tt only.
 
-In the mismatch row the eight seeds read 58.1 to 83.7 dB at tt, 56.2 to 75.4 dB at
-ss_cold and 58.8 to 75.3 dB at ff_hot. The 100-seed record (``make mc100`` at
-49ff787, extracted core, ``doc/records.rst`` section 4) reads a least of 54.6 and
-56.5 dB, a mean of 66.5 and 65.0 dB and a sigma of 6.65 and 5.47 dB at tt and
-ff_hot.
+@MODELBAND@
+
+The idd row holds at tt only, and the other two corners are given for reference.
+noise_ss_hot is ss_cold taken to 105 C, and noise_ff_cold is ff_hot taken to
+-40 C. bias_settle draws the step from the PMOS mirror gate of bias_gm with the
+whole chain as its load and the LO held static. The overshoot it reads is under
+50 nV on a step of about 3 mV in nbias, so the line settles without ringing.
+
+In the mismatch row the eight seeds read 67.1 to 97.2 dB at tt, 61.8 to 78.2 dB at
+ss_cold and 62.6 to 99.9 dB at ff_hot. The seeds above about 80 dB sit on the
+simulator's floor (section 3.3) and say only that the image nearly cancelled in
+that draw.
+
+@MC100@
 
 3.3 Limits of the figures
 -------------------------
@@ -368,13 +411,14 @@ of its own transient run. The estimate passes the IF1 side's 10 MHz noise at its
 static gain and counts the IF1 pair's flicker noise at 10 MHz, which the switching
 moves away, and it leaves out the IF1 side's noise near the LO and its odd
 harmonics, which the switches fold down to 10 MHz. The system model estimates both
-(run model_noise, ``doc/records.rst`` section 8). With the LO running, the IF1
-side's 10 MHz share of the static figure (3.75 nV/rtHz at tt) leaves the band, and
-3.28 nV/rtHz folds in from 168 and 188 MHz and the 3rd to 7th harmonics, 0.56 of it
-from the harmonics. The model's total is 14.1, 14.7 and 13.8 nV/rtHz at tt,
-ss_cold and ff_hot, 0.09 to 0.16 nV/rtHz under the static figure, so the estimate
-over-counts slightly at every corner. The model's figure is an estimate too: it
-takes the switches as ideal on-times and refers the IF1 side to the pins.
+(run model_noise, ``doc/records.rst`` section 8, on the circuit before the if2_pre
+resize). There, with the LO running, the IF1 side's 10 MHz share of the static
+figure (3.75 nV/rtHz at tt) left the band, and 3.28 nV/rtHz folded in from 168 and
+188 MHz and the 3rd to 7th harmonics, 0.56 of it from the harmonics. The model's
+total was 14.1, 14.7 and 13.8 nV/rtHz at tt, ss_cold and ff_hot, 0.09 to
+0.16 nV/rtHz under the static figure of the same runs, so the estimate over-counts
+slightly at every corner. The model's figure is an estimate too: it takes the
+switches as ideal on-times and refers the IF1 side to the pins.
 
 Image rejection near 80 dB at the bench's tone pair sits on the simulator's
 numerical floor, which is -70 to -85 dBc near 9 MHz. chain_tone runs at reltol
@@ -383,7 +427,7 @@ numerical floor, which is -70 to -85 dBc near 9 MHz. chain_tone runs at reltol
 3.4 Other figures of the sign-off run
 -------------------------------------
 
-The CI run at 49ff787 also printed the figures below, which no row limits. The IIP3
+The CI run at edc461b also printed the figures below, which no row limits. The IIP3
 shares are referred to the available power of the source and add as 1/P.
 
 .. list-table::
@@ -394,23 +438,23 @@ shares are referred to the available power of the source and add as 1/P.
      - ss_cold
      - ff_hot
    * - image in the passing sequence at the mixer outputs (dBc)
-     - -86.1
-     - -87.6
-     - -71.0
+     - -89.3
+     - -88.8
+     - -70.9
    * - IIP3 share of if1_amp (dBm)
-     - -1.29
+     - -2.19
      -
      -
    * - IIP3 share of ppf_if1 with mixer_core (dBm)
-     - +11.8
+     - +11.3
      -
      -
    * - IIP3 share of if2_pre (dBm)
-     - +0.04
+     - +0.17
      -
      -
    * - IIP3 share of ppf_if2 stages 2 to 5 with if2_amp (dBm)
-     - -3.22
+     - -2.81
      -
      -
 
@@ -420,7 +464,8 @@ shares are referred to the available power of the source and add as 1/P.
 The supply current is given below at the three corners and at the slow hot crossing. The total is the mean
 current of both supplies over the chain_tone window, with both tones at -30 dBm.
 The LO driver share is the mean vddlo current of the LO edge bench, which runs the
-same chain with the tones off. The row limits the total at tt only.
+chain with the tones off. That run was made before the if2_pre resize, but the LO
+drivers and switches have not changed since. The row limits the total at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -430,26 +475,30 @@ same chain with the tones off. The row limits the total at tt only.
      - LO drivers, vddlo (mA)
      - source
    * - tt
-     - 11.17
+     - 10.79
      - 2.06
-     - total CI 49ff787, drivers edges, extracted core
+     - total CI edc461b, drivers edges, extracted core
    * - ss_cold
-     - 7.92
+     - 7.90
      - 1.77
-     - total CI 49ff787, drivers edges, extracted core
+     - total CI edc461b, drivers edges, extracted core
    * - ff_hot
-     - 16.24
+     - 15.31
      - 2.55
-     - total CI 49ff787, drivers edges, extracted core
+     - total CI edc461b, drivers edges, extracted core
    * - ss, 1.62 V, 105 C, passives high
-     - 10.75
+     - 10.32
      - 1.90
      - total crossings, drivers edges, extracted core
 
 The constant-gm reference sets every tail and follower current from one
 res_high_po resistor, so the analog current moves with the resistor and the
-transistor corner. The crossed corners give 7.77 to 14.52 mA (``doc/records.rst``
-section 3).
+transistor corner. The crossed corners give 7.71 to 13.72 mA (``doc/records.rst``
+section 3). The two IF1 followers run at 1.84 mA each and the if2_pre tails at
+0.75 mA at tt. The followers were trimmed from 2 mA with the if2_pre resize, which
+moved its tails from 0.8 mA, and the total at tt fell from 11.17 to 10.79 mA, so
+that the mismatch seeds stay under the 12 mA of the row. The highest of the eight
+seeds at tt drew 11.44 mA.
 
 5 Output spurs
 ==============
