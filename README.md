@@ -123,7 +123,7 @@ Against the run at 8dfd12e, the image rejection rose from 72.0 to 73.2 dB at tt 
 from 64.3 to 65.8 dB at ss_cold, and the least ir_mc seed from 56.2 to 61.8 dB, by
 the if2_pre resize of section 2.2. The IF1 followers were trimmed from 2 to
 1.84 mA to bring the nominal supply current at tt from 11.17 to 10.79 mA, so that a
-mismatch seed (the highest of the 24 drew 11.44 mA at tt) stays under the 12 mA
+mismatch seed (the highest of the eight at tt drew 11.44 mA) stays under the 12 mA
 row. That trim costs 0.9 dB of the IF1 amplifier's intercept share, and the chain's
 IIP3 moved from -6.53 to -6.63 dBm. The MIM bottom plates added to the wire loads
 took 0.14 dB of gain.
