@@ -495,9 +495,9 @@ The constant-gm reference sets every tail and follower current from one
 res_high_po resistor, so the analog current moves with the resistor and the
 transistor corner. The crossed corners give 7.71 to 13.72 mA (``doc/records.rst``
 section 3). The two IF1 followers run at 1.84 mA each and the if2_pre tails at
-0.75 mA at tt. The followers were trimmed from 2 mA with the if2_pre resize, which
-moved its tails from 0.8 mA, and the total at tt fell from 11.17 to 10.79 mA, so
-that the mismatch seeds stay under the 12 mA of the row. The highest of the eight
+0.75 mA at tt. The followers were trimmed from 2 mA with the if2_pre resize, whose
+longer tails keep the current of the old ones at tt, and the total at tt fell from
+11.17 to 10.79 mA, so that the mismatch seeds stay under the 12 mA of the row. The highest of the eight
 seeds at tt drew 11.44 mA.
 
 5 Output spurs
@@ -902,28 +902,30 @@ measurement code and the model and then ``signoff run`` on each configuration in
 ``signoff/``. ``signoff/wurquadmix.toml`` is of kind models and judges the
 transistor chain on the specification's rows at tt, ss_cold and ff_hot, with eight
 fixed mismatch seeds at each corner for ir_mc, the two crossed-corner noise rows,
-and the model rows through the command bench ``model``. Its chain benches simulate
-the extracted mixer core. ``signoff/mixer_core.toml`` is of kind analog and runs DRC
-and LVS on the drawn mixer core and the gain_spread row on its extracted netlist.
-Three planted faults are built: startup_removed (circuit), which the startup row
-catches, ppf_if2_cap_decade (circuit, the capacitor of IF2 stage 3 entered a decade
-low), which ir_tt catches and which moves the model's figures with it, and
-m5_gate_wrong_phase (layout), which LVS catches.
+the bias loop's step response (bias_settle), and the model rows model_ir and
+model_ir_edge through the command bench ``model``. Its chain benches simulate the
+extracted mixer core. ``signoff/mixer_core.toml`` is of kind analog and runs DRC and
+LVS on the drawn mixer core and the rows gain_spread and core_sequence on its
+extracted netlist. Four planted faults are built: startup_removed (circuit), which
+the startup row catches, ppf_if2_cap_decade (circuit, the capacitor of IF2 stage 3
+entered a decade low), which ir_tt catches and which moves the model's figures with
+it, m5_gate_wrong_phase (layout), which LVS catches, and track_order_fixed (layout,
+every bus track of the core in one order), which core_sequence catches.
 
-The last CI run, at commit 8dfd12e on a clean clone, ran 512 pytest tests, all
-passing, and both configurations ended in SIGNOFF PASS. Its transistor figures
-equal those of the run at 49ff787 given in section 3, the circuit being the same.
-The model bench read model_ir 1.20 dB and model_band 64.5 dB. With
-ppf_if2_cap_decade, ir_tt read 44.3 dB at tt, and the model bench on the same
-patched copy (a separate ``signoff sim`` run) read 45.0 dB at the same pair and
-45.4 dB as its least over the band. The run took 21 min of wall time and 88 min of
-CPU time on 8 cores, while a 100-seed record ran beside it on four.
+The last CI run, at commit edc461b on a clean clone with an empty HOME, ran 688
+pytest tests, all passing, and both configurations ended in SIGNOFF PASS with
+``signoff/pending`` empty. With ppf_if2_cap_decade, ir_tt read 44.4 dB at tt, and
+track_order_fixed read -62.5 to -60.7 dBc against the -70 dBc of core_sequence. The
+run took 32 min of wall time and 92 min of CPU time on 8 cores, while the 100-seed
+record ran six more simulations beside it throughout. @CI_ALONE_SHEET@
 
 8.2 Records
 -----------
 
 The records kept outside CI are listed below with the commit of their design
-state. Each is a make target, and ``doc/records.rst`` gives its command and result.
+state. Each is a make target, and ``doc/records.rst`` or the note named gives its
+command and result. The if2_pre resize and the IF1 follower trim came in at commit
+3ff128a, so a record at an earlier commit is on the circuit before them.
 
 .. list-table::
    :header-rows: 1
@@ -934,23 +936,31 @@ state. Each is a make target, and ``doc/records.rst`` gives its command and resu
      - mixer core
    * - LO restart
      - ``make restart``
-     - 9a6337b
+     - 9a6337b, before the resize
      - schematic, repeated on the extracted core
    * - crossed corners
      - ``make crossings``
-     - f2ab7cf
+     - fe33b48
      - extracted
    * - headroom
      - ``make headroom``
-     - 9a6337b
+     - 9a6337b, before the resize
      - schematic
    * - 100 mismatch seeds at tt and ff_hot
      - ``make mc100``
-     - 49ff787
+     - fe33b48
+     - extracted
+   * - image leak by mismatch class, tt and ff_hot
+     - ``make classes`` (doc/notes/mismatch_classes.rst)
+     - fe33b48, and 756ab9b before the resize
+     - extracted
+   * - peak device voltages
+     - ``make voltages``
+     - b8b7327, and 756ab9b before the resize
      - extracted
    * - LO edges and switch operating point
      - ``make edges``
-     - 7b0970f
+     - 7b0970f, before the resize
      - extracted
    * - LO edges with mismatch, 8 seeds at tt
      - ``make edges_mismatch``
@@ -958,7 +968,7 @@ state. Each is a make target, and ``doc/records.rst`` gives its command and resu
      - extracted
    * - LO quadrature tolerance
      - ``make lo_quadrature``
-     - 7b0970f
+     - 7b0970f, before the resize
      - extracted
    * - output spurs
      - ``make spurs``
@@ -966,23 +976,27 @@ state. Each is a make target, and ``doc/records.rst`` gives its command and resu
      - extracted
    * - image rejection over 5 to 15 MHz, transistors
      - ``make band``
-     - 8e3c4aa
+     - 8e3c4aa, before the resize
      - extracted
    * - noise by block
      - ``make noise_blocks``
-     - 1a8324d
+     - 1a8324d, before the resize
      - extracted
    * - noise folded by the LO harmonics, model
      - ``make model_noise``
-     - 3328413
+     - 3328413, before the resize and the model's rebuild
      - extracted
-   * - model bench at three corners
+   * - model against one isolation resistor 2% high
+     - ``make model_isolation`` (doc/notes/model_isolation_resistor.rst)
+     - 757cdb2, before the resize
+     - extracted
+   * - model bench at ss_cold and ff_hot
      - ``make model_band``
-     - 175b42e
+     - b8b7327
      - extracted
    * - model bench with 8 mismatch seeds at tt
      - ``make model_mc``
-     - bb31f52
+     - bb31f52, before the resize and the model's rebuild
      - extracted
 
 8.3 Open items
@@ -1062,19 +1076,22 @@ followers (its Section IV-C), but the cascode leaves less room at 1.62 V. The fo
 resistor of the cascode bias line ncas was raised from 6.1 to 9.1 kohm, so that the
 input devices keep 126 mV of Vds - Vdsat at ss_cold with two -20 dBm tones
 (``doc/notes/headroom.rst``). The followers run at
-2 mA into a 400 ohm IF1 filter, twice the first chain's impedance, because their
-signal current into the filter set the chain's intercept.
+1.84 mA into a 400 ohm IF1 filter, twice the first chain's impedance, because their
+signal current into the filter sets the chain's intercept.
 
 The original's IF2 amplifier is a 10 dB stage that drains 9.5 mA for its four
 differential amplifiers (its Section IV-E). Here the pre-amplifier after stage 1
-is a pair on a 0.8 mA shared tail with 67 ohm of res_high_po degeneration a side,
+is a pair on a 0.75 mA shared tail (L 3 um, for the I/Q match) with 67 ohm of
+res_high_po degeneration a side,
 one for the I phases and one for the Q phases, and it gives about 3 dB into stage 2.
 Every IF2 pair has a shared tail, because common mode at the gates of a
 grounded-source pair modulated its differential gain and limited the first chain's
 rejection (``doc/notes/if2_common_mode.rst``). The least margins of Vds -
 Vdsat, from ``make headroom`` on the schematic, are 152 mV for the if2_pre pair at
 ff, 1.62 V, 105 C, 176 mV for its tail at ss_cold and 204 mV for the output
-follower sinks at ss, 1.62 V, 105 C, against 100 mV asked.
+follower sinks at ss, 1.62 V, 105 C, against 100 mV asked. Those runs predate the
+resize; the L 3 um tails keep 122 mV at ss_cold (operating point of the resized
+chain, schematic, doc/notes/headroom.rst).
 
 9.2 Inverter edge rate
 ----------------------
@@ -1249,16 +1266,16 @@ and the sigma of a matched pair are given below.
      - 0.109
    * - if2_pre load
      - 1800
-     - 5.73 x 30.49
-     - 1
-     - 0.174
-     - 0.245
+     - 5.73 x 62.27, 3.6 kohm
+     - 2
+     - 0.117
+     - 0.117
    * - if2_pre degeneration
      - 67
-     - 5.73 x 5.78, 400 ohm
-     - 6
-     - 0.493
-     - 0.284
+     - 5.73 x 12.85, 800 ohm
+     - 12
+     - 0.308
+     - 0.126
    * - if2_amp and if2_term load
      - 2000
      - 5.73 x 34.02
@@ -1271,12 +1288,13 @@ whole path, but each path gain is a ratio of several resistors and capacitors, s
 one pair's mismatch reaches it only in part. The mixer core's 48 padding units sit
 in interdigitated rows with dummy ends, and the drawn core's four outputs agree
 within 0.0091 dB (0.1%) at every corner with no mismatch (gain_spread). The
-mismatch row reads 56.2 dB or more over its 24 seeds, and the 100-seed record
-54.6 dB or more over 200 (``doc/records.rst`` section 4).
+mismatch row reads 61.8 dB or more over its 24 seeds in the CI run at edc461b, and
+the 100-seed record @MC100_SHEET@ (``doc/records.rst`` section 4).
 
-The pre-amplifier loads are single units of 175 um2, so their share of the I/Q gain
-error of the two pre-amplifiers is 0.25% rms. At that d the estimate
-9 dB + 20 log(2/d) of the README allows about 67 dB of rejection. The matching
-that sets the spread of the mismatch row lies behind the mixer, in the two
-pre-amplifiers and stages 2 to 5, as in the original's own placing of its second
-amplifier.
+The pre-amplifier loads are two units of 357 um2 each, so their share of the I/Q
+gain error of the two pre-amplifiers is about 0.12% rms. At that d the estimate
+9 dB + 20 log(2/d) of the README allows about 74 dB of rejection. Before the resize
+the matching that set the spread of the mismatch row lay behind the mixer, in the
+tails of the two pre-amplifiers, as in the original's own placing of its second
+amplifier. The tails now run at L 3 um, and the largest remaining terms are the
+mixer core's isolation and stage-1 resistors (``doc/notes/mismatch_classes.rst``).

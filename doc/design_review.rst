@@ -298,7 +298,7 @@ The chain signed off at commit 837a746 was read whole (netlists, layout, model a
 documents), with runs on scratch clones, and the faults below were found in its
 implementation rather than its plan. Each was repaired, and the table names the
 repair and the run or test that covers it. Unless a row says otherwise, a run is
-the CI run of ``.ci/run`` at commit @CI@ on a clean clone, with the extracted mixer
+the CI run of ``.ci/run`` at commit edc461b on a clean clone, with the extracted mixer
 core and the other blocks as schematics (README section 2).
 
 .. list-table::
@@ -345,8 +345,9 @@ core and the other blocks as schematics (README section 2).
      - Row core_sequence: the image in the passing sequence at the core's outputs,
        fed a pure sequence through the IF1 filter, at most -70 dBc at every corner;
        the slip is the planted fault track_order_fixed.
-     - signoff/mixer_core.toml: @CORE@; the fault read -61.6, -62.5 and
-       -60.7 dBc and failed the row.
+     - signoff/mixer_core.toml: core_sequence read -84.3 to -78.9 dBc (worst at
+       ss_cold); the fault read -62.5 to -60.7 dBc and failed the row at every
+       corner.
    * - 25
      - model.pre_iq_gain_pct booked stage 2's load as if2_pre gain (-0.30% with only
        a stage-2 resistor changed).
@@ -360,14 +361,15 @@ core and the other blocks as schematics (README section 2).
      - medium
      - ``make`` runs one nominal chain_tone at tt on one thread and ends with one
        line naming the netlists and the figures.
-     - ``make main`` at @MAIN@: 179 s of CPU time, 73.2 dB, 9.94 dB, 10.79 mA.
+     - ``make main`` at b8b7327: 179 s of CPU time, 73.2 dB, 9.94 dB, 10.79 mA.
    * - 27
      - The stability of the bias loop was not shown.
      - medium
      - Bench bias_settle: a 2 uA step drawn from the PMOS mirror gate of bias_gm,
        with the whole chain as its load and the LO static; own row, overshoot of
        nbias at most 10% at every corner.
-     - @SETTLE@
+     - bias_settle read 0.0005, 0.0014 and 0.0001% at tt, ss_cold and ff_hot on
+       nbias steps of 3.0, 3.3 and 2.8 mV, a monotonic response.
    * - 28
      - The switch gates reach 2.035 V on a 1.98 V supply at ff_hot and -59 mV at
        ss_cold.

@@ -111,6 +111,12 @@ headroom_if2 --schematic --corner tt,ss_cold,ff_hot,ss_1v62_105c_high,ff_1v62_10
      - 380
      - 374
 
+The if2_pre tails were later lengthened to L 3 um (W 525 um) for the I/Q gain
+match at the same 0.75 mA at tt (commit 3ff128a). An operating point of the
+resized chain (schematic, a scratch bench printing the tail's Vds - Vdsat, not kept)
+read 170, 122 and 234 mV at tt, ss_cold and ff_hot, against 226, 185 and 281 mV
+for the old tails in the same bench. ``make headroom`` was not rerun.
+
 The first table and the two 1.62 V rows of the second come from ``make headroom``
 after the IF2 gate bias branch was scaled to 90 uA (commit 9a6337b,
 doc/notes/restart_gate_bias.rst). The tt, ss_cold and ff_hot rows were read before
