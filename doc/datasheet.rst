@@ -344,10 +344,10 @@ column. The model column holds the Python model's figure at tt.
      - <= 3
      - dB
      - 0.84
-     - @MODELBAND@
-     - @MODELBAND@
-     - @MODELBAND@
-     - @MODELBAND@
+     - 0.06
+     - 1.89
+     - 0.06
+     - 1.89
      - 0.84
      - model bench in CI edc461b at tt, make model_band at ss_cold and ff_hot
    * - model_ir_edge
@@ -355,10 +355,10 @@ column. The model column holds the Python model's figure at tt.
      - <= 3
      - dB
      - 0.72
-     - @MODELBAND@
-     - @MODELBAND@
-     - @MODELBAND@
-     - @MODELBAND@
+     - 4.31
+     - 0.02
+     - 0.02
+     - 4.31
      - 0.72
      - model bench in CI edc461b at tt, make model_band at ss_cold and ff_hot
    * - model_band
@@ -366,10 +366,10 @@ column. The model column holds the Python model's figure at tt.
      - >= 55
      - dB
      - 64.0
-     - @MODELBAND@
-     - @MODELBAND@
-     - @MODELBAND@
-     - @MODELBAND@
+     - 61.7
+     - 60.2
+     - 60.2
+     - 64.0
      - 64.0
      - model bench in CI edc461b at tt, make model_band at ss_cold and ff_hot
 
@@ -385,7 +385,13 @@ of chain_tone's 3e-4. There the model read 72.13 dB and the transistors
 3e-4 stands clear of the floor. There the model read 64.38 dB and the transistors
 65.10 dB. The model rows are judged at tt only.
 
-@MODELBAND@
+The rows are judged at tt only; ss_cold and ff_hot come from ``make model_band`` at
+commit b8b7327, on the same circuit. At ss_cold the chain's run at 192 and 163 MHz
+read 80.7 dB, on the numerical floor of its reltol of 3e-4, so its 4.31 dB says
+little, while at the bench's pair, at reltol 1e-4, model and chain agree within
+0.06 dB. At ff_hot the model read the bench's pair 1.89 dB under the chain
+(68.85 against 70.74 dB) and the band-edge pair within 0.02 dB. The model's least
+rejection over 5 to 15 MHz is 64.0, 61.7 and 60.2 dB at the three corners.
 
 The idd row holds at tt only, and the other two corners are given for reference.
 noise_ss_hot is ss_cold taken to 105 C, and noise_ff_cold is ff_hot taken to

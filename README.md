@@ -80,9 +80,9 @@ other corners from `make model_band`.
 | row | figure | limit | tt | ss_cold | ff_hot | source | status | model (tt / ss_cold / ff_hot) |
 |---|---|---|---|---|---|---|---|---|
 | ir_tt | image rejection, 10 MHz IF2 (dB) | >= 50 | 73.2 | | | extracted core | met | 72.1 |
-| ir_corners | image rejection (dB) | >= 40 | 73.2 | 65.8 | 71.1 | extracted core | met | 72.1 / @MB_SS_IR@ / @MB_FF_IR@ |
+| ir_corners | image rejection (dB) | >= 40 | 73.2 | 65.8 | 71.1 | extracted core | met | 72.1 / 65.5 / 68.8 |
 | ir_mc | image rejection, least of 8 mismatch seeds (dB) | >= 40 | 67.1 | 61.8 | 62.6 | extracted core | met | |
-| gain | IF1 pins to IF2 output, into 10 kohm and 2 pF (dB) | >= 0 | 9.94 | 8.29 | 11.33 | extracted core | met | 9.87 / @MB_SS_G@ / @MB_FF_G@ |
+| gain | IF1 pins to IF2 output, into 10 kohm and 2 pF (dB) | >= 0 | 9.94 | 8.29 | 11.33 | extracted core | met | 9.87 / 8.28 / 11.23 |
 | idd | supply current, LO drivers included (mA) | <= 12 | 10.79 | 7.90 | 15.31 | extracted core | met (row at tt) | |
 | if1_gain | IF1 amplifier gain, loaded (dB) | 6 to 10 | 9.25 | 8.77 | 9.55 | extracted core | met | |
 | noise | input-referred at 10 MHz, estimate (nV/rtHz) | <= 20 | 14.5 | 14.0 | 14.9 | extracted core | met | |
@@ -91,9 +91,9 @@ other corners from `make model_band`.
 | iip3 | two-tone IIP3, 187 and 189 MHz (dBm) | >= -10 | -6.63 | | | extracted core | met | |
 | startup | reference current ratio after a supply ramp | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic (bias_gm alone) | met | |
 | bias_settle | overshoot of nbias after a 2 uA step into the bias loop (%) | <= 10 | 0.0005 | 0.0014 | 0.0001 | extracted core | met (own row) | |
-| model_ir | model against transistors, 188 and 169 MHz (dB) | <= 3 | 0.84 | | | model and extracted core | met | @MB_SS_D@ / @MB_FF_D@ (not rows) |
-| model_ir_edge | the same at 192 and 163 MHz (dB) | <= 3 | 0.72 | | | model and extracted core | met (own row) | @MB_SS_E@ / @MB_FF_E@ (not rows) |
-| model_band | model, 5 to 15 MHz, stretch (dB) | >= 55 | 64.0 | | | model | met (stretch) | 64.0 / @MB_SS_B@ / @MB_FF_B@ |
+| model_ir | model against transistors, 188 and 169 MHz (dB) | <= 3 | 0.84 | | | model and extracted core | met | 0.06 / 1.89 (not rows) |
+| model_ir_edge | the same at 192 and 163 MHz (dB) | <= 3 | 0.72 | | | model and extracted core | met (own row) | 4.31 / 0.02 (not rows) |
+| model_band | model, 5 to 15 MHz, stretch (dB) | >= 55 | 64.0 | | | model | met (stretch) | 64.0 / 61.7 / 60.2 |
 
 model_ir is judged at the bench's own pair, 188 and 169 MHz, with the model bench's
 own chain run at reltol 1e-4 (72.97 dB against the model's 72.13 dB at tt), and
@@ -228,19 +228,25 @@ bench's pair, 188 and 169 MHz, at reltol 1e-4, whose numerical floor lies about
 the difference there. One run takes about 510 s of CPU time at tt, of which 220 s
 are the chain run at reltol 1e-4 and 160 s the edge run. Its figures at the three
 corners are below (tt from the CI run at edc461b, ss_cold and ff_hot from
-`make model_band` at @MB_COMMIT@).
+`make model_band` at b8b7327).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| image rejection at 188 / 169 MHz, model (dB) | 72.1 | @MB_SS_IR@ | @MB_FF_IR@ |
-| the same, the bench's chain run at reltol 1e-4 (dB) | 73.0 | @MB_SS_C@ | @MB_FF_C@ |
-| difference (dB) | 0.84 | @MB_SS_D@ | @MB_FF_D@ |
-| image rejection at 192 / 163 MHz, model (dB) | 64.4 | @MB_SS_EIR@ | @MB_FF_EIR@ |
-| the same, transistors at reltol 3e-4 (dB) | 65.1 | @MB_SS_EC@ | @MB_FF_EC@ |
-| difference (dB) | 0.72 | @MB_SS_E@ | @MB_FF_E@ |
-| least image rejection, 5 to 15 MHz, model (dB) | 64.0 | @MB_SS_B@ | @MB_FF_B@ |
-| conversion gain at 10 MHz, model (dB) | 9.87 | @MB_SS_G@ | @MB_FF_G@ |
-| LO quadrature error at the switch gates (degrees) | 1.003 | @MB_SS_Q@ | @MB_FF_Q@ |
+| image rejection at 188 / 169 MHz, model (dB) | 72.1 | 65.5 | 68.8 |
+| the same, the bench's chain run at reltol 1e-4 (dB) | 73.0 | 65.5 | 70.7 |
+| difference (dB) | 0.84 | 0.06 | 1.89 |
+| image rejection at 192 / 163 MHz, model (dB) | 64.4 | 76.4 | 64.5 |
+| the same, transistors at reltol 3e-4 (dB) | 65.1 | 80.7 | 64.5 |
+| difference (dB) | 0.72 | 4.31 | 0.02 |
+| least image rejection, 5 to 15 MHz, model (dB) | 64.0 | 61.7 | 60.2 |
+| conversion gain at 10 MHz, model (dB) | 9.87 | 8.28 | 11.23 |
+| LO quadrature error at the switch gates (degrees) | 1.003 | 1.004 | 1.003 |
+
+Only tt is judged. At ss_cold the chain's run at 192 and 163 MHz reads 80.7 dB, on
+the numerical floor of its reltol of 3e-4, so the 4.3 dB there says little; at the
+bench's pair, at reltol 1e-4, model and chain agree within 0.06 dB at that corner.
+At ff_hot the model reads the bench's pair 1.9 dB under the chain and the band-edge
+pair within 0.02 dB.
 
 The planted fault ppf_if2_cap_decade enters the capacitor of IF2 stage 3 a decade
 low, and chain_tone read 44.4 dB at tt with it in the CI run. Before the model was
