@@ -147,8 +147,19 @@ schematic, unless the table says otherwise.
      - ``make spurs`` on the qdeg = 91 run of ``make lo_quadrature`` (section 5)
      - commit 4ca36e0 on the run of 7b0970f, circuit before the if2_pre resize
    * - model_band
-     - ``make model_band`` (the model bench at the three corners)
+     - ``make model_band MODEL_CORNERS="ss_cold ff_hot"`` (the model bench at those
+       corners)
+     - commit b8b7327, circuit as at edc461b
+   * - model_band, earlier
+     - ``make model_band``, the model before its rebuild (the band curves of
+       section 7)
      - commit 175b42e, circuit before the if2_pre resize
+   * - mc100
+     - ``make mc100 RECORD_JOBS=3`` (``doc/records.rst`` section 4)
+     - commit fe33b48, circuit as at edc461b
+   * - voltages
+     - ``make voltages RECORD_PAIRS=2`` (section 6.4)
+     - commit b8b7327, circuit as at edc461b
    * - band
      - ``make band`` (image rejection over 5 to 15 MHz, ``doc/records.rst`` section 9)
      - commit 8e3c4aa, circuit before the if2_pre resize
