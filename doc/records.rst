@@ -392,9 +392,9 @@ values, and refuses a run with fewer or more samples than SAMPLES. Sigma is the
 sample standard deviation (divided by N - 1). The plain run at each corner that
 the other chain_tone rows add is not counted.
 
-The table below gives ``make mc100 RECORD_JOBS=2`` at commit 49ff787, on the
-extracted mixer core, with 100 samples at each corner. The histogram is
-``doc/mc100_hist.png`` (``make plots PLOTS=mc100``).
+The table below gives ``make mc100 RECORD_JOBS=3`` at commit fe33b48, the circuit
+of the CI run at edc461b, on the extracted mixer core, with 100 samples at each
+corner. The histogram is ``doc/mc100_hist.png`` (``make plots PLOTS=mc100``).
 
 .. list-table::
    :header-rows: 1
@@ -407,21 +407,29 @@ extracted mixer core, with 100 samples at each corner. The histogram is
      - greatest ir_db (dB)
    * - tt
      - 100
-     - 54.6
-     - 66.5
-     - 6.65
-     - 83.7
+     - 62.9
+     - 71.8
+     - 6.04
+     - 97.2
    * - ff_hot
      - 100
-     - 56.5
-     - 65.0
-     - 5.47
-     - 79.9
+     - 61.2
+     - 70.7
+     - 7.29
+     - 99.9
 
-Every sample meets the 40 dB of the mismatch row, with 14.6 dB to spare at the
-least one (tt, seed 45). Figures above about 70 dB sit on the simulator's numerical
-floor and say only that the image nearly cancelled in that draw. The first eight
-seeds are those of the sign-off run's ir_mc, and they read the same here.
+Every sample meets 60 dB, the least being seed 76 at tt and seed 30 at ff_hot, and
+every sample meets the 40 dB of the mismatch row with 21 dB to spare. Figures above
+about 80 dB sit on the simulator's numerical floor and say only that the image
+nearly cancelled in that draw. The first eight seeds are those of the sign-off run's
+ir_mc, and they read the same here. The random leak beyond the nominal one is
+2.83e-4 rms at tt and 3.18e-4 at ff_hot; ``doc/notes/mismatch_classes.rst`` holds it
+against the leak by mismatch class. The run took about 105 min of wall time on a
+host shared with the CI run and other records.
+
+The run at commit 49ff787 (``make mc100 RECORD_JOBS=2``, extracted core, before the
+if2_pre resize) read a least of 54.6 and 56.5 dB, a mean of 66.5 and 65.0 dB, a
+sigma of 6.65 and 5.47 dB and a greatest of 83.7 and 79.9 dB at tt and ff_hot.
 
 An earlier run of the same target, ``make mc100 SIM_FLAGS=--schematic
 RECORD_JOBS=3`` at commit 023d8dc on the schematic core, before the ngate line and

@@ -306,7 +306,48 @@ The root-sum-square of the shares is given below.
 3 Against the mismatch record
 =============================
 
-@RECORD@
+The 100-seed record on the resized chain (``make mc100 RECORD_JOBS=3`` at commit
+fe33b48, ``doc/records.rst`` section 4) keeps every seed's figure, so the random leak
+beyond the nominal one is taken directly as sqrt(mean(abs(L)^2) - abs(L0)^2) over
+the 100 seeds. The table maker was rerun on the class runs with those seeds
+(``python3 -m model.classes table build/classes/CORNER ... --seeds`` with the 100
+figures), and the figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - random leak of the 100 seeds (rms)
+     - root-sum-square of the shares
+     - classes' share of the leak power
+     - shares drawn as a record: mean, sigma, 1% quantile (dB)
+     - 100 seeds: mean, sigma, least (dB)
+   * - tt
+     - 2.83e-4
+     - 2.65e-4
+     - 88%
+     - 71.7, 5.52, 62.8
+     - 71.8, 6.04, 62.9
+   * - ff_hot
+     - 3.18e-4
+     - 2.62e-4
+     - 68%
+     - 70.5, 5.20, 62.3
+     - 70.7, 7.29, 61.2
+
+The drawn record puts the if2_pre classes on their own lines and the others on one
+circle, 200,000 draws about the nominal leak. At tt the classes account for the
+record within its scatter. At ff_hot they explain two thirds of the leak power and
+read the sigma 2.1 dB low and the least 1.1 dB high, so about a third of the spread
+there comes from elements that were not perturbed or from images that do not
+follow the assumed symmetry.
+
+On the first circuit the root-sum-square of the shares was 7.1e-4 against about
+5.7e-4 from the ir_mc seeds of the CI run at 8dfd12e and 5.8e-4 from the mean of the
+100-seed record at 49ff787 under a circular model, and the shares drawn as a record
+gave a mean of 65.9 dB, a sigma of 6.34 dB and a 1% quantile of 54.7 dB against that
+record's 66.5 dB, 6.65 dB and least of 54.6 dB. The overshoot of the plain sum came
+from the shape: 89% of its power lay in the if2_pre classes, which spread on lines.
 
 4 Findings and the resize
 =========================
