@@ -395,4 +395,10 @@ core and the other blocks as schematics (README section 2).
        tails went to L 3 um at the same current, the loads to two 3.6 kohm units,
        the gate-bias resistors to one wide unit and the degeneration to twelve
        longer units.
-     - make classes at tt and ff_hot, ir_mc in CI, and ``make mc100``: @MC@
+     - ``make classes`` at tt and ff_hot: the root-sum-square of the shares fell
+       from 7.1e-4 to 2.65e-4 at tt. ir_mc's least of 8 seeds: 67.1, 61.8 and
+       62.6 dB at tt, ss_cold and ff_hot (56.2 dB at ss_cold before). ``make
+       mc100`` at fe33b48: least 62.9 and 61.2 dB, mean 71.8 and 70.7 dB, sigma
+       6.04 and 7.29 dB at tt and ff_hot. Nominal idd at tt 10.79 mA. Every
+       crossed corner met its rows, noise at ss, 1.62 V, 105 C reading 19.2
+       against 20 (doc/records.rst section 3).

@@ -147,7 +147,11 @@ only.
 `ir_mc` runs chain_tone with eight fixed mismatch seeds at each corner on the
 extracted core. In the CI run above the seeds read 67.1 to 97.2 dB at tt, 61.8 to
 78.2 dB at ss_cold and 62.6 to 99.9 dB at ff_hot. `make mc100` runs 100 seeds at tt
-and ff_hot. @MC100_README@
+and ff_hot. On the resized chain at fe33b48 their least is 62.9 and 61.2 dB, their
+mean 71.8 and 70.7 dB and their sigma 6.04 and 7.29 dB, against 54.6 and 56.5 dB,
+66.5 and 65.0 dB and 6.65 and 5.47 dB before the resize (doc/records.rst section 4,
+doc/mc100_hist.png). The random leak beyond the nominal one is 2.83e-4 rms at tt and
+3.18e-4 at ff_hot, against about 5.7e-4 before.
 
 The image leak L (image over wanted at the output, each over its own input tone, a
 complex ratio) was measured class by class with one element of each class
