@@ -5,11 +5,13 @@ wurquadmix records outside CI
 1 Records
 =========
 
-Ten records are kept beside the specification's rows: the LO restart, the
+Twelve records are kept beside the specification's rows: the LO restart, the
 crossed corners, 100 mismatch seeds, the LO edges at the switch gates (without and
 with mismatch), the LO quadrature tolerance, the output spurs, the noise folded by
 the LO harmonics, image rejection over the band on transistors, the noise by
-block and the peak device voltages, with the system model's own runs beside them. Each takes too long for CI or
+block, the peak device voltages, the image leak by mismatch class and the model
+against one perturbed isolation resistor, with the system model's own runs beside
+them. Each takes too long for CI or
 needs corners and benches that CI does not run, so each is a make target, and its
 result is kept here with the command that made it. The extra corners, the LO
 restart bench, the folded-noise bench and the band bench are defined in
@@ -89,6 +91,18 @@ every signoff sim of a record.
      - the model bench at tt with MODEL_SAMPLES fixed mismatch seeds
      - MODEL_SAMPLES (8), RECORD_PAIRS (2)
      - ``build/model_mc/``, ``build/model_mc.md``
+   * - ``make classes``
+     - chain_tone once nominal and once for each perturbed element, each in a
+       scratch copy of the project, and two switch_op runs
+       (``doc/notes/mismatch_classes.rst``)
+     - CLASS_CORNER (tt), CLASS_RUNS (all), CLASS_JOBS (2), SWITCH_LEVEL, CLASS_SEEDS,
+       CLASS_RECORD
+     - ``build/classes/CORNER/``, ``build/classes/CORNER.md``
+   * - ``make model_isolation``
+     - the model bench and chain_tone on a copy with one isolation resistor 2% high
+       (``doc/notes/model_isolation_resistor.rst``)
+     - none
+     - ``build/model_isolation/``
 
 A missed row is a result of a record, not an error, so the targets carry on past
 it and print the rows of every run. A run that gives no value fails the target,
