@@ -102,7 +102,7 @@ every signoff sim of a record.
      - the model bench and chain_tone on a copy with one isolation resistor 2% high
        (``doc/notes/model_isolation_resistor.rst``)
      - none
-     - ``build/model_isolation/``
+     - ``build/isolation/``
 
 A missed row is a result of a record, not an error, so the targets carry on past
 it and print the rows of every run. A run that gives no value fails the target,
