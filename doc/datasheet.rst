@@ -938,7 +938,9 @@ pytest tests, all passing, and both configurations ended in SIGNOFF PASS with
 ``signoff/pending`` empty. With ppf_if2_cap_decade, ir_tt read 44.4 dB at tt, and
 track_order_fixed read -62.5 to -60.7 dBc against the -70 dBc of core_sequence. The
 run took 32 min of wall time and 92 min of CPU time on 8 cores, while the 100-seed
-record ran six more simulations beside it throughout. @CI_ALONE_SHEET@
+record ran six more simulations beside it throughout. A second run at commit
+4be3a13, whose changes after edc461b touch documents only, took 22 min of wall time
+and 101 min of CPU time with nothing beside it and printed the same figures.
 
 8.2 Records
 -----------

@@ -318,7 +318,9 @@ what is missing and calls `make test`. One chain_tone run (3 us of transient, on
 ngspice thread) takes about 135 to 180 s of CPU time at tt on the extracted core,
 and one run of the model bench about 510 s. The CI run at edc461b took 32 min of
 wall time and 92 min of CPU time on 8 cores, while the 100-seed record ran six more
-simulations beside it the whole time; @CI_ALONE@
+simulations beside it the whole time. The run at 4be3a13 on a clean clone, with
+nothing beside it, took 22 min of wall time and 101 min of CPU time and printed the
+same figures.
 
 ## 5 Files
 
