@@ -485,23 +485,17 @@ def input_referred_noise(onoise_per_state, gain):
     return float(np.sqrt(np.mean(densities ** 2))) / gain
 
 
-
 # ---- step response -----------------------------------------------------------
 
 def step_overshoot(t, x, t_step, baseline_s, final_s, min_change):
     """Overshoot of a step response as a share of its final change, and that
     change. The level before t_step is the mean over baseline_s, the final level
     the mean over the last final_s. A change under min_change, or a final
-    window that still drifts by more than a tenth of the change, is refused."""
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if t.ndim != 1 or t.shape != x.shape or t.size < 2:
-        raise MeasureError("a step response needs times and values of equal length >= 2")
-    if not np.all(np.isfinite(x)):
-        raise MeasureError("the step response holds a non-finite value")
+    window that still drifts by more than a tenth of the change, is refused.
+    window() checks the shapes and values of t and x."""
     min_change = _positive(min_change, "smallest step change")
-
     before = window_mean(t, x, t_step - baseline_s, t_step)
+    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
     final  = window_mean(t, x, t[-1] - final_s, t[-1])
     change = final - before
     if not abs(change) >= min_change:
@@ -512,6 +506,7 @@ def step_overshoot(t, x, t_step, baseline_s, final_s, min_change):
     after = x[t >= t_step]
     peak  = float(np.max((after - before) / change))
     return max(peak - 1.0, 0.0), change
+
 
 # ---- checks ------------------------------------------------------------------
 
