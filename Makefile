@@ -39,45 +39,51 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* to $@"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol is missing"; exit 1; }
 
-# ---- layout of mixer_core from its Magic script ---------------------------------
+# ---- drawn blocks from their Magic scripts --------------------------------------
+# Each script works in its own folder under build/layout, because the kit's
+# generators write their cells beside it, and writes build/layout/CELL.gds.
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN      := $(basename $(notdir $(filter-out layout/place.tcl,$(wildcard layout/*.tcl))))
+LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 
-layout: build/layout/mixer_core.gds
+layout: $(LAYOUTS)
 
-build/layout/mixer_core.gds: layout/mixer_core.tcl
-	rm -rf $(@D)
-	@mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/mixer_core_layout.log 2>&1 < /dev/null
-	@test -s $@ || { echo "magic wrote no $@ (see build/mixer_core_layout.log)"; exit 1; }
+build/layout/%.gds: layout/%.tcl layout/place.tcl
+	rm -rf build/layout/$* $@
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
-# ---- extracted mixer_core, parallel fingers merged -----------------------------
+# ---- extracted blocks, parallel fingers merged ---------------------------------
 # Magic runs through signoff extract, which gives the internal nets their schematic
 # names (lo_restart sets xdut.xmix.mixer_ip). The scratch configuration leaves out
 # the extracted key, because signoff extract would otherwise hand back this netlist.
 
 EXTRACT_DIR := build/extracted_own
-EXTRACTED   := $(EXTRACT_DIR)/mixer_core.spice
+EXTRACTED   := $(DRAWN:%=$(EXTRACT_DIR)/%.spice)
 
 extract: $(EXTRACTED)
 
-$(EXTRACTED): build/layout/mixer_core.gds build/xschem/mixer_core.spice signoff/mixer_core.toml model/fingers.py
-	rm -rf $(@D)
-	@mkdir -p $(@D)
-	grep -v '^extracted[ \t]*=' signoff/mixer_core.toml > $(@D)/magic.toml
-	signoff extract $(@D)/magic.toml mixer_core -j 1 --out $(@D)/signoff --to $(@D)/magic
-	$(PYTHON) -m model.fingers $(@D)/magic/mixer_core.spice --out $@
+$(EXTRACT_DIR)/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml model/fingers.py
+	rm -rf $(EXTRACT_DIR)/$* $@
+	@mkdir -p $(EXTRACT_DIR)/$*
+	grep -v '^extracted[ \t]*=' signoff/$*.toml > $(EXTRACT_DIR)/$*/magic.toml
+	signoff extract $(EXTRACT_DIR)/$*/magic.toml $* -j 1 --out $(EXTRACT_DIR)/$*/signoff --to $(EXTRACT_DIR)/$*/magic
+	$(PYTHON) -m model.fingers $(EXTRACT_DIR)/$*/magic/$*.spice --out $@
 
-# The PNG in doc/ is generated from the GDS and committed with this rule.
+# The PNGs in doc/ are generated from the GDS and committed with this rule.
 picture: layout
-	klayout -zz -rd gds=build/layout/mixer_core.gds -rd png=doc/mixer_core_layout.png -r layout/picture.py
+	for cell in $(DRAWN); do \
+	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/picture.py || exit 1; \
+	done
 
 # ---- main job: the chain at one corner -----------------------------------------
 # One nominal chain_tone run, no mismatch seeds, one ngspice thread. The blocks
 # with a layout key in the configuration are simulated extracted, the rest as
 # schematics, and the last line says which.
 
-DRAWN := $(shell awk '/^\[/ { cell = ($$0 == "[[cell]]") } cell && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/wurquadmix.toml)
+EXTRACTED_CELLS := $(shell awk '/^\[/ { cell = ($$0 == "[[cell]]") } cell && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/wurquadmix.toml)
 
 main: setup netlists layout extract
 	@rm -rf build/main
@@ -85,7 +91,7 @@ main: setup netlists layout extract
 	  > build/main.log 2>&1 || { cat build/main.log; exit 1; }
 	@figures=$$(sed -n 's/^chain_tone $(CORNER): //p' build/main.log); \
 	  test -n "$$figures" || { cat build/main.log; echo "chain_tone printed no figures"; exit 1; }; \
-	  echo "chain_tone at $(CORNER), nominal, extracted $(DRAWN) (capacitance only), other blocks as schematics: $$figures"
+	  echo "chain_tone at $(CORNER), nominal, extracted $(EXTRACTED_CELLS) (capacitance only), other blocks as schematics: $$figures"
 
 # ---- tests and sign-off --------------------------------------------------------
 
@@ -420,17 +426,17 @@ ISO_CONFIG  := $(ISO_DIR)/config.toml
 
 .PHONY: model_isolation
 
-$(ISO_CONFIG): signoff/wurquadmix.toml $(NETLISTS) $(EXTRACTED) model/perturb.py
+$(ISO_CONFIG): signoff/wurquadmix.toml $(NETLISTS) $(EXTRACT_DIR)/mixer_core.spice model/perturb.py
 	rm -rf $(ISO_DIR)
 	@mkdir -p $(ISO_DIR)/xschem $(ISO_DIR)/extracted
 	cp $(NETLISTS) $(ISO_DIR)/xschem/
 	$(PYTHON) -m model.perturb --nets $(ISO_NETS) --factor $(ISO_FACTOR) \
 	  build/xschem/mixer_core.spice:$(ISO_DIR)/xschem/mixer_core.spice \
-	  $(EXTRACTED):$(ISO_DIR)/extracted/mixer_core.spice
+	  $(EXTRACT_DIR)/mixer_core.spice:$(ISO_DIR)/extracted/mixer_core.spice
 	{ echo 'include = "signoff/wurquadmix.limits.toml"'; \
 	  awk '/^\[/ { fault = ($$0 == "[[fault]]") } /^include[ \t]*=/ { next } !fault' signoff/wurquadmix.toml | \
 	  sed -e 's#"build/xschem/{cell}.spice"#"$(ISO_DIR)/xschem/{cell}.spice"#' \
-	      -e 's#"$(EXTRACTED)"#"$(ISO_DIR)/extracted/mixer_core.spice"#'; } > $@
+	      -e 's#"$(EXTRACT_DIR)/mixer_core.spice"#"$(ISO_DIR)/extracted/mixer_core.spice"#'; } > $@
 	grep -q '$(ISO_DIR)/extracted/mixer_core.spice' $@ || { rm -f $@; exit 1; }
 	signoff validate $@ || { rm -f $@; exit 1; }
 

@@ -2,52 +2,13 @@
 #  mixer_core.tcl  --  Magic layout of the passive mixer core
 # ==============================================================================
 
+source layout/place.tcl
+
 drc off
 snap internal
-file mkdir build/layout
-cd build/layout
+file mkdir build/layout/mixer_core
+cd build/layout/mixer_core
 cellname rename "(UNNAMED)" mixer_core
-
-# ---- drawing helpers -----------------------------------------------------------
-# Coordinates are in um. Magic's internal grid is 5 nm.
-
-proc at {x1 y1 x2 y2} {
-    box values [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] \
-               [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    at $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc pad {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
-                [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-# A via is painted as its contact inside metal pads on both layers, because the
-# kit's rules want metal past the contact area as well as past the cut.
-array set via_layers {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
-array set via_margin {via1 0.1 via2 0.1 via3 0.1 via4 0.15}
-array set via_least  {via1 0.26 via2 0.28 via3 0.32 via4 1.18}
-
-proc via {type x y size} {
-    foreach layer $::via_layers($type) { pad $layer $x $y $size $size }
-    set contact [expr {max($::via_least($type), $size - 2 * $::via_margin($type))}]
-    pad $type $x $y $contact $contact
-}
-
-proc place {cell x y} {
-    at $x $y $x $y
-    getcell $cell child 0 0
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    at $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
 
 # ---- net order -----------------------------------------------------------------
 
@@ -110,45 +71,16 @@ proc slot_x {slot} { return [expr {4.0 + 8.0 * $slot}] }
 # neighbours in a group of four phases coupled by about 35 fF more than the two
 # end tracks, which broke the symmetry of the polyphase network.
 
-proc bus_group {name nets y0 step {x0 0.0}} {
-    upvar #0 $name y_of
-    set y $y0
-    foreach net [concat vss {*}[lmap net $nets {list $net vss}]] {
-        rect metal3 $x0 [expr {$y - 0.25}] $::right [expr {$y + 0.25}]
-        if {$net eq "vss"} { via via3 $::spine $y 0.6 }
-        set y_of($net) $y
-        set y [expr {$y + $step}]
-    }
-}
-
-bus_group input_track  $inputs 64.5 1.0
-bus_group quad_track   $quads 7.5 1.0
-bus_group lower_track  [concat $phases $mixers] -7.5 -1.0
-bus_group output_track $outputs -64.5 -1.0
-bus_group header_track $mixers -74.0 -1.0 1.0
-
-# ---- vertical stubs ------------------------------------------------------------
-# A stub runs in met2 from a met1 terminal (via1) to a met3 track (via2).
-
-proc stub {x y1 y2 width {from metal1}} {
-    rect metal2 [expr {$x - $width / 2.0}] [expr {min($y1, $y2) - $width / 2.0}] \
-                [expr {$x + $width / 2.0}] [expr {max($y1, $y2) + $width / 2.0}]
-    if {$from eq "metal1"} { via via1 $x $y1 $width }
-    via via2 $x $y2 $width
-}
+array set input_track  [shielded_tracks $inputs 64.5 1.0 0.0 $right $spine]
+array set quad_track   [shielded_tracks $quads 7.5 1.0 0.0 $right $spine]
+array set lower_track  [shielded_tracks [concat $phases $mixers] -7.5 -1.0 0.0 $right $spine]
+array set output_track [shielded_tracks $outputs -64.5 -1.0 0.0 $right $spine]
+array set header_track [shielded_tracks $mixers -74.0 -1.0 1.0 $right $spine]
 
 # ---- substrate taps ------------------------------------------------------------
 
-proc tap_strip {y} {
-    rect psd   $::left [expr {$y - 0.8}] $::right [expr {$y + 0.8}]
-    rect locali $::left [expr {$y - 0.6}] $::right [expr {$y + 0.6}]
-    rect psc   [expr {$::left + 0.3}] [expr {$y - 0.47}] [expr {$::right - 0.3}] [expr {$y - 0.13}]
-    rect mcon  [expr {$::left + 0.3}] [expr {$y + 0.13}] [expr {$::right - 0.3}] [expr {$y + 0.47}]
-    rect metal1 $::left [expr {$y + 0.03}] $::right [expr {$y + 0.57}]
-}
-
-tap_strip -5.8
-tap_strip 5.8
+tap_strip $left $right -5.8
+tap_strip $left $right 5.8
 
 # ---- switch row ----------------------------------------------------------------
 # Each switch is split into two halves of ten fingers, placed mirror-symmetric
@@ -203,38 +135,14 @@ foreach device $row_switches {
 # Units are interdigitated as ABC..CBA twice, so each resistor's four units share
 # one centroid. A shorted dummy unit closes each end.
 
-proc resistor_row {units first row_y near_y far_y} {
-    set slot $first
-    foreach unit $units {
-        set x [slot_x $slot]
-        place $::unit_resistor $x $row_y
-        if {$row_y > 0} {
-            set near [expr {$row_y - 18.0}]
-            set far  [expr {$row_y + 18.0}]
-        } else {
-            set near [expr {$row_y + 18.0}]
-            set far  [expr {$row_y - 18.0}]
-        }
-        if {$unit eq "dummy"} {
-            rect metal2 [expr {$x - 0.3}] [expr {min($near, $far)}] \
-                        [expr {$x + 0.3}] [expr {max($near, $far)}]
-            via via1 $x $near 0.6
-            stub $x $far [dict get $far_y vss] 0.6
-        } else {
-            lassign $::resistor($unit) near_net far_net
-            stub $x $near [dict get $near_y $near_net] 0.6
-            stub $x $far [dict get $far_y $far_net] 0.6
-        }
-        incr slot
-    }
-}
-
 set isolation {1 2 3 4 5 6 7 8 8 7 6 5 4 3 2 1}
 set filter {9 10 11 12 12 11 10 9}
 
-resistor_row [concat dummy $isolation $isolation dummy] 0 $iso_y \
+resistor_row $unit_resistor [concat dummy $isolation $isolation dummy] [slot_x 0] 8.0 \
+    [expr {$iso_y - 18.0}] [expr {$iso_y + 18.0}] [array get resistor] \
     [array get quad_track] [array get input_track]
-resistor_row [concat dummy $filter $filter dummy] 8 $filter_y \
+resistor_row $unit_resistor [concat dummy $filter $filter dummy] [slot_x 8] 8.0 \
+    [expr {$filter_y + 18.0}] [expr {$filter_y - 18.0}] [array get resistor] \
     [array get lower_track] [array get output_track]
 
 # ---- capacitor arrays ----------------------------------------------------------
@@ -272,12 +180,9 @@ set last_row 9
 
 # one unit: top plate tab and via4 to its met5 column track, bottom plate tab
 # and via2 to its met2 channel bus
-proc capacitor_unit {cell width row column top bottom} {
-    set x [unit_x $column]
-    set y [unit_y $row]
-    place $cell $x $y
-
-    set slot [lsearch [lindex $::track_order $column] [lsearch $::mixers $top]]
+proc capacitor_unit {width order tops bottoms nets unit x y row column} {
+    lassign [dict get $nets $unit] top bottom
+    set slot [lsearch [lindex $order $column] [lsearch $tops $top]]
     set track [expr {$x - 11.0 + 6.0 * $slot}]
     rect metal4 [expr {$track - 1.0}] [expr {$y - 19.0}] \
                 [expr {$track + 1.0}] [expr {$y - $width / 2.0 + 1.0}]
@@ -286,7 +191,7 @@ proc capacitor_unit {cell width row column top bottom} {
     if {$bottom eq "vss"} {
         set bus 0
     } else {
-        set bus [lsearch [lindex $::track_order $row] [lsearch $::outputs $bottom]]
+        set bus [lsearch [lindex $order $row] [lsearch $bottoms $bottom]]
     }
     set bus_y [expr {$y - 17.0 - 1.2 * $bus}]
     rect metal3 [expr {$x + 10.6}] [expr {$bus_y - 0.3}] \
@@ -294,19 +199,12 @@ proc capacitor_unit {cell width row column top bottom} {
     via via2 [expr {$x + 11.0}] $bus_y 0.6
 }
 
-for {set row 0} {$row <= $last_row} {incr row} {
-    for {set column 0} {$column < 6} {incr column} {
-        if {$row < 6} {
-            set index [lindex $filter_grid $row $column]
-            lassign $capacitor([expr {$index + 1}]) top bottom
-            capacitor_unit $unit_filter 29.94 $row $column $top $bottom
-        } else {
-            set index [lindex $hold_grid [expr {$row - 6}] $column]
-            lassign $capacitor([expr {$index + 5}]) top bottom
-            capacitor_unit $unit_hold 28.72 $row $column $top $bottom
-        }
-    }
-}
+set filter_nets [dict create 0 $capacitor(1) 1 $capacitor(2) 2 $capacitor(3) 3 $capacitor(4)]
+set hold_nets   [dict create 0 $capacitor(5) 1 $capacitor(6) 2 $capacitor(7) 3 $capacitor(8)]
+unit_array $unit_filter $filter_grid [unit_x 0] [unit_y 0] 34.0 -38.0 \
+    [list capacitor_unit 29.94 $track_order $mixers $outputs $filter_nets]
+unit_array $unit_hold $hold_grid [unit_x 0] [unit_y 6] 34.0 -38.0 \
+    [list capacitor_unit 28.72 $track_order $mixers $outputs $hold_nets]
 
 # ---- capacitor channel buses ---------------------------------------------------
 # met2 buses under each unit row, joined by met4 trunks on the right
@@ -378,5 +276,5 @@ port_on vss $input_track(vss)
 
 select top cell
 writeall force
-gds write mixer_core.gds
+gds write ../mixer_core.gds
 quit -noprompt
