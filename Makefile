@@ -390,6 +390,42 @@ classes: setup netlists layout extract $(RECORDS_CONFIG)
 	  --seeds $(CLASS_SEEDS) --seeds-nominal $(CLASS_SEEDS_NOMINAL) \
 	  --record $(CLASS_RECORD) --out $(CLASS_DIR).md
 
+# ---- mismatch yield of the system model ------------------------------------------
+# The model bench's block runs without its chain runs, once for each run of
+# model/classes.py at each corner, each in its own scratch copy under
+# build/model_yield, then two switch_op runs a corner at the switch level and
+# supply of the nominal block runs. The record gives the least, mean and sigma of
+# make mc100 at fe33b48 (doc/records.rst 4). MODEL_YIELD_RUNS picks some runs
+# again, and the table then reads the others from the earlier runs.
+
+MODEL_YIELD_CORNERS ?= tt ff_hot
+MODEL_YIELD_JOBS    ?= 2
+MODEL_YIELD_DIR     := build/model_yield
+MODEL_YIELD_RUNS    ?= $(shell $(PYTHON) -m model.spread runs)
+MODEL_YIELD_RECORD  ?= tt:62.9,71.8,6.04 ff_hot:61.2,70.7,7.29
+
+.PHONY: model_yield
+
+model_yield: setup netlists layout extract $(RECORDS_CONFIG)
+	rm -rf $(foreach corner,$(MODEL_YIELD_CORNERS),$(MODEL_YIELD_RUNS:%=$(MODEL_YIELD_DIR)/$(corner)/%) \
+	  $(MODEL_YIELD_RUNS:%=$(MODEL_YIELD_DIR)/$(corner)/%.log) $(MODEL_YIELD_DIR)/$(corner)/ron_*) $(MODEL_YIELD_DIR).md
+	for corner in $(MODEL_YIELD_CORNERS); do mkdir -p $(MODEL_YIELD_DIR)/$$corner; \
+	  for run in $(MODEL_YIELD_RUNS); do echo $$corner $$run; done; done | \
+	  xargs -P $(MODEL_YIELD_JOBS) -L 1 sh -c 'run=$(MODEL_YIELD_DIR)/$$0/$$1; \
+	    $(PYTHON) -m model.spread build $$1 $$run/project > $$run.log 2>&1 && cd $$run/project && \
+	    signoff sim build/model_yield.toml model_blocks --corner $$0 --samples 0 -j 1 $(SIM_FLAGS) \
+	    --out $(CURDIR)/$$run/run >> $(CURDIR)/$$run.log 2>&1 || true'
+	for corner in $(MODEL_YIELD_CORNERS); do \
+	  set -- $$($(PYTHON) -m model.spread drive $(MODEL_YIELD_DIR)/$$corner/nominal/run --gate-step $(SWITCH_STEP)); \
+	  test $$# -eq 3 || { echo "no switch level at $$corner (see $(MODEL_YIELD_DIR)/$$corner/nominal.log)"; exit 1; }; \
+	  level=$$1; for drive in nominal:$$2 lowered:$$3; do \
+	    signoff sim $(RECORDS_CONFIG) switch_op --schematic --corner $$corner --at level=$$level --at vdd=$${drive#*:} \
+	      --out $(MODEL_YIELD_DIR)/$$corner/ron_$${drive%:*} > $(MODEL_YIELD_DIR)/$$corner/ron_$${drive%:*}.log 2>&1 \
+	      || exit 1; \
+	  done; done
+	$(PYTHON) -m model.spread table $(MODEL_YIELD_DIR) --corners $(subst $(space),$(comma),$(strip $(MODEL_YIELD_CORNERS))) \
+	  --gate-step $(SWITCH_STEP) $(addprefix --record ,$(MODEL_YIELD_RECORD)) --out $(MODEL_YIELD_DIR).md
+
 # ---- datasheet plots from the recorded runs -------------------------------------
 # No simulation runs here. Each plot reads its record and fails naming a missing
 # file. PLOTS picks some of them (make plots PLOTS=band).

@@ -24,7 +24,7 @@ chain_tone: wanted 188 MHz and image 169 MHz through the whole chain
 set num_threads=1
 save v(if1_p) v(if1_n) v(if2_p) v(if2_n) i(vdda) i(vddlo)
 + v(xdut.xif2.gate_p) v(xdut.xif2.gate_n) v(xdut.xterm.gate_p) v(xdut.xterm.gate_n)
-+ v(xdut.xpre_i.gate_p) v(xdut.xpre_i.gate_n) v(xdut.xpre_q.gate_p) v(xdut.xpre_q.gate_n)
++ v(xdut.xpre.gate_ip) v(xdut.xpre.gate_in) v(xdut.xpre.gate_qp) v(xdut.xpre.gate_qn)
 + v(xdut.m_ip) v(xdut.m_qp) v(xdut.m_in) v(xdut.m_qn)
 + v(xdut.f_ip) v(xdut.f_qp) v(xdut.f_in) v(xdut.f_qn) v(xdut.ncas)
 tran 0.1n 3u 0 0.1n
@@ -35,8 +35,8 @@ let idd  = -(i(vdda) + i(vddlo))
 let gi   = v(xdut.xif2.gate_p) - v(xdut.xif2.gate_n)
 let gq   = v(xdut.xterm.gate_p) - v(xdut.xterm.gate_n)
 let gcm  = (v(xdut.xif2.gate_p) + v(xdut.xif2.gate_n)) / 2
-let pcm_i = (v(xdut.xpre_i.gate_p) + v(xdut.xpre_i.gate_n)) / 2
-let pcm_q = (v(xdut.xpre_q.gate_p) + v(xdut.xpre_q.gate_n)) / 2
+let pcm_i = (v(xdut.xpre.gate_ip) + v(xdut.xpre.gate_in)) / 2
+let pcm_q = (v(xdut.xpre.gate_qp) + v(xdut.xpre.gate_qn)) / 2
 let mix_i    = v(xdut.m_ip) - v(xdut.m_in)
 let mix_q    = v(xdut.m_qp) - v(xdut.m_qn)
 let filter_i = v(xdut.f_ip) - v(xdut.f_in)

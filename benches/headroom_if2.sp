@@ -22,15 +22,15 @@ let margin_amp_p  = v(if2_p) - @m.xdut.xif2.xm6.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_term_n = v(xdut.xterm.outn) - @m.xdut.xterm.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_term_p = v(xdut.xterm.outp) - @m.xdut.xterm.xm6.msky130_fd_pr__nfet_01v8[vdsat]
 let min_vds_margin_mv = 1e3 * min(min(margin_amp_n, margin_amp_p), min(margin_term_n, margin_term_p))
-let pre_pair_margin_mv = 1e3 * (v(xdut.p_in) - v(xdut.xpre_i.source_p) - @m.xdut.xpre_i.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+let pre_pair_margin_mv = 1e3 * (v(xdut.p_in) - v(xdut.xpre.source_ip) - @m.xdut.xpre.xm1.msky130_fd_pr__nfet_01v8[vdsat])
 let amp_pair_margin_mv = 1e3 * (v(xdut.xif2.load_p) - v(xdut.xif2.tail) - @m.xdut.xif2.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-let pre_tail_margin_mv = 1e3 * (v(xdut.xpre_i.tail) - @m.xdut.xpre_i.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+let pre_tail_margin_mv = 1e3 * (v(xdut.xpre.tail_i) - @m.xdut.xpre.xm5.msky130_fd_pr__nfet_01v8[vdsat])
 let amp_tail_margin_mv = 1e3 * (v(xdut.xif2.tail) - @m.xdut.xif2.xm7.msky130_fd_pr__nfet_01v8[vdsat])
 let out_v = v(if2_p)
 let load_v = v(xdut.xif2.load_p)
 let tail_v = v(xdut.xif2.tail)
 let pre_out_v = v(xdut.p_ip)
-let pre_tail_v = v(xdut.xpre_i.tail)
+let pre_tail_v = v(xdut.xpre.tail_i)
 let ncas_v = v(xdut.ncas)
 let ngate_v = v(xdut.ngate)
 let nbias_v = v(xdut.nbias)

@@ -25,11 +25,11 @@ lo_restart: 10 MHz output settling after the LO restarts on a discharged mixer s
 * 8 us leaves 6 us to settle ahead of the 2 us that sets the final amplitude.
 .control
 set num_threads=1
-save v(if2_p) v(if2_n) v(xdut.xpre_i.gate_p) v(xdut.xpre_i.gate_n) v(xdut.m_ip)
+save v(if2_p) v(if2_n) v(xdut.xpre.gate_ip) v(xdut.xpre.gate_in) v(xdut.m_ip)
 tran 0.1n 8u 0 0.1n
 linearize
 let vout  = v(if2_p) - v(if2_n)
-let gcm   = (v(xdut.xpre_i.gate_p) + v(xdut.xpre_i.gate_n)) / 2
+let gcm   = (v(xdut.xpre.gate_ip) + v(xdut.xpre.gate_in)) / 2
 let vmix  = v(xdut.m_ip)
 set wr_singlescale
 set wr_vecnames

@@ -25,10 +25,13 @@ from model.post import (IMAGE_IN_HZ, IMAGE_OUT_HZ, WANTED_IN_HZ, WANTED_OUT_HZ, 
 # symmetry of the four phases, of the two pre-amplifiers or of the two halves of
 # a pair. Images that move the leak by +S or -S (the I and Q pre-amplifiers)
 # spread it on a line, and images that turn with the four phases on a circle.
-# The place is "mixer_core" for the drawn core, which is edited in its schematic
-# and its extraction alike, or LEVEL_FILE:INSTANCE for a schematic cell placed
-# more than once, whose perturbed copy replaces that instance alone. The first
-# step gives the class's figure, and a second step checks linearity.
+# The place is a drawn cell (mixer_core, if2_pre, ppf_if2), which is edited in
+# its schematic and its extraction alike, or LEVEL_FILE:INSTANCE, whose perturbed
+# schematic copy replaces that instance alone. A threshold cannot be written into
+# an extracted netlist, so the if2_pre thresholds go into a schematic copy of the
+# whole cell; its I/Q error differs from the extraction's by under 0.004%
+# (pre_iq_layout), far under the 5 mV and 10 mV steps' effect. The first step
+# gives the class's figure, and a second step checks linearity.
 
 @dataclass(frozen=True)
 class MismatchClass:
@@ -44,7 +47,7 @@ class MismatchClass:
 
 WURQUADMIX = "spice/wurquadmix.spice"
 PPF_IF1    = "spice/ppf_if1.spice"
-PPF_IF2    = "spice/ppf_if2.spice"
+DRAWN      = ("mixer_core", "if2_pre", "ppf_if2")
 
 CLASSES = tuple(MismatchClass(*entry) for entry in (
     # name             count  spread    kind         place                   device  steps          title
@@ -52,20 +55,20 @@ CLASSES = tuple(MismatchClass(*entry) for entry in (
     ("stage1_r",          4, "circle", "resistor",  "mixer_core",           "XR9",  (0.02,),       "IF2 stage 1 resistor"),
     ("stage1_c",          4, "circle", "capacitor", "mixer_core",           "XC1",  (0.02,),       "IF2 stage 1 capacitor"),
     ("switch",           16, "circle", "width",     "mixer_core",           "XM1",  (-0.5,),       "mixer switch threshold"),
-    ("pre_tail",          2, "line",   "threshold", f"{WURQUADMIX}:xpre_i", "XM3",  (5e-3, 1e-3),  "if2_pre tail device, I against Q"),
-    ("pre_input",         4, "line",   "threshold", f"{WURQUADMIX}:xpre_i", "XM1",  (10e-3,),      "if2_pre input device"),
-    ("pre_load",          4, "line",   "resistor",  f"{WURQUADMIX}:xpre_i", "XR3",  (0.05,),       "if2_pre load resistor"),
-    ("pre_degeneration",  4, "line",   "resistor",  f"{WURQUADMIX}:xpre_i", "XR5",  (0.05,),       "if2_pre degeneration, one side"),
-    ("pre_gate_bias",     4, "line",   "resistor",  f"{WURQUADMIX}:xpre_i", "XR1",  (0.1,),        "if2_pre gate-bias resistor"),
-    ("pre_coupling",      4, "line",   "capacitor", f"{WURQUADMIX}:xpre_i", "XC1",  (0.1,),        "if2_pre coupling capacitor"),
-    ("if2_s2_r",          4, "circle", "resistor",  f"{PPF_IF2}:x2",        "XR1",  (0.05,),       "IF2 stage 2 resistor"),
-    ("if2_s2_c",          4, "circle", "capacitor", f"{PPF_IF2}:x2",        "XC1",  (0.05,),       "IF2 stage 2 capacitor"),
-    ("if2_s3_r",          4, "circle", "resistor",  f"{PPF_IF2}:x3",        "XR1",  (0.05,),       "IF2 stage 3 resistor"),
-    ("if2_s3_c",          4, "circle", "capacitor", f"{PPF_IF2}:x3",        "XC1",  (0.05,),       "IF2 stage 3 capacitor"),
-    ("if2_s4_r",          4, "circle", "resistor",  f"{PPF_IF2}:x4",        "XR1",  (0.05,),       "IF2 stage 4 resistor"),
-    ("if2_s4_c",          4, "circle", "capacitor", f"{PPF_IF2}:x4",        "XC1",  (0.05,),       "IF2 stage 4 capacitor"),
-    ("if2_s5_r",          4, "circle", "resistor",  f"{PPF_IF2}:x5",        "XR1",  (0.05,),       "IF2 stage 5 resistor"),
-    ("if2_s5_c",          4, "circle", "capacitor", f"{PPF_IF2}:x5",        "XC1",  (0.05,),       "IF2 stage 5 capacitor"),
+    ("pre_tail",          2, "line",   "threshold", f"{WURQUADMIX}:xpre",   "XM5",  (5e-3, 1e-3),  "if2_pre tail device, I against Q"),
+    ("pre_input",         4, "line",   "threshold", f"{WURQUADMIX}:xpre",   "XM1",  (10e-3,),      "if2_pre input device"),
+    ("pre_load",          4, "line",   "resistor",  "if2_pre",              "XR5",  (0.05,),       "if2_pre load resistor"),
+    ("pre_degeneration",  4, "line",   "resistor",  "if2_pre",              "XR9",  (0.05,),       "if2_pre degeneration, one side"),
+    ("pre_gate_bias",     4, "line",   "resistor",  "if2_pre",              "XR1",  (0.1,),        "if2_pre gate-bias resistor"),
+    ("pre_coupling",      4, "line",   "capacitor", "if2_pre",              "XC1",  (0.1,),        "if2_pre coupling capacitor"),
+    ("if2_s2_r",          4, "circle", "resistor",  "ppf_if2",              "XR1",  (0.05,),       "IF2 stage 2 resistor"),
+    ("if2_s2_c",          4, "circle", "capacitor", "ppf_if2",              "XC1",  (0.05,),       "IF2 stage 2 capacitor"),
+    ("if2_s3_r",          4, "circle", "resistor",  "ppf_if2",              "XR5",  (0.05,),       "IF2 stage 3 resistor"),
+    ("if2_s3_c",          4, "circle", "capacitor", "ppf_if2",              "XC5",  (0.05,),       "IF2 stage 3 capacitor"),
+    ("if2_s4_r",          4, "circle", "resistor",  "ppf_if2",              "XR9",  (0.05,),       "IF2 stage 4 resistor"),
+    ("if2_s4_c",          4, "circle", "capacitor", "ppf_if2",              "XC9",  (0.05,),       "IF2 stage 4 capacitor"),
+    ("if2_s5_r",          4, "circle", "resistor",  "ppf_if2",              "XR13", (0.05,),       "IF2 stage 5 resistor"),
+    ("if2_s5_c",          4, "circle", "capacitor", "ppf_if2",              "XC13", (0.05,),       "IF2 stage 5 capacitor"),
     ("if1_s1_r",          4, "circle", "resistor",  f"{PPF_IF1}:x1",        "XR1",  (0.2,),        "IF1 stage 1 resistor"),
     ("if1_s1_c",          4, "circle", "capacitor", f"{PPF_IF1}:x1",        "XC1",  (0.2,),        "IF1 stage 1 capacitor"),
     ("if1_s2_r",          4, "circle", "resistor",  f"{PPF_IF1}:x2",        "XR1",  (0.2,),        "IF1 stage 2 resistor"),
@@ -393,20 +396,21 @@ def extracted_units(schematic, extracted_lines, path):
     return units
 
 
-def core_sigma(root, device_name):
+def core_sigma(root, device_name, cell="mixer_core"):
     """Sigma of a drawn element, its extracted units drawn one by one."""
-    schematic_path = Path(root) / "build/xschem/mixer_core.spice"
-    extracted_path = Path(root) / "build/extracted_own/mixer_core.spice"
-    lines = subcircuit(read_text(schematic_path), "mixer_core", schematic_path)
+    schematic_path = Path(root) / f"build/xschem/{cell}.spice"
+    extracted_path = Path(root) / f"build/extracted_own/{cell}.spice"
+    lines = subcircuit(read_text(schematic_path), cell, schematic_path)
     _, schematic = find_device(lines, device_name, schematic_path)
-    extracted = subcircuit(read_text(extracted_path), "mixer_core", extracted_path)
+    extracted = subcircuit(read_text(extracted_path), cell, extracted_path)
     sigmas = [unit_sigma(unit, {}) for _, unit in extracted_units(schematic, extracted, extracted_path)]
     return math.sqrt(sum(sigma ** 2 for sigma in sigmas)) / len(sigmas)
 
 
 def perturb_core(root, mismatch_class, step):
-    schematic_path = Path(root) / "build/xschem/mixer_core.spice"
-    extracted_path = Path(root) / "build/extracted_own/mixer_core.spice"
+    cell = mismatch_class.place
+    schematic_path = Path(root) / f"build/xschem/{cell}.spice"
+    extracted_path = Path(root) / f"build/extracted_own/{cell}.spice"
     _, schematic = find_device(logical_lines(read_text(schematic_path)), mismatch_class.device, schematic_path)
     units = extracted_units(schematic, logical_lines(read_text(extracted_path)), extracted_path)
 
@@ -420,7 +424,7 @@ def perturb_core(root, mismatch_class, step):
 
 def split_place(place):
     if ":" not in place:
-        raise MeasureError(f"place {place!r} must be mixer_core or LEVEL_FILE:INSTANCE")
+        raise MeasureError(f"place {place!r} must be a drawn cell or LEVEL_FILE:INSTANCE")
     return place.split(":", 1)
 
 
@@ -476,7 +480,8 @@ def perturb_placed(root, mismatch_class, step):
 # ---- scratch copies ----------------------------------------------------------
 
 # The netlists and layout that signoff reads, as make builds them.
-BUILT = ("build/xschem", "build/extracted_own/mixer_core.spice", "build/layout/mixer_core.gds")
+BUILT = ("build/xschem", *(f"build/extracted_own/{cell}.spice" for cell in DRAWN),
+         *(f"build/layout/{cell}.gds" for cell in DRAWN))
 LEFT_OUT = {".git", ".pytest_cache", "build", "doc", "spec"}
 
 
@@ -534,7 +539,7 @@ def build_scratch(root, folder, name):
 
     if mismatch_class is None:
         return
-    if mismatch_class.place == "mixer_core":
+    if mismatch_class.place in DRAWN:
         perturb_core(folder, mismatch_class, step)
     else:
         perturb_placed(folder, mismatch_class, step)
@@ -685,8 +690,8 @@ def predicted_record(nominal, lines, circle, draws=PREDICTION_DRAWS, seed=PREDIC
 # ---- table -------------------------------------------------------------------
 
 def class_sigma(root, mismatch_class):
-    if mismatch_class.place == "mixer_core":
-        return core_sigma(root, mismatch_class.device)
+    if mismatch_class.place in DRAWN:
+        return core_sigma(root, mismatch_class.device, mismatch_class.place)
     return placed_sigma(root, mismatch_class.place, mismatch_class.device)
 
 

@@ -75,8 +75,11 @@ def parse_finger(tokens, where):
         key = key.lower()
         if not equals or key not in SIZES or key in sizes:
             raise NetlistError(f"{where}: unexpected parameter '{token}'")
+        # Magic writes a value of 1000 or more with a k, as it does for the
+        # junction sums that it puts on one dummy of a large ground node.
+        scale = 1e3 if text[-1:].lower() == "k" else 1.0
         try:
-            sizes[key] = float(text)
+            sizes[key] = float(text[:-1] if scale != 1.0 else text) * scale
         except ValueError:
             raise NetlistError(f"{where}: '{token}' is not a plain number") from None
     return Finger(name, drain, gate, source, bulk, model, sizes)

@@ -337,8 +337,7 @@ def test_qdeg_from_signoff_reaches_the_lo_quadrature(tmp_path):
 
 def test_pre_copies_of_the_top_cell():
     assert blocks.pre_copies() == [
-        "xpre_i_alone vdda 0 xdut.nbias xdut.ngate t_m_ip t_m_in t_p_ip t_p_in if2_pre",
-        "xpre_q_alone vdda 0 xdut.nbias xdut.ngate t_m_qp t_m_qn t_p_qp t_p_qn if2_pre"]
+        "xpre_alone vdda 0 xdut.nbias xdut.ngate t_m_ip t_m_qp t_m_in t_m_qn t_p_ip t_p_qp t_p_in t_p_qn if2_pre"]
 
 
 def test_pre_copies_follow_a_merged_leaf(tmp_path):

@@ -471,7 +471,7 @@ def test_every_class_is_well_formed():
         assert mismatch_class.count > 0
         assert mismatch_class.kind in ("resistor", "capacitor", "width", "threshold")
         assert mismatch_class.spread in ("line", "circle")
-        assert mismatch_class.place == "mixer_core" or ":" in mismatch_class.place
+        assert mismatch_class.place in classes.DRAWN or ":" in mismatch_class.place
         assert mismatch_class.kind != "threshold" or mismatch_class.place != "mixer_core"
 
 

@@ -107,6 +107,17 @@ def test_dummy_on_one_net_is_dropped():
     assert counts["dummies"] == 1
 
 
+def test_thousands_written_with_k_are_read():
+    text = netlist(
+        f"X0 vss vss vss vss {NFET} ad=1.45 pd=10.58 as=187.05 ps=1.36482k w=5 l=3",
+        f"X1 a g b vss {NFET} ad=0.5 pd=2.5k as=1.5K ps=4 w=5 l=3",
+        f"X2 b g a vss {NFET} ad=0.5 pd=500 as=0.5 ps=4 w=5 l=3")
+    merged, counts = fingers.merge(text)
+
+    assert devices(merged) == [f"X1 a g b vss {NFET} ad=0.5 pd=1252 as=750.25 ps=252 w=5 l=3 mult=2 m=2"]
+    assert counts == {"fingers": 3, "devices": 1, "dummies": 1}
+
+
 def test_device_with_three_terminals_on_one_net_is_kept():
     text = netlist(f"X0 vss g vss vss {NFET} ad=1 pd=2 as=3 ps=4 w=7.5 l=0.15")
     merged, counts = fingers.merge(text)
@@ -157,6 +168,8 @@ def test_broken_structure_fails(text):
     f"X0 a g b vss {NFET} ad=1 pd=2 as=3 ps=4 w=7.5 l=0.15 m=2",
     f"X0 a g b vss {NFET} ad=1 pd=2 as=3 ps=4 w=7.5u l=0.15",
     f"X0 a g b vss {NFET} ad=1 pd=2 as=3 ps=4 w=7.O l=0.15",
+    f"X0 a g b vss {NFET} ad=1 pd=2 as=3 ps=4k2 w=7.5 l=0.15",
+    f"X0 a g b vss {NFET} ad=1 pd=2 as=3 ps=k w=7.5 l=0.15",
     f"X0 a g b vss {NFET} ad=1 ad=2 as=3 ps=4 w=7.5 l=0.15",
     f"X0 a g vss {NFET} ad=1 pd=2 as=3 ps=4 w=7.5 l=0.15",
     f"X0 a g b vss {NFET} ad=1 pd=2 as=3 ps=4 w=7.5 l=0.15 nf=2",

@@ -17,10 +17,11 @@ C {devices/ipin.sym} -40 -880 0 0 {name=p6 lab=inn}
 C {devices/opin.sym} -40 -840 0 0 {name=p7 lab=outp}
 C {devices/opin.sym} -40 -800 0 0 {name=p8 lab=outn}
 T {---- inp side, drives outn -----------------------------------} 260 -920 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -780 2 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -780 2 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -810 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 300 -750 0 0 {name=l2 sig_type=std_logic lab=gate_p}
-T {7.3 pF coupling,
+T {14.5 pF coupling, large against the
+millered gate, so little signal is lost,
 bottom plate on the driven input} 410 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 320 -560 0 0 {name=R1
 W=0.35
@@ -31,7 +32,7 @@ mult=1}
 C {devices/lab_pin.sym} 320 -590 0 0 {name=l3 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 320 -530 0 0 {name=l4 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 300 -560 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {100 kohm from ngate, 0.73 us. Its noise
+T {100 kohm from ngate, 1.45 us. Its noise
 current falls as the resistance grows.} 430 -572 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -380 0 0 {name=M1
 L=0.5
@@ -103,10 +104,11 @@ C {devices/lab_pin.sym} 1720 -380 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 -380 0 0 {name=l20 sig_type=std_logic lab=nbias}
 T {3.5 x M1 of bias_gm for 0.14 mA} 1850 -392 0 0 0.3 0.3 {}
 T {---- inn side, drives outp -----------------------------------} 2460 -920 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 2 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 2 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -810 0 0 {name=l21 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 2500 -750 0 0 {name=l22 sig_type=std_logic lab=gate_n}
-T {7.3 pF coupling,
+T {14.5 pF coupling, large against the
+millered gate, so little signal is lost,
 bottom plate on the driven input} 2610 -792 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2520 -560 0 0 {name=R2
 W=0.35
@@ -117,7 +119,7 @@ mult=1}
 C {devices/lab_pin.sym} 2520 -590 0 0 {name=l23 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 2520 -530 0 0 {name=l24 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 2500 -560 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {100 kohm from ngate, 0.73 us. Its noise
+T {100 kohm from ngate, 1.45 us. Its noise
 current falls as the resistance grows.} 2630 -572 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -380 0 0 {name=M2
 L=0.5

@@ -15,7 +15,7 @@ C {devices/ipin.sym} -40 -960 0 0 {name=p4 lab=ngate}
 C {devices/ipin.sym} -40 -920 0 0 {name=p5 lab=inp}
 C {devices/ipin.sym} -40 -880 0 0 {name=p6 lab=inn}
 T {---- inp side, drives outn -----------------------------------} 260 -920 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -780 2 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -780 2 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -810 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 300 -750 0 0 {name=l2 sig_type=std_logic lab=gate_p}
 T {as in if2_amp} 410 -792 0 0 0.3 0.3 {}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 1720 -380 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 -380 0 0 {name=l20 sig_type=std_logic lab=nbias}
 T {as in if2_amp} 1850 -392 0 0 0.3 0.3 {}
 T {---- inn side, drives outp -----------------------------------} 2460 -920 0 0 0.4 0.4 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 2 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -780 2 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -810 0 0 {name=l21 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 2500 -750 0 0 {name=l22 sig_type=std_logic lab=gate_n}
 T {as in if2_amp} 2610 -792 0 0 0.3 0.3 {}
