@@ -22,18 +22,20 @@ the image sequence, and an output amplifier drives the load. The LO enters as fo
 CMOS phases, each buffered by its own tapered inverter chain on the supply vddlo.
 
 The chain is shown below. Phase order is I+, Q+, I-, Q- everywhere, and LO_Q lags
-LO_I by 90 degrees. The mixer core with IF2 stage 1 is the drawn block.
+LO_I by 90 degrees. Three blocks are drawn and simulated from their extractions:
+the mixer core with IF2 stage 1, if2_pre with both pre-amplifiers, and IF2
+stages 2 to 5 (ppf_if2).
 
 ::
 
-            vdda                                                                        vdda
-             |                                                                           |
-   if1_p --+--[if1_amp]--+--[ppf_if1]==4==[mixer_core]==4==+==[if2_pre] I ==+==[ppf_if2]==+==[if2_amp]--> if2_p
-   if1_n --+  cascode CS |   2 stages,     16 switches,     |   CS pair,     |  stages    |   CS pair,      if2_n
-              + followers|   400 ohm       8 isolation R,   +==[if2_pre] Q ==+  2 to 5    |   followers
-                         |                 IF2 stage 1                                   +==[if2_term]
-                         |                 (drawn)                                          Q phases, copy
-   lo_ip lo_qp lo_in lo_qn --[lo_drv] x 4 --> switch gates                                  of if2_amp
+              vdda                                                                        vdda
+               |                                                                           |
+   if1_p --+--[if1_amp]--+--[ppf_if1]==4==[mixer_core]==4==[if2_pre]==4==[ppf_if2]==+==[if2_amp]--> if2_p
+   if1_n --+  cascode CS |   2 stages,     16 switches,     I and Q      stages    |   CS pair,      if2_n
+              + followers|   400 ohm       8 isolation R,   CS pairs     2 to 5    |   followers
+                         |                 IF2 stage 1      (drawn)      (drawn)   +==[if2_term]
+                         |                 (drawn)                                    Q phases, copy
+   lo_ip lo_qp lo_in lo_qn --[lo_drv] x 4 --> switch gates                            of if2_amp
      (vddlo)                                          [bias_gm] constant-gm reference, nbias ncas ngate
 
 The wanted tone (IF1 above the LO) leaves the mixer with Q2 lagging I2, and the IF2
@@ -117,10 +119,12 @@ section 3 add seven more.
      - 105
      - low
 
-Every figure names the run that made it. The runs are listed below. All of them
-simulate the transistor chain with the drawn mixer core from its extracted netlist
-(capacitance only, parallel fingers merged) and every other block from its
-schematic, unless the table says otherwise.
+Every figure names the run that made it. The runs are listed below. The CI run at
+33bc8a3 simulates the transistor chain with the three drawn blocks (mixer_core,
+if2_pre and ppf_if2) from their extracted netlists (capacitance only, parallel
+fingers merged) and every other block from its schematic. Every other run below
+was made before if2_pre and the IF2 filter were drawn, with only the mixer core
+extracted, on the circuit its row names.
 
 .. list-table::
    :header-rows: 1
@@ -128,11 +132,11 @@ schematic, unless the table says otherwise.
    * - run
      - command
      - design state
-   * - CI edc461b
+   * - CI 33bc8a3
      - ``.ci/run`` on a clean clone, which runs ``signoff run`` on
-       ``signoff/wurquadmix.toml`` and ``signoff/mixer_core.toml``, the model bench
-       included
-     - commit edc461b
+       ``signoff/wurquadmix.toml``, ``if2_pre.toml``, ``mixer_core.toml`` and
+       ``ppf_if2.toml``, the model bench included
+     - commit 33bc8a3
    * - crossings
      - ``make crossings`` (``doc/records.rst`` section 3)
      - commit fe33b48, circuit as at edc461b
@@ -173,10 +177,15 @@ schematic, unless the table says otherwise.
 The table below gives every row of the specification and the project's own rows.
 The limits are the specification's, from ``signoff/wurquadmix.limits.toml``, except
 noise_ss_hot, noise_ff_cold, bias_settle and model_ir_edge
-(``signoff/wurquadmix.toml``) and gain_spread and core_sequence
-(``signoff/mixer_core.toml``). The typical column is tt. Minimum and maximum are
-taken over tt, ss_cold and ff_hot. A row with one corner shows it in its own
-column. The model column holds the Python model's figure at tt.
+(``signoff/wurquadmix.toml``), gain_spread and core_sequence
+(``signoff/mixer_core.toml``), pre_iq_layout and pre_iq_mc
+(``signoff/if2_pre.toml``) and filter_layout (``signoff/ppf_if2.toml``). The typical
+column is tt. Minimum and maximum are taken over tt, ss_cold and ff_hot. A row
+with one corner shows it in its own column. The model column holds the Python
+model's figure at tt. In every chain row the three drawn blocks (mixer_core,
+if2_pre and ppf_if2) are simulated from their extractions and the other blocks from
+their schematics; signoff's printout says "met on the schematic" for these rows
+because the configuration still holds blocks that are not drawn.
 
 .. list-table::
    :header-rows: 1
@@ -197,57 +206,57 @@ column. The model column holds the Python model's figure at tt.
      - image rejection at 10 MHz IF2, wanted 188 MHz and image 169 MHz at -30 dBm each
      - >= 50
      - dB
-     - 73.2
+     - 71.6
      -
      -
      -
      -
-     - 72.1
-     - CI edc461b, extracted core
+     - 71.2
+     - CI 33bc8a3, drawn blocks extracted
    * - ir_corners
      - the same at every corner, no mismatch
      - >= 40
      - dB
-     - 73.2
-     - 65.8
-     - 71.1
-     - 65.8
-     - 73.2
-     - 72.1
-     - CI edc461b, extracted core
+     - 71.6
+     - 63.9
+     - 70.6
+     - 63.9
+     - 71.6
+     - 71.2
+     - CI 33bc8a3, drawn blocks extracted
    * - ir_mc
      - the same, least of 8 fixed mismatch seeds, no trim
      - >= 40
      - dB
-     - 67.1
-     - 61.8
-     - 62.6
-     - 61.8
-     - 67.1
+     - 64.8
+     - 59.8
+     - 63.1
+     - 59.8
+     - 64.8
      -
-     - CI edc461b, extracted core
+     - CI 33bc8a3, drawn blocks extracted
    * - gain
      - voltage gain, IF1 pins at 188 MHz to IF2 output at 10 MHz
      - >= 0
      - dB
-     - 9.94
-     - 8.29
-     - 11.33
-     - 8.29
-     - 11.33
-     - 9.87
-     - CI edc461b, extracted core
+     - 10.50
+     - 8.82
+     - 11.97
+     - 8.82
+     - 11.97
+     - 10.44
+     - CI 33bc8a3, drawn blocks extracted
    * - idd
      - supply current of vdda and vddlo, LO drivers included
      - <= 12 at tt
      - mA
      - 10.79
-     - 7.90
-     - 15.31
-     - 7.90
-     - 15.31
+     - 7.89
+     - 15.32
+     - 7.89
+     - 15.32
      -
-     - CI edc461b, extracted core
+     - CI 33bc8a3, drawn blocks extracted
    * - if1_gain
      - IF1 amplifier gain at 188 MHz, loaded by the chain, LO static
      - 6 to 10
@@ -258,51 +267,51 @@ column. The model column holds the Python model's figure at tt.
      - 8.77
      - 9.55
      -
-     - CI edc461b, extracted core
+     - CI 33bc8a3, drawn blocks extracted
    * - noise
      - input-referred noise at 10 MHz, static-switch estimate
      - <= 20
      - nV/rtHz
-     - 14.5
-     - 14.0
-     - 14.9
-     - 14.0
-     - 14.9
-     - 14.1
-     - CI edc461b, extracted core
+     - 14.3
+     - 13.7
+     - 14.7
+     - 13.7
+     - 14.7
+     -
+     - CI 33bc8a3, drawn blocks extracted
    * - noise_ss_hot
      - the same at ss, 1.62 V, 105 C, passives high
      - <= 20
      - nV/rtHz
      -
-     - 19.2
+     - 19.1
      -
      -
      -
      -
-     - CI edc461b, extracted core
+     - CI 33bc8a3, drawn blocks extracted
    * - noise_ff_cold
      - the same at ff, 1.98 V, -40 C, passives low
      - <= 20
      - nV/rtHz
      -
      -
-     - 11.1
+     - 10.8
      -
      -
      -
-     - CI edc461b, extracted core
+     - CI 33bc8a3, drawn blocks extracted
    * - iip3
      - two-tone IIP3, 187 and 189 MHz, available power of the source
      - >= -10
      - dBm
-     - -6.63
+     - -7.15
      -
      -
      -
      -
      -
-     - CI edc461b, extracted core
+     - CI 33bc8a3, drawn blocks extracted
    * - startup
      - reference current after a 1 ms supply ramp over its working value
      - 0.95 to 1.05
@@ -313,19 +322,19 @@ column. The model column holds the Python model's figure at tt.
      - 1.000
      - 1.000
      -
-     - CI edc461b, schematic (bias_gm alone)
+     - CI 33bc8a3, schematic (bias_gm alone)
    * - bias_settle
      - overshoot of nbias after a 2 uA step into the bias loop, as a share of its
        final change
      - <= 10
      - %
-     - 0.0005
-     - 0.0014
-     - 0.0001
-     - 0.0001
-     - 0.0014
+     - 0.0007
+     - 0.0003
+     - 0.0015
+     - 0.0003
+     - 0.0015
      -
-     - CI edc461b, extracted core
+     - CI 33bc8a3, drawn blocks extracted
    * - gain_spread
      - largest less smallest 10 MHz gain of the four mixer core outputs
      - <= 0.15
@@ -336,7 +345,7 @@ column. The model column holds the Python model's figure at tt.
      - 0.0040
      - 0.0091
      -
-     - CI edc461b, extracted core alone
+     - CI 33bc8a3, extracted core alone
    * - core_sequence
      - image in the passing sequence at the four mixer core outputs, a pure sequence
        fed through the IF1 filter
@@ -348,61 +357,90 @@ column. The model column holds the Python model's figure at tt.
      - -84.3
      - -78.9
      -
-     - CI edc461b, extracted core alone
+     - CI 33bc8a3, extracted core alone
+   * - pre_iq_layout
+     - complex I/Q error of if2_pre at 10 MHz, extracted against its schematic,
+       stage-1 source and stage-2 load, no mismatch
+     - <= 0.05
+     - %
+     - 0.0030
+     - 0.0027
+     - 0.0033
+     - 0.0027
+     - 0.0033
+     -
+     - CI 33bc8a3, extracted if2_pre alone
+   * - pre_iq_mc
+     - sigma of the I/Q gain error of if2_pre at 10 MHz over 8 mismatch seeds
+       (not met, in signoff/pending)
+     - <= 0.1
+     - %
+     - 0.136
+     - 0.174
+     - 0.103
+     - 0.103
+     - 0.174
+     -
+     - CI 33bc8a3, extracted if2_pre alone
+   * - filter_layout
+     - sequence rejection of IF2 stages 2 to 5 at 9 and 10 MHz, extracted against
+       schematic, real source and load, larger difference
+     - <= 1
+     - dB
+     - 0.43
+     - 0.54
+     - 0.28
+     - 0.28
+     - 0.54
+     -
+     - CI 33bc8a3, extracted ppf_if2 alone
    * - model_ir
      - model against transistors on image rejection at 188 and 169 MHz, tt, no
        mismatch
      - <= 3
      - dB
-     - 0.84
      - 0.06
-     - 1.89
+     -
+     -
+     -
+     -
      - 0.06
-     - 1.89
-     - 0.84
-     - model bench in CI edc461b at tt, make model_band at ss_cold and ff_hot
+     - model bench in CI 33bc8a3
    * - model_ir_edge
      - the same at 192 and 163 MHz
      - <= 3
      - dB
-     - 0.72
-     - 4.31
-     - 0.02
-     - 0.02
-     - 4.31
-     - 0.72
-     - model bench in CI edc461b at tt, make model_band at ss_cold and ff_hot
+     - 1.30
+     -
+     -
+     -
+     -
+     - 1.30
+     - model bench in CI 33bc8a3
    * - model_band
      - least image rejection over 5 to 15 MHz IF2, model, tt (stretch)
      - >= 55
      - dB
-     - 64.0
-     - 61.7
-     - 60.2
-     - 60.2
-     - 64.0
-     - 64.0
-     - model bench in CI edc461b at tt, make model_band at ss_cold and ff_hot
+     - 63.6
+     -
+     -
+     -
+     -
+     - 63.6
+     - model bench in CI 33bc8a3
 
 The model column holds the system model's figure at tt from the model bench of
-the CI run at edc461b: image rejection at the bench's own 188 and 169 MHz pair, the
-conversion gain at 10 MHz, and for noise the model's folded estimate of
-``make model_noise`` (``doc/records.rst`` section 8), which was run on the circuit
-before the if2_pre resize. model_ir compares the model with the model bench's own
-chain run at that pair, made at reltol 1e-4 to lower the solver's floor below that
-of chain_tone's 3e-4. There the model read 72.13 dB and the transistors
-72.97 dB at tt. model_ir_edge makes the same comparison at 192 and 163 MHz (+14 and
--15 MHz), where the image is rejected about 8 dB less, so the chain run at reltol
-3e-4 stands clear of the floor. There the model read 64.38 dB and the transistors
-65.10 dB. The model rows are judged at tt only.
-
-The rows are judged at tt only; ss_cold and ff_hot come from ``make model_band`` at
-commit b8b7327, on the same circuit. At ss_cold the chain's run at 192 and 163 MHz
-read 80.7 dB, on the numerical floor of its reltol of 3e-4, so its 4.31 dB says
-little, while at the bench's pair, at reltol 1e-4, model and chain agree within
-0.06 dB. At ff_hot the model read the bench's pair 1.89 dB under the chain
-(68.85 against 70.74 dB) and the band-edge pair within 0.02 dB. The model's least
-rejection over 5 to 15 MHz is 64.0, 61.7 and 60.2 dB at the three corners.
+the CI run at 33bc8a3: image rejection at the bench's own 188 and 169 MHz pair and
+the conversion gain at 10 MHz. model_ir compares the model with the model bench's
+own chain run at that pair, made at reltol 1e-4 to lower the solver's floor below
+that of chain_tone's 3e-4. There the model read 71.21 dB and the transistors
+71.27 dB at tt. model_ir_edge makes the same comparison at 192 and 163 MHz (+14 and
+-15 MHz), where the image is rejected about 7 dB less, so the chain run at reltol
+3e-4 stands clear of the floor. There the model read 64.09 dB and the transistors
+65.39 dB. The model rows are judged at tt only, and the model bench was not run at
+the other corners on this chain. On the chain with only the mixer core drawn
+(``make model_band`` at b8b7327) the model's least rejection over 5 to 15 MHz was
+64.0, 61.7 and 60.2 dB at the three corners.
 
 The idd row holds at tt only, and the other two corners are given for reference.
 noise_ss_hot is ss_cold taken to 105 C, and noise_ff_cold is ff_hot taken to
@@ -410,15 +448,19 @@ noise_ss_hot is ss_cold taken to 105 C, and noise_ff_cold is ff_hot taken to
 whole chain as its load and the LO held static. The overshoot it reads is under
 50 nV on a step of about 3 mV in nbias, so the line settles without ringing.
 
-In the mismatch row the eight seeds read 67.1 to 97.2 dB at tt, 61.8 to 78.2 dB at
-ss_cold and 62.6 to 99.9 dB at ff_hot. The seeds above about 80 dB sit on the
+In the mismatch row the eight seeds read 64.8 to 76.2 dB at tt, 59.8 to 72.5 dB at
+ss_cold and 63.1 to 87.4 dB at ff_hot. The seeds above about 80 dB sit on the
 simulator's floor (section 3.3) and say only that the image nearly cancelled in
 that draw.
 
-The 100-seed record (``make mc100`` at commit fe33b48, circuit as at edc461b,
-extracted core, ``doc/records.rst`` section 4) reads a least of 62.9 and 61.2 dB, a
-mean of 71.8 and 70.7 dB and a sigma of 6.04 and 7.29 dB at tt and ff_hot. Before
-the if2_pre resize the same record read a least of 54.6 and 56.5 dB.
+The 100-seed record (``make mc100`` at commit fe33b48, only the mixer core drawn,
+``doc/records.rst`` section 4) reads a least of 62.9 and 61.2 dB, a mean of 71.8
+and 70.7 dB and a sigma of 6.04 and 7.29 dB at tt and ff_hot. It was not rerun with
+if2_pre and the filter drawn. Before the if2_pre resize the same record read a
+least of 54.6 and 56.5 dB. ``make model_yield`` predicts the record from the
+model's block runs (``doc/notes/model_yield.rst``): on the circuit of fe33b48 it
+read a least, mean and sigma of 60.8, 70.9 and 4.98 dB at tt and 61.6, 68.6 and
+4.42 dB at ff_hot.
 
 3.3 Limits of the figures
 -------------------------
@@ -447,7 +489,7 @@ numerical floor, which is -70 to -85 dBc near 9 MHz. chain_tone runs at reltol
 3.4 Other figures of the sign-off run
 -------------------------------------
 
-The CI run at edc461b also printed the figures below, which no row limits. The IIP3
+The CI run at 33bc8a3 also printed the figures below, which no row limits. The IIP3
 shares are referred to the available power of the source and add as 1/P.
 
 .. list-table::
@@ -457,26 +499,42 @@ shares are referred to the available power of the source and add as 1/P.
      - tt
      - ss_cold
      - ff_hot
+   * - level at the if2_pre inputs over the IF1 pins (dB)
+     - -4.91
+     - -5.78
+     - -4.26
    * - image in the passing sequence at the mixer outputs (dBc)
      - -89.3
-     - -88.8
+     - -79.9
      - -70.9
+   * - the same at the IF2 filter output (dBc)
+     - -82.4
+     - -77.0
+     - -69.4
+   * - noise share of if2_amp, stages 2 to 5, if2_pre (nV/rtHz)
+     - 8.4, 7.6, 6.9
+     - 8.4, 7.1, 6.4
+     - 8.1, 7.9, 7.4
    * - IIP3 share of if1_amp (dBm)
-     - -2.19
+     - -2.20
      -
      -
    * - IIP3 share of ppf_if1 with mixer_core (dBm)
-     - +11.3
+     - +10.7
      -
      -
    * - IIP3 share of if2_pre (dBm)
-     - +0.17
+     - -0.61
      -
      -
    * - IIP3 share of ppf_if2 stages 2 to 5 with if2_amp (dBm)
-     - -2.81
+     - -3.60
      -
      -
+
+if2_pre's intercept share fell from +0.17 dBm with the degeneration at 67 ohm to
+-0.61 dBm at 40 ohm, and the chain's IIP3 from -6.63 to -7.15 dBm
+(``doc/notes/noise_drawn_blocks.rst``).
 
 4 Supply current
 ================
@@ -497,15 +555,15 @@ drivers and switches have not changed since. The row limits the total at tt only
    * - tt
      - 10.79
      - 2.06
-     - total CI edc461b, drivers edges, extracted core
+     - total CI 33bc8a3, drivers edges
    * - ss_cold
-     - 7.90
+     - 7.89
      - 1.77
-     - total CI edc461b, drivers edges, extracted core
+     - total CI 33bc8a3, drivers edges
    * - ff_hot
-     - 15.31
+     - 15.32
      - 2.55
-     - total CI edc461b, drivers edges, extracted core
+     - total CI 33bc8a3, drivers edges
    * - ss, 1.62 V, 105 C, passives high
      - 10.32
      - 1.90
@@ -911,6 +969,18 @@ The figures below are produced from the runs named in their captions.
    ``make picture``. Floorplan and matching are described in
    ``doc/notes/mixer_core_layout.rst``.
 
+.. figure:: if2_pre_layout.png
+
+   if2_pre as drawn by ``layout/if2_pre.tcl``, generated from the GDS by
+   ``make picture``. Floorplan and matching are described in
+   ``doc/notes/if2_pre_layout.rst``.
+
+.. figure:: ppf_if2_layout.png
+
+   IF2 stages 2 to 5 as drawn by ``layout/ppf_if2.tcl``, stage 2 at the top,
+   generated from the GDS by ``make picture``. Floorplan and matching are
+   described in ``doc/notes/ppf_if2_layout.rst``.
+
 8 Verification status
 =====================
 
@@ -925,22 +995,27 @@ transistor chain on the specification's rows at tt, ss_cold and ff_hot, with eig
 fixed mismatch seeds at each corner for ir_mc, the two crossed-corner noise rows,
 the bias loop's step response (bias_settle), and the model rows model_ir and
 model_ir_edge through the command bench ``model``. Its chain benches simulate the
-extracted mixer core. ``signoff/mixer_core.toml`` is of kind analog and runs DRC and
-LVS on the drawn mixer core and the rows gain_spread and core_sequence on its
-extracted netlist. Four planted faults are built: startup_removed (circuit), which
-the startup row catches, ppf_if2_cap_decade (circuit, the capacitor of IF2 stage 3
-entered a decade low), which ir_tt catches and which moves the model's figures with
-it, m5_gate_wrong_phase (layout), which LVS catches, and track_order_fixed (layout,
-every bus track of the core in one order), which core_sequence catches.
+extractions of mixer_core, if2_pre and ppf_if2. ``signoff/mixer_core.toml``,
+``if2_pre.toml`` and ``ppf_if2.toml`` are of kind analog: each runs DRC and LVS on
+its drawn block and its own rows on the block's extracted netlist (gain_spread and
+core_sequence; pre_iq_layout and pre_iq_mc; filter_layout). Six planted faults are
+built: startup_removed (circuit), which the startup row catches,
+ppf_if2_cap_decade (circuit, the drawn capacitors of IF2 stage 3 a decade low in
+script and schematic), which ir_tt catches and which moves the model's figures with
+it, m5_gate_wrong_phase and ppf_if2_unit_missing (layout), which LVS catches,
+track_order_fixed (layout, every bus track of the core in one order), which
+core_sequence catches, and if2_pre_long_route (layout, one if2_pre output routed the
+long way round), which pre_iq_layout catches.
 
-The last CI run, at commit edc461b on a clean clone with an empty HOME, ran 688
-pytest tests, all passing, and both configurations ended in SIGNOFF PASS with
-``signoff/pending`` empty. With ppf_if2_cap_decade, ir_tt read 44.4 dB at tt, and
-track_order_fixed read -62.5 to -60.7 dBc against the -70 dBc of core_sequence. The
-run took 32 min of wall time and 92 min of CPU time on 8 cores, while the 100-seed
-record ran six more simulations beside it throughout. A second run at commit
-4be3a13, whose changes after edc461b touch documents only, took 22 min of wall time
-and 101 min of CPU time with nothing beside it and printed the same figures.
+The last CI run, at commit 33bc8a3 on a clean clone with an empty HOME and nothing
+beside it, passed its pytest tests, and the configurations wurquadmix, mixer_core
+and ppf_if2 ended in SIGNOFF PASS. if2_pre ended in SIGNOFF OPEN, because pre_iq_mc
+(0.136 to 0.174% against 0.1%) stands in ``signoff/pending`` (section 8.3). Every
+fault was caught: ppf_if2_cap_decade read 44.3 dB at tt, track_order_fixed -62.5 to
+-60.7 dBc against -70 dBc, and if2_pre_long_route 0.137 to 0.144% against 0.05%.
+The run took 42.1 min of wall time and 182 min of CPU time on 8 cores and exited 0.
+The run at 4be3a13, with only the mixer core drawn, took 22 min of wall time and
+101 min of CPU time.
 
 8.2 Records
 -----------
@@ -948,7 +1023,10 @@ and 101 min of CPU time with nothing beside it and printed the same figures.
 The records kept outside CI are listed below with the commit of their design
 state. Each is a make target, and ``doc/records.rst`` or the note named gives its
 command and result. The if2_pre resize and the IF1 follower trim came in at commit
-3ff128a, so a record at an earlier commit is on the circuit before them.
+3ff128a, so a record at an earlier commit is on the circuit before them. if2_pre
+and the IF2 filter were drawn at commit 33bc8a3, with 40 ohm of if2_pre
+degeneration and 14.5 pF of if2_amp coupling, and every record below is on the
+chain before that, with only the mixer core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -1021,15 +1099,23 @@ command and result. The if2_pre resize and the IF1 follower trim came in at comm
      - ``make model_mc``
      - bb31f52, before the resize and the model's rebuild
      - extracted
+   * - model's mismatch yield at tt and ff_hot beside the 100-seed record
+     - ``make model_yield`` (doc/notes/model_yield.rst)
+     - 601629c, the circuit of fe33b48
+     - extracted
 
 8.3 Open items
 --------------
 
-No item stands in ``signoff/pending``, and no row of the specification is out of
-reach. The stretch row model_band is met at every corner (section 3.2). The
-figures that are estimates are said to be so where they are given: the noise of a
-clocked circuit from .noise with the switches static (section 3.3), and the
-model's folded noise.
+One item stands in ``signoff/pending``. The I/Q gain error of the drawn if2_pre
+over the 8 seeds of pre_iq_mc reads 0.103 to 0.174% against its 0.1%, because
+the degeneration was lightened from 67 to 40 ohm to hold noise_ss_hot once the
+IF2 blocks were drawn (``doc/notes/noise_drawn_blocks.rst``). No row of the
+specification is out of reach. The records of section 8.2, the 100-seed record
+among them, were made before if2_pre and the IF2 filter were drawn and were not
+rerun on the present chain. The figures that are estimates are said to be so
+where they are given: the noise of a clocked circuit from .noise with the
+switches static (section 3.3), and the model's folded noise.
 
 9 Porting note
 ==============
@@ -1104,9 +1190,10 @@ signal current into the filter sets the chain's intercept.
 
 The original's IF2 amplifier is a 10 dB stage that drains 9.5 mA for its four
 differential amplifiers (its Section IV-E). Here the pre-amplifier after stage 1
-is a pair on a 0.75 mA shared tail (L 3 um, for the I/Q match) with 67 ohm of
+is a pair on a 0.75 mA shared tail (L 3 um, for the I/Q match) with 40 ohm of
 res_high_po degeneration a side,
-one for the I phases and one for the Q phases, and it gives about 3 dB into stage 2.
+one for the I phases and one for the Q phases in one drawn cell, and it gives
+about 3 dB into stage 2.
 Every IF2 pair has a shared tail, because common mode at the gates of a
 grounded-source pair modulated its differential gain and limited the first chain's
 rejection (``doc/notes/if2_common_mode.rst``). The least margins of Vds -
@@ -1240,7 +1327,11 @@ kit's generators draw. Its mismatch is 2.06%/sqrt(W L) (W and L in um) on the bo
 and 6.3%/sqrt(W) on the head, where the head is 58.8 ohm of each 5.73 um unit. A
 resistor of N units has the unit's sigma divided by sqrt(N), and a matched pair
 differs by sqrt(2) times the sigma of one resistor. The units of the signal path
-and the sigma of a matched pair are given below.
+and the sigma of a matched pair, by these generic terms, are given below. The
+drawn blocks are extracted as the kit's 5.73 um subcircuit, whose own terms are
+3.7%/sqrt(W L) on the body and 1% on its 68 ohm of contacts, so a drawn unit of
+34.025 um has a sigma of 0.258% rather than 0.163% in the mismatch runs
+(``doc/notes/noise_drawn_blocks.rst`` section 5).
 
 .. list-table::
    :header-rows: 1
@@ -1265,10 +1356,10 @@ and the sigma of a matched pair are given below.
      - 0.049
    * - IF2 stage 2
      - 700
-     - 5.73 x 35.79, 2.1 kohm
-     - 3
-     - 0.158
-     - 0.129
+     - 5.73 x 48.15, 2.8 kohm
+     - 4
+     - 0.133
+     - 0.094
    * - IF2 stage 3
      - 1000
      - 5.73 x 34.02, 2 kohm
@@ -1306,13 +1397,14 @@ and the sigma of a matched pair are given below.
      - 0.163
      - 0.230
 
-The padding pair here differs by 0.115%, about the 0.1% that the original asks of a
-whole path, but each path gain is a ratio of several resistors and capacitors, so
+The padding pair here differs by 0.115% (0.182% with the extracted units' own
+terms), about the 0.1% that the original asks of a whole path, but each path gain is a ratio of several resistors and capacitors, so
 one pair's mismatch reaches it only in part. The mixer core's 48 padding units sit
 in interdigitated rows with dummy ends, and the drawn core's four outputs agree
 within 0.0091 dB (0.1%) at every corner with no mismatch (gain_spread). The
-mismatch row reads 61.8 dB or more over its 24 seeds in the CI run at edc461b, and
-the 100-seed record 61.2 dB or more over 200 (``doc/records.rst`` section 4).
+mismatch row reads 59.8 dB or more over its 24 seeds in the CI run at 33bc8a3, with
+the three blocks drawn, and the 100-seed record, made with only the mixer core
+drawn, 61.2 dB or more over 200 (``doc/records.rst`` section 4).
 
 The pre-amplifier loads are two units of 357 um2 each, so their share of the I/Q
 gain error of the two pre-amplifiers is about 0.12% rms. At that d the estimate

@@ -285,6 +285,23 @@ def resistor_sigma(width, length, mult=1.0):
     return math.hypot(body * body_sigma, head * head_sigma) / (head + body)
 
 
+# The extraction writes each unit as the kit's fixed-width subcircuit, whose
+# mismatch is its own: body_pelgrom on the body and rend_mm on the contacts, at
+# almost twice the body term of the generic res_high_po of the schematics.
+FIXED_WIDTH_TERMS = {5.73: {"body_match": 0.037, "end_match": 0.01, "sheet": 56.46, "contact": 68.05}}
+
+
+def fixed_width_resistor_sigma(width, length, mult=1.0):
+    """Fractional sigma of one unit of a fixed-width res_high_po subcircuit."""
+    terms = FIXED_WIDTH_TERMS.get(width)
+    if terms is None:
+        raise MeasureError(f"no mismatch terms for the {width:g} um res_high_po subcircuit")
+    body = terms["sheet"] * length
+    body_sigma = terms["body_match"] / math.sqrt(width * length * mult)
+    end_sigma = terms["end_match"] / math.sqrt(mult)
+    return math.hypot(body * body_sigma, terms["contact"] * end_sigma) / (body + terms["contact"])
+
+
 def capacitor_sigma(width, length, mult=1.0):
     return MIM_MATCH / math.sqrt((width + MIM_GROW_UM) * (length + MIM_GROW_UM) * mult)
 
@@ -301,6 +318,8 @@ def unit_sigma(device, names):
     mult = evaluate(device.params.get("mult", "1"), names)
     length = evaluate(param(device, "l"), names)
     if kind == "resistor":
+        if re.search(r"res_high_po_\d+p\d+", device.model.lower()):
+            return fixed_width_resistor_sigma(resistor_width(device, names), length, mult)
         return resistor_sigma(resistor_width(device, names), length, mult)
     width = evaluate(param(device, "w"), names)
     if kind == "capacitor":

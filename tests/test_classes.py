@@ -281,6 +281,19 @@ def test_predicted_record_refuses_no_leak():
 
 # ---- kit sigmas ----------------------------------------------------------------
 
+def test_fixed_width_resistor_sigma_known_answer():
+    # body 56.46 x 34.025 = 1921.05 ohm at 3.7% / sqrt(5.73 x 34.025), contacts
+    # 68.05 ohm at 1%: 5.1359 ohm over 1989.10 ohm
+    assert classes.fixed_width_resistor_sigma(5.73, 34.025) == pytest.approx(2.5820e-3, rel=1e-3)
+    assert classes.fixed_width_resistor_sigma(5.73, 34.025, 4) == pytest.approx(2.5820e-3 / 2, rel=1e-3)
+    assert classes.fixed_width_resistor_sigma(5.73, 34.025) > 1.5 * classes.resistor_sigma(5.73, 34.025)
+
+
+def test_fixed_width_resistor_sigma_refuses_an_unknown_width():
+    with pytest.raises(MeasureError, match="no mismatch terms for the 2.85 um"):
+        classes.fixed_width_resistor_sigma(2.85, 20.0)
+
+
 def test_resistor_sigma_known_answer():
     # 5.73 x 34.025 um: body 1941.2 ohm at 0.1475%, head 58.77 ohm at 2.632%.
     assert classes.resistor_sigma(5.73, 34.025) == pytest.approx(1.6274e-3, rel=1e-3)
@@ -405,7 +418,8 @@ def test_core_refuses_units_that_do_not_add_up(project):
 
 
 def test_core_sigma_counts_every_unit(project):
-    unit = classes.resistor_sigma(5.73, 34.03)
+    # the extracted units are the kit's 5.73 um subcircuit, with its own terms
+    unit = classes.fixed_width_resistor_sigma(5.73, 34.03)
     assert classes.core_sigma(project, "XR1") == pytest.approx(unit / math.sqrt(2))
     assert classes.core_sigma(project, "XM1") == pytest.approx(classes.threshold_sigma(7.5, 0.15, 20))
 

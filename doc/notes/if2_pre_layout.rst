@@ -7,9 +7,10 @@ if2_pre layout
 
 if2_pre holds both IF2 pre-amplifiers in one leaf. The I half takes ip and in,
 the Q half qp and qn, and each half is the degenerated CS pair of the earlier
-cell with the same sizes: W 200 / L 1 um inputs, a W 525 / L 3 um tail from
-nbias, 1.8 kohm loads, 67 ohm of degeneration a side and 14.5 pF of coupling
-into 10 kohm of gate bias from ngate. Both halves share the bias lines, so
+cell: W 200 / L 1 um inputs, a W 525 / L 3 um tail from nbias, 1.8 kohm loads,
+40 ohm of degeneration a side and 14.5 pF of coupling into 10 kohm of gate bias
+from ngate. The degeneration was 67 ohm in the earlier cell and in the first
+drawing, and was lightened to hold the chain's noise (section 11). Both halves share the bias lines, so
 their devices can share one common-centroid array and interdigitated resistor
 rows. A CS stage inverts, so the device on ip drives oin. The differential
 transfer of each half keeps its sign.
@@ -60,7 +61,7 @@ devices as @m.xdut.xpre.xm1.msky130_fd_pr__nfet_01v8[...] (with --schematic).
      - two units of 5.73 x 62.27 um each
    * - R9 to R12 (degeneration)
      - source_ip to source_qn, and tail_i (R9, R11) or tail_q (R10, R12)
-     - twelve units of 5.73 x 12.85 um each
+     - twelve units of 5.73 x 7.19 um (480 ohm) each
    * - C1 to C4
      - top plates gate_ip to gate_qn, bottom plates ip to qn
      - eight MIM units of 30 x 30 um each
@@ -268,11 +269,11 @@ inputs. pin_leak_pct shows that side, and out_leak_pct the block as a whole.
 6 Results
 =========
 
-The figures below come from ``signoff run signoff/if2_pre.toml -j 2`` on the
-tree of this change, on the extracted layout (capacitance only, fingers merged
-by ``make build/extracted_own/if2_pre.spice``). The run ended SIGNOFF PASS in
-84 s of wall time and 119 s of user CPU time (11 s of system time), as
-/usr/bin/time reported them for the whole command.
+The figures below come from ``signoff run signoff/if2_pre.toml`` in the CI run
+of ``.ci/run`` at commit 33bc8a3 on a clean clone, on the extracted layout
+(capacitance only, fingers merged by ``make build/extracted_own/if2_pre.spice``)
+with 40 ohm of degeneration. The run ended SIGNOFF OPEN, because pre_iq_mc is
+not met and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -282,15 +283,38 @@ by ``make build/extracted_own/if2_pre.spice``). The run ended SIGNOFF PASS in
    * - DRC, KLayout deck of the PDK and Magic full rules
      - no violation (density and antenna rules not run)
    * - LVS, netgen
-     - 22 devices and 12 ports match
+     - match
    * - Area, CELL.area_um2
      - 137,641 um2
    * - Wiring capacitance, CELL.wiring_fF
-     - 7,767 fF
+     - 7,775 fF
    * - Planted fault if2_pre_long_route
-     - caught by pre_iq_layout at all three corners (section 8)
+     - caught by pre_iq_layout, 0.137 to 0.144% at the three corners
 
-The rows and the other figures of the bench are listed below for each corner.
+The rows are listed below for each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - pre_iq_layout, iq_layout_pct (%)
+     - 0.0030
+     - 0.0027
+     - 0.0033
+     - 0.05 or less
+   * - pre_iq_mc, sigma of iq_gain_pct over 8 seeds (%)
+     - 0.136
+     - 0.174
+     - 0.103
+     - 0.1 or less, not met
+
+The first drawing (67 ohm, commit state before 33bc8a3) ended SIGNOFF PASS in
+``signoff run signoff/if2_pre.toml -j 2``, 84 s of wall time and 119 s of user
+CPU time, with the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -337,16 +361,16 @@ The rows and the other figures of the bench are listed below for each corner.
      -
 
 The extracted cell loses 0.43 to 0.45 dB of gain against its schematic, mostly
-through the 112 fF on each output. The mean of the eight seeds is under a
-quarter of their sigma at every corner, so pre_iq_mc holds the sigma. One bench
-run takes 1.5 to 2.5 s of CPU time.
+through the capacitance of its gate nodes in series with the coupling
+capacitors and the 112 fF on each output. One bench run takes 1.5 to 2.5 s of
+CPU time.
 
-A scratch copy of the chain with the extracted cell in place (the instance
+A scratch copy of the chain with the first drawing in place (the instance
 line, the gate probes and the 11 fF wire loads of section 9, and a layout key
 for if2_pre) ran ``signoff sim signoff/wurquadmix.toml chain_tone --corner tt
 --samples 0 -j 1``. The same copy without the layout key and with the 100 fF
-wire loads of the schematic chain gave the first column below. Image rejection near 73 dB lies on the chain's numerical floor
-and is good to a few dB only.
+wire loads of the schematic chain gave the first column below. Image rejection
+near 73 dB lies on the chain's numerical floor and is good to a few dB only.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +397,8 @@ and is good to a few dB only.
 7 Mismatch
 ==========
 
-The eight seeds of pre_iq_mc read the values below (iq_gain_pct, %).
+The eight seeds of pre_iq_mc on the first drawing read the values below
+(iq_gain_pct, %).
 
 .. list-table::
    :header-rows: 1
@@ -460,3 +485,18 @@ trunks had no grounded lines between them. pin_leak_pct read 0.0060%. The grid
 of section 3, buses from the first trunk and trunks of equal height between
 grounded lines brought it to 0.00084%, and the chain run to the figures of
 section 6.
+
+11 Degeneration at 40 ohm
+=========================
+
+With both IF2 blocks drawn, the chain read 21.6 nV/rtHz at ss, 1.62 V, 105 C
+against the 20 of noise_ss_hot (doc/notes/noise_drawn_blocks.rst). The
+degeneration units were shortened from 12.85 to 7.19 um, twelve of them still
+in each resistor, so the row and its dummies keep their places and only the
+ends of the units move (layout/if2_pre.tcl). The tail mirrors' mismatch then
+reaches the gain of each half more directly. Over 32 seeds at ss_cold the I/Q
+gain error of the extracted cell had a sigma of 0.091% at 67 ohm and 0.113% at
+40 ohm, so pre_iq_mc, at 0.1%, is missed, and the eight seeds of the row
+(0.136, 0.174 and 0.103% at the three corners) fall on other devices than
+before because the redrawn extraction lists the devices in another order.
+

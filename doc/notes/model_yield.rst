@@ -328,10 +328,15 @@ to it. The LO drivers were not perturbed, so this explanation is not verified.
   has no numerical floor. The transistor record's seeds above about 80 dB sit on
   chain_tone's floor, which the model does not reproduce.
 - The run was made on the chain with two if2_pre instances and the hand-written
-  ppf_if2 level. For a chain in which if2_pre and ppf_if2 are drawn, ``CLASSES`` must
-  name their new instances and devices. A perturbed copy of a cell placed by a level
-  file is simulated from its schematic, so until such an element is perturbed in
-  the schematic and the extraction alike, as those of mixer_core are, the record must
-  be run with ``SIM_FLAGS=--schematic``. A threshold cannot be written into an
-  extracted netlist, so a drawn transistor needs a width step with its own
-  conversion, as the mixer switch has.
+  ppf_if2 level. ``CLASSES`` now names the drawn if2_pre and ppf_if2: their
+  resistors and capacitors are perturbed in the schematic and the extraction
+  alike, as those of mixer_core are, and the two if2_pre thresholds go into a
+  schematic copy of the whole cell placed at xpre, whose I/Q error differs from
+  the extraction's by under 0.004% (pre_iq_layout). The record was not rerun on
+  that chain.
+- The sigmas of this run took the generic res_high_po terms for the extracted
+  units of mixer_core. The extraction writes the kit's 5.73 um subcircuit, whose
+  own body term is 3.7% um against 2.06% um, and model/classes.py now takes it
+  (doc/notes/noise_drawn_blocks.rst section 5). The isolation and stage-1 units
+  then have a sigma 1.58 times higher, which raises those two classes' shares by
+  the same factor and would widen the predicted spread at tt. Not rerun.

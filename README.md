@@ -15,25 +15,26 @@ IV-C to IV-E).
 
 ## 1 Block diagram
 
-The chain is shown below, with the drawn block marked.
+The chain is shown below, with the drawn blocks marked.
 
 ```
             vdda                                                                        vdda
              |                                                                           |
- if1_p --+--[if1_amp]--+--[ppf_if1]==4==[mixer_core]==4==+==[if2_pre] I ==+==[ppf_if2]==+==[if2_amp]--> if2_p
- if1_n --+  cascode CS |   2 stages,     16 switches,     |   CS pair,     |  stages    |   CS pair,      if2_n
-            + followers|   400 ohm       8 isolation R,   +==[if2_pre] Q ==+  2 to 5    |   followers
-                       |                 IF2 stage 1                                   +==[if2_term]
-                       |                 (drawn)                                          Q phases, copy
- lo_ip lo_qp lo_in lo_qn --[lo_drv] x 4 --> switch gates                                  of if2_amp
+ if1_p --+--[if1_amp]--+--[ppf_if1]==4==[mixer_core]==4==[if2_pre]==4==[ppf_if2]==+==[if2_amp]--> if2_p
+ if1_n --+  cascode CS |   2 stages,     16 switches,     I and Q      stages    |   CS pair,      if2_n
+            + followers|   400 ohm       8 isolation R,   CS pairs     2 to 5    |   followers
+                       |                 IF2 stage 1      (drawn)      (drawn)   +==[if2_term]
+                       |                 (drawn)                                    Q phases, copy
+ lo_ip lo_qp lo_in lo_qn --[lo_drv] x 4 --> switch gates                            of if2_amp
    (vddlo)                                          [bias_gm] constant-gm reference, nbias ncas ngate
 ```
 
 Phase order is I+, Q+, I-, Q- everywhere, and LO_Q lags LO_I by 90 degrees. The
 wanted tone leaves the mixer with Q2 lagging I2, and the IF2 polyphase filter
 passes that sequence and rejects the other. Stage 1 of the IF2 filter sits in the
-drawn mixer core. Two identical pre-amplifiers (if2_pre) follow it, one on the I
-phases and one on the Q phases, and drive stages 2 to 5. Only the I phases are
+drawn mixer core. One drawn cell, if2_pre, holds two identical pre-amplifiers
+behind it, one on the I phases and one on the Q phases, which drive stages 2 to 5
+(ppf_if2, drawn as one cell). Only the I phases are
 amplified to the output. The Q phases see an exact copy of the output amplifier with
 a copy of the load (if2_term), so the last filter stage is loaded equally.
 
@@ -47,9 +48,9 @@ The blocks are listed below.
 | ppf_if1 | spice/ppf_if1.spice | two 400 ohm stages, 200 and 170 MHz |
 | lo_drv | xschem/lo_drv.sch | tapered CMOS inverter chain, one per LO phase |
 | mixer_core | xschem/mixer_core.sch, layout/mixer_core.tcl | 16 switches, 8 isolation resistors of 500 ohm, IF2 stage 1 (500 ohm, 19.5 MHz) |
-| if2_pre | xschem/if2_pre.sch | ac-coupled CS pair, W 200 / L 1 um, 0.75 mA tail at L 3 um, 67 ohm degeneration a side, 1.8 kohm loads, each resistor sized for the I/Q gain match |
-| ppf_if2 | spice/ppf_if2.spice | IF2 stages 2 to 5, 0.7 to 2 kohm |
-| if2_amp | xschem/if2_amp.sch | ac-coupled CS pair, W 400 / L 0.5 um, 2 kohm loads, 0.14 mA followers |
+| if2_pre | xschem/if2_pre.sch, layout/if2_pre.tcl | two ac-coupled CS pairs (I and Q), W 200 / L 1 um, 0.75 mA tails at L 3 um, 40 ohm degeneration a side, 1.8 kohm loads, each resistor sized for the I/Q gain match |
+| ppf_if2 | xschem/ppf_if2.sch, layout/ppf_if2.tcl | IF2 stages 2 to 5 device by device, 0.7 to 2 kohm, even unit counts for exact centroids |
+| if2_amp | xschem/if2_amp.sch | 14.5 pF coupling, ac-coupled CS pair, W 400 / L 0.5 um, 2 kohm loads, 0.14 mA followers |
 | if2_term | xschem/if2_term.sch | copy of if2_amp and of the 10 kohm and 2 pF load on the Q phases |
 | wurquadmix | spice/wurquadmix.spice | top cell |
 
@@ -69,64 +70,82 @@ supply in every testbench.
 
 The table below gives the figures of the specification's rows and the project's own
 rows as printed by `signoff run signoff/wurquadmix.toml` in the CI run of `.ci/run`
-on a clean clone at commit edc461b, which ended in SIGNOFF PASS for both
-configurations. Every chain bench simulated the extracted mixer core (capacitance
-only, parallel fingers merged, section 3) with the other blocks as schematics. The
-corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors
-high) and ff_hot (ff, 1.98 V, 105 C, low). The model column gives the system
-model's figures (section 2.3) from the model bench, tt in the same CI run and the
-other corners from `make model_band`.
+on a clean clone at commit 33bc8a3. That configuration, mixer_core.toml and
+ppf_if2.toml ended in SIGNOFF PASS, and if2_pre.toml in SIGNOFF OPEN with its
+row pre_iq_mc in `signoff/pending` (section 2.2). Every chain bench simulated the
+extractions of the three drawn blocks, mixer_core, if2_pre and ppf_if2
+(capacitance only, parallel fingers merged, section 3), with the other blocks as
+schematics; signoff's own printout calls this "met on the schematic" because the
+configuration still holds blocks that are not drawn. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
+1.98 V, 105 C, low). The model column gives the system model's figures (section
+2.3) from the model bench in the same CI run, at tt only; the model was not run
+at the other corners on this chain.
 
-| row | figure | limit | tt | ss_cold | ff_hot | source | status | model (tt / ss_cold / ff_hot) |
+| row | figure | limit | tt | ss_cold | ff_hot | source | status | model (tt) |
 |---|---|---|---|---|---|---|---|---|
-| ir_tt | image rejection, 10 MHz IF2 (dB) | >= 50 | 73.2 | | | extracted core | met | 72.1 |
-| ir_corners | image rejection (dB) | >= 40 | 73.2 | 65.8 | 71.1 | extracted core | met | 72.1 / 65.5 / 68.8 |
-| ir_mc | image rejection, least of 8 mismatch seeds (dB) | >= 40 | 67.1 | 61.8 | 62.6 | extracted core | met | |
-| gain | IF1 pins to IF2 output, into 10 kohm and 2 pF (dB) | >= 0 | 9.94 | 8.29 | 11.33 | extracted core | met | 9.87 / 8.28 / 11.23 |
-| idd | supply current, LO drivers included (mA) | <= 12 | 10.79 | 7.90 | 15.31 | extracted core | met (row at tt) | |
-| if1_gain | IF1 amplifier gain, loaded (dB) | 6 to 10 | 9.25 | 8.77 | 9.55 | extracted core | met | |
-| noise | input-referred at 10 MHz, estimate (nV/rtHz) | <= 20 | 14.5 | 14.0 | 14.9 | extracted core | met | |
-| noise_ss_hot | the same at ss, 1.62 V, 105 C, passives high | <= 20 | | 19.2 | | extracted core | met (own row) | |
-| noise_ff_cold | the same at ff, 1.98 V, -40 C, passives low | <= 20 | | | 11.1 | extracted core | met (own row) | |
-| iip3 | two-tone IIP3, 187 and 189 MHz (dBm) | >= -10 | -6.63 | | | extracted core | met | |
+| ir_tt | image rejection, 10 MHz IF2 (dB) | >= 50 | 71.6 | | | three drawn blocks extracted | met | 71.2 |
+| ir_corners | image rejection (dB) | >= 40 | 71.6 | 63.9 | 70.6 | three drawn blocks extracted | met | 71.2 |
+| ir_mc | image rejection, least of 8 mismatch seeds (dB) | >= 40 | 64.8 | 59.8 | 63.1 | three drawn blocks extracted | met | |
+| gain | IF1 pins to IF2 output, into 10 kohm and 2 pF (dB) | >= 0 | 10.50 | 8.82 | 11.97 | three drawn blocks extracted | met | 10.44 |
+| idd | supply current, LO drivers included (mA) | <= 12 | 10.79 | 7.89 | 15.32 | three drawn blocks extracted | met (row at tt) | |
+| if1_gain | IF1 amplifier gain, loaded (dB) | 6 to 10 | 9.25 | 8.77 | 9.55 | three drawn blocks extracted | met | |
+| noise | input-referred at 10 MHz, estimate (nV/rtHz) | <= 20 | 14.3 | 13.7 | 14.7 | three drawn blocks extracted | met | |
+| noise_ss_hot | the same at ss, 1.62 V, 105 C, passives high | <= 20 | | 19.1 | | three drawn blocks extracted | met (own row) | |
+| noise_ff_cold | the same at ff, 1.98 V, -40 C, passives low | <= 20 | | | 10.8 | three drawn blocks extracted | met (own row) | |
+| iip3 | two-tone IIP3, 187 and 189 MHz (dBm) | >= -10 | -7.15 | | | three drawn blocks extracted | met | |
 | startup | reference current ratio after a supply ramp | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic (bias_gm alone) | met | |
-| bias_settle | overshoot of nbias after a 2 uA step into the bias loop (%) | <= 10 | 0.0005 | 0.0014 | 0.0001 | extracted core | met (own row) | |
-| model_ir | model against transistors, 188 and 169 MHz (dB) | <= 3 | 0.84 | | | model and extracted core | met | 0.06 / 1.89 (not rows) |
-| model_ir_edge | the same at 192 and 163 MHz (dB) | <= 3 | 0.72 | | | model and extracted core | met (own row) | 4.31 / 0.02 (not rows) |
-| model_band | model, 5 to 15 MHz, stretch (dB) | >= 55 | 64.0 | | | model | met (stretch) | 64.0 / 61.7 / 60.2 |
+| bias_settle | overshoot of nbias after a 2 uA step into the bias loop (%) | <= 10 | 0.0007 | 0.0003 | 0.0015 | three drawn blocks extracted | met (own row) | |
+| model_ir | model against transistors, 188 and 169 MHz (dB) | <= 3 | 0.06 | | | model and extracted blocks | met | |
+| model_ir_edge | the same at 192 and 163 MHz (dB) | <= 3 | 1.30 | | | model and extracted blocks | met (own row) | |
+| model_band | model, 5 to 15 MHz, stretch (dB) | >= 55 | 63.6 | | | model | met (stretch) | |
 
-model_ir is judged at the bench's own pair, 188 and 169 MHz, with the model bench's
-own chain run at reltol 1e-4 (72.97 dB against the model's 72.13 dB at tt), and
-model_ir_edge at 192 and 163 MHz at reltol 3e-4 (65.10 against 64.38 dB). The two
-own noise rows hold crossed corners at which the noise once came close to the limit
-(doc/records.rst section 3). The drawn core's own configuration,
-`signoff run signoff/mixer_core.toml`, read a gain spread of 0.0040 to 0.0091 dB
-(at most 0.15) and core_sequence of -84.3 to -78.9 dBc (at most -70, worst at
-ss_cold), with zero DRC errors and an LVS match. All four planted faults were
-caught: startup_removed read 0 at every corner, ppf_if2_cap_decade read 44.4 dB
-at tt, m5_gate_wrong_phase failed LVS and track_order_fixed read -62.5 to
--60.7 dBc. The same run printed the figures below, which no row limits. The IIP3
-shares are referred to the available power of the source and add as 1/P.
+The drawn blocks' own configurations read the rows below in the same run, on their
+extracted netlists alone.
+
+| configuration | row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| mixer_core | gain_spread, largest minus smallest output gain (dB) | <= 0.15 | 0.0047 | 0.0040 | 0.0091 | met |
+| mixer_core | core_sequence, image in the passing sequence (dBc) | <= -70 | -84.3 | -78.9 | -81.3 | met |
+| if2_pre | pre_iq_layout, I/Q error against the schematic (%) | <= 0.05 | 0.0030 | 0.0027 | 0.0033 | met |
+| if2_pre | pre_iq_mc, sigma of the I/Q gain error over 8 seeds (%) | <= 0.1 | 0.136 | 0.174 | 0.103 | not met, pending |
+| ppf_if2 | filter_layout, sequence rejection against the schematic (dB) | <= 1 | 0.43 | 0.54 | 0.28 | met |
+
+Each configuration read zero DRC errors and an LVS match. All six planted faults
+were caught: startup_removed read 0 at every corner, ppf_if2_cap_decade (the
+drawn stage-3 capacitors a decade low in script and schematic) read 44.3 dB at tt,
+m5_gate_wrong_phase and ppf_if2_unit_missing failed LVS, track_order_fixed read
+-62.5 to -60.7 dBc and if2_pre_long_route read 0.137 to 0.144%. model_ir is judged
+at the bench's own pair, 188 and 169 MHz, with the model bench's own chain run at
+reltol 1e-4 (71.27 dB against the model's 71.21 dB), and model_ir_edge at 192 and
+163 MHz at reltol 3e-4 (65.39 against 64.09 dB). The two own noise rows hold crossed
+corners at which the noise once came close to the limit (doc/records.rst section
+3). The same run printed the figures below, which no row limits. The IIP3 shares
+are referred to the available power of the source and add as 1/P.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| level at the if2_pre inputs over the IF1 pins (dB) | -4.75 | -5.60 | -4.12 |
-| image in the passing sequence at the mixer outputs (dBc) | -89.3 | -88.8 | -70.9 |
-| the same at the IF2 filter output (dBc) | -83.8 | -83.8 | -69.8 |
-| drift of the if2_pre gate common mode over the window (mV) | 0.19 | 0.30 | 0.11 |
-| drift of the if2_amp gate common mode over the window (mV) | 0.14 | 0.16 | 0.09 |
+| level at the if2_pre inputs over the IF1 pins (dB) | -4.91 | -5.78 | -4.26 |
+| image in the passing sequence at the mixer outputs (dBc) | -89.3 | -79.9 | -70.9 |
+| the same at the IF2 filter output (dBc) | -82.4 | -77.0 | -69.4 |
+| drift of the if2_pre gate common mode over the window (mV) | 0.19 | 0.31 | 0.11 |
+| drift of the if2_amp gate common mode over the window (mV) | 0.06 | 0.05 | 0.05 |
 | ripple on ncas at -30 dBm per tone (mV peak to peak) | 0.14 | 0.15 | 0.14 |
-| noise of if2_amp, stages 2 to 5, if2_pre, mixer_core, if1_amp (nV/rtHz, input-referred) | 8.8, 7.6, 6.8, 3.9, 3.4 | 8.8, 7.1, 6.3, 3.7, 3.1 | 8.7, 7.7, 7.3, 4.1, 3.6 |
-| IIP3 share of if1_amp, if2_pre, stages 2 to 5 with if2_amp (dBm) | -2.19, +0.17, -2.81 | | |
+| noise of if2_amp, stages 2 to 5, if2_pre, mixer_core, if1_amp (nV/rtHz, input-referred) | 8.4, 7.6, 6.9, 3.9, 3.4 | 8.4, 7.1, 6.4, 3.7, 3.1 | 8.1, 7.9, 7.4, 4.1, 3.6 |
+| the same at ss, 1.62 V, 105 C | | 11.9, 10.2, 8.7, 4.7, 3.8 | |
+| IIP3 share of if1_amp, if2_pre, stages 2 to 5 with if2_amp (dBm) | -2.20, -0.61, -3.60 | | |
 
-Against the run at 8dfd12e, the image rejection rose from 72.0 to 73.2 dB at tt and
-from 64.3 to 65.8 dB at ss_cold, and the least ir_mc seed from 56.2 to 61.8 dB, by
-the if2_pre resize of section 2.2. The IF1 followers were trimmed from 2 to
-1.84 mA to bring the nominal supply current at tt from 11.17 to 10.79 mA, so that a
-mismatch seed (the highest of the eight at tt drew 11.44 mA) stays under the 12 mA
-row. That trim costs 0.9 dB of the IF1 amplifier's intercept share, and the chain's
-IIP3 moved from -6.53 to -6.63 dBm. The MIM bottom plates added to the wire loads
-took 0.14 dB of gain.
+Against the run at edc461b, with only the mixer core drawn, the extractions of
+if2_pre and the filter took 1.4 dB of chain gain at tt before the fix below,
+because the filter's internal nodes carry about 540 fF each to ground and the
+if2_pre gates about 0.5 pF. noise_ss_hot then read 21.6 nV/rtHz. The if2_pre
+degeneration was lightened from 67 to 40 ohm and the if2_amp and if2_term coupling
+capacitors doubled to 14.5 pF (doc/notes/noise_drawn_blocks.rst), which brought
+the gain to 10.50 dB at tt and the noise at the crossing to 19.1 nV/rtHz. The
+lighter degeneration costs intercept: if2_pre's share moved from +0.17 to
+-0.61 dBm and the chain's IIP3 from -6.63 to -7.15 dBm. Image rejection fell from
+73.2 to 71.6 dB at tt and from 65.8 to 63.9 dB at ss_cold, and the least ir_mc seed
+at ss_cold from 61.8 to 59.8 dB.
 
 ### 2.1 Limits of the figures
 
@@ -183,16 +202,48 @@ degeneration and the loads were redrawn as wider or longer units of the same
 resistance. What is left is mostly the core's isolation and stage-1 resistors,
 which are drawn at the kit's widest unit and would need more layout area.
 
-Devices written with m = N share one mismatch draw, and resistors written with
-mult = N have their sigma divided by the square root of N. The resistors are written
-with mult, so their figures are right. The MIM capacitors of the schematic cells
-are written with MF and m, so each array gets the sigma of one unit, which is
-pessimistic by the square root of its unit count (8 for the if2_pre coupling
-capacitors). The drawn core is extracted unit by unit, so its capacitors draw one
-sigma a unit, and each switch is written as one 7.5 um finger with m = 20 and
-mult = 20, so its mismatch term uses the area of the whole switch. The if2_pre
-loads are single units, and its input devices single instances of W 200 um, so
-neither is affected.
+The 100-seed record and the class table were made with only the mixer core
+drawn, and neither was rerun on the present chain, whose if2_pre and IF2 filter
+are drawn too and whose if2_pre degeneration is 40 ohm. The class table used the
+generic res_high_po mismatch terms for every resistor. The extracted units are
+the kit's 5.73 um subcircuit, whose body term is 3.7% um against 2.06% um, so the
+two largest classes (the drawn core's isolation and stage-1 units) are about 1.58
+times larger on the extracted core than listed. `make classes` now takes the
+subcircuit's own terms for extracted units.
+
+Every drawn block is extracted unit by unit, so each resistor unit, MIM unit and
+transistor of the three drawn blocks draws its own mismatch in ir_mc. Each merged
+transistor is written as one finger with m and mult equal to its finger count, so
+its mismatch term uses the area of the whole device. In the schematic cells,
+devices written with m = N share one mismatch draw, resistors written with
+mult = N have their sigma divided by the square root of N, and MIM arrays written
+with MF and m get the sigma of one unit, which is pessimistic by the square root
+of the unit count.
+
+The I/Q gain error of the drawn if2_pre alone is the row pre_iq_mc of
+signoff/if2_pre.toml (sigma over 8 seeds, at most 0.1%). It is not met and stands
+in signoff/pending: the CI run read 0.136, 0.174 and 0.103% at tt, ss_cold and
+ff_hot, and 32 seeds at ss_cold read 0.113%. At 67 ohm of degeneration the same
+32 seeds read 0.091%, but the chain then missed noise_ss_hot
+(doc/notes/noise_drawn_blocks.rst). The tail mirrors give about 0.08% of it.
+
+`make model_yield` predicts the spread of the image rejection from each element's
+sigma and its sensitivity in the model's own block runs, 100 draws in well under a
+second once the 25 perturbed block runs of a corner are made (90 to 98 min of CPU
+time a corner). On the chain of fe33b48 (601629c, mixer core extracted, generic
+resistor terms) it read as below against the 100-seed record of the same circuit
+(doc/notes/model_yield.rst).
+
+| figure (dB) | tt, model | tt, record | ff_hot, model | ff_hot, record |
+|---|---|---|---|---|
+| least of 100 | 60.84 | 62.9 | 61.63 | 61.2 |
+| mean | 70.94 | 71.8 | 68.55 | 70.7 |
+| sigma | 4.98 | 6.04 | 4.42 | 7.29 |
+
+At tt the mean and sigma agree within the 2 dB aimed at. At ff_hot the mean is
+2.15 dB and the sigma 2.87 dB under the record: the model's nominal rejection at
+that corner already sits 1.9 dB under the chain's, and the spread there is shaped
+by elements that no class perturbs.
 
 ### 2.3 System model
 
@@ -229,10 +280,15 @@ bench's pair, 188 and 169 MHz, at reltol 1e-4, whose numerical floor lies about
 10 dB under chain_tone's, and model_ir is the difference there. The second is at
 192 and 163 MHz (+14 and -15 MHz) at reltol 3e-4, where the image is rejected about
 10 dB less and the figure stays clear of the floor, and the own row model_ir_edge is
-the difference there. One run takes about 510 s of CPU time at tt, of which 220 s
-are the chain run at reltol 1e-4 and 160 s the edge run. Its figures at the three
-corners are below (tt from the CI run at edc461b, ss_cold and ff_hot from
-`make model_band` at b8b7327).
+the difference there. One run took about 510 s of CPU time at tt on the chain
+with only the mixer core drawn, of which 220 s were the chain run at reltol 1e-4
+and 160 s the edge run. In the CI run at 33bc8a3, with the three blocks drawn, it
+read 71.21 dB against its chain run's 71.27 dB at the bench's pair (0.06 dB),
+64.09 against 65.39 dB at the band edge (1.30 dB), a least of 63.6 dB over 5 to
+15 MHz and 10.44 dB of gain. The figures at the three corners below are older:
+tt from the CI run at edc461b and ss_cold and ff_hot from `make model_band` at
+b8b7327, both with only the mixer core drawn; `make model_band` was not rerun on
+the present chain.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -252,8 +308,9 @@ bench's pair, at reltol 1e-4, model and chain agree within 0.06 dB at that corne
 At ff_hot the model reads the bench's pair 1.9 dB under the chain and the band-edge
 pair within 0.02 dB.
 
-The planted fault ppf_if2_cap_decade enters the capacitor of IF2 stage 3 a decade
-low, and chain_tone read 44.4 dB at tt with it in the CI run. Before the model was
+The planted fault ppf_if2_cap_decade draws the capacitors of IF2 stage 3 a decade
+low in the filter's script and schematic together, and chain_tone read 44.3 dB at
+tt with it in the CI run at 33bc8a3. Before the model was
 rebuilt, a patched copy of commit 019817a read 45.0 dB in the model against the
 chain's 44.3 dB at the bench's pair, and the model's least rejection over the band
 fell from 64.5 to 45.4 dB; that comparison was not repeated on the present model.
@@ -268,25 +325,44 @@ not rerun on the present chain.
 
 ## 3 Layout
 
-mixer_core is drawn by one Magic script, layout/mixer_core.tcl, from the PDK's
-device generators. The switches sit in one row of 32 half devices in a mirrored
-order with a dummy at each end, the 48 resistor units in two interdigitated rows
-with dummy ends, and the MIM units in common-centroid arrays. The picture below is
-generated from the GDS by `make picture`. doc/notes/mixer_core_layout.rst gives the
-floorplan, the matching and the sign-off results.
+Three blocks are drawn, each by one short Magic script from the PDK's device
+generators, with the placement procedures they share in layout/place.tcl:
+mixer_core (layout/mixer_core.tcl), if2_pre (layout/if2_pre.tcl) and the IF2
+filter stages 2 to 5 (layout/ppf_if2.tcl). Each has its own configuration of kind
+analog (signoff/mixer_core.toml, if2_pre.toml, ppf_if2.toml) that runs DRC, LVS
+and one row on the block alone at the three corners, and the chain's
+configuration simulates their extracted netlists (capacitance only, parallel
+fingers merged by `make extract`) in every chain bench, ir_mc and the model. The
+pictures are generated from the GDS by `make picture`. The areas below are the
+CELL.area_um2 figures of the CI run of section 2.
+
+| block | area (um2) | matching | notes |
+|---|---|---|---|
+| mixer_core | 147,656 | switches in one mirrored row of halves, resistor units interdigitated with dummy ends, MIM units in common-centroid arrays | doc/notes/mixer_core_layout.rst |
+| if2_pre | 137,641 | the four input devices as mirrored halves and both tails interleaved in shared cells, with dummies, loads and degeneration interdigitated with dummy ends, the coupling capacitors in a common-centroid MIM array | doc/notes/if2_pre_layout.rst |
+| ppf_if2 | 388,283 | each stage's resistors as ABCD DCBA rows with dummy ends, each stage's 48 MIM units point-symmetric in one 8 x 6 array, shielded tracks in balanced orders | doc/notes/ppf_if2_layout.rst |
 
 ![mixer_core layout](doc/mixer_core_layout.png)
+![if2_pre layout](doc/if2_pre_layout.png)
+![ppf_if2 layout](doc/ppf_if2_layout.png)
 
-`signoff run signoff/mixer_core.toml` checks the drawn core alone (DRC, LVS, the
-gain spread of its four outputs, and core_sequence, the image in the passing
-sequence at its outputs when a pure sequence is fed through the IF1 filter, at
-most -70 dBc, all at the three corners). Two layout slips are planted there: a
-switch gate on the wrong LO phase, which LVS catches, and every bus track in one
-fixed order, which core_sequence catches. The chain's
-configuration simulates its extracted netlist, capacitance only, in every chain
-bench. The core's schematic carried no wire-load estimates of its own, so none
-were removed. The route estimates between it and its neighbours stay in the top
-cell.
+Each block's own row is one that a symmetry slip in its layout fails. mixer_core
+holds core_sequence (the image in the passing sequence at its outputs, fed a pure
+sequence through the IF1 filter's impedance) and its gain spread. if2_pre holds
+pre_iq_layout, the complex I/Q error of the extracted cell at 10 MHz against its
+schematic, with stage 1's source impedance and stage 2 as its load. ppf_if2 holds
+filter_layout, the sequence rejection of the extracted filter at 9 and 10 MHz
+against its schematic with if2_pre's loads as source and if2_amp and if2_term as
+load. The mismatch row pre_iq_mc holds the I/Q gain error of the extracted
+if2_pre over 8 seeds and is not met (section 2.2). Four layout slips are planted:
+a mixer switch gate on the wrong LO phase (LVS), every bus track of the core in one
+fixed order (core_sequence), one if2_pre output routed the long way round
+(pre_iq_layout) and one filter resistor drawn with one unit fewer (LVS). The
+circuit fault ppf_if2_cap_decade patches the filter's script and schematic
+together, because the chain simulates the extraction.
+
+The drawn blocks carry no wire-load estimates. The route estimates between blocks
+stay in the top cell, less the MIM bottom plates that the extractions now hold.
 
 ## 4 Set-up
 
@@ -300,27 +376,28 @@ listed in `signoff/pending`.
 Two commands do all the set-up and the work on a fresh machine:
 
 ```
-make          # netlists from xschem, the layout and its extraction, then one chain_tone at tt
+make          # netlists from xschem, the three layouts and their extractions, then one chain_tone at tt
 make test     # pytest of the measurement code, then signoff run on each configuration
 ```
 
-`make` (the target `main`) builds the netlists, the layout and its extraction in
-about 20 s, then runs one nominal chain_tone at tt (no mismatch seeds, one ngspice
+`make` (the target `main`) builds the netlists, the three layouts and their
+extractions in about 45 s, then runs one nominal chain_tone at tt (no mismatch seeds, one ngspice
 thread) and ends with one line that names the corner, the netlists (the extracted
-mixer core and the other blocks as schematics) and the bench's figures, for
-example `chain_tone at tt, nominal, extracted mixer_core (capacitance only), other
-blocks as schematics: ir_db=73.199, gain_db=9.9431, ...`. The chain run takes about
-180 s of CPU time (225 s of wall time on a loaded host at b8b7327); `CORNER=ss_cold`
-picks another corner. It exits non-zero when the run fails or misses a row.
+drawn blocks and the other blocks as schematics) and the bench's figures, for
+example `chain_tone at tt, nominal, extracted mixer_core if2_pre ppf_if2 (capacitance
+only), other blocks as schematics: ir_db=71.632, gain_db=10.505, ...`. The chain
+run took 224.5 s of CPU time (226 s of wall time) on an idle 8-core host at
+33bc8a3, against 207 s for the same bench on the chain of 308fb39 (only the mixer
+core drawn) on the same host; `CORNER=ss_cold` picks another corner. It exits
+non-zero when the run fails or misses a row.
 
 `make test` ends by printing `signoff/pending`. CI runs `.ci/run`, which installs
-what is missing and calls `make test`. One chain_tone run (3 us of transient, one
-ngspice thread) takes about 135 to 180 s of CPU time at tt on the extracted core,
-and one run of the model bench about 510 s. The CI run at edc461b took 32 min of
-wall time and 92 min of CPU time on 8 cores, while the 100-seed record ran six more
-simulations beside it the whole time. The run at 4be3a13 on a clean clone, with
-nothing beside it, took 22 min of wall time and 101 min of CPU time and printed the
-same figures.
+what is missing and calls `make test`. The CI run at 33bc8a3 on a clean clone with
+an empty HOME, with nothing beside it, took 42.1 min of wall time (2527 s) and
+182 min of CPU time (10,837 s user and 95 s system) on 8 cores, and exited 0. The
+main configuration's rows took 1854 s of that wall time, and its two circuit
+faults 325 s. Against the one chain_tone run of 308fb39 above, CI's CPU time is 53
+times as long.
 
 ## 5 Files
 
@@ -329,13 +406,13 @@ The repository is laid out as follows.
 | path | contents |
 |---|---|
 | `xschem/` | leaf cells |
-| `spice/` | hand-written levels: ppf_if1, ppf_if2 and the top cell wurquadmix |
-| `layout/` | the Magic script of mixer_core and the script of its picture |
+| `spice/` | hand-written levels: ppf_if1 and the top cell wurquadmix |
+| `layout/` | the Magic scripts of mixer_core, if2_pre and ppf_if2, their shared placement procedures (`place.tcl`) and the script of their pictures |
 | `benches/` | ngspice testbenches, their shared fixture, and the corners and benches of the records |
-| `model/` | measurement code (`measure.py`), bench post-processing (`post.py`), record tables (`records.py`), the finger merge of the extracted core (`fingers.py`), the spur table (`spurs.py`), the system model (`system.py`), its block runs (`blocks.py`), the mixer core with the LO running (`commutation.py`) and command bench (`bench.py`), the perturbed copies of the model's records (`perturb.py`), the image leak by mismatch class (`classes.py`), the folded noise of the model (`noise.py`, `noise_bench.py`) the datasheet plots (`plots.py`) and the command-line ends they share (`cli.py`) |
+| `model/` | measurement code (`measure.py`), bench post-processing (`post.py`), record tables (`records.py`), the finger merge of the extracted core (`fingers.py`), the spur table (`spurs.py`), the system model (`system.py`), its block runs (`blocks.py`), the mixer core with the LO running (`commutation.py`) and command bench (`bench.py`), the perturbed copies of the model's records (`perturb.py`), the image leak by mismatch class (`classes.py`), the model's mismatch yield (`spread.py`), the command benches of the drawn if2_pre and IF2 filter against their schematics (`pre_iq.py`, `filter_seq.py`), the folded noise of the model (`noise.py`, `noise_bench.py`) the datasheet plots (`plots.py`) and the command-line ends they share (`cli.py`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, their input cases, and the planted faults |
-| `doc/` | design review, records, design notes, layout picture |
+| `doc/` | datasheet, design review, records, design notes, layout pictures and plots |
 
 Netlists, the layout and the records are written into `build/` by make and are
 never committed.
