@@ -460,7 +460,10 @@ if2_pre and the filter drawn. Before the if2_pre resize the same record read a
 least of 54.6 and 56.5 dB. ``make model_yield`` predicts the record from the
 model's block runs (``doc/notes/model_yield.rst``): on the circuit of fe33b48 it
 read a least, mean and sigma of 60.8, 70.9 and 4.98 dB at tt and 61.6, 68.6 and
-4.42 dB at ff_hot.
+4.42 dB at ff_hot. On the present chain, with the extracted resistor units' own
+mismatch terms, it reads 58.1, 69.0 and 6.06 dB at tt and 59.4, 67.3 and 5.09 dB
+at ff_hot (run at fa9bd43), so by the model the least of 100 seeds would sit near
+59 dB; no transistor record of this chain exists yet.
 
 3.3 Limits of the figures
 -------------------------
@@ -1025,8 +1028,9 @@ state. Each is a make target, and ``doc/records.rst`` or the note named gives it
 command and result. The if2_pre resize and the IF1 follower trim came in at commit
 3ff128a, so a record at an earlier commit is on the circuit before them. if2_pre
 and the IF2 filter were drawn at commit 33bc8a3, with 40 ohm of if2_pre
-degeneration and 14.5 pF of if2_amp coupling, and every record below is on the
-chain before that, with only the mixer core extracted.
+degeneration and 14.5 pF of if2_amp coupling, and every record below except the
+second model_yield run is on the chain before that, with only the mixer core
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -1101,7 +1105,7 @@ chain before that, with only the mixer core extracted.
      - extracted
    * - model's mismatch yield at tt and ff_hot beside the 100-seed record
      - ``make model_yield`` (doc/notes/model_yield.rst)
-     - 601629c, the circuit of fe33b48
+     - 601629c, the circuit of fe33b48, and fa9bd43, the present chain
      - extracted
 
 8.3 Open items
@@ -1113,7 +1117,9 @@ the degeneration was lightened from 67 to 40 ohm to hold noise_ss_hot once the
 IF2 blocks were drawn (``doc/notes/noise_drawn_blocks.rst``). No row of the
 specification is out of reach. The records of section 8.2, the 100-seed record
 among them, were made before if2_pre and the IF2 filter were drawn and were not
-rerun on the present chain. The figures that are estimates are said to be so
+rerun on the present chain. On the present chain the model predicts a least of
+about 59 dB over 100 seeds at tt and ff_hot, mostly from the drawn core's isolation
+and stage-1 units (section 3.2). The figures that are estimates are said to be so
 where they are given: the noise of a clocked circuit from .noise with the
 switches static (section 3.3), and the model's folded noise.
 

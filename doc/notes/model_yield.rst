@@ -340,3 +340,52 @@ to it. The LO drivers were not perturbed, so this explanation is not verified.
   (doc/notes/noise_drawn_blocks.rst section 5). The isolation and stage-1 units
   then have a sigma 1.58 times higher, which raises those two classes' shares by
   the same factor and would widen the predicted spread at tt. Not rerun.
+
+6 Present chain
+===============
+
+``make model_yield MODEL_YIELD_JOBS=6`` was run again at commit fa9bd43, on the
+chain with mixer_core, if2_pre and ppf_if2 drawn and extracted (40 ohm of if2_pre
+degeneration), with the extracted units' own resistor terms, the drawn if2_pre and
+ppf_if2 elements perturbed in schematic and extraction alike, and the two if2_pre
+thresholds in a schematic copy of the cell. Its prediction is given below. No
+100-seed record of this chain exists yet, so the record column is that of
+fe33b48, a different circuit, and the differences say only how the chain moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (dB)
+     - tt, model
+     - ff_hot, model
+     - tt, record of fe33b48
+     - ff_hot, record of fe33b48
+   * - least of 100
+     - 58.14
+     - 59.36
+     - 62.9
+     - 61.2
+   * - mean
+     - 68.99
+     - 67.30
+     - 71.8
+     - 70.7
+   * - sigma
+     - 6.06
+     - 5.09
+     - 6.04
+     - 7.29
+
+Over 1000 records of 100 draws the least fell between 57.8 and 61.0 dB at tt
+(median 59.5) and between 57.3 and 60.2 dB at ff_hot (median 59.0), in 5% to 95%
+of them. The random leak is 4.0e-4 rms at both corners, against 2.65e-4 in the
+first run. The drawn core's isolation and stage-1 units give 2.96e-4 and 2.08e-4
+of it at tt, 1.58 times their earlier shares, because the extracted 5.73 um units
+carry the kit subcircuit's own body term of 3.7% um. The if2_pre tails give
+1.26e-4 (1.12e-4 at 67 ohm), its loads 0.65e-4 and its degeneration 0.58e-4. The
+transistor record of fe33b48 simulated the same extracted core units, so its sigma
+of 6.04 dB at tt already held their real mismatch; the first run's smaller model
+sigma (4.98 dB) came from the generic terms. By the model, the least of 100 seeds
+on the present chain would sit near 59 dB, under the 60 dB aimed at, unless the
+isolation and stage-1 units are drawn larger. The block runs took 5882 s of CPU
+time at tt and 5838 s at ff_hot, and the prediction 0.05 s.

@@ -243,7 +243,12 @@ resistor terms) it read as below against the 100-seed record of the same circuit
 At tt the mean and sigma agree within the 2 dB aimed at. At ff_hot the mean is
 2.15 dB and the sigma 2.87 dB under the record: the model's nominal rejection at
 that corner already sits 1.9 dB under the chain's, and the spread there is shaped
-by elements that no class perturbs.
+by elements that no class perturbs. Run again at fa9bd43 on the present chain,
+with the extracted units' own resistor terms, the model predicts a least, mean and
+sigma of 58.1, 69.0 and 6.06 dB at tt and 59.4, 67.3 and 5.09 dB at ff_hot, from a
+random leak of 4.0e-4 rms, most of it the drawn core's isolation and stage-1 units
+(doc/notes/model_yield.rst section 6). No 100-seed record of this chain exists to
+hold it against; by the model its least would sit near 59 dB.
 
 ### 2.3 System model
 
