@@ -275,6 +275,19 @@ def pre_alone(folder):
     return transfer(np.stack(outputs, axis=-1), np.stack(inputs, axis=-1))
 
 
+# ---- schematic copies --------------------------------------------------------
+# signoff drops a deck's own copy of a listed cell, so a bench that sets a cell's
+# schematic beside its extraction renames the schematic's subcircuit.
+
+def renamed_subckt(text, cell, name, where):
+    """text with its one .subckt cell renamed name."""
+    pattern = re.compile(rf"^(\.subckt\s+){re.escape(cell)}(\s)", re.IGNORECASE | re.MULTILINE)
+    renamed, count = pattern.subn(rf"\g<1>{name}\g<2>", text)
+    if count != 1:
+        raise MeasureError(f"{where}: {count} definitions of .subckt {cell}, not one")
+    return renamed
+
+
 # ---- running -----------------------------------------------------------------
 
 def run_deck(folder, name, text, minutes):

@@ -2,12 +2,11 @@
 #  filter_seq.py  --  IF2 filter sequence rejection, extracted against schematic
 # ==============================================================================
 
-import re
 import sys
 
 import numpy as np
 
-from model.blocks import ROOT, read_ac_columns, run_deck
+from model.blocks import ROOT, read_ac_columns, renamed_subckt, run_deck
 from model.cli import print_figures, signoff_run
 from model.measure import MeasureError, level_db, read_text
 
@@ -39,13 +38,7 @@ WIRE_OUT_F = 66e-15
 # ---- deck ----------------------------------------------------------------------
 
 def schematic_copy(text):
-    """The schematic netlist with its subcircuit renamed, so that it can sit
-    beside the extracted cell of the same name."""
-    pattern = re.compile(rf"^(\.subckt\s+){CELL}(\s)", re.IGNORECASE | re.MULTILINE)
-    renamed, count = pattern.subn(rf"\g<1>{COPY}\g<2>", text)
-    if count != 1:
-        raise MeasureError(f"{SCHEMATIC}: {count} definitions of .subckt {CELL}, not one")
-    return renamed
+    return renamed_subckt(text, CELL, COPY, SCHEMATIC)
 
 
 def side_lines(prefix, cell, vdd):

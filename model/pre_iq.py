@@ -4,12 +4,11 @@
 
 import argparse
 import os
-import re
 import sys
 
 import numpy as np
 
-from model.blocks import ROOT, read_ac_columns, run_deck
+from model.blocks import ROOT, read_ac_columns, renamed_subckt, run_deck
 from model.cli import print_figures, signoff_run
 from model.measure import NO_SIGNAL_FLOOR, MeasureError, passing_sequence, read_text
 
@@ -62,13 +61,7 @@ def taps(prefix):
 
 
 def schematic_copy(text, where=SCHEMATIC):
-    """The schematic netlist of if2_pre with its subcircuit renamed, so that
-    signoff, which drops a deck's own copy of the listed cell, keeps it."""
-    pattern = re.compile(r"^(\.subckt\s+)if2_pre(\s)", re.IGNORECASE | re.MULTILINE)
-    renamed, count = pattern.subn(rf"\g<1>{COPY_CELL}\g<2>", text)
-    if count != 1:
-        raise MeasureError(f"{where}: {count} definitions of .subckt if2_pre, not one")
-    return renamed
+    return renamed_subckt(text, "if2_pre", COPY_CELL, where)
 
 
 def deck(header, netlist, copy, vdd):
