@@ -29,10 +29,10 @@ SIDES      = {"extracted": ("x", CELL), "schematic": ("s", COPY)}
 OUTPUTS    = {side: f"v({prefix}f_ip,{prefix}f_in)" for side, (prefix, _) in SIDES.items()}
 
 # Wiring outside the cell, as the top cell carries it: 11 fF at the if2_pre
-# outputs, and 66 fF at the filter outputs (21 fF of route and 45 fF of the
+# outputs, and 110 fF at the filter outputs (21 fF of route and 89 fF of the
 # coupling capacitors' bottom plates).
 WIRE_IN_F  = 11e-15
-WIRE_OUT_F = 66e-15
+WIRE_OUT_F = 110e-15
 
 
 # ---- deck ----------------------------------------------------------------------
