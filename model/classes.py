@@ -262,11 +262,18 @@ def device_kind(device):
     raise MeasureError(f"{device.name}: {device.model} is no res_high_po, cap_mim or nfet_01v8")
 
 
+FIXED_WIDTH_MODEL = re.compile(r"res_high_po_(\d+)p(\d+)")
+
+
+def fixed_width(device):
+    """The width of a fixed-width res_high_po subcircuit, or None for the generic one."""
+    match = FIXED_WIDTH_MODEL.search(device.model.lower())
+    return float(f"{match.group(1)}.{match.group(2)}") if match else None
+
+
 def resistor_width(device, names):
-    match = re.search(r"res_high_po_(\d+)p(\d+)", device.model.lower())
-    if match:
-        return float(f"{match.group(1)}.{match.group(2)}")
-    return evaluate(param(device, "w"), names)
+    width = fixed_width(device)
+    return width if width is not None else evaluate(param(device, "w"), names)
 
 
 def resistor_parts(width, length):
@@ -318,8 +325,9 @@ def unit_sigma(device, names):
     mult = evaluate(device.params.get("mult", "1"), names)
     length = evaluate(param(device, "l"), names)
     if kind == "resistor":
-        if re.search(r"res_high_po_\d+p\d+", device.model.lower()):
-            return fixed_width_resistor_sigma(resistor_width(device, names), length, mult)
+        width = fixed_width(device)
+        if width is not None:
+            return fixed_width_resistor_sigma(width, length, mult)
         return resistor_sigma(resistor_width(device, names), length, mult)
     width = evaluate(param(device, "w"), names)
     if kind == "capacitor":
